@@ -1,0 +1,56 @@
+# vecmod build
+
+CELLS := balun vga dac4 hybrid buffer bias detector comparator
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LOGIC := build/logic/phase_decoder.spice
+
+export PDK ?= ihp-sg13g2
+export TMPDIR := /tmp
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+KIT_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+PYTHON ?= python3
+CONFIG := signoff/vecmod.toml
+CORNER ?= typ_1p20V_27C
+
+.PHONY: all netlist logic table test check signoff typ clean
+
+all: netlist logic
+
+netlist: $(NETLISTS)
+
+# xschem exits 1 without a netlist when HOME has no .xschem folder
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+	@mkdir -p $(@D) $(HOME)/.xschem
+	XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem -n -s -q -x \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  --rcfile $(XSCHEMRC) -o $(@D) $<
+	@test -s $@
+
+logic: $(LOGIC)
+
+build/logic/phase_decoder.json: rtl/phase_decoder.sv rtl/phase_table.svh syn/decoder.tcl
+	@mkdir -p $(@D)
+	yosys -q -l build/logic/phase_decoder.log -c syn/decoder.tcl
+
+build/logic/phase_decoder.spice: build/logic/phase_decoder.json scripts/gates_to_spice.py
+	$(PYTHON) scripts/gates_to_spice.py $< --top phase_decoder --kit-spice $(KIT_SPICE) --out $@
+
+# magnitude table from a gain law written by the gainlaw bench
+table:
+	$(PYTHON) scripts/phase_table.py $(if $(LAW),--law $(LAW)) --out rtl/phase_table.svh
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run $(CONFIG)
+
+typ: all
+	signoff sim $(CONFIG) states --corner $(CORNER)
+
+clean:
+	rm -rf build
+
+# the README's test command
+check: test
+	signoff run $(CONFIG)

@@ -1,0 +1,35 @@
+* vecmod match: S11 from 26.5 to 29.5 GHz in every phase state and in standby
+.include common/supply.spice
+.include common/rf_ports.spice
+.include common/controls.spice
+.include common/phase_static.spice
+.include common/dut.spice
+
+.control
+let worst_active = -1000
+let state = 0
+while state < 32
+  .include common/set_state.ctl
+  ac lin 7 26.5e9 29.5e9
+  let s11 = db(v(rfin) - 1)
+  let here = vecmax(s11)
+  if here > worst_active
+    let worst_active = here
+  end
+  let state = state + 1
+end
+
+* STANDBY
+alterparam stby_from = 1
+alterparam stby_to = 1
+reset
+ac lin 7 26.5e9 29.5e9
+let s11 = db(v(rfin) - 1)
+let worst_standby = vecmax(s11)
+
+let s11_active_db = worst_active
+let s11_standby_db = worst_standby
+echo "s11_active_db = $&s11_active_db"
+echo "s11_standby_db = $&s11_standby_db"
+.endc
+.end

@@ -1,0 +1,20 @@
+* vecmod tone: a 28 GHz tone while the phase word steps through the decoder, 5 ns a state
+.include common/supply.spice
+.include common/rf_ports.spice
+.include common/controls.spice
+.include common/dut.spice
+.param dwell=5n
+.param rf_amp=0.02
+* RF transients need less than the default tolerance, and take hours with it
+.options reltol=1e-3
+
+.include common/phase_counter.spice
+
+.control
+shell rm -f tone.txt
+save rfout
+tran 1p 160n 0 4p
+let out = v(rfout)
+wrdata tone.txt out
+.endc
+.end

@@ -1,0 +1,26 @@
+#!/usr/bin/env python3
+"""Write rtl/phase_table.svh from a simulated VGA gain law (or the ideal one)."""
+
+import argparse
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from vecmeas import table  # noqa: E402
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--law", help="CSV with sign,code,gain_db,phase_deg; the ideal law if absent")
+    parser.add_argument("--out", required=True)
+    args = parser.parse_args()
+    law = table.read_law(args.law) if args.law else table.ideal_law()
+    rows = table.choose(law)
+    Path(args.out).write_text(table.svh(rows, args.law or "the ideal linear law"))
+    phase, gain = table.quantisation(rows, law)
+    print(f"quantisation_phase_rms_deg = {phase:.4f}")
+    print(f"quantisation_gain_rms_db = {gain:.4f}")
+
+
+if __name__ == "__main__":
+    main()

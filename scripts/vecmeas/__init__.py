@@ -1,0 +1,1 @@
+"""Measurement and table code for the vecmod benches."""

@@ -1,0 +1,53 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from vecmeas import table
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_ideal_table_axes_and_diagonal():
+    rows = table.choose(table.ideal_law())
+    assert rows[0] == (0, 15, 0, 0)
+    assert rows[8] == (0, 0, 0, 15)
+    assert rows[16] == (1, 15, 0, 0)
+    assert rows[24] == (0, 0, 1, 15)
+    assert rows[4] == (0, 11, 0, 11)
+    assert rows[20] == (1, 11, 1, 11)
+
+
+def test_first_state_lags():
+    # state 1 lags state 0: Q positive, small
+    assert table.choose(table.ideal_law())[1] == (0, 15, 0, 3)
+    assert table.choose(table.ideal_law())[31] == (0, 15, 1, 3)
+
+
+def test_read_law_matches_ideal():
+    law = table.read_law(CASES / "gainlaw_linear.csv")
+    assert table.choose(law) == table.choose(table.ideal_law())
+
+
+def test_compressive_law_moves_the_diagonal_down():
+    # a VGA whose gain saturates near full code needs lower codes on the diagonal
+    law = {(s, c): (1 - 2 * s) * np.sqrt(c / 15) for s in (0, 1) for c in range(16)}
+    si, ci, sq, cq = table.choose(law)[4]
+    assert ci == cq and ci < 11
+
+
+def test_quantisation_of_ideal_table_is_small():
+    rows = table.choose(table.ideal_law())
+    phase, gain = table.quantisation(rows, table.ideal_law())
+    assert 0.1 < phase < 0.8
+    assert gain < 0.5
+
+
+def test_short_law_fails():
+    with pytest.raises(ValueError):
+        table.read_law(CASES / "gainlaw_short.csv")
+
+
+def test_missing_law_fails():
+    with pytest.raises(OSError):
+        table.read_law(CASES / "no_such_law.csv")
