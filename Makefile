@@ -12,7 +12,7 @@ PYTHON ?= python3
 CONFIG := signoff/vecmod.toml
 CORNER ?= typ_1p20V_27C
 
-.PHONY: all netlist logic table test check signoff typ clean
+.PHONY: all netlist logic gainlaw table test check signoff typ clean
 
 all: netlist logic
 
@@ -35,9 +35,15 @@ build/logic/phase_decoder.json: rtl/phase_decoder.sv rtl/phase_table.svh syn/dec
 build/logic/phase_decoder.spice: build/logic/phase_decoder.json scripts/gates_to_spice.py
 	$(PYTHON) scripts/gates_to_spice.py $< --top phase_decoder --kit-spice $(KIT_SPICE) --out $@
 
-# magnitude table from a gain law written by the gainlaw bench
+# decoder table from the macro's gain law at typical; both files are committed
+GAINLAW_RUN := build/signoff/vecmod.sim.gainlaw/spec/gainlaw/typ_1p20V_27C/gainlaw.csv
+
+gainlaw: all
+	signoff sim $(CONFIG) gainlaw --corner typ_1p20V_27C
+	cp $(GAINLAW_RUN) rtl/gainlaw_typ.csv
+
 table:
-	$(PYTHON) scripts/phase_table.py $(if $(LAW),--law $(LAW)) --out rtl/phase_table.svh
+	$(PYTHON) scripts/phase_table.py --law rtl/gainlaw_typ.csv --out rtl/phase_table.svh
 
 test: all
 	$(PYTHON) -m pytest -q tests

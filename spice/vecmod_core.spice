@@ -1,47 +1,8 @@
-* vecmod core: analog path, bias, trim sensing and phase decoder
-* Coils are the project's coil subcircuit, Q = 12 at 28 GHz.
+* vecmod core: the analog macro and its phase decoder
 
 .subckt vecmod_core rfin rfout iref stby phase0 phase1 phase2 phase3 phase4
 + bal0 bal1 bal2 bal3 bal4 det_en sample strobe cmp_out vdd vss
-
-* CONTROL BUFFERS
-Xbstby stby_int stby vdd vss sg13g2_buf_4
-
-* PHASE DECODER
 Xdec phase0 phase1 phase2 phase3 phase4 sign_i ci0 ci1 ci2 ci3 sign_q cq0 cq1 cq2 cq3 vdd vss phase_decoder
-
-* BIAS
-Xbias iref stby_int bal0 bal1 bal2 bal3 bal4 det_en ib_cb ib_ce ib_buf iu_i iu_q ibf_i ibf_q ib_det ib_cmp
-+ vdd vss bias
-
-* BALUN
-Xchoke rfin vss coil l=400p
-Xbalun rfin bp bn ib_cb ib_ce stby_int vdd vss balun
-Xlbp vdd bp coil l=300p
-Xrbp vdd bp vss rppd w=2e-6 l=2e-6 m=1 b=0
-Xlbn vdd bn coil l=300p
-Xrbn vdd bn vss rppd w=2e-6 l=2e-6 m=1 b=0
-
-* WEIGHTING VGAS
-Xdaci iu_i ci0 ci1 ci2 ci3 idac_i vdd vss dac4
-Xdacq iu_q cq0 cq1 cq2 cq3 idac_q vdd vss dac4
-Xvgai bp bn vout_i idac_i sign_i ibf_i stby_int vdd vss vga
-Xvgaq bp bn vout_q idac_q sign_q ibf_q stby_int vdd vss vga
-Xlvi vdd vout_i coil l=250p
-Xrvi vdd vout_i vss rppd w=4e-6 l=1e-6 m=1 b=0
-Xlvq vdd vout_q coil l=250p
-Xrvq vdd vout_q vss rppd w=4e-6 l=1e-6 m=1 b=0
-
-* QUADRATURE HYBRID
-Xhyb vout_i vout_q hout vss hybrid
-
-* OUTPUT BUFFER
-Xbuf hout bout ib_buf stby_int vdd vss buffer
-Xlbuf vdd bout coil l=300p
-Xcout bout rfout cap_cmim w=36e-6 l=36e-6 m=1
-
-* TRIM SENSING
-Xdet rfout sample live held ib_det vdd vss detector
-Xcmp live held strobe cmp_out ib_cmp vdd vss comparator
-
+Xanalog rfin rfout iref stby sign_i ci0 ci1 ci2 ci3 sign_q cq0 cq1 cq2 cq3
++ bal0 bal1 bal2 bal3 bal4 det_en sample strobe cmp_out vdd vss vecmod_analog
 .ends vecmod_core

@@ -1,4 +1,3 @@
-import math
 import os
 import re
 import shutil
@@ -6,6 +5,8 @@ import subprocess
 from pathlib import Path
 
 import pytest
+
+from vecmeas import phase, table
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
@@ -24,13 +25,13 @@ def run(sources, tmp_path, defines=()):
     return rows
 
 
+def expected():
+    rows = table.parse_svh((ROOT / "rtl/phase_table.svh").read_text())
+    return [(state, *row) for state, row in enumerate(rows)]
+
+
 def check(rows):
-    for state, sign_i, code_i, sign_q, code_q in rows:
-        i = (1 - 2 * sign_i) * code_i
-        q = (1 - 2 * sign_q) * code_q
-        lag = -math.degrees(math.atan2(-q, i))
-        assert abs((lag - 11.25 * state + 180) % 360 - 180) < 6.0, (state, i, q)
-        assert 13.5 < math.hypot(i, q) < 16.5, (state, i, q)
+    assert rows == expected()
 
 
 def test_rtl(tmp_path):
@@ -45,3 +46,12 @@ def test_gates_match_rtl(tmp_path):
     check(rows)
     (tmp_path / "rtl").mkdir()
     assert rows == run([ROOT / "rtl/phase_decoder.sv"], tmp_path / "rtl")
+
+
+def test_table_against_the_committed_law():
+    law_i, law_q = table.read_laws(ROOT / "rtl/gainlaw_typ.csv")
+    rows = table.parse_svh((ROOT / "rtl/phase_table.svh").read_text())
+    gains = [table.combine(law_i, law_q, *row) for row in rows]
+    errors = phase.phase_errors(gains)
+    assert max(abs(errors)) < 4.0
+    assert phase.steps_in_order(gains) == 32

@@ -69,3 +69,25 @@ def test_wake_time_of_a_delayed_tone():
     time = np.arange(0, 28e-9, 1e-12)
     value = np.where(time > 9e-9, 1.0, 0.2) * np.cos(2 * np.pi * F * time)
     assert post_wake.wake_time(time, value) == pytest.approx(8e-9, abs=0.1e-9)
+
+
+def test_gainlaw_csv_round_trip(tmp_path):
+    import post_gainlaw
+    from vecmeas import table
+    lines = []
+    for path in "iq":
+        for sign in (0, 1):
+            for code in range(16):
+                gain = (1 - 2 * sign) * max(code, 1e-3) / 15 * (-1j if path == "q" else 1)
+                lines.append(f"{path} {sign} {code} {gain.real:.6e} {gain.imag:.6e}")
+    (tmp_path / "gainlaw.txt").write_text("\n".join(lines) + "\n")
+    post_gainlaw.write_csv(tmp_path / "gainlaw.txt", tmp_path / "gainlaw.csv", "test")
+    law_i, law_q = table.read_laws(tmp_path / "gainlaw.csv")
+    assert table.choose(law_i, law_q) == table.choose(table.ideal_law())
+
+
+def test_gainlaw_short_file_fails(tmp_path):
+    import post_gainlaw
+    (tmp_path / "gainlaw.txt").write_text("i 0 15 1 0\n")
+    with pytest.raises(ValueError):
+        post_gainlaw.write_csv(tmp_path / "gainlaw.txt", tmp_path / "gainlaw.csv", "test")

@@ -24,9 +24,28 @@ def test_first_state_lags():
     assert table.choose(table.ideal_law())[31] == (0, 15, 1, 3)
 
 
-def test_read_law_matches_ideal():
-    law = table.read_law(CASES / "gainlaw_linear.csv")
-    assert table.choose(law) == table.choose(table.ideal_law())
+def test_read_laws_matches_ideal():
+    law_i, law_q = table.read_laws(CASES / "gainlaw_linear.csv")
+    assert law_q[0, 15] == pytest.approx(1.0)
+    assert table.choose(law_i, law_q) == table.choose(table.ideal_law())
+
+
+def test_weaker_q_path_gets_higher_q_codes():
+    law_i = table.ideal_law()
+    law_q = {key: 0.8 * value for key, value in law_i.items()}
+    si, ci, sq, cq = table.choose(law_i, law_q)[4]
+    assert cq > ci
+
+
+def test_svh_round_trip():
+    rows = table.choose(table.ideal_law())
+    assert table.parse_svh(table.svh(rows, "test")) == rows
+
+
+def test_svh_missing_state_fails():
+    text = table.svh(table.choose(table.ideal_law()), "test").replace("5'd7:", "5'd77:")
+    with pytest.raises(ValueError):
+        table.parse_svh(text)
 
 
 def test_compressive_law_moves_the_diagonal_down():
@@ -45,9 +64,9 @@ def test_quantisation_of_ideal_table_is_small():
 
 def test_short_law_fails():
     with pytest.raises(ValueError):
-        table.read_law(CASES / "gainlaw_short.csv")
+        table.read_laws(CASES / "gainlaw_short.csv")
 
 
 def test_missing_law_fails():
     with pytest.raises(OSError):
-        table.read_law(CASES / "no_such_law.csv")
+        table.read_laws(CASES / "no_such_law.csv")

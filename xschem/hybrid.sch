@@ -48,7 +48,8 @@ T {275 fF less wire load} -280 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -100 250 0 0 {name=C5 model=cap_cmim w=13.2e-6 l=13.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -100 220 0 0 {name=l17 lab=n2}
 C {lab_pin.sym} -100 280 0 0 {name=l18 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 100 250 0 0 {name=C6 model=cap_cmim w=13.2e-6 l=13.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 250 0 0 {name=C6 model=cap_cmim w=8.82e-6 l=8.82e-6 m=1 spiceprefix=X}
+T {less the buffer input, 145 fF} 120 260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 100 220 0 0 {name=l19 lab=n3}
 C {lab_pin.sym} 100 280 0 0 {name=l20 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 300 250 0 0 {name=C7 model=cap_cmim w=13.2e-6 l=13.2e-6 m=1 spiceprefix=X}

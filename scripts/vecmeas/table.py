@@ -1,6 +1,7 @@
 """Decoder magnitude table chosen from the VGA gain law."""
 
 import csv
+import re
 
 import numpy as np
 
@@ -14,19 +15,36 @@ def ideal_law():
     return {(sign, code): (1 - 2 * sign) * code / (CODES - 1) + 0j for sign in (0, 1) for code in range(CODES)}
 
 
-def read_law(path):
-    """Rows sign,code,gain_db,phase_deg for both signs and every code."""
-    law = {}
+def read_laws(path):
+    """I and Q laws from rows path,sign,code,gain_db,phase_deg of S21 at the macro output.
+
+    The Q path reaches the output through the hybrid's coupled arm, which adds -90 deg. Its law is
+    turned back by +90 deg here, so that both laws weigh the same way in combine().
+    """
+    laws = {"i": {}, "q": {}}
     with open(path, newline="") as handle:
-        for row in csv.DictReader(handle):
-            sign, code = int(row["sign"]), int(row["code"])
+        rows = csv.DictReader(line for line in handle if not line.startswith("#"))
+        for row in rows:
+            name, sign, code = row["path"], int(row["sign"]), int(row["code"])
             gain = 10 ** (float(row["gain_db"]) / 20) * np.exp(1j * np.radians(float(row["phase_deg"])))
-            if (sign, code) in law or sign not in (0, 1) or not 0 <= code < CODES or not np.isfinite(gain):
+            if name not in laws or (sign, code) in laws[name] or sign not in (0, 1) or not 0 <= code < CODES or not np.isfinite(gain):
                 raise ValueError(f"{path}: bad or repeated row {row}")
-            law[sign, code] = gain
-    if len(law) != 2 * CODES:
-        raise ValueError(f"{path}: {len(law)} of {2 * CODES} sign and code pairs")
-    return law
+            laws[name][sign, code] = gain if name == "i" else 1j * gain
+    for name, law in laws.items():
+        if len(law) != 2 * CODES:
+            raise ValueError(f"{path}: path {name} has {len(law)} of {2 * CODES} sign and code pairs")
+    return laws["i"], laws["q"]
+
+
+def parse_svh(text):
+    """The (sign_i, code_i, sign_q, code_q) rows of a generated table."""
+    rows = {}
+    for match in re.finditer(r"5'd(\d+): begin sign_i = 1'b([01]); code_i = 4'd(\d+); sign_q = 1'b([01]); code_q = 4'd(\d+); end", text):
+        state, *values = map(int, match.groups())
+        rows[state] = tuple(values)
+    if sorted(rows) != list(range(STATES)):
+        raise ValueError(f"the table holds states {sorted(rows)}, not 0 to {STATES - 1}")
+    return [rows[state] for state in range(STATES)]
 
 
 def combine(law_i, law_q, sign_i, code_i, sign_q, code_q):

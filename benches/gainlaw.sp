@@ -1,0 +1,64 @@
+* vecmod gain law: S21 at 28 GHz of the I path and the Q path alone, every code and sign
+.include common/supply.spice
+.include common/rf_ports.spice
+.include common/controls.spice
+.include ../spice/vecmod_analog.spice
+
+* DECODED WEIGHTS FROM THE TESTER
+.param si=0 sq=0 i0=0 i1=0 i2=0 i3=0 q0=0 q1=0 q2=0 q3=0
+Vsi ssi 0 {si*vdd}
+Vsq ssq 0 {sq*vdd}
+Vi0 si0 0 {i0*vdd}
+Vi1 si1 0 {i1*vdd}
+Vi2 si2 0 {i2*vdd}
+Vi3 si3 0 {i3*vdd}
+Vq0 sq0 0 {q0*vdd}
+Vq1 sq1 0 {q1*vdd}
+Vq2 sq2 0 {q2*vdd}
+Vq3 sq3 0 {q3*vdd}
+Rsi ssi sign_i 1k
+Rsq ssq sign_q 1k
+Ri0 si0 ci0 1k
+Ri1 si1 ci1 1k
+Ri2 si2 ci2 1k
+Ri3 si3 ci3 1k
+Rq0 sq0 cq0 1k
+Rq1 sq1 cq1 1k
+Rq2 sq2 cq2 1k
+Rq3 sq3 cq3 1k
+
+Xdut rfin rfout iref stby sign_i ci0 ci1 ci2 ci3 sign_q cq0 cq1 cq2 cq3 bal0 bal1 bal2 bal3 bal4
++ det_en sample strobe cmp_out vdd 0 vecmod_analog
+Ccmp_load cmp_out 0 5f
+
+.control
+shell rm -f gainlaw.txt
+foreach path i q
+  foreach sign 0 1
+    let code = 0
+    while code < 16
+      let bit0 = code - 2*floor(code/2)
+      let bit1 = floor(code/2) - 2*floor(code/4)
+      let bit2 = floor(code/4) - 2*floor(code/8)
+      let bit3 = floor(code/8)
+      alterparam s$path = $sign
+      alterparam {$path}0 = $&bit0
+      alterparam {$path}1 = $&bit1
+      alterparam {$path}2 = $&bit2
+      alterparam {$path}3 = $&bit3
+      reset
+      ac lin 1 28e9 28e9
+      let s21_re = real(v(rfout))
+      let s21_im = imag(v(rfout))
+      echo "$path $sign $&code $&s21_re $&s21_im" >> gainlaw.txt
+      let code = code + 1
+    end
+    alterparam s$path = 0
+  end
+  alterparam {$path}0 = 0
+  alterparam {$path}1 = 0
+  alterparam {$path}2 = 0
+  alterparam {$path}3 = 0
+end
+.endc
+.end
