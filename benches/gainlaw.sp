@@ -5,9 +5,11 @@
 .include ../spice/vecmod_analog.spice
 
 * DECODED WEIGHTS FROM THE TESTER
-.param si=0 sq=0 i0=0 i1=0 i2=0 i3=0 q0=0 q1=0 q2=0 q3=0
+.param si=0 sq=0 ei=0 eq=0 i0=0 i1=0 i2=0 i3=0 q0=0 q1=0 q2=0 q3=0
 Vsi ssi 0 {si*vdd}
 Vsq ssq 0 {sq*vdd}
+Vei sei 0 {ei*vdd}
+Veq seq 0 {eq*vdd}
 Vi0 si0 0 {i0*vdd}
 Vi1 si1 0 {i1*vdd}
 Vi2 si2 0 {i2*vdd}
@@ -18,6 +20,8 @@ Vq2 sq2 0 {q2*vdd}
 Vq3 sq3 0 {q3*vdd}
 Rsi ssi sign_i 1k
 Rsq ssq sign_q 1k
+Rei sei en_i 1k
+Req seq en_q 1k
 Ri0 si0 ci0 1k
 Ri1 si1 ci1 1k
 Ri2 si2 ci2 1k
@@ -27,7 +31,7 @@ Rq1 sq1 cq1 1k
 Rq2 sq2 cq2 1k
 Rq3 sq3 cq3 1k
 
-Xdut rfin rfout iref stby sign_i ci0 ci1 ci2 ci3 sign_q cq0 cq1 cq2 cq3 bal0 bal1 bal2 bal3 bal4
+Xdut rfin rfout iref stby sign_i en_i ci0 ci1 ci2 ci3 sign_q en_q cq0 cq1 cq2 cq3 bal0 bal1 bal2 bal3 bal4
 + det_en sample strobe cmp_out vdd 0 vecmod_analog
 Ccmp_load cmp_out 0 5f
 
@@ -41,7 +45,9 @@ foreach path i q
       let bit1 = floor(code/2) - 2*floor(code/4)
       let bit2 = floor(code/4) - 2*floor(code/8)
       let bit3 = floor(code/8)
+      let enable = code > 0
       alterparam s$path = $sign
+      alterparam e$path = $&enable
       alterparam {$path}0 = $&bit0
       alterparam {$path}1 = $&bit1
       alterparam {$path}2 = $&bit2
@@ -54,6 +60,7 @@ foreach path i q
       let code = code + 1
     end
     alterparam s$path = 0
+    alterparam e$path = 0
   end
   alterparam {$path}0 = 0
   alterparam {$path}1 = 0

@@ -1,9 +1,11 @@
-// Phase word to sign and magnitude for the I and Q weighting VGAs.
+// Phase word to sign, enable and magnitude for the I and Q weighting VGAs.
 module phase_decoder (
   input  logic [4:0] phase,
   output logic       sign_i,
+  output logic       en_i,    // I code nonzero
   output logic [3:0] code_i,
   output logic       sign_q,
+  output logic       en_q,    // Q code nonzero
   output logic [3:0] code_q
 );
 
@@ -11,5 +13,8 @@ module phase_decoder (
   always_comb begin
     `include "phase_table.svh"
   end
+
+  assign en_i = |code_i;
+  assign en_q = |code_q;
 
 endmodule

@@ -1,7 +1,7 @@
 * vecmod analog macro: path, bias and trim sensing, driven by decoded weights
 * Coils are the project's coil subcircuit, Q = 12 at 28 GHz.
 
-.subckt vecmod_analog rfin rfout iref stby sign_i ci0 ci1 ci2 ci3 sign_q cq0 cq1 cq2 cq3
+.subckt vecmod_analog rfin rfout iref stby sign_i en_i ci0 ci1 ci2 ci3 sign_q en_q cq0 cq1 cq2 cq3
 + bal0 bal1 bal2 bal3 bal4 det_en sample strobe cmp_out vdd vss
 
 * CONTROL BUFFERS

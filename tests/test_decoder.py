@@ -19,8 +19,11 @@ def run(sources, tmp_path, defines=()):
     subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "rtl"), *defines, "-o", str(binary),
                     str(ROOT / "tests/decoder_tb.sv"), *map(str, sources)], check=True)
     text = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True).stdout
-    rows = [tuple(int(x, 2) if i in (1, 3) else int(x) for i, x in enumerate(m.groups()))
-            for m in re.finditer(r"STATE (\d+) ([01xz]) (\d+) ([01xz]) (\d+)", text)]
+    rows = []
+    for match in re.finditer(r"STATE (\d+) ([01xz]) (\d+) ([01xz]) (\d+) ([01xz]) ([01xz])", text):
+        state, sign_i, code_i, sign_q, code_q, en_i, en_q = match.groups()
+        assert en_i == str(int(code_i != "0")) and en_q == str(int(code_q != "0")), match[0]
+        rows.append((int(state), int(sign_i), int(code_i), int(sign_q), int(code_q)))
     assert len(rows) == 32, text
     return rows
 
