@@ -5,8 +5,8 @@
 .include common/dut.spice
 .param dwell=5n
 .param rf_amp=0.02
-* RF transients need less than the default tolerance, and take hours with it
-.options reltol=1e-3
+* The configuration's gear at reltol 1e-4 costs three times the CPU on a 28 GHz record
+.options reltol=1e-3 method=trap
 
 .include common/phase_counter.spice
 

@@ -7,6 +7,8 @@
 
 .control
 shell rm -f states.txt balance.txt
+* vectors made after an analysis live in its plot and vanish with the next one
+let word = 0
 let state = 0
 while state < 32
   .include common/set_state.ctl

@@ -6,7 +6,7 @@
 .include common/dut.spice
 .param rf_amp=0.02
 .param stby_from=1 stby_to=0 stby_at=1n
-.options reltol=1e-3
+.options reltol=1e-3 method=trap
 
 .control
 shell rm -f wake.txt wake_states.txt

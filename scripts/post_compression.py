@@ -14,13 +14,15 @@ FREQUENCY = 28e9
 LOAD = 50.0
 STATES = (0, 4)
 START = 1e-9
+WINDOW_SAMPLES = 128
 
 
 def power_curve(time, source, out):
     """Available input power and output power in dBm, over windows of two periods."""
     _, vin = tone.demodulate(time, source, FREQUENCY)
     centres, vout = tone.demodulate(time, out, FREQUENCY)
-    keep = centres > START
+    # one point per window, so the ripple of sliding windows cannot make the input fall
+    keep = (centres > START) & (np.arange(centres.size) % WINDOW_SAMPLES == 0)
     pin = 10 * np.log10(np.abs(vin[keep]) ** 2 / (8 * LOAD) / 1e-3)
     pout = 10 * np.log10(np.abs(vout[keep]) ** 2 / (2 * LOAD) / 1e-3)
     return pin, pout

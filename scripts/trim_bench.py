@@ -36,6 +36,14 @@ def read_balance(path):
     return {(int(word), int(state)): re + 1j * im for word, state, re, im in data}
 
 
+def reach_ratio(low_db, imbalance_db, high_db):
+    """Reach of the balance word toward the side that cancels the imbalance, over the imbalance."""
+    if not low_db < imbalance_db < high_db:
+        return 0.0
+    reach = high_db - imbalance_db if imbalance_db < 0 else imbalance_db - low_db
+    return reach / max(abs(imbalance_db), 1e-3)
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     deck_path = build(folder)
@@ -56,6 +64,7 @@ def main():
     print(f"iq_quadrature_deg = {-np.angle(ratio[16], deg=True):.4f}")
     print(f"reach_word0_db = {20 * np.log10(abs(ratio[0])):.4f}")
     print(f"reach_word31_db = {20 * np.log10(abs(ratio[31])):.4f}")
+    print(f"reach_ratio = {reach_ratio(*(20 * np.log10(abs(ratio[word])) for word in (0, 16, 31))):.4f}")
 
 
 if __name__ == "__main__":

@@ -23,8 +23,8 @@ Xrbn vdd bn vss rppd w=2e-6 l=2.44e-6 m=1 b=0
 * WEIGHTING VGAS
 Xdaci iu_i ci0 ci1 ci2 ci3 idac_i vdd vss dac4
 Xdacq iu_q cq0 cq1 cq2 cq3 idac_q vdd vss dac4
-Xvgai bp bn vout_i idac_i sign_i ibf_i stby_int vdd vss vga
-Xvgaq bp bn vout_q idac_q sign_q ibf_q stby_int vdd vss vga
+Xvgai bp bn vout_i idac_i sign_i en_i ibf_i stby_int vdd vss vga
+Xvgaq bp bn vout_q idac_q sign_q en_q ibf_q stby_int vdd vss vga
 * coil and 44 ohm in series to VDD present about 47 ohm to each hybrid port
 Xlvi vout_i load_i coil l=150p
 Xrvi load_i vdd vss rppd w=6e-6 l=0.75e-6 m=1 b=0

@@ -91,3 +91,13 @@ def test_gainlaw_short_file_fails(tmp_path):
     (tmp_path / "gainlaw.txt").write_text("i 0 15 1 0\n")
     with pytest.raises(ValueError):
         post_gainlaw.write_csv(tmp_path / "gainlaw.txt", tmp_path / "gainlaw.csv", "test")
+
+
+def test_reach_ratio_picks_the_side_that_cancels():
+    import trim_bench
+    # Q 0.2 dB low: the words above mid must lift it, 0.6 dB of reach is 3 times the need
+    assert trim_bench.reach_ratio(-1.2, -0.2, 0.4) == pytest.approx(3.0)
+    # Q 0.4 dB high: the words below mid must lower it
+    assert trim_bench.reach_ratio(-1.2, 0.4, 1.0) == pytest.approx(4.0)
+    # the mid word outside the range reached is no reach at all
+    assert trim_bench.reach_ratio(-1.2, 1.5, 1.0) == 0.0

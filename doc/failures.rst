@@ -1,0 +1,90 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and the fix. Figures come from the
+block testbenches named in each entry, at typ_1p20V_27C unless a corner is given.
+
+Balun
+-----
+
+- **Mirror ratio.** A 4:1 emitter-area ratio gave 4:1 instead of the 24:1 that 0.6 mA from 25 uA
+  needs. A 2.4 kohm rsil in each reference emitter now sets the ratio, and its temperature
+  coefficient follows VT.
+- **Imbalance of 1.17 dB at slow_1p08V_85C** (``balun_ac``). The common-emitter base feed (3.2 kohm
+  and the standby PMOS) dropped more than the common-base feed. Both halves now have identical feeds,
+  with an always-on dummy PMOS in the common-base half, and 39 kohm beta compensation in both
+  references.
+- **Slow wake of the common-emitter half** (about 12 ns to recharge 0.34 pF from 25 uA). A PMOS
+  precharge now lifts the base and stops when an NMOS that senses the base turns on. A first
+  version sensed with an npn, which saturated, stole base current and tripped late with a 6.5x
+  current overshoot at fast_1p32V_m40C.
+
+Output buffer
+-------------
+
+- **Slow wake** (about 17 ns to recharge 0.6 pF and the hybrid's block from 100 uA). Same precharge
+  as the balun.
+- **Potential instability.** Two Nx=7 devices gave mu of 0.23 to 0.6 between 20 and 35 GHz
+  (``buffer_stab``) through the collector-base capacitance. Two Nx=4 devices at 0.5 mA per stripe
+  with a 25 ohm base resistor give mu of 1 or more at every corner, for 0.5 dB less gain.
+
+Weighting VGA and DAC
+---------------------
+
+- **Follower on the base line does not fit at 1.08 V.** An npn beta helper stacked on the reference
+  needs about 1.7 V. The base line is regulated by a PMOS driver sensed at the reference collector
+  instead.
+- **Base line lost regulation in standby** when its follower's sink fell to 5 %. The line is now
+  driven by a mirror and keeps a constant 27 uA load.
+- **Series line switches barely conducted** with their wells at VDD. One switch per pair with its
+  well on the line, driven by a NAND, replaced them.
+- **DAC steering switch dropped 0.36 V** and lost 25 % of the current at slow_1p08V_m40C. Its well
+  now sits on the slice drain, 12 um wide per unit.
+- **Overshoot saturated the reference transistor** and stalled recovery. A weak clamp
+  (0.15/1.5 um) limits it. A stronger clamp kept code 0 at -22.7 dB at fast_1p32V_m40C.
+- **Slow settling after a sign change or a change to code 0.** With the bases switched between the
+  line and a park level, a sign change at code 2 did not settle in 10 ns (``vga_sign``), and in the
+  tone testbench the output phase was still drifting 10 to 15 deg at the end of the 5 ns dwell after
+  every state where a VGA went to code 0 (28 of 32 steps in order). The pairs are now switched at
+  their emitters, so the bases never move, and the decoder gives each VGA an enable that is low at
+  code 0.
+
+Bias cell
+---------
+
+- **Wide PMOS collapsed.** A single PMOS finger much wider than 10 um gave 0.19 uA where 25 uA was
+  meant. Every device now uses fingers of 2 um or less.
+- **Weak-inversion mirrors 7 to 14 % off** with unequal VDS. Denser NMOS, and ratios set at typ.
+- **Bias wake of 24 ns.** The main slices' drains kicked the PMOS gate line. The PMOS length was cut
+  to 0.3 um and a 2.2 x 2.2 um capacitor from the inverted standby line cancels the kick.
+- **iu_q wake of 20 ns.** The balance DAC slices kicked the fine-step line. Each bit now steers
+  between the output and an internal diode (1.8 ns).
+- **Negative balance step from word 15 to 16 at slow_1p08V_m40C.** The bal4 slice moved onto the
+  fine-step line.
+- **Standby switches too resistive at 1.08 V.** Widened to 4 to 8 um.
+
+Detector and comparator
+-----------------------
+
+- **Envelope fell as RF rose** because the follower emitter rises with amplitude. The pair halves
+  were swapped.
+- **Detector gain of about 2** with a resistor-loaded pair. A mirror load at a 0.8 ratio gives about
+  12.
+- **Wrong decisions at 12 mV** because the latch kick reached the 25 kohm preamplifier outputs.
+  96 fF capacitors on those outputs absorb it.
+- **Held followed live by 28 %** through the preamplifier pair's capacitance. The input pair was
+  shrunk to 8/0.5 um, which leaves 11 %.
+- **Held did not settle at slow_1p08V_m40C** (-4.1 mV) through a 0.5 um switch. A 3 um switch with a
+  1.25 um dummy replaced it.
+
+Macro and testbenches
+---------------------
+
+- **Decoder table from a straight line.** Against the simulated gain law of the macro (codes 1 to 15
+  span 18 dB, not 23.5 dB) a table of round(15 cos) and round(15 sin) leaves 5.6 deg of RMS
+  quantisation error (``gainlaw`` run). The table is now chosen from that law, which leaves 1.4 deg.
+- **Compression sweep too slow.** Twenty-eight fixed-level transients took 14 CPU-minutes on
+  stand-in cells. One ramped tone per state replaces them.
+- **Tone testbench over its CPU budget.** Gear integration at reltol 1e-4 took 14 CPU-minutes for
+  the 160 ns record (5.3 s a nanosecond). The RF transients now run trapezoidal at reltol 1e-3 with a
+  4 ps step limit.
