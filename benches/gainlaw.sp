@@ -41,11 +41,12 @@ foreach path i q
   foreach sign 0 1
     let code = 0
     while code < 16
-      let bit0 = code - 2*floor(code/2)
-      let bit1 = floor(code/2) - 2*floor(code/4)
-      let bit2 = floor(code/4) - 2*floor(code/8)
-      let bit3 = floor(code/8)
       let enable = code > 0
+      let dac = code
+      let bit0 = dac - 2*floor(dac/2)
+      let bit1 = floor(dac/2) - 2*floor(dac/4)
+      let bit2 = floor(dac/4) - 2*floor(dac/8)
+      let bit3 = floor(dac/8)
       alterparam s$path = $sign
       alterparam e$path = $&enable
       alterparam {$path}0 = $&bit0

@@ -117,3 +117,85 @@ Second review
      - Total offset and hold error are budgeted at 3 mV over corners and mismatch, and the trim bench
        fails whenever the search returns TRIM_OK = 0.
      - *To come* with the SAR and the model (listed in ``signoff/pending``).
+
+Changes to the plan since the reviews
+-------------------------------------
+
+- **VGA pair selection.** The plan turns the unselected pair off by pulling its bases down. In the
+  first cut a sign change at code 2 did not settle within 10 ns, and after every state in which a
+  VGA went to code 0 the tone testbench still saw the phase drift 10 to 15 deg at the end of its 5 ns
+  dwell. Both bases of both pairs now stay on the base line, and each output transistor's emitter
+  returns to VSS through its own NMOS switch. The decoder gives each VGA an enable that is low at
+  code 0, and standby opens every switch, so the bases keep their bias through standby. The change
+  had its own review, below.
+- **Decoder ports.** The decoder has two more outputs, en_i and en_q (code nonzero).
+- **VGA helper bias.** The VGA does not use the bias cell's ibf outputs, because an npn follower on
+  the base line does not fit at 1.08 V. The base line is regulated by a PMOS driver instead.
+
+Review of the VGA change
+------------------------
+
+A reviewer outside the design read the specification, the plan and the change, and worked cases by
+hand. No circuit was simulated for the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - At code 0 the DAC feeds no current, so the base line loses its set point and drains (44 mV in
+       5 ns, 176 mV in 1 us). Leaving a long hold at state 0, 8, 16 or 24 needs 0.46 pC back at
+       about 50 uA, 8 to 10 ns of slew.
+     - serious
+     - While its enable is low the VGA steers a hold current of 42 uA, made from the bias cell's ibf
+       output, into its reference, so the line stays at its code-2 level. (Holding the DAC at a
+       nonzero code as well was tried and left the line too high, which the tone testbench showed as a
+       5 deg drift after states 8 and 16.)
+     - ``benches/blocks/vga_code.sp`` times 0 to 2 and 0 to 15. The tone testbench steps through
+       states 8, 16 and 24.
+   * - V2
+     - The line driver carries only base current, so the line loop's pole sits at 5 to 24 MHz on
+       2.6 pF, and settling to 0.5 dB would take 39 to 195 ns after a disturbance.
+     - serious
+     - A standing current in the line driver that does not depend on base current.
+     - Loop step of the line at codes 3 and 15, and the wake testbench at a code-3 state at 85 C.
+   * - V3
+     - The 5 % trickle leaves the line 73 to 105 mV low in standby, which takes 4 to 5.7 ns to restore
+       at a code-3 current.
+     - moderate
+     - In standby, cut the reference to a 1/20 slice so its current density and the line stay put.
+     - Wake testbench in a code-3 state, printing the line before and after STBY falls.
+   * - V4
+     - The reference npn's collector sits near 0.3 V, so its VCE is under the model's 0.4 V floor
+       except at 1.08 V and -40 C.
+     - moderate
+     - Level-shift the sense so the collector stays at 0.5 V or more at ff and 85 C.
+     - DC sweep at every corner printing the reference VCE.
+   * - V5
+     - The switch's Ron x C (about 1.1 ps) moves the VGA phase 0.7 deg (typ) to 1.6 deg (ss, 85 C)
+       between codes 15 and 3.
+     - minor
+     - Keep the switch at 0.3 of the degeneration or less, and carry the line in the phase budget.
+     - Gain law at every corner (``gainlaw`` testbench, ``table_quantisation`` row).
+   * - V6
+     - A reference switch of the same width as an output switch biases the mirror by -2 to -7 %.
+     - minor
+     - Scale the reference switch by the mirror ratio.
+     - DC ratio of output to DAC current at codes 3 and 15.
+   * - V7
+     - The off devices idle at pA to nA, where the npn13G2 self-heating can stall convergence in the
+       cold.
+     - minor
+     - A keep-alive of about 1 uA on each emitter node.
+     - Operating point in standby at -40 C.
+
+The reviewer found these sound: the off pair's junction voltages, RF leakage through the off pair at
+28 GHz (-44 dB of full scale or better), the switch resistance over corners against gm·RE, settling
+after a sign change with the enable high (about 1 ns), glitches when sign and enable change
+together, standby current (0.78 mA or less at 85 C), headroom at 1.08 V and -40 C, and the thermal
+tail.

@@ -2,10 +2,10 @@
 module phase_decoder (
   input  logic [4:0] phase,
   output logic       sign_i,
-  output logic       en_i,    // I code nonzero
+  output logic       en_i,    // I path on
   output logic [3:0] code_i,
   output logic       sign_q,
-  output logic       en_q,    // Q code nonzero
+  output logic       en_q,    // Q path on
   output logic [3:0] code_q
 );
 
@@ -13,8 +13,5 @@ module phase_decoder (
   always_comb begin
     `include "phase_table.svh"
   end
-
-  assign en_i = |code_i;
-  assign en_q = |code_q;
 
 endmodule

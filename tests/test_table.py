@@ -70,3 +70,9 @@ def test_short_law_fails():
 def test_missing_law_fails():
     with pytest.raises(OSError):
         table.read_laws(CASES / "no_such_law.csv")
+
+
+def test_enable_follows_the_code():
+    text = table.svh(table.choose(table.ideal_law()), "test").split("\n")
+    assert "en_i = 1'b0; code_i = 4'd0" in text[10]
+    assert "en_q = 1'b1; code_q = 4'd15" in text[10]

@@ -40,8 +40,8 @@ Xlp outp vdd coil l=300p
 Xln outn vdd coil l=300p
 Xdaci nii code code code code idaci vdd 0 dac4
 Xdacq niq code code code code idacq vdd 0 dac4
-Xvgai outp outn vgai idaci sign nfi stby vdd 0 vga
-Xvgaq outp outn vgaq idacq sign nfq stby vdd 0 vga
+Xvgai outp outn vgai idaci sign code nfi stby vdd 0 vga
+Xvgaq outp outn vgaq idacq sign code nfq stby vdd 0 vga
 Xli vgai vdd coil l=300p
 Xlq vgaq vdd coil l=300p
 Xbuf bufin bufout nbuf stby vdd 0 buffer

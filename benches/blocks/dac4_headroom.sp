@@ -30,7 +30,9 @@ xdt stby bt vddl vss sg13g2_buf_1
 * CELLS, IOUT SENSED BY A ZERO SOURCE
 xdac iunit code0 code1 code2 code3 iout vdd vss dac4
 viout iout idac 0
-xvga inp inn out idac sign ibf stby vdd vss vga
+ven en_s 0 {vdd}
+xde en en_s vddl vss sg13g2_buf_1
+xvga inp inn out idac sign en ibf stby vdd vss vga
 
 * TOP-LEVEL LOAD
 xl out mid coil l=150p

@@ -1,12 +1,12 @@
 * vga sign change with a 28 GHz tone, codes 2 and 15, with dac4 and bias stand-ins
 .param ts=4n
 
-* SUPPLY AND BIAS STAND-INS (ibf is left unused by the vga)
+* SUPPLY AND BIAS STAND-INS
 vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}
 vss vss 0 0
 iunit iunit 0 10u
-ribf ibf 0 1meg
+iibf ibf 0 25u
 
 * BALUN STAND-IN WITH A 10 MV TONE
 vsp sp 0 dc {vdd-0.3} sin({vdd-0.3} 5m 28e9 0 0 0)
@@ -16,23 +16,27 @@ rsn sn sn1 25
 xrip sp1 inp vss rppd w=1e-6 l=0.12e-6 m=1 b=0
 xrin sn1 inn vss rppd w=1e-6 l=0.12e-6 m=1 b=0
 
-* CONTROL BITS THROUGH KIT BUFFERS
+* CONTROL BITS THROUGH KIT CELLS
+* en is the decoder's OR of the code bits, so it is made here by a gate of the same depth as the bits.
 vb0 b0 0 {vdd}
 vb1 b1 0 {vdd}
 vb2 b2 0 {vdd}
 vb3 b3 0 {vdd}
+vbe be 0 {vdd}
 vbs bs 0 pwl(0 0 {ts-50p} 0 {ts} {vdd} {ts+10n-50p} {vdd} {ts+10n} 0)
 vbt bt 0 0
-xd0 code0 b0 vddl vss sg13g2_buf_1
-xd1 code1 b1 vddl vss sg13g2_buf_1
-xd2 code2 b2 vddl vss sg13g2_buf_1
-xd3 code3 b3 vddl vss sg13g2_buf_1
+vgo go 0 {vdd}
+xd0 code0 b0 go vddl vss sg13g2_and2_1
+xd1 code1 b1 go vddl vss sg13g2_and2_1
+xd2 code2 b2 go vddl vss sg13g2_and2_1
+xd3 code3 b3 go vddl vss sg13g2_and2_1
+xde en be go vddl vss sg13g2_and2_1
 xds sign bs vddl vss sg13g2_buf_1
 xdt stby bt vddl vss sg13g2_buf_1
 
 * CELLS
 xdac iunit code0 code1 code2 code3 idac vdd vss dac4
-xvga inp inn out idac sign ibf stby vdd vss vga
+xvga inp inn out idac sign en ibf stby vdd vss vga
 
 * TOP-LEVEL LOAD AND HYBRID PORT
 xl out mid coil l=150p
@@ -44,6 +48,7 @@ rp port 0 50
 let vsup = @vdd[dc]
 let ts = 4e-9
 let tstep = 1/(28e9*64)
+set worst = 0
 let run = 0
 while run < 2
   if run = 0
@@ -62,7 +67,7 @@ while run < 2
   save v(port) v(inp)
   tran $&tstep 24n 0 $&tstep
 
-  * demodulate port and input over one period of the tone
+  * demodulate port and input over each period of the tone
   linearize v(port) v(inp)
   let w = 2*pi*28e9*time
   let pc = v(port)*cos(w)
@@ -85,7 +90,7 @@ while run < 2
     let k = k + 1
   end
 
-  * settling after each edge against the last 2 ns before the next one
+  * settling after each edge to 0.5 dB and 2 deg of the last 2 ns before the next edge
   let edge = 0
   while edge < 2
     let kstart = floor((ts + edge*10e-9)/(n*tstep))
@@ -112,6 +117,9 @@ while run < 2
       let k = k + 1
     end
     let settle = 1e9*((last + 1)*n*tstep - ts - edge*10e-9)
+    if settle > $worst
+      set worst = "$&settle"
+    end
     if code = 2
       if edge = 0
         echo "sign_settle_ns_c2 = $&settle"
@@ -126,15 +134,26 @@ while run < 2
       if edge = 0
         echo "sign_settle_ns_c15 = $&settle"
         echo "gain_db_c15_sign1 = $&fdb"
+        echo "phase_deg_c15_sign1 = $&fph"
       else
         echo "sign_settle_ns_c15_back = $&settle"
         echo "gain_db_c15_sign0 = $&fdb"
+        echo "phase_deg_c15_sign0 = $&fph"
       end
     end
     let edge = edge + 1
   end
+  let k = 0
+  while k < np
+    let xdb = gdb[k]
+    let xph = gph[k]
+    let xt = 1e9*(k + 0.5)*n*tstep
+    echo "signcurve $&code $&xt $&xdb $&xph"
+    let k = k + 8
+  end
   destroy all
   let run = run + 1
 end
+echo "sign_settle_ns_max = $worst"
 .endc
 .end

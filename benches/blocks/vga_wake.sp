@@ -3,12 +3,11 @@
 
 * SUPPLY AND BIAS STAND-INS
 * The bias branches drop to 5 % in standby and come back within 1 ns of the release.
-* The vga leaves ibf unused.
 vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}
 vss vss 0 0
 iunit iunit 0 pwl(0 0.5u {tw} 0.5u {tw+1n} 10u)
-ribf ibf 0 1meg
+iibf ibf 0 pwl(0 1.25u {tw} 1.25u {tw+1n} 25u)
 
 * BALUN STAND-IN WITH A 10 MV TONE
 vsp sp 0 dc {vdd-0.3} sin({vdd-0.3} 5m 28e9 0 0 0)
@@ -18,23 +17,26 @@ rsn sn sn1 25
 xrip sp1 inp vss rppd w=1e-6 l=0.12e-6 m=1 b=0
 xrin sn1 inn vss rppd w=1e-6 l=0.12e-6 m=1 b=0
 
-* CONTROL BITS THROUGH KIT BUFFERS
+* CONTROL BITS THROUGH KIT CELLS
 vb0 b0 0 {vdd}
 vb1 b1 0 {vdd}
 vb2 b2 0 {vdd}
 vb3 b3 0 {vdd}
+vbe be 0 {vdd}
 vbs bs 0 0
 vbt bt 0 pwl(0 {vdd} {tw-50p} {vdd} {tw} 0)
-xd0 code0 b0 vddl vss sg13g2_buf_1
-xd1 code1 b1 vddl vss sg13g2_buf_1
-xd2 code2 b2 vddl vss sg13g2_buf_1
-xd3 code3 b3 vddl vss sg13g2_buf_1
+vgo go 0 {vdd}
+xd0 code0 b0 go vddl vss sg13g2_and2_1
+xd1 code1 b1 go vddl vss sg13g2_and2_1
+xd2 code2 b2 go vddl vss sg13g2_and2_1
+xd3 code3 b3 go vddl vss sg13g2_and2_1
+xde en be go vddl vss sg13g2_and2_1
 xds sign bs vddl vss sg13g2_buf_1
 xdt stby bt vddl vss sg13g2_buf_1
 
 * CELLS
 xdac iunit code0 code1 code2 code3 idac vdd vss dac4
-xvga inp inn out idac sign ibf stby vdd vss vga
+xvga inp inn out idac sign en ibf stby vdd vss vga
 
 * TOP-LEVEL LOAD AND HYBRID PORT
 xl out mid coil l=150p
@@ -61,7 +63,7 @@ while run < 2
   alter vb1 = c1 * vsup
   alter vb2 = c2 * vsup
   alter vb3 = c3 * vsup
-  save v(port) v(inp) v(iunit) v(xvga.line) i(vdd)
+  save v(port) v(inp) v(iunit) i(vdd)
   tran $&tstep 23n 0 $&tstep
 
   * supply current in standby and at the end, and gate line settling to 1 mV
@@ -137,7 +139,7 @@ while run < 2
     let xph = gph[k]
     let xt = 1e9*(k + 0.5)*n*tstep
     echo "wakecurve $&code $&xt $&xdb $&xph"
-    let k = k + 16
+    let k = k + 8
   end
   destroy all
   let run = run + 1
