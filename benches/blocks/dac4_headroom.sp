@@ -1,12 +1,12 @@
 * dac4 headroom and current ratios into the vga reference, balance word 31
 .param iu=12.6u
 
-* SUPPLY AND BIAS STAND-INS (ibf is left unused by the vga)
+* SUPPLY AND BIAS STAND-INS
 vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}
 vss vss 0 0
 iunit iunit 0 {iu}
-ribf ibf 0 1meg
+iibf ibf 0 25u
 
 * BALUN STAND-IN
 vsp sp 0 {vdd-0.3}
