@@ -48,6 +48,22 @@ Weighting VGA and DAC
   every state where a VGA went to code 0 (28 of 32 steps in order). The pairs are now switched at
   their emitters, so the bases never move, and the decoder gives each VGA an enable that is low at
   code 0.
+- **Base-line loop rang at code 2** (23 deg of phase margin) once all four bases sat on the line.
+  A resistor (3.1 kohm) in series with the 1.35 pF Miller capacitor restored the margin
+  (``vga_loop``). Moving the Miller capacitor around the line driver made the loop unstable.
+- **0 to 2 took 7.4 ns** because the line sagged while the DAC sat at code 0. While its enable is
+  low the VGA now steers a 42 uA hold current from ibf into its reference. A hold switched at its
+  source left an 18 fC tail, and a hold whose drain idled at VDD spiked at turn-on, so the hold
+  mirror now runs all the time and is steered by two PMOS that overlap by about 0.3 ns, because the
+  DAC turns on late.
+- **Hold codes in the decoder doubled the hold.** Holding the DAC of an off path at a small nonzero
+  code as well left the line too high, and the tone testbench showed a 6 deg drift over the dwell
+  after states 8 and 16. The decoder sends code 0 with the enable low.
+- **Sign change took 2.29 ns at slow_1p08V_m40C.** The switch drivers were too weak for 1.2 pF of
+  gates. The drivers are now 48/24 um after a 3/4.5 um NAND3.
+- **0 to 15 took 2.36 ns at slow_1p08V_m40C.** The 0.36 ns base RC needed four time constants for a
+  60 mV line step. The base resistors were cut to 400 ohm. 300 ohm dropped the code-15 phase margin
+  at fast_1p32V_m40C to 37 deg.
 
 Bias cell
 ---------
