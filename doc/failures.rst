@@ -104,3 +104,14 @@ Macro and testbenches
 - **Tone testbench over its CPU budget.** Gear integration at reltol 1e-4 took 14 CPU-minutes for
   the 160 ns record (5.3 s a nanosecond). The RF transients now run trapezoidal at reltol 1e-3 with a
   4 ps step limit.
+- **Operating point failed at slow_1p08V_m40C.** Dynamic gmin, true gmin and source stepping all
+  failed on the whole macro, and each attempt took minutes, so the states testbench at that corner
+  would have run for over an hour with no valid point. A bleed on the VGA's switched emitters did not
+  help. A 1 Tohm shunt from every node to ground (ngspice option rshunt, 1 pA at 1 V) lets the point
+  converge in seconds, and it is set for every simulation in the configuration.
+- **Wake-up over 20 ns, open.** After STBY falls the output sits near -26 dB until about 8 ns in
+  every state and then rises with a phase swing of about 25 deg, reaching 0.5 dB and 2 deg of final
+  at 21.4 ns at typ_1p20V_27C and 23.4 ns at slow_1p08V_m40C (``wake`` testbench). Since the shape
+  is the same in every state, a block common to all states sets it: the balun's common-emitter
+  half, whose loss unbalances the VGA drive, or the output buffer's bias (10.8 ns alone at block
+  level). The two are not yet separated, and the row stays open.

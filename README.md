@@ -24,7 +24,45 @@ and sleeps between TDD slots with only the balun's common-base stage and the bia
 
 ## Results
 
-RESULTS_TABLE
+The figures come from the schematic (every leaf cell as netlisted from xschem, no layout yet), from
+one `signoff run signoff/vecmod.toml` of commit 0770138 on 2026-12-20. Its last line was
+`SIGNOFF FAIL` only because the wake and table-quantisation rows were not yet on the list of open
+items; both now are. A dash is a row that this run did not measure at that corner.
+
+| Row | Limit | typ_1p20V_27C | slow_1p08V_m40C | slow_1p08V_85C | fast_1p32V_m40C | Status |
+|---|---|---|---|---|---|---|
+| states_in_order | 32 or more | 32 | 32 | 32 | 32 | met |
+| tone_in_order | 32 or more | 32 | – | – | – | met (typical only) |
+| s11_active (dB) | -8 or less | -31.6 | -30.0 | -17.9 | -17.5 | met |
+| s11_standby (dB) | -8 or less | -21.9 | -23.0 | -15.8 | -16.9 | met |
+| wake (ns) | 20 or less | 21.4 | 23.4 | 22.7 | 19.3 | missed, open |
+| standby_current at 85 C (mA) | 1 or less | 0.84 | 0.72 | 0.72 | 0.92 | met |
+| active_power (mW) | 24 or less | 12.5 | – | – | – | met (typical only) |
+| stability, least mu | 1 or more | 1.0009 | 1.0010 | 1.0010 | 1.0007 | met |
+| op1db (dBm), stretch | -8 or more | -1.4 | – | – | – | met (typical only) |
+| phase_rms_untrimmed (deg), reported | none | 1.96 | 1.83 | 2.19 | 3.92 | reported |
+| gain_rms_untrimmed (dB), reported | none | 0.29 | 0.41 | 0.43 | 0.30 | reported |
+| phase_rms, gain_rms, gain_worst, model_agreement | see the specification | – | – | – | – | open, need the model and its search |
+| logic and flow rows | see the specification | – | – | – | – | open, need the trim logic |
+
+The project adds rows of its own from the design review:
+
+| Row | Limit | typ_1p20V_27C | slow_1p08V_m40C | slow_1p08V_85C | fast_1p32V_m40C | Status |
+|---|---|---|---|---|---|---|
+| balance_reach | 1.5 or more | 9.4 | 3.8 | 9.7 | 5.5 | met |
+| table_quantisation (deg) | 0.8 or less | 1.08 | 1.53 | 1.87 | 2.28 | missed, open |
+| vga_headroom, least VCE (V) | 0.4 or more | 0.79 | – | – | – | met (typical only) |
+| hybrid_dc_isolation (uA) | 1 or less | 0 | – | – | – | met (typical only) |
+
+Other figures of the same run: the untrimmed worst state is 5.1 dB at typical, 2.3 dB at
+slow_1p08V_m40C, -3.3 dB at slow_1p08V_85C and 13.2 dB at fast_1p32V_m40C. The I-only to Q-only
+ratio before trim is -0.09 dB at typical and at most 0.21 dB off at any corner, with 87.2 to 91.7
+deg between them. The buffer runs at 3.9 mA and the least VGA output VCE over the 32 states is 0.79 V.
+
+Simulation cost at typical, one thread, measured in that run with seven others sharing the machine:
+the tone testbench took 16 minutes for its 160 ns record (about 6 s a simulated ns; 10.6 minutes
+alone in an earlier run), the wake testbench 13 minutes for five 28 ns records, and each testbench of
+32 AC operating points 3 to 6 minutes. The CI log prints every run's time.
 
 ## Ports
 
