@@ -104,6 +104,9 @@ Macro and testbenches
 - **Tone testbench over its CPU budget.** Gear integration at reltol 1e-4 took 14 CPU-minutes for
   the 160 ns record (5.3 s a nanosecond). The RF transients now run trapezoidal at reltol 1e-3 with a
   4 ps step limit.
+- **Trim testbench lost its loop variable.** A vector that the control script made after an analysis
+  lived in that analysis' plot and was gone after the next one, so the balance-word loop failed at
+  its second word. Every loop variable is now made before the first analysis.
 - **Operating point failed at slow_1p08V_m40C.** Dynamic gmin, true gmin and source stepping all
   failed on the whole macro, and each attempt took minutes, so the states testbench at that corner
   would have run for over an hour with no valid point. A bleed on the VGA's switched emitters did not

@@ -60,8 +60,7 @@ ratio before trim is -0.09 dB at typical and at most 0.21 dB off at any corner, 
 deg between them. The buffer runs at 3.9 mA and the least VGA output VCE over the 32 states is 0.79 V.
 
 Simulation cost at typical, one thread, measured in that run with seven others sharing the machine:
-the tone testbench took 16 minutes for its 160 ns record (about 6 s a simulated ns; 10.6 minutes
-alone in an earlier run), the wake testbench 13 minutes for five 28 ns records, and each testbench of
+the tone testbench took 16 minutes for its 160 ns record (about 6 s a simulated ns, over the plan's 10 CPU-minutes), the wake testbench 13 minutes for five 28 ns records, and each testbench of
 32 AC operating points 3 to 6 minutes. The CI log prints every run's time.
 
 ## Ports
