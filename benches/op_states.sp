@@ -12,12 +12,13 @@ let state = 0
 while state < 32
   .include common/set_state.ctl
   op
+  * the selected transistor by sign: pair A's in+ device or pair B's in- device
   let emit_i = v(xdut.xanalog.xvgai.eap)
-  if v(xdut.xanalog.xvgai.ebn) > emit_i
+  if v(xdut.sign_i) > v(vdd)/2
     let emit_i = v(xdut.xanalog.xvgai.ebn)
   end
   let emit_q = v(xdut.xanalog.xvgaq.eap)
-  if v(xdut.xanalog.xvgaq.ebn) > emit_q
+  if v(xdut.sign_q) > v(vdd)/2
     let emit_q = v(xdut.xanalog.xvgaq.ebn)
   end
   let vce_i = v(xdut.xanalog.vout_i) - emit_i

@@ -107,9 +107,11 @@ Second review
      - Waking into a state whose code is the smallest nonzero one, the base line is fed by a small
        DAC current and recharges in about 13 ns.
      - serious
-     - The cut bases are held from a source that does not depend on the code.
+     - The bases of both pairs now stay on the base line and the pairs are switched at their
+       emitters (see the changes below), and a code-0 path holds its line from ibf.
      - The wake bench includes states 1 and 17 (smallest Q code, both signs) and 7 and 9 (smallest
-       I code, both signs).
+       I code, both signs). They wake like every other state, but the wake row is still open for a
+       cause common to all states (listed in ``signoff/pending``).
    * - S3
      - A comparator offset of 4 mV moves the two searches 9 codes apart, so TRIM_OK rejects a good
        part, and the trim bench ignores TRIM_OK.

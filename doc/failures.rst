@@ -107,6 +107,12 @@ Macro and testbenches
 - **Trim testbench lost its loop variable.** A vector that the control script made after an analysis
   lived in that analysis' plot and was gone after the next one, so the balance-word loop failed at
   its second word. Every loop variable is now made before the first analysis.
+- **Compression input looked non-monotonic.** Sliding two-period windows left ripple that made the
+  measured input power fall in places, and the compression script refused the sweep. It now takes
+  one point per window.
+- **VGA headroom read the wrong device.** The operating-point testbench took the higher of the two
+  output emitters as the selected one, which after the change to emitter switching is the idle,
+  floating one. It now picks the device by the decoded sign.
 - **Operating point failed at slow_1p08V_m40C.** Dynamic gmin, true gmin and source stepping all
   failed on the whole macro, and each attempt took minutes, so the states testbench at that corner
   would have run for over an hour with no valid point. A bleed on the VGA's switched emitters did not

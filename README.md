@@ -51,13 +51,21 @@ The project adds rows of its own from the design review:
 |---|---|---|---|---|---|---|
 | balance_reach | 1.5 or more | 9.4 | 3.8 | 9.7 | 5.5 | met |
 | table_quantisation (deg) | 0.8 or less | 1.08 | 1.53 | 1.87 | 2.28 | missed, open |
-| vga_headroom, least VCE (V) | 0.4 or more | 0.79 | – | – | – | met (typical only) |
+| vga_headroom, least VCE (V) | 0.4 or more | 0.93 | – | – | – | met (typical only) |
 | hybrid_dc_isolation (uA) | 1 or less | 0 | – | – | – | met (typical only) |
 
 Other figures of the same run: the untrimmed worst state is 5.1 dB at typical, 2.3 dB at
 slow_1p08V_m40C, -3.3 dB at slow_1p08V_85C and 13.2 dB at fast_1p32V_m40C. The I-only to Q-only
 ratio before trim is -0.09 dB at typical and at most 0.21 dB off at any corner, with 87.2 to 91.7
-deg between them. The buffer runs at 3.9 mA and the least VGA output VCE over the 32 states is 0.79 V.
+deg between them. The buffer runs at 3.9 mA. The least VCE of a selected VGA output device over the 32 states is
+0.93 V, from `signoff sim signoff/vecmod.toml op --corner typ_1p20V_27C` after the operating-point
+testbench was corrected to pick the selected device (the whole run above read 0.79 V from the idle
+one).
+
+The tone, wake and compression testbenches integrate trapezoidally. The tone and wake records use
+steps of up to 4 ps, which warps a 28 GHz tone by about 4 %, so their figures are relative (step
+order, settling to the final value). Absolute gains and phases come from the AC testbenches, and the
+compression record uses 2 ps steps (about 1 %).
 
 Simulation cost at typical, one thread, measured in that run with seven others sharing the machine:
 the tone testbench took 16 minutes for its 160 ns record (about 6 s a simulated ns, over the plan's 10 CPU-minutes), the wake testbench 13 minutes for five 28 ns records, and each testbench of
