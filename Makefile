@@ -12,7 +12,7 @@ PYTHON ?= python3
 CONFIG := signoff/vecmod.toml
 CORNER ?= typ_1p20V_27C
 
-.PHONY: all netlist logic gainlaw table test check signoff typ clean
+.PHONY: all netlist logic gainlaw table test check signoff typ clean crossed
 
 all: netlist logic
 
@@ -60,3 +60,11 @@ clean:
 # the README's test command
 check: test
 	signoff run $(CONFIG)
+
+# crossed corners, outside CI; the table goes to build/crossed/table.txt
+CROSSED_JOBS ?= 4
+
+crossed: all
+	$(PYTHON) scripts/crossed.py config build/crossed/crossed.toml
+	$(PYTHON) scripts/crossed.py run build/crossed/crossed.toml $(CROSSED_JOBS)
+	$(PYTHON) scripts/crossed.py table build/crossed | tee build/crossed/table.txt

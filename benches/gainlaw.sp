@@ -2,71 +2,49 @@
 .include common/supply.spice
 .include common/rf_ports.spice
 .include common/controls.spice
-.include ../spice/vecmod_analog.spice
 
-* DECODED WEIGHTS FROM THE TESTER
-.param si=0 sq=0 ei=0 eq=0 i0=0 i1=0 i2=0 i3=0 q0=0 q1=0 q2=0 q3=0
-Vsi ssi 0 {si*vdd}
-Vsq ssq 0 {sq*vdd}
-Vei sei 0 {ei*vdd}
-Veq seq 0 {eq*vdd}
-Vi0 si0 0 {i0*vdd}
-Vi1 si1 0 {i1*vdd}
-Vi2 si2 0 {i2*vdd}
-Vi3 si3 0 {i3*vdd}
-Vq0 sq0 0 {q0*vdd}
-Vq1 sq1 0 {q1*vdd}
-Vq2 sq2 0 {q2*vdd}
-Vq3 sq3 0 {q3*vdd}
-Rsi ssi sign_i 1k
-Rsq ssq sign_q 1k
-Rei sei en_i 1k
-Req seq en_q 1k
-Ri0 si0 ci0 1k
-Ri1 si1 ci1 1k
-Ri2 si2 ci2 1k
-Ri3 si3 ci3 1k
-Rq0 sq0 cq0 1k
-Rq1 sq1 cq1 1k
-Rq2 sq2 cq2 1k
-Rq3 sq3 cq3 1k
-
-Xdut rfin rfout iref stby sign_i en_i ci0 ci1 ci2 ci3 sign_q en_q cq0 cq1 cq2 cq3 bal0 bal1 bal2 bal3 bal4
-+ det_en sample strobe cmp_out vdd 0 vecmod_analog
-Ccmp_load cmp_out 0 5f
+.include common/weights.spice
 
 .control
 shell rm -f gainlaw.txt
+* weights are altered at their sources, so no operating point needs a reset
+let vsup = @vdd[dc]
+let code = 0
+let vsign = 0
+let venable = 0
+let level0 = 0
+let level1 = 0
+let level2 = 0
+let level3 = 0
 foreach path i q
   foreach sign 0 1
     let code = 0
+    let vsign = vsup*$sign
+    alter vs$path dc = $&vsign
     while code < 16
-      let enable = code > 0
-      let dac = code
-      let bit0 = dac - 2*floor(dac/2)
-      let bit1 = floor(dac/2) - 2*floor(dac/4)
-      let bit2 = floor(dac/4) - 2*floor(dac/8)
-      let bit3 = floor(dac/8)
-      alterparam s$path = $sign
-      alterparam e$path = $&enable
-      alterparam {$path}0 = $&bit0
-      alterparam {$path}1 = $&bit1
-      alterparam {$path}2 = $&bit2
-      alterparam {$path}3 = $&bit3
-      reset
+      let venable = vsup*(code > 0)
+      let level0 = vsup*(code - 2*floor(code/2))
+      let level1 = vsup*(floor(code/2) - 2*floor(code/4))
+      let level2 = vsup*(floor(code/4) - 2*floor(code/8))
+      let level3 = vsup*floor(code/8)
+      alter ve$path dc = $&venable
+      alter v{$path}0 dc = $&level0
+      alter v{$path}1 dc = $&level1
+      alter v{$path}2 dc = $&level2
+      alter v{$path}3 dc = $&level3
       ac lin 1 28e9 28e9
       let s21_re = real(v(rfout))
       let s21_im = imag(v(rfout))
       echo "$path $sign $&code $&s21_re $&s21_im" >> gainlaw.txt
       let code = code + 1
     end
-    alterparam s$path = 0
-    alterparam e$path = 0
+    alter vs$path dc = 0
+    alter ve$path dc = 0
   end
-  alterparam {$path}0 = 0
-  alterparam {$path}1 = 0
-  alterparam {$path}2 = 0
-  alterparam {$path}3 = 0
+  alter v{$path}0 dc = 0
+  alter v{$path}1 dc = 0
+  alter v{$path}2 dc = 0
+  alter v{$path}3 dc = 0
 end
 .endc
 .end

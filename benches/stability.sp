@@ -1,4 +1,5 @@
 * vecmod stability: two-port S-parameters from 0.1 to 100 GHz, every state and standby
+* 250 points a decade keep the grid under 0.5 GHz up to 50 GHz
 .include common/supply.spice
 .include common/controls.spice
 .include common/phase_static.spice
@@ -24,13 +25,13 @@ while state < 33
   end
   alter vport1 acmag = 2
   alter vport2 acmag = 0
-  ac dec 10 1e8 1e11
+  ac dec 250 1e8 1e11
   let s11 = v(rfin) - 1
   let s21 = v(rfout)
   wrdata forward.txt s11 s21
   alter vport1 acmag = 0
   alter vport2 acmag = 2
-  ac dec 10 1e8 1e11
+  ac dec 250 1e8 1e11
   let s12 = v(rfin)
   let s22 = v(rfout) - 1
   wrdata reverse.txt s12 s22

@@ -7,14 +7,4 @@
 .param rf_amp=0.02
 * The configuration's gear at reltol 1e-4 costs three times the CPU on a 28 GHz record
 .options reltol=1e-3 method=trap
-
-.include common/phase_counter.spice
-
-.control
-shell rm -f tone.txt
-save rfout
-tran 1p 160n 0 4p
-let out = v(rfout)
-wrdata tone.txt out
-.endc
 .end

@@ -1,4 +1,4 @@
-* vecmod trim, transistor part: 32 states at mid balance word, I-only and Q-only at words 0, 16 and 31
+* vecmod trim, transistor part: 32 states at mid word, reach at words 0 and 31, bisected word and its 32 states
 .include common/supply.spice
 .include common/rf_ports.spice
 .include common/controls.spice
@@ -6,10 +6,18 @@
 .include common/dut.spice
 
 .control
-shell rm -f states.txt balance.txt
+shell rm -f states.txt balance.txt bisect.txt states_bisect.txt
 * vectors made after an analysis live in its plot and vanish with the next one
-let word = 0
 let state = 0
+let balance = 16
+let word = 0
+let weight = 16
+let trial = 0
+let gain_i = 0
+let gain_q = 0
+
+* UNTRIMMED, MID WORD
+.include common/set_word.ctl
 while state < 32
   .include common/set_state.ctl
   ac lin 1 28e9 28e9
@@ -20,26 +28,52 @@ while state < 32
 end
 
 * BALANCE REACH
-foreach word 0 16 31
-  let word = $word
-  let bit0 = word - 2*floor(word/2)
-  let bit1 = floor(word/2) - 2*floor(word/4)
-  let bit2 = floor(word/4) - 2*floor(word/8)
-  let bit3 = floor(word/8) - 2*floor(word/16)
-  let bit4 = floor(word/16)
-  alterparam b0 = $&bit0
-  alterparam b1 = $&bit1
-  alterparam b2 = $&bit2
-  alterparam b3 = $&bit3
-  alterparam b4 = $&bit4
-  foreach state 0 8
-    let state = $state
+foreach reach 0 16 31
+  let balance = $reach
+  .include common/set_word.ctl
+  foreach only 0 8
+    let state = $only
     .include common/set_state.ctl
     ac lin 1 28e9 28e9
     let s21_re = real(v(rfout))
     let s21_im = imag(v(rfout))
-    echo "$&word $&state $&s21_re $&s21_im" >> balance.txt
+    echo "$&balance $&state $&s21_re $&s21_im" >> balance.txt
   end
 end
+
+* BISECTION ON THE I-ONLY AND Q-ONLY GAINS
+* A bit stays set while the Q-only gain is still under the I-only gain.
+while weight >= 1
+  let trial = word + weight
+  let balance = trial
+  .include common/set_word.ctl
+  let state = 0
+  .include common/set_state.ctl
+  ac lin 1 28e9 28e9
+  let gain_i = abs(v(rfout))
+  let state = 8
+  .include common/set_state.ctl
+  ac lin 1 28e9 28e9
+  let gain_q = abs(v(rfout))
+  echo "$&trial $&gain_i $&gain_q" >> bisect.txt
+  if gain_q < gain_i
+    let word = trial
+  end
+  let weight = floor(weight/2)
+end
+
+* STATES AT THE BISECTED WORD
+let balance = word
+.include common/set_word.ctl
+let state = 0
+while state < 32
+  .include common/set_state.ctl
+  ac lin 1 28e9 28e9
+  let s21_re = real(v(rfout))
+  let s21_im = imag(v(rfout))
+  echo "$&state $&s21_re $&s21_im" >> states_bisect.txt
+  let state = state + 1
+end
+echo "balance_word_bisect = $&word"
 .endc
 .end

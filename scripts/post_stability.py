@@ -11,6 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from vecmeas import rf, wave  # noqa: E402
 
 RUNS = 33
+GRID = (10e9, 50e9, 0.5e9)
+BAND = (26.5e9, 29.5e9)
 
 
 def main():
@@ -23,11 +25,18 @@ def main():
     if not np.all(np.isfinite(mu)):
         raise SystemExit("mu is not finite")
     frequency = forward["x"].reshape(RUNS, -1)[0]
+    rf.check_grid(frequency, *GRID)
+
     worst = np.unravel_index(np.argmin(mu), mu.shape)
+    band = (frequency >= BAND[0]) & (frequency <= BAND[1])
+    worst_band = np.unravel_index(np.argmin(mu[:, band]), mu[:, band].shape)
     print(f"mu_min = {mu.min():.4f}")
     print(f"mu_min_standby = {mu[-1].min():.4f}")
     print(f"mu_min_state = {worst[0]}")
     print(f"mu_min_ghz = {frequency[worst[1]] / 1e9:.3f}")
+    print(f"mu_min_band = {mu[:, band].min():.4f}")
+    print(f"mu_min_band_ghz = {frequency[band][worst_band[1]] / 1e9:.3f}")
+    print(f"grid_step_max_ghz = {rf.grid_step_max(frequency, *GRID[:2]) / 1e9:.4f}")
 
 
 if __name__ == "__main__":

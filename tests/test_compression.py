@@ -38,3 +38,11 @@ def test_garbled_sweep_fails():
         compression.op1db_dbm([0, -1, -2], [10, 9, 8])
     with pytest.raises(ValueError):
         compression.op1db_dbm([-3, -2, -1], [7, np.nan, 8])
+
+
+def test_coarse_steps_still_find_the_knee():
+    pin = np.arange(-40.0, 5.0, 1.0)
+    x = np.sqrt(10 ** 0.2 - 1)
+    expected = 10 * np.log10(x) - 1.0
+    assert compression.op1db_dbm(pin, soft_limiter(pin, 10.0, 0.0)) == pytest.approx(expected, abs=0.05)
+    assert compression.op1db_dbm(pin + 0.5, soft_limiter(pin + 0.5, 10.0, 0.0)) == pytest.approx(expected, abs=0.05)

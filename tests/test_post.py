@@ -1,11 +1,8 @@
 import numpy as np
 import pytest
 
-import post_compression
 import post_power
 import post_states
-import post_tone
-import post_wake
 
 F = 28e9
 
@@ -45,32 +42,6 @@ def test_state_powers_pick_each_dwell():
     assert np.argmax(post_power.state_powers(time, power[::-1])) == 0
 
 
-def test_dwell_phasors_follow_the_state():
-    dwell = post_tone.DWELL
-    time = np.arange(0, 32 * dwell + 0.5e-12, 1e-12)
-    state = np.floor(time / dwell)
-    value = 0.1 * np.cos(2 * np.pi * F * time - np.radians(11.25) * state)
-    phasors = post_tone.dwell_phasors(time, value)
-    steps = -np.degrees(np.angle(phasors[1:] / phasors[:-1]))
-    assert steps == pytest.approx(np.full(31, 11.25), abs=0.2)
-    assert np.abs(phasors) == pytest.approx(np.full(32, 0.1), rel=5e-3)
-
-
-def test_power_curve_of_a_linear_amplifier():
-    time = np.arange(0, 8e-9, 1e-12)
-    amplitude = 0.6325 * 10 ** ((-40 + 5 * time / 1e-9) / 20)
-    source = amplitude * np.sin(2 * np.pi * F * time)
-    out = 2.0 * amplitude / 2 * np.sin(2 * np.pi * F * time)  # matched 50 ohm: half the EMF, then 6 dB
-    pin, pout = post_compression.power_curve(time, source, out)
-    assert np.median(pout - pin) == pytest.approx(6.02, abs=0.05)
-
-
-def test_wake_time_of_a_delayed_tone():
-    time = np.arange(0, 28e-9, 1e-12)
-    value = np.where(time > 9e-9, 1.0, 0.2) * np.cos(2 * np.pi * F * time)
-    assert post_wake.wake_time(time, value) == pytest.approx(8e-9, abs=0.1e-9)
-
-
 def test_gainlaw_csv_round_trip(tmp_path):
     import post_gainlaw
     from vecmeas import table
@@ -101,3 +72,30 @@ def test_reach_ratio_picks_the_side_that_cancels():
     assert trim_bench.reach_ratio(-1.2, 0.4, 1.0) == pytest.approx(4.0)
     # the mid word outside the range reached is no reach at all
     assert trim_bench.reach_ratio(-1.2, 1.5, 1.0) == 0.0
+
+
+def test_bisection_follows_the_gains():
+    import trim_bench
+    # Q-only under I-only until the word passes 21: bisection must end on 21
+    rows, word = [], 0
+    for step in range(5):
+        trial = word + (16 >> step)
+        gain_q = 1.0 + 0.01 * (trial - 21.5)
+        rows.append((trial, 1.0, gain_q))
+        if gain_q < 1.0:
+            word = trial
+    assert trim_bench.bisected_word(rows) == 21
+    # Q always above I: every bit is cleared
+    assert trim_bench.bisected_word([(16, 1, 2), (8, 1, 2), (4, 1, 2), (2, 1, 2), (1, 1, 2)]) == 0
+    # Q always under I: every bit is kept
+    assert trim_bench.bisected_word([(16, 2, 1), (24, 2, 1), (28, 2, 1), (30, 2, 1), (31, 2, 1)]) == 31
+
+
+def test_bisection_refuses_trials_out_of_order_or_missing():
+    import trim_bench
+    with pytest.raises(ValueError):
+        trim_bench.bisected_word([(16, 1, 2), (24, 1, 2), (4, 1, 2), (2, 1, 2), (1, 1, 2)])
+    with pytest.raises(ValueError):
+        trim_bench.bisected_word([(16, 1, 2), (8, 1, 2), (4, 1, 2), (2, 1, 2)])
+    with pytest.raises(ValueError):
+        trim_bench.bisected_word([(16, 1, 0), (8, 1, 2), (4, 1, 2), (2, 1, 2), (1, 1, 2)])

@@ -45,3 +45,22 @@ def test_mu_min_picks_lowest_in_either_order():
 def test_mu_fails_on_shape_mismatch():
     with pytest.raises(ValueError):
         rf.mu_min([0.1, 0.2], [0.0], [1.0], [0.1])
+
+
+def test_grid_step_of_a_log_sweep():
+    frequency = np.logspace(8, 11, 751)
+    # 250 points a decade: the widest step up to 50 GHz is 50 GHz x (10^(1/250) - 1)
+    assert rf.grid_step_max(frequency, 10e9, 50e9) == pytest.approx(50e9 * (10 ** (1 / 250) - 1), rel=2e-2)
+    rf.check_grid(frequency, 10e9, 50e9, 0.5e9)
+
+
+def test_grid_of_ten_a_decade_is_refused():
+    with pytest.raises(ValueError):
+        rf.check_grid(np.logspace(8, 11, 31), 10e9, 50e9, 0.5e9)
+
+
+def test_grid_short_of_the_range_is_refused():
+    with pytest.raises(ValueError):
+        rf.grid_step_max(np.linspace(10e9, 40e9, 301), 10e9, 50e9)
+    with pytest.raises(ValueError):
+        rf.grid_step_max(np.array([20e9, 10e9]), 10e9, 50e9)

@@ -56,3 +56,11 @@ def steps_in_order(gains, most_deg=2 * STEP_DEG):
     """Steps whose lag grows by more than 0 and at most 22.5 deg."""
     steps = lag_steps_deg(gains)
     return int(np.count_nonzero((steps > 0.0) & (steps <= most_deg)))
+
+
+def path_steps_deg(gains):
+    """Growth of the lag from each state of a sequence to the next, without wrapping round."""
+    values = np.asarray(gains, dtype=complex)
+    if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)) or np.any(values == 0):
+        raise ValueError("need two or more finite, nonzero gains")
+    return wrap(-np.angle(values[1:] / values[:-1], deg=True))

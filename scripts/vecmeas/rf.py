@@ -25,3 +25,22 @@ def mu_min(s11, s12, s21, s22):
     if not np.all(np.isfinite(values)):
         raise ValueError("mu is not finite")
     return float(np.min(values))
+
+
+def grid_step_max(frequency, low, high):
+    """Widest step of a frequency sweep between low and high, its end points included."""
+    frequency = np.asarray(frequency, dtype=float)
+    if frequency.size < 2 or np.any(np.diff(frequency) <= 0):
+        raise ValueError("frequencies must rise")
+    if frequency[0] > low or frequency[-1] < high:
+        raise ValueError("sweep does not span the grid's range")
+    first = np.searchsorted(frequency, low, side="right") - 1
+    last = np.searchsorted(frequency, high, side="left")
+    return float(np.max(np.diff(frequency[first:last + 1])))
+
+
+def check_grid(frequency, low, high, step):
+    """Refuse a sweep whose step between low and high is wider than step."""
+    widest = grid_step_max(frequency, low, high)
+    if widest > step:
+        raise ValueError(f"sweep step {widest / 1e9:.3f} GHz between {low / 1e9:g} and {high / 1e9:g} GHz")

@@ -60,3 +60,16 @@ def settling_time(centres, phasor, start, final_window, amplitude_db=0.5, phase_
     if last + 1 >= centres.size or centres[last + 1] >= centres[-1] - final_window:
         raise ValueError("not settled before the final window")
     return float(centres[last + 1] - start)
+
+
+def final_drift(centres, phasor, final_window):
+    """Change of amplitude (dB) and phase (deg) from the first to the second half of the final window."""
+    centres = np.asarray(centres, dtype=float)
+    phasor = np.asarray(phasor, dtype=complex)
+    middle = centres[-1] - final_window / 2
+    early = phasor[(centres >= centres[-1] - final_window) & (centres < middle)]
+    late = phasor[centres >= middle]
+    if early.size == 0 or late.size == 0:
+        raise ValueError("final window holds no samples")
+    ratio = np.mean(late) / np.mean(early)
+    return float(20.0 * np.log10(np.abs(ratio))), float(np.angle(ratio, deg=True))

@@ -1,0 +1,11 @@
+let vsup = @vdd[dc]
+let level0 = vsup*(balance - 2*floor(balance/2))
+let level1 = vsup*(floor(balance/2) - 2*floor(balance/4))
+let level2 = vsup*(floor(balance/4) - 2*floor(balance/8))
+let level3 = vsup*(floor(balance/8) - 2*floor(balance/16))
+let level4 = vsup*floor(balance/16)
+alter vb0 dc = $&level0
+alter vb1 dc = $&level1
+alter vb2 dc = $&level2
+alter vb3 dc = $&level3
+alter vb4 dc = $&level4
