@@ -11,6 +11,7 @@ shell rm -f gainlaw.txt
 let vsup = @vdd[dc]
 let code = 0
 let vsign = 0
+let enable = 0
 let venable = 0
 let level0 = 0
 let level1 = 0
@@ -22,7 +23,8 @@ foreach path i q
     let vsign = vsup*$sign
     alter vs$path dc = $&vsign
     while code < 16
-      let venable = vsup*(code > 0)
+      let enable = code > 0
+      let venable = vsup*enable
       let level0 = vsup*(code - 2*floor(code/2))
       let level1 = vsup*(floor(code/2) - 2*floor(code/4))
       let level2 = vsup*(floor(code/4) - 2*floor(code/8))
