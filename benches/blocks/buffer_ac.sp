@@ -5,12 +5,12 @@
 Vh src 0 dc 0 ac 2
 Rh src h3 50
 Lh h3 0 260p
-Xblock h3 block cap_cmim w=26e-6 l=26e-6 m=1
-Vsense block in 0
+Vsense h3 in 0
 
 * BUFFER AND OUTPUT NETWORK
 Vdd vdd 0 {vdd}
-Ib vdd ib 100u
+* reference follows absolute temperature, as the bias cell gives it
+Bib vdd ib i = 100u*(temper+273.15)/300.15
 Vstby stby 0 0
 Xdut in out ib stby vdd 0 buffer
 Xlo vdd out coil l=250p

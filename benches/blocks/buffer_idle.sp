@@ -6,15 +6,16 @@ Vcell vdd vdd_cell 0
 Vload vdd vdd_load 0
 Vlogic vdd_logic 0 {vdd}
 
-* STANDBY RELEASED AT 20 NS, BIAS BRANCH RAMPS IN 2 NS
+* STANDBY RELEASED AT 20 NS, BIAS BRANCH RAMPS IN 2 NS FROM ITS 5 % TRICKLE
 Vstby stby_d 0 pwl(0 {vdd} 20n {vdd} 20.05n 0)
 Xbuf stby stby_d vdd_logic 0 sg13g2_buf_2
-Ib vdd_cell ib pwl(0 5u 20n 5u 22n 100u)
+Vramp ramp 0 pwl(0 0 20n 0 22n 1)
+Bib vdd_cell ib i = 100u*(temper+273.15)/300.15*(0.05 + 0.95*v(ramp))
 
 * HYBRID PORT AND OUTPUT NETWORK
 Rh h3 0 50
 Lh h3 0 260p
-Xblock h3 in cap_cmim w=26e-6 l=26e-6 m=1
+Vsense h3 in 0
 Xdut in out ib stby vdd_cell 0 buffer
 Xlo vdd_load out coil l=250p
 Xco out rfout cap_cmim w=7e-6 l=7e-6 m=1

@@ -5,11 +5,11 @@
 Vh src 0 dc 0 sin(0 {amp} 28e9)
 Rh src h3 50
 Lh h3 0 260p
-Xblock h3 in cap_cmim w=26e-6 l=26e-6 m=1
+Vsense h3 in 0
 
 * BUFFER AND OUTPUT NETWORK
 Vdd vdd 0 {vdd}
-Ib vdd ib 100u
+Bib vdd ib i = 100u*(temper+273.15)/300.15
 Vstby stby 0 0
 Xdut in out ib stby vdd 0 buffer
 Xlo vdd out coil l=250p

@@ -1,15 +1,15 @@
-* buffer: two-port stability from 0.1 to 100 GHz, ports at the hybrid DC block and RFOUT
+* buffer: two-port stability from 0.1 to 100 GHz, ports at the buffer input and RFOUT
 
 * PORTS
 V1 src1 0 dc 0 ac 2
 R1 src1 p1 50
-Xblock p1 in cap_cmim w=26e-6 l=26e-6 m=1
+Vsense p1 in 0
 V2 src2 0 dc 0 ac 0
 R2 src2 rfout 50
 
 * BUFFER AND OUTPUT NETWORK
 Vdd vdd 0 {vdd}
-Ib vdd ib 100u
+Bib vdd ib i = 100u*(temper+273.15)/300.15
 Vstby stby 0 0
 Xdut in out ib stby vdd 0 buffer
 Xlo vdd out coil l=250p
