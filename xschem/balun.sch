@@ -158,7 +158,7 @@ C {lab_pin.sym} 80 2000 0 0 {name=l40 lab=ref_ce}
 C {lab_pin.sym} 120 2000 0 0 {name=l41 lab=vss}
 T {same as Q2a} 150 1980 0 0 0.2 0.2 {}
 N 120 2030 120 2060 {}
-C {sg13g2_pr/rsil.sym} 120 2090 0 0 {name=R7a w=0.5e-6 l=880e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 120 2090 0 0 {name=R7a w=0.5e-6 l=914e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 T {same as R3a} 150 2070 0 0 0.2 0.2 {}
 N 120 2120 120 2160 {}
 C {sg13g2_pr/npn13G2.sym} 600 2000 0 0 {name=Q4b model=npn13G2 spiceprefix=X Nx=1}
@@ -167,7 +167,7 @@ C {lab_pin.sym} 580 2000 0 0 {name=l43 lab=ref_ce}
 C {lab_pin.sym} 620 2000 0 0 {name=l44 lab=vss}
 T {same as Q2a} 650 1980 0 0 0.2 0.2 {}
 N 620 2030 620 2060 {}
-C {sg13g2_pr/rsil.sym} 620 2090 0 0 {name=R7b w=0.5e-6 l=880e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 620 2090 0 0 {name=R7b w=0.5e-6 l=914e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 T {same as R3a} 650 2070 0 0 0.2 0.2 {}
 N 620 2120 620 2160 {}
 N 120 2160 620 2160 {}
@@ -178,7 +178,7 @@ C {lab_pin.sym} 1100 1970 0 0 {name=l46 lab=ib_ce}
 C {lab_pin.sym} 1100 2030 0 0 {name=l47 lab=ref_ce}
 T {14k, 24 times R6 so beta cancels} 1060 2050 0 0 0.2 0.2 {}
 N 1000 2160 1000 2190 {}
-C {sg13g2_pr/rppd.sym} 1000 2220 0 0 {name=R9 w=0.5e-6 l=345e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 2220 0 0 {name=R9 w=0.5e-6 l=350e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 2250 0 0 {name=l48 lab=vss}
 T {180k, holds the base at its active level in standby} 1030 2200 0 0 0.2 0.2 {}
 N 1000 2160 1400 2160 {}
