@@ -18,12 +18,43 @@ Balun
   precharge now lifts the base and stops when an NMOS that senses the base turns on. A first
   version sensed with an npn, which saturated, stole base current and tripped late with a 6.5x
   current overshoot at fast_1p32V_m40C.
+- **Common-emitter half still set the macro wake.** With its base fed through a standby switch and
+  grounded in standby, the precharge left the last few hundred millivolts to the base RC. With the
+  new output buffer in place the macro still took 11.6 ns at slow_1p08V_m40C, sitting near -26 dB
+  for 3 ns after STBY fell (``wake``, state 20), against 5.7 ns once the balun was changed. The half is now cut at its emitters by a 32 um NMOS and its base network
+  stays biased, so the precharge is gone. In standby the reference trickle would drop the base by
+  about 220 mV, so a 180 kohm rppd in the reference emitter, shorted by an NMOS when active, holds
+  it. Because rppd does not follow VT as the rsil reference resistors do, the hold is off by -44 mV
+  at slow_1p08V_85C to +38 mV at slow_1p08V_m40C (``balun_hold``).
+- **Mirror mismatch.** The Nx=4 output devices had no emitter degeneration against an Nx=1
+  reference with 60 mV, which left an imbalance sigma of 1.26 dB and 2.1 deg over 8 mismatch
+  samples (``balun_mismatch`` at typ_1p20V_27C, with linear VGA loads so that only the balun and its
+  loads vary). Each output device is now two Nx=2 instances with 80 mV on their own RF-bypassed
+  emitter resistors, and each reference two Nx=1 instances with 145 mV, which gives 0.16 dB and
+  1.1 deg. Four Nx=1 instances or one Nx=4 instance came out worse over the same samples (0.31 and
+  0.41 dB).
+- **Drop limited by headroom.** At slow_1p08V_m40C the bias cell's PMOS outputs keep only 0.15 to
+  0.16 V with the 80 mV drops and already deliver 19.6 to 20.3 uA instead of 25 uA
+  (``balun_headroom``), so 150 mV does not fit.
 
 Output buffer
 -------------
 
 - **Slow wake** (about 17 ns to recharge 0.6 pF and the hybrid's block from 100 uA). Same precharge
   as the balun.
+- **Wake still over 20 ns with the precharge.** The standby pull-down grounded the base network, so
+  at every wake the hybrid's 3 pF output block and the 0.6 pF bias capacitor recharged through the
+  reference, about 800 ohm with its emitter resistor. The output sat at -26 dB for 4 to 8 ns and
+  settled with a 3 ns time constant, 21.3 ns at typ_1p20V_27C (``wake``, state 20). The stage is now
+  cut at its emitters by a 320 um NMOS, the base network stays on the reference trickle, and the
+  hybrid's output block is replaced by a 1.2 pF capacitor between a 80 ohm termination to VSS and
+  the base network. The macro wakes in 5.6 ns at typ_1p20V_27C and 5.7 ns at slow_1p08V_m40C
+  (``wake``, state 20).
+- **Coupling capacitor against wake and gain.** A 1 pF capacitor lost 0.7 dB against the old
+  input (9.55 dB, ``buffer_ac``), and a larger one recharges more slowly through the reference.
+  1.2 pF fed through 200 ohm, with the termination raised to 80 ohm and the stage at 4.7 mA, gives
+  10.45 dB (``buffer_ac``) and settles the collector current in 8.2 ns from STBY with the reference
+  ramping over 2 ns (``buffer_idle``).
 - **Potential instability.** Two Nx=7 devices gave mu of 0.23 to 0.6 between 20 and 35 GHz
   (``buffer_stab``) through the collector-base capacitance. Two Nx=4 devices at 0.5 mA per stripe
   with a 25 ohm base resistor give mu of 1 or more at every corner, for 0.5 dB less gain.
