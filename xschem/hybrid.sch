@@ -4,69 +4,77 @@ K {}
 V {}
 S {}
 E {}
-T {LUMPED BRANCH-LINE HYBRID} -400 -500 0 0 0.4 0.4 {}
-T {h1 (I) reaches h3 through the 35 ohm arm, h2 (Q) through the coupled path, h4 is terminated} -400 -460 0 0 0.2 0.2 {}
-C {iopin.sym} -400 -400 0 0 {name=p1 lab=h1}
-C {iopin.sym} -400 -380 0 0 {name=p2 lab=h2}
-C {iopin.sym} -400 -360 0 0 {name=p3 lab=h3}
-C {iopin.sym} -400 -340 0 0 {name=p4 lab=vss}
-T {DC BLOCKS} -400 -260 0 0 0.3 0.3 {}
-T {h3 has no block of its own. The buffer's input capacitor blocks it, and the buffer's termination returns it to VSS.} -400 -230 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -300 -150 0 0 {name=C1 model=cap_cmim w=44.67e-6 l=44.67e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} -300 -180 0 0 {name=l1 lab=h1}
-C {lab_pin.sym} -300 -120 0 0 {name=l2 lab=n1}
-T {3 pF, 1.9 ohm at 28 GHz} -280 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -100 -150 0 0 {name=C2 model=cap_cmim w=44.67e-6 l=44.67e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} -100 -180 0 0 {name=l3 lab=h2}
-C {lab_pin.sym} -100 -120 0 0 {name=l4 lab=n2}
-T {3 pF} -80 -140 0 0 0.2 0.2 {}
-T {SERIES ARMS} -400 -40 0 0 0.3 0.3 {}
-C {coil.sym} -300 50 0 0 {name=L1 l=201p spiceprefix=X}
-C {lab_pin.sym} -300 20 0 0 {name=l7 lab=n1}
-C {lab_pin.sym} -300 80 0 0 {name=l8 lab=h3}
-T {35.4 ohm arm, Z/w} -280 60 0 0 0.2 0.2 {}
-C {coil.sym} -100 50 0 0 {name=L2 l=284p spiceprefix=X}
-C {lab_pin.sym} -100 20 0 0 {name=l9 lab=h3}
-C {lab_pin.sym} -100 80 0 0 {name=l10 lab=n4}
-T {50 ohm arm, Z/w} -80 60 0 0 0.2 0.2 {}
-C {coil.sym} 100 50 0 0 {name=L3 l=201p spiceprefix=X}
-C {lab_pin.sym} 100 20 0 0 {name=l11 lab=n4}
-C {lab_pin.sym} 100 80 0 0 {name=l12 lab=n2}
-T {35.4 ohm arm} 120 60 0 0 0.2 0.2 {}
-C {coil.sym} 300 50 0 0 {name=L4 l=284p spiceprefix=X}
-C {lab_pin.sym} 300 20 0 0 {name=l13 lab=n2}
-C {lab_pin.sym} 300 80 0 0 {name=l14 lab=n1}
-T {50 ohm arm} 320 60 0 0 0.2 0.2 {}
-T {SHUNT CAPACITORS} -400 160 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} -300 250 0 0 {name=C4 model=cap_cmim w=13.2e-6 l=13.2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} -300 220 0 0 {name=l15 lab=n1}
-C {lab_pin.sym} -300 280 0 0 {name=l16 lab=vss}
-T {275 fF less wire load} -280 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -100 250 0 0 {name=C5 model=cap_cmim w=13.2e-6 l=13.2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} -100 220 0 0 {name=l17 lab=n2}
-C {lab_pin.sym} -100 280 0 0 {name=l18 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 100 250 0 0 {name=C6 model=cap_cmim w=8.82e-6 l=8.82e-6 m=1 spiceprefix=X}
-T {less the buffer input, 145 fF} 120 260 0 0 0.2 0.2 {}
-C {lab_pin.sym} 100 220 0 0 {name=l19 lab=h3}
-C {lab_pin.sym} 100 280 0 0 {name=l20 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 300 250 0 0 {name=C7 model=cap_cmim w=13.2e-6 l=13.2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 300 220 0 0 {name=l21 lab=n4}
-C {lab_pin.sym} 300 280 0 0 {name=l22 lab=vss}
-T {WIRE LOADS} -400 360 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} -300 450 0 0 {name=C8 model=cparasitic C=12f spiceprefix=X}
-C {lab_pin.sym} -300 420 0 0 {name=l23 lab=n1}
-C {lab_pin.sym} -300 480 0 0 {name=l24 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -100 450 0 0 {name=C9 model=cparasitic C=12f spiceprefix=X}
-C {lab_pin.sym} -100 420 0 0 {name=l25 lab=n2}
-C {lab_pin.sym} -100 480 0 0 {name=l26 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 100 450 0 0 {name=C10 model=cparasitic C=12f spiceprefix=X}
-C {lab_pin.sym} 100 420 0 0 {name=l27 lab=h3}
-C {lab_pin.sym} 100 480 0 0 {name=l28 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 450 0 0 {name=C11 model=cparasitic C=12f spiceprefix=X}
-C {lab_pin.sym} 300 420 0 0 {name=l29 lab=n4}
-C {lab_pin.sym} 300 480 0 0 {name=l30 lab=vss}
-T {TERMINATION} 500 -40 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 500 50 0 0 {name=R1 w=10e-6 l=1.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 500 20 0 0 {name=l31 lab=n4}
-C {lab_pin.sym} 500 80 0 0 {name=l32 lab=vss}
-T {50 ohm, wide for the isolated port's power} 520 60 0 0 0.2 0.2 {}
+C {iopin.sym} -400 -600 0 0 {name=p1 lab=h1}
+C {iopin.sym} -400 -580 0 0 {name=p2 lab=h2}
+C {iopin.sym} -400 -560 0 0 {name=p3 lab=h3}
+C {iopin.sym} -400 -540 0 0 {name=p4 lab=vss}
+T {LUMPED BRANCH-LINE HYBRID} -800 -300 0 0 0.4 0.4 {}
+T {h1 (I) reaches h3 through the 35 ohm arm, h2 (Q) through the coupled path, and n4 is terminated.} -800 -250 0 0 0.2 0.2 {}
+T {h3 has no block of its own. The buffer's input capacitor blocks it, and the buffer's termination returns it to VSS.} -800 -220 0 0 0.2 0.2 {}
+C {coil.sym} 200 0 3 0 {name=L1 l=201p spiceprefix=X}
+T {35.4 ohm arm, Z/w} 150 -60 0 0 0.2 0.2 {}
+C {coil.sym} 400 200 0 0 {name=L2 l=284p spiceprefix=X}
+T {50 ohm arm, Z/w} 420 190 0 0 0.2 0.2 {}
+C {coil.sym} 200 400 1 0 {name=L3 l=201p spiceprefix=X}
+T {35.4 ohm arm} 150 440 0 0 0.2 0.2 {}
+C {coil.sym} 0 200 2 0 {name=L4 l=284p spiceprefix=X}
+T {50 ohm arm} -170 190 0 0 0.2 0.2 {}
+N 0 0 170 0 {}
+N 230 0 400 0 {}
+N 400 0 400 170 {}
+N 400 230 400 400 {}
+N 400 400 230 400 {}
+N 170 400 0 400 {}
+N 0 400 0 230 {}
+N 0 170 0 0 {}
+C {lab_pin.sym} 0 0 0 0 {name=l1 lab=n1}
+C {lab_pin.sym} 0 400 0 0 {name=l2 lab=n2}
+C {lab_pin.sym} 400 400 0 0 {name=l3 lab=n4}
+C {lab_pin.sym} -900 0 0 0 {name=l4 lab=h1}
+N -900 0 -780 0 {}
+C {sg13g2_pr/cap_cmim.sym} -750 0 3 0 {name=C1 model=cap_cmim w=44.67e-6 l=44.67e-6 m=1 spiceprefix=X}
+T {3 pF, 1.9 ohm at 28 GHz} -800 -60 0 0 0.2 0.2 {}
+N -720 0 -500 0 {}
+N -500 0 -250 0 {}
+N -250 0 0 0 {}
+C {sg13g2_pr/cap_cmim.sym} -250 30 0 0 {name=C4 model=cap_cmim w=13.2e-6 l=13.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -250 60 0 0 {name=l5 lab=vss}
+T {275 fF less wire load} -310 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -500 30 0 0 {name=C8 model=cparasitic C=12f spiceprefix=X}
+C {lab_pin.sym} -500 60 0 0 {name=l6 lab=vss}
+T {wire, estimate} -560 100 0 0 0.2 0.2 {}
+C {lab_pin.sym} -900 400 0 0 {name=l7 lab=h2}
+N -900 400 -780 400 {}
+C {sg13g2_pr/cap_cmim.sym} -750 400 3 0 {name=C2 model=cap_cmim w=44.67e-6 l=44.67e-6 m=1 spiceprefix=X}
+T {3 pF} -800 340 0 0 0.2 0.2 {}
+N -720 400 -500 400 {}
+N -500 400 -250 400 {}
+N -250 400 0 400 {}
+C {sg13g2_pr/cap_cmim.sym} -250 430 0 0 {name=C5 model=cap_cmim w=13.2e-6 l=13.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -250 460 0 0 {name=l8 lab=vss}
+T {same as C4} -310 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -500 430 0 0 {name=C9 model=cparasitic C=12f spiceprefix=X}
+C {lab_pin.sym} -500 460 0 0 {name=l9 lab=vss}
+T {wire, estimate} -560 500 0 0 0.2 0.2 {}
+N 400 0 650 0 {}
+N 650 0 900 0 {}
+N 900 0 1100 0 {}
+C {lab_pin.sym} 1100 0 0 0 {name=l10 lab=h3}
+C {sg13g2_pr/cap_cmim.sym} 650 30 0 0 {name=C6 model=cap_cmim w=8.82e-6 l=8.82e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 650 60 0 0 {name=l11 lab=vss}
+T {less the buffer input, 145 fF} 590 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 900 30 0 0 {name=C10 model=cparasitic C=12f spiceprefix=X}
+C {lab_pin.sym} 900 60 0 0 {name=l12 lab=vss}
+T {wire, estimate} 840 100 0 0 0.2 0.2 {}
+N 400 400 650 400 {}
+N 650 400 900 400 {}
+N 900 400 1100 400 {}
+C {sg13g2_pr/cap_cmim.sym} 650 430 0 0 {name=C7 model=cap_cmim w=13.2e-6 l=13.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 650 460 0 0 {name=l13 lab=vss}
+T {same as C4} 590 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 900 430 0 0 {name=C11 model=cparasitic C=12f spiceprefix=X}
+C {lab_pin.sym} 900 460 0 0 {name=l14 lab=vss}
+T {wire, estimate} 840 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1100 430 0 0 {name=R1 w=10e-6 l=1.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1100 460 0 0 {name=l15 lab=vss}
+T {50 ohm, wide for the isolated port's power} 1040 500 0 0 0.2 0.2 {}
