@@ -15,14 +15,16 @@ Balun
   with an always-on dummy PMOS in the common-base half, and 39 kohm beta compensation in both
   references.
 - **Slow wake of the common-emitter half** (about 12 ns to recharge 0.34 pF from 25 uA). A PMOS
-  precharge now lifts the base and stops when an NMOS that senses the base turns on. A first
+  precharge lifted the base and stopped when an NMOS that sensed the base turned on (since removed,
+  see below). A first
   version sensed with an npn, which saturated, stole base current and tripped late with a 6.5x
   current overshoot at fast_1p32V_m40C.
 - **Common-emitter half still set the macro wake.** With its base fed through a standby switch and
   grounded in standby, the precharge left the last few hundred millivolts to the base RC. With the
   new output buffer in place the macro still took 11.6 ns at slow_1p08V_m40C, sitting near -26 dB
-  for 3 ns after STBY fell (``wake``, state 20), against 5.7 ns once the balun was changed. The half is now cut at its emitters by a 32 um NMOS and its base network
-  stays biased, so the precharge is gone. In standby the reference trickle would drop the base by
+  for 3 ns after STBY fell (``wake``, state 20), against 5.7 ns once the balun was changed. The
+  half is now cut at its emitters by a 32 um NMOS and its base network stays biased, so the
+  precharge is gone. In standby the reference trickle would drop the base by
   about 220 mV, so a 180 kohm rppd in the reference emitter, shorted by an NMOS when active, holds
   it. Because rppd does not follow VT as the rsil reference resistors do, the hold is off by -44 mV
   at slow_1p08V_85C to +38 mV at slow_1p08V_m40C (``balun_hold``).
@@ -40,14 +42,14 @@ Balun
 Output buffer
 -------------
 
-- **Slow wake** (about 17 ns to recharge 0.6 pF and the hybrid's block from 100 uA). Same precharge
-  as the balun.
+- **Slow wake** (about 17 ns to recharge 0.6 pF and the hybrid's block from 100 uA). A precharge
+  like the balun's was added, and later removed (see below).
 - **Wake still over 20 ns with the precharge.** The standby pull-down grounded the base network, so
   at every wake the hybrid's 3 pF output block and the 0.6 pF bias capacitor recharged through the
   reference, about 800 ohm with its emitter resistor. The output sat at -26 dB for 4 to 8 ns and
   settled with a 3 ns time constant, 21.3 ns at typ_1p20V_27C (``wake``, state 20). The stage is now
   cut at its emitters by a 320 um NMOS, the base network stays on the reference trickle, and the
-  hybrid's output block is replaced by a 1.2 pF capacitor between a 80 ohm termination to VSS and
+  hybrid's output block is replaced by a 1.2 pF capacitor between an 80 ohm termination to VSS and
   the base network. The macro wakes in 5.6 ns at typ_1p20V_27C and 5.7 ns at slow_1p08V_m40C
   (``wake``, state 20).
 - **Coupling capacitor against wake and gain.** A 1 pF capacitor lost 0.7 dB against the old
