@@ -1,4 +1,4 @@
-* bias cell balance dac, iu_q against iu_i over the 32 words
+* bias cell balance dac, iu_q against iu_i over the 32 words, in dB of current
 .param tw=40n
 
 * SUPPLIES AND REFERENCE
@@ -69,11 +69,27 @@ let smean = mean(step)
 let r0 = ratio[0]
 let r16 = ratio[16]
 let r31 = ratio[31]
+let d0 = 20*log10(r0/r16)
+let d16 = 20*log10(r16)
+let d31 = 20*log10(r31/r16)
 echo "ratio_word0 = $&r0"
 echo "ratio_word16 = $&r16"
 echo "ratio_word31 = $&r31"
+echo "range_word0_db = $&d0"
+echo "iq_over_ii_word16_db = $&d16"
+echo "range_word31_db = $&d31"
 echo "step_min_db = $&smin"
 echo "step_max_db = $&smax"
 echo "step_mean_db = $&smean"
+
+* WORST STEP, NEGATIVE MEANS NOT MONOTONIC
+let worst = smax
+if abs(smin) > smax
+  let worst = smin
+end
+if smin < 0
+  let worst = smin
+end
+echo "step_worst_db = $&worst"
 .endc
 .end
