@@ -377,322 +377,329 @@ C {lab_pin.sym} 660 2390 0 0 {name=l199 lab=q_dac}
 C {lab_pin.sym} 620 2420 0 0 {name=l200 lab=bal4}
 C {lab_pin.sym} 660 2450 0 0 {name=l201 lab=q4_m}
 C {lab_pin.sym} 660 2420 0 0 {name=l202 lab=vss}
-T {bal4 switch} 580 2470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 2420 0 0 {name=MN_tiq l=40u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.464p ad=0.464p ps=3.78u pd=3.78u}
-C {lab_pin.sym} 980 2390 0 0 {name=l203 lab=iu_q}
-C {lab_pin.sym} 940 2420 0 0 {name=l204 lab=nu}
-C {lab_pin.sym} 980 2450 0 0 {name=l205 lab=vss}
+T {steers it to iu_q on bal4} 580 2470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 2420 0 0 {name=MD_q4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.58p ad=0.58p ps=4.58u pd=4.58u}
+C {lab_pin.sym} 980 2390 0 0 {name=l203 lab=dump_q}
+C {lab_pin.sym} 940 2420 0 0 {name=l204 lab=bal4_n}
+C {lab_pin.sym} 980 2450 0 0 {name=l205 lab=q4_m}
 C {lab_pin.sym} 980 2420 0 0 {name=l206 lab=vss}
-T {5 % trickle, 64 um2 as it adds to iu_q} 900 2470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 2420 0 0 {name=MS_qd l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.58p ad=0.58p ps=4.58u pd=4.58u}
+T {or to the dump, so nu is not kicked} 900 2470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 2420 0 0 {name=MN_tiq l=40u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.464p ad=0.464p ps=3.78u pd=3.78u}
 C {lab_pin.sym} 1300 2390 0 0 {name=l207 lab=iu_q}
-C {lab_pin.sym} 1260 2420 0 0 {name=l208 lab=stby_n}
-C {lab_pin.sym} 1300 2450 0 0 {name=l209 lab=q_dac}
+C {lab_pin.sym} 1260 2420 0 0 {name=l208 lab=nu}
+C {lab_pin.sym} 1300 2450 0 0 {name=l209 lab=vss}
 C {lab_pin.sym} 1300 2420 0 0 {name=l210 lab=vss}
-T {steers iu_q out} 1220 2470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2420 0 0 {name=MD_qd l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {5 % trickle, 64 um2 as it adds to iu_q} 1220 2470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2420 0 0 {name=MS_qd l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.58p ad=0.58p ps=4.58u pd=4.58u}
-C {lab_pin.sym} 1620 2390 0 0 {name=l211 lab=dump_q}
-C {lab_pin.sym} 1580 2420 0 0 {name=l212 lab=stby}
+C {lab_pin.sym} 1620 2390 0 0 {name=l211 lab=iu_q}
+C {lab_pin.sym} 1580 2420 0 0 {name=l212 lab=stby_n}
 C {lab_pin.sym} 1620 2450 0 0 {name=l213 lab=q_dac}
 C {lab_pin.sym} 1620 2420 0 0 {name=l214 lab=vss}
-T {steers iu_q to its dump in standby} 1540 2470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 2420 0 0 {name=MP_dmq l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {steers iu_q out} 1540 2470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 2420 0 0 {name=MD_qd l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.58p ad=0.58p ps=4.58u pd=4.58u}
+C {lab_pin.sym} 1940 2390 0 0 {name=l215 lab=dump_q}
+C {lab_pin.sym} 1900 2420 0 0 {name=l216 lab=stby}
+C {lab_pin.sym} 1940 2450 0 0 {name=l217 lab=q_dac}
+C {lab_pin.sym} 1940 2420 0 0 {name=l218 lab=vss}
+T {steers iu_q to its dump in standby} 1860 2470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 2420 0 0 {name=MP_dmq l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.203p ad=0.203p ps=1.98u pd=1.98u}
-C {lab_pin.sym} 1940 2450 0 0 {name=l215 lab=dump_q}
-C {lab_pin.sym} 1900 2420 0 0 {name=l216 lab=dump_q}
-C {lab_pin.sym} 1940 2390 0 0 {name=l217 lab=vdd}
-C {lab_pin.sym} 1940 2420 0 0 {name=l218 lab=vdd}
-T {dump at the DAC diode voltage} 1860 2470 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2260 2450 0 0 {name=l219 lab=dump_q}
+C {lab_pin.sym} 2220 2420 0 0 {name=l220 lab=dump_q}
+C {lab_pin.sym} 2260 2390 0 0 {name=l221 lab=vdd}
+C {lab_pin.sym} 2260 2420 0 0 {name=l222 lab=vdd}
+T {dump at the DAC diode voltage} 2180 2470 0 0 0.2 0.2 {}
 T {BALANCE FINE STEPS} -100 2770 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2880 0 0 {name=MP_fn0 l=4u w=8u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.168p ad=1.168p ps=11.34u pd=11.34u}
-C {lab_pin.sym} 20 2910 0 0 {name=l219 lab=nfn}
-C {lab_pin.sym} -20 2880 0 0 {name=l220 lab=pt}
-C {lab_pin.sym} 20 2850 0 0 {name=l221 lab=vdd}
-C {lab_pin.sym} 20 2880 0 0 {name=l222 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2880 0 0 {name=MP_fn0 l=4u w=9u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.314p ad=1.314p ps=12.54u pd=12.54u}
+C {lab_pin.sym} 20 2910 0 0 {name=l223 lab=nfn}
+C {lab_pin.sym} -20 2880 0 0 {name=l224 lab=pt}
+C {lab_pin.sym} 20 2850 0 0 {name=l225 lab=vdd}
+C {lab_pin.sym} 20 2880 0 0 {name=l226 lab=vdd}
 T {fine line, 5/8 below word 16} -60 2930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 2880 0 0 {name=MP_fn4 l=4u w=4.8u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.816p ad=0.816p ps=7.56u pd=7.56u}
-C {lab_pin.sym} 340 2910 0 0 {name=l223 lab=fn4_m}
-C {lab_pin.sym} 300 2880 0 0 {name=l224 lab=pt}
-C {lab_pin.sym} 340 2850 0 0 {name=l225 lab=vdd}
-C {lab_pin.sym} 340 2880 0 0 {name=l226 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 2880 0 0 {name=MP_fn4 l=4u w=5.4u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.918p ad=0.918p ps=8.36u pd=8.36u}
+C {lab_pin.sym} 340 2910 0 0 {name=l227 lab=fn4_m}
+C {lab_pin.sym} 300 2880 0 0 {name=l228 lab=pt}
+C {lab_pin.sym} 340 2850 0 0 {name=l229 lab=vdd}
+C {lab_pin.sym} 340 2880 0 0 {name=l230 lab=vdd}
 T {other 3/8 of the fine line, bal4} 260 2930 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 2880 0 0 {name=MS_fn4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.29p ad=0.29p ps=2.58u pd=2.58u}
-C {lab_pin.sym} 660 2910 0 0 {name=l227 lab=nfn}
-C {lab_pin.sym} 620 2880 0 0 {name=l228 lab=bal4_n}
-C {lab_pin.sym} 660 2850 0 0 {name=l229 lab=fn4_m}
-C {lab_pin.sym} 660 2880 0 0 {name=l230 lab=vdd}
+C {lab_pin.sym} 660 2910 0 0 {name=l231 lab=nfn}
+C {lab_pin.sym} 620 2880 0 0 {name=l232 lab=bal4_n}
+C {lab_pin.sym} 660 2850 0 0 {name=l233 lab=fn4_m}
+C {lab_pin.sym} 660 2880 0 0 {name=l234 lab=vdd}
 T {steers it into the fine line} 580 2930 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 2880 0 0 {name=MD_fn4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.29p ad=0.29p ps=2.58u pd=2.58u}
-C {lab_pin.sym} 980 2910 0 0 {name=l231 lab=vss}
-C {lab_pin.sym} 940 2880 0 0 {name=l232 lab=bal4}
-C {lab_pin.sym} 980 2850 0 0 {name=l233 lab=fn4_m}
-C {lab_pin.sym} 980 2880 0 0 {name=l234 lab=vdd}
+C {lab_pin.sym} 980 2910 0 0 {name=l235 lab=vss}
+C {lab_pin.sym} 940 2880 0 0 {name=l236 lab=bal4}
+C {lab_pin.sym} 980 2850 0 0 {name=l237 lab=fn4_m}
+C {lab_pin.sym} 980 2880 0 0 {name=l238 lab=vdd}
 T {or away} 900 2930 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 2880 0 0 {name=MN_fn l=8u w=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.2925p ad=0.2925p ps=4.74u pd=4.74u}
-C {lab_pin.sym} 1300 2850 0 0 {name=l235 lab=nfn}
-C {lab_pin.sym} 1260 2880 0 0 {name=l236 lab=nfn}
-C {lab_pin.sym} 1300 2910 0 0 {name=l237 lab=vss}
-C {lab_pin.sym} 1300 2880 0 0 {name=l238 lab=vss}
+C {lab_pin.sym} 1300 2850 0 0 {name=l239 lab=nfn}
+C {lab_pin.sym} 1260 2880 0 0 {name=l240 lab=nfn}
+C {lab_pin.sym} 1300 2910 0 0 {name=l241 lab=vss}
+C {lab_pin.sym} 1300 2880 0 0 {name=l242 lab=vss}
 T {fine diode, four units} 1220 2930 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1600 2880 0 0 {name=CW_nfn model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1600 2850 0 0 {name=l239 lab=nfn}
-C {lab_pin.sym} 1600 2910 0 0 {name=l240 lab=vss}
+C {lab_pin.sym} 1600 2850 0 0 {name=l243 lab=nfn}
+C {lab_pin.sym} 1600 2910 0 0 {name=l244 lab=vss}
 T {fine gate line} 1540 2930 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1920 2880 0 0 {name=MN_f0 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.145p ad=0.145p ps=1.58u pd=1.58u}
-C {lab_pin.sym} 1940 2850 0 0 {name=l241 lab=f0_m}
-C {lab_pin.sym} 1900 2880 0 0 {name=l242 lab=nfn}
-C {lab_pin.sym} 1940 2910 0 0 {name=l243 lab=vss}
-C {lab_pin.sym} 1940 2880 0 0 {name=l244 lab=vss}
+C {lab_pin.sym} 1940 2850 0 0 {name=l245 lab=f0_m}
+C {lab_pin.sym} 1900 2880 0 0 {name=l246 lab=nfn}
+C {lab_pin.sym} 1940 2910 0 0 {name=l247 lab=vss}
+C {lab_pin.sym} 1940 2880 0 0 {name=l248 lab=vss}
 T {1 fine units} 1860 2930 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2240 2880 0 0 {name=MS_f0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.29p ad=0.29p ps=2.58u pd=2.58u}
-C {lab_pin.sym} 2260 2850 0 0 {name=l245 lab=q_dac}
-C {lab_pin.sym} 2220 2880 0 0 {name=l246 lab=bal0}
-C {lab_pin.sym} 2260 2910 0 0 {name=l247 lab=f0_m}
-C {lab_pin.sym} 2260 2880 0 0 {name=l248 lab=vss}
+C {lab_pin.sym} 2260 2850 0 0 {name=l249 lab=q_dac}
+C {lab_pin.sym} 2220 2880 0 0 {name=l250 lab=bal0}
+C {lab_pin.sym} 2260 2910 0 0 {name=l251 lab=f0_m}
+C {lab_pin.sym} 2260 2880 0 0 {name=l252 lab=vss}
 T {steers to iu_q on bal0} 2180 2930 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 3140 0 0 {name=MD_f0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.29p ad=0.29p ps=2.58u pd=2.58u}
-C {lab_pin.sym} 20 3110 0 0 {name=l249 lab=dump_q}
-C {lab_pin.sym} -20 3140 0 0 {name=l250 lab=bal0_n}
-C {lab_pin.sym} 20 3170 0 0 {name=l251 lab=f0_m}
-C {lab_pin.sym} 20 3140 0 0 {name=l252 lab=vss}
+C {lab_pin.sym} 20 3110 0 0 {name=l253 lab=dump_q}
+C {lab_pin.sym} -20 3140 0 0 {name=l254 lab=bal0_n}
+C {lab_pin.sym} 20 3170 0 0 {name=l255 lab=f0_m}
+C {lab_pin.sym} 20 3140 0 0 {name=l256 lab=vss}
 T {or to the dump} -60 3190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 3140 0 0 {name=MN_f1 l=8u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.1825p ad=0.1825p ps=3.16u pd=3.16u}
-C {lab_pin.sym} 340 3110 0 0 {name=l253 lab=f1_m}
-C {lab_pin.sym} 300 3140 0 0 {name=l254 lab=nfn}
-C {lab_pin.sym} 340 3170 0 0 {name=l255 lab=vss}
-C {lab_pin.sym} 340 3140 0 0 {name=l256 lab=vss}
+C {lab_pin.sym} 340 3110 0 0 {name=l257 lab=f1_m}
+C {lab_pin.sym} 300 3140 0 0 {name=l258 lab=nfn}
+C {lab_pin.sym} 340 3170 0 0 {name=l259 lab=vss}
+C {lab_pin.sym} 340 3140 0 0 {name=l260 lab=vss}
 T {2 fine units} 260 3190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 3140 0 0 {name=MS_f1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.29p ad=0.29p ps=2.58u pd=2.58u}
-C {lab_pin.sym} 660 3110 0 0 {name=l257 lab=q_dac}
-C {lab_pin.sym} 620 3140 0 0 {name=l258 lab=bal1}
-C {lab_pin.sym} 660 3170 0 0 {name=l259 lab=f1_m}
-C {lab_pin.sym} 660 3140 0 0 {name=l260 lab=vss}
+C {lab_pin.sym} 660 3110 0 0 {name=l261 lab=q_dac}
+C {lab_pin.sym} 620 3140 0 0 {name=l262 lab=bal1}
+C {lab_pin.sym} 660 3170 0 0 {name=l263 lab=f1_m}
+C {lab_pin.sym} 660 3140 0 0 {name=l264 lab=vss}
 T {steers to iu_q on bal1} 580 3190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 3140 0 0 {name=MD_f1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.29p ad=0.29p ps=2.58u pd=2.58u}
-C {lab_pin.sym} 980 3110 0 0 {name=l261 lab=dump_q}
-C {lab_pin.sym} 940 3140 0 0 {name=l262 lab=bal1_n}
-C {lab_pin.sym} 980 3170 0 0 {name=l263 lab=f1_m}
-C {lab_pin.sym} 980 3140 0 0 {name=l264 lab=vss}
+C {lab_pin.sym} 980 3110 0 0 {name=l265 lab=dump_q}
+C {lab_pin.sym} 940 3140 0 0 {name=l266 lab=bal1_n}
+C {lab_pin.sym} 980 3170 0 0 {name=l267 lab=f1_m}
+C {lab_pin.sym} 980 3140 0 0 {name=l268 lab=vss}
 T {or to the dump} 900 3190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 3140 0 0 {name=MN_f2 l=8u w=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.2925p ad=0.2925p ps=4.74u pd=4.74u}
-C {lab_pin.sym} 1300 3110 0 0 {name=l265 lab=f2_m}
-C {lab_pin.sym} 1260 3140 0 0 {name=l266 lab=nfn}
-C {lab_pin.sym} 1300 3170 0 0 {name=l267 lab=vss}
-C {lab_pin.sym} 1300 3140 0 0 {name=l268 lab=vss}
+C {lab_pin.sym} 1300 3110 0 0 {name=l269 lab=f2_m}
+C {lab_pin.sym} 1260 3140 0 0 {name=l270 lab=nfn}
+C {lab_pin.sym} 1300 3170 0 0 {name=l271 lab=vss}
+C {lab_pin.sym} 1300 3140 0 0 {name=l272 lab=vss}
 T {4 fine units} 1220 3190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3140 0 0 {name=MS_f2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.29p ad=0.29p ps=2.58u pd=2.58u}
-C {lab_pin.sym} 1620 3110 0 0 {name=l269 lab=q_dac}
-C {lab_pin.sym} 1580 3140 0 0 {name=l270 lab=bal2}
-C {lab_pin.sym} 1620 3170 0 0 {name=l271 lab=f2_m}
-C {lab_pin.sym} 1620 3140 0 0 {name=l272 lab=vss}
+C {lab_pin.sym} 1620 3110 0 0 {name=l273 lab=q_dac}
+C {lab_pin.sym} 1580 3140 0 0 {name=l274 lab=bal2}
+C {lab_pin.sym} 1620 3170 0 0 {name=l275 lab=f2_m}
+C {lab_pin.sym} 1620 3140 0 0 {name=l276 lab=vss}
 T {steers to iu_q on bal2} 1540 3190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1920 3140 0 0 {name=MD_f2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.29p ad=0.29p ps=2.58u pd=2.58u}
-C {lab_pin.sym} 1940 3110 0 0 {name=l273 lab=dump_q}
-C {lab_pin.sym} 1900 3140 0 0 {name=l274 lab=bal2_n}
-C {lab_pin.sym} 1940 3170 0 0 {name=l275 lab=f2_m}
-C {lab_pin.sym} 1940 3140 0 0 {name=l276 lab=vss}
+C {lab_pin.sym} 1940 3110 0 0 {name=l277 lab=dump_q}
+C {lab_pin.sym} 1900 3140 0 0 {name=l278 lab=bal2_n}
+C {lab_pin.sym} 1940 3170 0 0 {name=l279 lab=f2_m}
+C {lab_pin.sym} 1940 3140 0 0 {name=l280 lab=vss}
 T {or to the dump} 1860 3190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2240 3140 0 0 {name=MN_f3 l=8u w=4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.5125p ad=0.5125p ps=7.9u pd=7.9u}
-C {lab_pin.sym} 2260 3110 0 0 {name=l277 lab=f3_m}
-C {lab_pin.sym} 2220 3140 0 0 {name=l278 lab=nfn}
-C {lab_pin.sym} 2260 3170 0 0 {name=l279 lab=vss}
-C {lab_pin.sym} 2260 3140 0 0 {name=l280 lab=vss}
+C {lab_pin.sym} 2260 3110 0 0 {name=l281 lab=f3_m}
+C {lab_pin.sym} 2220 3140 0 0 {name=l282 lab=nfn}
+C {lab_pin.sym} 2260 3170 0 0 {name=l283 lab=vss}
+C {lab_pin.sym} 2260 3140 0 0 {name=l284 lab=vss}
 T {8 fine units} 2180 3190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 3400 0 0 {name=MS_f3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.29p ad=0.29p ps=2.58u pd=2.58u}
-C {lab_pin.sym} 20 3370 0 0 {name=l281 lab=q_dac}
-C {lab_pin.sym} -20 3400 0 0 {name=l282 lab=bal3}
-C {lab_pin.sym} 20 3430 0 0 {name=l283 lab=f3_m}
-C {lab_pin.sym} 20 3400 0 0 {name=l284 lab=vss}
+C {lab_pin.sym} 20 3370 0 0 {name=l285 lab=q_dac}
+C {lab_pin.sym} -20 3400 0 0 {name=l286 lab=bal3}
+C {lab_pin.sym} 20 3430 0 0 {name=l287 lab=f3_m}
+C {lab_pin.sym} 20 3400 0 0 {name=l288 lab=vss}
 T {steers to iu_q on bal3} -60 3450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 3400 0 0 {name=MD_f3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.29p ad=0.29p ps=2.58u pd=2.58u}
-C {lab_pin.sym} 340 3370 0 0 {name=l285 lab=dump_q}
-C {lab_pin.sym} 300 3400 0 0 {name=l286 lab=bal3_n}
-C {lab_pin.sym} 340 3430 0 0 {name=l287 lab=f3_m}
-C {lab_pin.sym} 340 3400 0 0 {name=l288 lab=vss}
+C {lab_pin.sym} 340 3370 0 0 {name=l289 lab=dump_q}
+C {lab_pin.sym} 300 3400 0 0 {name=l290 lab=bal3_n}
+C {lab_pin.sym} 340 3430 0 0 {name=l291 lab=f3_m}
+C {lab_pin.sym} 340 3400 0 0 {name=l292 lab=vss}
 T {or to the dump} 260 3450 0 0 0.2 0.2 {}
 T {HOLD AND BUFFER CURRENTS} -100 3750 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 3860 0 0 {name=MP_fb l=4u w=93.4u ng=46 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=10.57p ad=10.57p ps=111.4u pd=111.4u}
-C {lab_pin.sym} 20 3890 0 0 {name=l289 lab=nbl}
-C {lab_pin.sym} -20 3860 0 0 {name=l290 lab=pt}
-C {lab_pin.sym} 20 3830 0 0 {name=l291 lab=vdd}
-C {lab_pin.sym} 20 3860 0 0 {name=l292 lab=vdd}
+C {lab_pin.sym} 20 3890 0 0 {name=l293 lab=nbl}
+C {lab_pin.sym} -20 3860 0 0 {name=l294 lab=pt}
+C {lab_pin.sym} 20 3830 0 0 {name=l295 lab=vdd}
+C {lab_pin.sym} 20 3860 0 0 {name=l296 lab=vdd}
 T {10 uA into the hold diode} -60 3910 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 3860 0 0 {name=MN_nb l=1u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.1825p ad=0.1825p ps=3.16u pd=3.16u}
-C {lab_pin.sym} 340 3830 0 0 {name=l293 lab=nbl}
-C {lab_pin.sym} 300 3860 0 0 {name=l294 lab=nbl}
-C {lab_pin.sym} 340 3890 0 0 {name=l295 lab=vss}
-C {lab_pin.sym} 340 3860 0 0 {name=l296 lab=vss}
+C {lab_pin.sym} 340 3830 0 0 {name=l297 lab=nbl}
+C {lab_pin.sym} 300 3860 0 0 {name=l298 lab=nbl}
+C {lab_pin.sym} 340 3890 0 0 {name=l299 lab=vss}
+C {lab_pin.sym} 340 3860 0 0 {name=l300 lab=vss}
 T {10 uA hold diode, L 1 um for the wake} 260 3910 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 640 3860 0 0 {name=CW_nbl model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 640 3830 0 0 {name=l297 lab=nbl}
-C {lab_pin.sym} 640 3890 0 0 {name=l298 lab=vss}
+C {lab_pin.sym} 640 3830 0 0 {name=l301 lab=nbl}
+C {lab_pin.sym} 640 3890 0 0 {name=l302 lab=vss}
 T {fast gate line} 580 3910 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 960 3860 0 0 {name=CK_n model=cap_cmim w=1e-6 l=1e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 960 3830 0 0 {name=l299 lab=stby}
-C {lab_pin.sym} 960 3890 0 0 {name=l300 lab=nbl}
+C {lab_pin.sym} 960 3830 0 0 {name=l303 lab=stby}
+C {lab_pin.sym} 960 3890 0 0 {name=l304 lab=nbl}
 T {cancels the nbl kick of the hold slices} 900 3910 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 3860 0 0 {name=MN_bfit l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.145p ad=0.145p ps=1.58u pd=1.58u}
-C {lab_pin.sym} 1300 3830 0 0 {name=l301 lab=ibf_i}
-C {lab_pin.sym} 1260 3860 0 0 {name=l302 lab=nbl}
-C {lab_pin.sym} 1300 3890 0 0 {name=l303 lab=vss}
-C {lab_pin.sym} 1300 3860 0 0 {name=l304 lab=vss}
+C {lab_pin.sym} 1300 3830 0 0 {name=l305 lab=ibf_i}
+C {lab_pin.sym} 1260 3860 0 0 {name=l306 lab=nbl}
+C {lab_pin.sym} 1300 3890 0 0 {name=l307 lab=vss}
+C {lab_pin.sym} 1300 3860 0 0 {name=l308 lab=vss}
 T {5 % trickle} 1220 3910 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3860 0 0 {name=MN_bfim l=1u w=2.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.365p ad=0.365p ps=4.74u pd=4.74u}
-C {lab_pin.sym} 1620 3830 0 0 {name=l305 lab=bfi_m}
-C {lab_pin.sym} 1580 3860 0 0 {name=l306 lab=nbl}
-C {lab_pin.sym} 1620 3890 0 0 {name=l307 lab=vss}
-C {lab_pin.sym} 1620 3860 0 0 {name=l308 lab=vss}
+C {lab_pin.sym} 1620 3830 0 0 {name=l309 lab=bfi_m}
+C {lab_pin.sym} 1580 3860 0 0 {name=l310 lab=nbl}
+C {lab_pin.sym} 1620 3890 0 0 {name=l311 lab=vss}
+C {lab_pin.sym} 1620 3860 0 0 {name=l312 lab=vss}
 T {24 uA, same fingers as the diode} 1540 3910 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1920 3860 0 0 {name=MS_bfi l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.17p ad=1.17p ps=13.74u pd=13.74u}
-C {lab_pin.sym} 1940 3830 0 0 {name=l309 lab=ibf_i}
-C {lab_pin.sym} 1900 3860 0 0 {name=l310 lab=stby_n}
-C {lab_pin.sym} 1940 3890 0 0 {name=l311 lab=bfi_m}
-C {lab_pin.sym} 1940 3860 0 0 {name=l312 lab=vss}
+C {lab_pin.sym} 1940 3830 0 0 {name=l313 lab=ibf_i}
+C {lab_pin.sym} 1900 3860 0 0 {name=l314 lab=stby_n}
+C {lab_pin.sym} 1940 3890 0 0 {name=l315 lab=bfi_m}
+C {lab_pin.sym} 1940 3860 0 0 {name=l316 lab=vss}
 T {standby switch, 15 mV drop} 1860 3910 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2240 3860 0 0 {name=MN_bfqt l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.145p ad=0.145p ps=1.58u pd=1.58u}
-C {lab_pin.sym} 2260 3830 0 0 {name=l313 lab=ibf_q}
-C {lab_pin.sym} 2220 3860 0 0 {name=l314 lab=nbl}
-C {lab_pin.sym} 2260 3890 0 0 {name=l315 lab=vss}
-C {lab_pin.sym} 2260 3860 0 0 {name=l316 lab=vss}
+C {lab_pin.sym} 2260 3830 0 0 {name=l317 lab=ibf_q}
+C {lab_pin.sym} 2220 3860 0 0 {name=l318 lab=nbl}
+C {lab_pin.sym} 2260 3890 0 0 {name=l319 lab=vss}
+C {lab_pin.sym} 2260 3860 0 0 {name=l320 lab=vss}
 T {5 % trickle} 2180 3910 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 4120 0 0 {name=MN_bfqm l=1u w=2.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.365p ad=0.365p ps=4.74u pd=4.74u}
-C {lab_pin.sym} 20 4090 0 0 {name=l317 lab=bfq_m}
-C {lab_pin.sym} -20 4120 0 0 {name=l318 lab=nbl}
-C {lab_pin.sym} 20 4150 0 0 {name=l319 lab=vss}
-C {lab_pin.sym} 20 4120 0 0 {name=l320 lab=vss}
+C {lab_pin.sym} 20 4090 0 0 {name=l321 lab=bfq_m}
+C {lab_pin.sym} -20 4120 0 0 {name=l322 lab=nbl}
+C {lab_pin.sym} 20 4150 0 0 {name=l323 lab=vss}
+C {lab_pin.sym} 20 4120 0 0 {name=l324 lab=vss}
 T {24 uA, same fingers as the diode} -60 4170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 4120 0 0 {name=MS_bfq l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.17p ad=1.17p ps=13.74u pd=13.74u}
-C {lab_pin.sym} 340 4090 0 0 {name=l321 lab=ibf_q}
-C {lab_pin.sym} 300 4120 0 0 {name=l322 lab=stby_n}
-C {lab_pin.sym} 340 4150 0 0 {name=l323 lab=bfq_m}
-C {lab_pin.sym} 340 4120 0 0 {name=l324 lab=vss}
+C {lab_pin.sym} 340 4090 0 0 {name=l325 lab=ibf_q}
+C {lab_pin.sym} 300 4120 0 0 {name=l326 lab=stby_n}
+C {lab_pin.sym} 340 4150 0 0 {name=l327 lab=bfq_m}
+C {lab_pin.sym} 340 4120 0 0 {name=l328 lab=vss}
 T {standby switch, 15 mV drop} 260 4170 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 640 4120 0 0 {name=QB3a model=npn13G2 spiceprefix=X Nx=10}
-C {lab_pin.sym} 660 4090 0 0 {name=l325 lab=pb}
-C {lab_pin.sym} 620 4120 0 0 {name=l326 lab=nb}
-C {lab_pin.sym} 660 4150 0 0 {name=l327 lab=ec}
-C {lab_pin.sym} 660 4120 0 0 {name=l328 lab=vss}
+C {lab_pin.sym} 660 4090 0 0 {name=l329 lab=pb}
+C {lab_pin.sym} 620 4120 0 0 {name=l330 lab=nb}
+C {lab_pin.sym} 660 4150 0 0 {name=l331 lab=ec}
+C {lab_pin.sym} 660 4120 0 0 {name=l332 lab=vss}
 T {ten emitters, four instances average Is} 580 4170 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 960 4120 0 0 {name=QB3b model=npn13G2 spiceprefix=X Nx=10}
-C {lab_pin.sym} 980 4090 0 0 {name=l329 lab=pb}
-C {lab_pin.sym} 940 4120 0 0 {name=l330 lab=nb}
-C {lab_pin.sym} 980 4150 0 0 {name=l331 lab=ec}
-C {lab_pin.sym} 980 4120 0 0 {name=l332 lab=vss}
+C {lab_pin.sym} 980 4090 0 0 {name=l333 lab=pb}
+C {lab_pin.sym} 940 4120 0 0 {name=l334 lab=nb}
+C {lab_pin.sym} 980 4150 0 0 {name=l335 lab=ec}
+C {lab_pin.sym} 980 4120 0 0 {name=l336 lab=vss}
 T {ten emitters, four instances average Is} 900 4170 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1280 4120 0 0 {name=QB3c model=npn13G2 spiceprefix=X Nx=10}
-C {lab_pin.sym} 1300 4090 0 0 {name=l333 lab=pb}
-C {lab_pin.sym} 1260 4120 0 0 {name=l334 lab=nb}
-C {lab_pin.sym} 1300 4150 0 0 {name=l335 lab=ec}
-C {lab_pin.sym} 1300 4120 0 0 {name=l336 lab=vss}
+C {lab_pin.sym} 1300 4090 0 0 {name=l337 lab=pb}
+C {lab_pin.sym} 1260 4120 0 0 {name=l338 lab=nb}
+C {lab_pin.sym} 1300 4150 0 0 {name=l339 lab=ec}
+C {lab_pin.sym} 1300 4120 0 0 {name=l340 lab=vss}
 T {ten emitters, four instances average Is} 1220 4170 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1600 4120 0 0 {name=QB3d model=npn13G2 spiceprefix=X Nx=10}
-C {lab_pin.sym} 1620 4090 0 0 {name=l337 lab=pb}
-C {lab_pin.sym} 1580 4120 0 0 {name=l338 lab=nb}
-C {lab_pin.sym} 1620 4150 0 0 {name=l339 lab=ec}
-C {lab_pin.sym} 1620 4120 0 0 {name=l340 lab=vss}
+C {lab_pin.sym} 1620 4090 0 0 {name=l341 lab=pb}
+C {lab_pin.sym} 1580 4120 0 0 {name=l342 lab=nb}
+C {lab_pin.sym} 1620 4150 0 0 {name=l343 lab=ec}
+C {lab_pin.sym} 1620 4120 0 0 {name=l344 lab=vss}
 T {ten emitters, four instances average Is} 1540 4170 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1920 4120 0 0 {name=RC w=1e-6 l=5.74e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1920 4090 0 0 {name=l341 lab=ec}
-C {lab_pin.sym} 1920 4150 0 0 {name=l342 lab=vss}
+C {lab_pin.sym} 1920 4090 0 0 {name=l345 lab=ec}
+C {lab_pin.sym} 1920 4150 0 0 {name=l346 lab=vss}
 T {25 uA PTAT into the buffer diode} 1860 4170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2240 4120 0 0 {name=MP_pb l=0.4u w=22.5u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.745p ad=2.745p ps=28.64u pd=28.64u}
-C {lab_pin.sym} 2260 4150 0 0 {name=l343 lab=pb}
-C {lab_pin.sym} 2220 4120 0 0 {name=l344 lab=pb}
-C {lab_pin.sym} 2260 4090 0 0 {name=l345 lab=vdd}
-C {lab_pin.sym} 2260 4120 0 0 {name=l346 lab=vdd}
+C {lab_pin.sym} 2260 4150 0 0 {name=l347 lab=pb}
+C {lab_pin.sym} 2220 4120 0 0 {name=l348 lab=pb}
+C {lab_pin.sym} 2260 4090 0 0 {name=l349 lab=vdd}
+C {lab_pin.sym} 2260 4120 0 0 {name=l350 lab=vdd}
 T {25 uA buffer line diode, 1.5 um fingers} 2180 4170 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 4380 0 0 {name=CW_pb model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 0 4350 0 0 {name=l347 lab=pb}
-C {lab_pin.sym} 0 4410 0 0 {name=l348 lab=vss}
+C {lab_pin.sym} 0 4350 0 0 {name=l351 lab=pb}
+C {lab_pin.sym} 0 4410 0 0 {name=l352 lab=vss}
 T {buffer gate line} -60 4430 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 320 4380 0 0 {name=CK_b model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 320 4350 0 0 {name=l349 lab=stby_n}
-C {lab_pin.sym} 320 4410 0 0 {name=l350 lab=pb}
+C {lab_pin.sym} 320 4350 0 0 {name=l353 lab=stby_n}
+C {lab_pin.sym} 320 4410 0 0 {name=l354 lab=pb}
 T {cancels the pb kick of the main slice} 260 4430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 4380 0 0 {name=MP_buft l=0.4u w=4.5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.765p ad=0.765p ps=7.16u pd=7.16u}
-C {lab_pin.sym} 660 4410 0 0 {name=l351 lab=ib_buf}
-C {lab_pin.sym} 620 4380 0 0 {name=l352 lab=pb}
-C {lab_pin.sym} 660 4350 0 0 {name=l353 lab=vdd}
-C {lab_pin.sym} 660 4380 0 0 {name=l354 lab=vdd}
+C {lab_pin.sym} 660 4410 0 0 {name=l355 lab=ib_buf}
+C {lab_pin.sym} 620 4380 0 0 {name=l356 lab=pb}
+C {lab_pin.sym} 660 4350 0 0 {name=l357 lab=vdd}
+C {lab_pin.sym} 660 4380 0 0 {name=l358 lab=vdd}
 T {5 % trickle} 580 4430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 4380 0 0 {name=MP_bufm l=0.4u w=85.5u ng=57 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=9.675p ad=9.675p ps=103.8u pd=103.8u}
-C {lab_pin.sym} 980 4410 0 0 {name=l355 lab=buf_m}
-C {lab_pin.sym} 940 4380 0 0 {name=l356 lab=pb}
-C {lab_pin.sym} 980 4350 0 0 {name=l357 lab=vdd}
-C {lab_pin.sym} 980 4380 0 0 {name=l358 lab=vdd}
+C {lab_pin.sym} 980 4410 0 0 {name=l359 lab=buf_m}
+C {lab_pin.sym} 940 4380 0 0 {name=l360 lab=pb}
+C {lab_pin.sym} 980 4350 0 0 {name=l361 lab=vdd}
+C {lab_pin.sym} 980 4380 0 0 {name=l362 lab=vdd}
 T {95 uA, same fingers as the diode} 900 4430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 4380 0 0 {name=MS_buf l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.05p ad=2.05p ps=22.9u pd=22.9u}
-C {lab_pin.sym} 1300 4410 0 0 {name=l359 lab=ib_buf}
-C {lab_pin.sym} 1260 4380 0 0 {name=l360 lab=stby}
-C {lab_pin.sym} 1300 4350 0 0 {name=l361 lab=buf_m}
-C {lab_pin.sym} 1300 4380 0 0 {name=l362 lab=vdd}
+C {lab_pin.sym} 1300 4410 0 0 {name=l363 lab=ib_buf}
+C {lab_pin.sym} 1260 4380 0 0 {name=l364 lab=stby}
+C {lab_pin.sym} 1300 4350 0 0 {name=l365 lab=buf_m}
+C {lab_pin.sym} 1300 4380 0 0 {name=l366 lab=vdd}
 T {standby switch, 15 mV drop} 1220 4430 0 0 0.2 0.2 {}
 T {WIRE LOADS} -100 4730 0 0 0.5 0.5 {}
 C {sg13g2_pr/cap_cpara.sym} 0 4840 0 0 {name=CW_ib_cb model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 0 4810 0 0 {name=l363 lab=ib_cb}
-C {lab_pin.sym} 0 4870 0 0 {name=l364 lab=vss}
+C {lab_pin.sym} 0 4810 0 0 {name=l367 lab=ib_cb}
+C {lab_pin.sym} 0 4870 0 0 {name=l368 lab=vss}
 T {output wire} -60 4890 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 320 4840 0 0 {name=CW_ib_ce model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 320 4810 0 0 {name=l365 lab=ib_ce}
-C {lab_pin.sym} 320 4870 0 0 {name=l366 lab=vss}
+C {lab_pin.sym} 320 4810 0 0 {name=l369 lab=ib_ce}
+C {lab_pin.sym} 320 4870 0 0 {name=l370 lab=vss}
 T {output wire} 260 4890 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 640 4840 0 0 {name=CW_ib_buf model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 640 4810 0 0 {name=l367 lab=ib_buf}
-C {lab_pin.sym} 640 4870 0 0 {name=l368 lab=vss}
+C {lab_pin.sym} 640 4810 0 0 {name=l371 lab=ib_buf}
+C {lab_pin.sym} 640 4870 0 0 {name=l372 lab=vss}
 T {output wire} 580 4890 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 960 4840 0 0 {name=CW_ib_det model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 960 4810 0 0 {name=l369 lab=ib_det}
-C {lab_pin.sym} 960 4870 0 0 {name=l370 lab=vss}
+C {lab_pin.sym} 960 4810 0 0 {name=l373 lab=ib_det}
+C {lab_pin.sym} 960 4870 0 0 {name=l374 lab=vss}
 T {output wire} 900 4890 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1280 4840 0 0 {name=CW_ib_cmp model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1280 4810 0 0 {name=l371 lab=ib_cmp}
-C {lab_pin.sym} 1280 4870 0 0 {name=l372 lab=vss}
+C {lab_pin.sym} 1280 4810 0 0 {name=l375 lab=ib_cmp}
+C {lab_pin.sym} 1280 4870 0 0 {name=l376 lab=vss}
 T {output wire} 1220 4890 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1600 4840 0 0 {name=CW_iu_i model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1600 4810 0 0 {name=l373 lab=iu_i}
-C {lab_pin.sym} 1600 4870 0 0 {name=l374 lab=vss}
+C {lab_pin.sym} 1600 4810 0 0 {name=l377 lab=iu_i}
+C {lab_pin.sym} 1600 4870 0 0 {name=l378 lab=vss}
 T {output wire} 1540 4890 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1920 4840 0 0 {name=CW_iu_q model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1920 4810 0 0 {name=l375 lab=iu_q}
-C {lab_pin.sym} 1920 4870 0 0 {name=l376 lab=vss}
+C {lab_pin.sym} 1920 4810 0 0 {name=l379 lab=iu_q}
+C {lab_pin.sym} 1920 4870 0 0 {name=l380 lab=vss}
 T {output wire} 1860 4890 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2240 4840 0 0 {name=CW_ibf_i model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 2240 4810 0 0 {name=l377 lab=ibf_i}
-C {lab_pin.sym} 2240 4870 0 0 {name=l378 lab=vss}
+C {lab_pin.sym} 2240 4810 0 0 {name=l381 lab=ibf_i}
+C {lab_pin.sym} 2240 4870 0 0 {name=l382 lab=vss}
 T {output wire} 2180 4890 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 5100 0 0 {name=CW_ibf_q model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 0 5070 0 0 {name=l379 lab=ibf_q}
-C {lab_pin.sym} 0 5130 0 0 {name=l380 lab=vss}
+C {lab_pin.sym} 0 5070 0 0 {name=l383 lab=ibf_q}
+C {lab_pin.sym} 0 5130 0 0 {name=l384 lab=vss}
 T {output wire} -60 5150 0 0 0.2 0.2 {}

@@ -36,21 +36,31 @@ Xpiq niq niq vddl vddl sg13_lv_pmos w=8u l=0.5u ng=4 as=1.45p ad=1.45p ps=11.5u 
 Xpfi nfi nfi vddl vddl sg13_lv_pmos w=20u l=0.5u ng=10 as=3.2p ad=3.2p ps=25u pd=25u
 Xpfq nfq nfq vddl vddl sg13_lv_pmos w=20u l=0.5u ng=10 as=3.2p ad=3.2p ps=25u pd=25u
 
-* LOAD RESISTOR SAMPLE AND TEMPERATURE
+* RPPD SAMPLES AND TEMPERATURE
+* The long sample follows the sheet resistance and sets the target. The short one has the VGA load's
+* geometry, whose contacts (a quarter of it) do not follow the corner.
 Vr rtop 0 0.1
-Xrs rtop 0 0 rppd w=6e-6 l=0.75e-6 m=1 b=0
+Xrs rtop 0 0 rppd w=0.5e-6 l=164e-6 m=1 b=0
+Vrl rload 0 0.1
+Xrl rload 0 0 rppd w=6e-6 l=0.75e-6 m=1 b=0
 Btemp tk 0 V=temper+273.15
 
 .control
 tran 0.5n 200n
 meas tran tk avg v(tk) from=150n to=200n
 meas tran ir avg i(vr) from=150n to=200n
+meas tran irl avg i(vrl) from=150n to=200n
 let r = -0.1/ir
-let r27 = 44.1022
+let rl = -0.1/irl
+let r27 = 84409
+let rl27 = 44.1022
 let scale = tk/300.15*r27/r
+let rload_ratio = rl27/rl
 echo "temp_k = $&tk"
-echo "r_load_ohm = $&r"
+echo "r_sheet_sample_ohm = $&r"
+echo "r_load_sample_ohm = $&rl"
 echo "ptat_scale = $&scale"
+echo "load_over_sheet = $&rload_ratio"
 let worst = 0
 let k = 0
 foreach branch vmii vmiq vmfi vmfq vmbuf
