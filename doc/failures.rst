@@ -78,6 +78,31 @@ Bias cell
 - **Negative balance step from word 15 to 16 at slow_1p08V_m40C.** The bal4 slice moved onto the
   fine-step line.
 - **Standby switches too resistive at 1.08 V.** Widened to 4 to 8 um.
+- **One delta-VBE stage was not PTAT enough.** A Widlar cell fed from the flat IREF mirror carries
+  ln(N I_in/I_out) in its output, so its current grows only as about T^0.85. A second
+  stage fed from the first brings the PTAT diode within 1 % of T/R_rppd at every corner, and the
+  branch errors that remain come from the mirrors after it.
+- **Unit mirror drifted 2 % with temperature.** The unit diode, the iu outputs and a 0.2 um trickle
+  had different finger widths. Every device on nu now uses 0.4 um fingers, and the trickles are
+  1.6/40 um.
+- **PTAT feeders followed VDD by 2 %** with 2 um PMOS between a 0.42 V diode and drains at 0.5 to
+  0.9 V. The PTAT PMOS family is now 4 um long.
+- **Buffer current 13 % low at slow_1p08V_m40C** (``bias_ptat``) through three mirrors in series.
+  The buffer diode now takes its 25 uA from its own delta-VBE output of the second stage, with
+  1.5 um fingers in the diode and the slices. It is still 8.5 % low there because the slices have
+  0.2 V of VSD at 1.08 V, which stays open.
+- **Hold and buffer currents woke in 12 to 18 ns** (``bias_wake``, typ_1p20V_27C) on 5 and 10 uA
+  gate lines loaded ten times over. The flat PMOS diode was halved to 12.5 uA to pay for a 10 uA
+  hold line of 1 um devices and a 25 uA buffer line, and the cancelling capacitors were resized.
+  The hold currents still take about 6 ns, which stays open.
+- **Large unit mirrors could not be switched.** 80 um2 devices kicked their gate line by tens of mV
+  on every standby edge and the line took tens of ns to recover. iu_i and iu_q are steered to PMOS
+  dump diodes in standby instead, which costs their 20 uA of standby current.
+- **Balance step of -0.49 dB from word 15 to 16** (``bias_balance``, typ_1p20V_27C). The fine unit
+  was 15 % high and the iu_q trickle stayed outside the bal4 scaling. The fine line was cut and the
+  slices split 12 to 8 fingers.
+- **iu_i 7 % high after a bal4 change** (``bias_balance``). Switching the bal4 slice at its drain
+  kicked the unit line, which recovers in tens of ns. The slice is steered to the dump instead.
 
 Detector and comparator
 -----------------------

@@ -52,7 +52,7 @@ meas tran ir avg i(vr) from=150n to=200n
 meas tran irl avg i(vrl) from=150n to=200n
 let r = -0.1/ir
 let rl = -0.1/irl
-let r27 = 84409
+let r27 = 83421.3
 let rl27 = 44.1022
 let scale = tk/300.15*r27/r
 let rload_ratio = rl27/rl
