@@ -92,9 +92,12 @@ Bias cell
   1.5 um fingers in the diode and the slices. It is still 8.5 % low there because the slices have
   0.2 V of VSD at 1.08 V, which stays open.
 - **Hold and buffer currents woke in 12 to 18 ns** (``bias_wake``, typ_1p20V_27C) on 5 and 10 uA
-  gate lines loaded ten times over. The flat PMOS diode was halved to 12.5 uA to pay for a 10 uA
-  hold line of 1 um devices and a 25 uA buffer line, and the cancelling capacitors were resized.
-  The hold currents still take about 6 ns, which stays open.
+  gate lines loaded ten times over. The hold line is now 10 uA of 1 um devices and the buffer line
+  25 uA, with resized cancelling capacitors. The hold currents still take about 5 to 6 ns, which
+  stays open.
+- **ib_cb 5 % low at typ_1p20V_27C and 10 % low at slow_1p08V_m40C** (``bias_dc``) after the flat
+  PMOS diode was halved to pay for those lines. The narrow master slice set the ratio, so the diode
+  is back at 25 uA.
 - **Large unit mirrors could not be switched.** 80 um2 devices kicked their gate line by tens of mV
   on every standby edge and the line took tens of ns to recover. iu_i and iu_q are steered to PMOS
   dump diodes in standby instead, which costs their 20 uA of standby current.

@@ -23,6 +23,12 @@ C {opin.sym} -400 -880 0 0 {name=p16 lab=ib_det}
 C {opin.sym} -400 -860 0 0 {name=p17 lab=ib_cmp}
 C {iopin.sym} -400 -840 0 0 {name=p18 lab=vdd}
 C {iopin.sym} -400 -820 0 0 {name=p19 lab=vss}
+T {Figures are for typ_1p20V_27C.} 0 -1180 0 0 0.3 0.3 {}
+T {iu_i, iu_q, ibf_i, ibf_q and ib_buf follow T/R_rppd from two delta-VBE stages fed from IREF.} 0 -1150 0 0 0.3 0.3 {}
+T {ib_cb, ib_ce, ib_det and ib_cmp are flat mirrors of IREF.} 0 -1120 0 0 0.3 0.3 {}
+T {iu_q is 0.6 of the unit below word 16 and 1.0 from word 16, plus bal[3:0] fine steps} 0 -1090 0 0 0.3 0.3 {}
+T {from a fine line that bal4 scales by the same ratio.} 0 -1060 0 0 0.3 0.3 {}
+T {In standby iu_i and iu_q are steered to dump diodes, the others are cut at their main slices.} 0 -1030 0 0 0.3 0.3 {}
 T {LOGIC} -100 -110 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP_stby l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.29p ad=0.29p ps=2.58u pd=2.58u}
