@@ -89,7 +89,7 @@ Bias cell
   0.9 V. The PTAT PMOS family is now 4 um long.
 - **Buffer current 13 % low at slow_1p08V_m40C** (``bias_ptat``) through three mirrors in series.
   The buffer diode now takes its 25 uA from its own delta-VBE output of the second stage, with
-  1.5 um fingers in the diode and the slices. It is still 8.5 % low there because the slices have
+  1.5 um fingers in the diode and the slices. It is still 8.4 % low there because the slices have
   0.2 V of VSD at 1.08 V, which stays open.
 - **Hold and buffer currents woke in 12 to 18 ns** (``bias_wake``, typ_1p20V_27C) on 5 and 10 uA
   gate lines loaded ten times over. The hold line is now 10 uA of 1 um devices and the buffer line
@@ -98,6 +98,9 @@ Bias cell
 - **ib_cb 5 % low at typ_1p20V_27C and 10 % low at slow_1p08V_m40C** (``bias_dc``) after the flat
   PMOS diode was halved to pay for those lines. The narrow master slice set the ratio, so the diode
   is back at 25 uA.
+- **Hold currents 7 % high at fast_1p32V_m40C and 6 % low at slow_1p08V_85C** (``bias_ptat``). The
+  1 um hold slices see 0.2 to 0.4 V more VDS than their diode, and the error moves with VDD. Longer
+  slices met 5 % but woke in over 10 ns, so this stays open with the hold wake.
 - **Large unit mirrors could not be switched.** 80 um2 devices kicked their gate line by tens of mV
   on every standby edge and the line took tens of ns to recover. iu_i and iu_q are steered to PMOS
   dump diodes in standby instead, which costs their 20 uA of standby current.
