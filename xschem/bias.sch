@@ -143,36 +143,36 @@ C {lab_pin.sym} 2260 290 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 2260 260 0 0 {name=l64 lab=vss}
 T {stacked pull-down, doubled width} 2180 310 0 0 0.2 0.2 {}
 T {MASTER AND FLAT BRANCHES} -100 610 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 720 0 0 {name=MN_ref l=1u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.9125p ad=0.9125p ps=11.16u pd=11.16u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 720 0 0 {name=MN_ref l=1u w=5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.7312p ad=0.7312p ps=9.24u pd=9.24u}
 C {lab_pin.sym} 20 690 0 0 {name=l65 lab=iref}
 C {lab_pin.sym} -20 720 0 0 {name=l66 lab=iref}
 C {lab_pin.sym} 20 750 0 0 {name=l67 lab=vss}
 C {lab_pin.sym} 20 720 0 0 {name=l68 lab=vss}
-T {50 uA master, moderate inversion} -60 770 0 0 0.2 0.2 {}
+T {50 uA master, 1.25 um fingers as in MN_pref} -60 770 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 320 720 0 0 {name=CW_nb model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 320 690 0 0 {name=l69 lab=iref}
 C {lab_pin.sym} 320 750 0 0 {name=l70 lab=vss}
 T {nmos gate line} 260 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 720 0 0 {name=MN_pref l=1u w=2.465u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.7148p ad=0.7148p ps=5.51u pd=5.51u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 720 0 0 {name=MN_pref l=1u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.3625p ad=0.3625p ps=3.08u pd=3.08u}
 C {lab_pin.sym} 660 690 0 0 {name=l71 lab=pg}
 C {lab_pin.sym} 620 720 0 0 {name=l72 lab=iref}
 C {lab_pin.sym} 660 750 0 0 {name=l73 lab=vss}
 C {lab_pin.sym} 660 720 0 0 {name=l74 lab=vss}
-T {25 uA into the pmos diode} 580 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 720 0 0 {name=MP_ref l=0.3u w=7.576u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.108p ad=1.108p ps=13.1u pd=13.1u}
+T {12.5 uA into the pmos diode, one master finger} 580 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 720 0 0 {name=MP_ref l=0.3u w=3.833u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.6996p ad=0.6996p ps=8.827u pd=8.827u}
 C {lab_pin.sym} 980 750 0 0 {name=l75 lab=pg}
 C {lab_pin.sym} 940 720 0 0 {name=l76 lab=pg}
 C {lab_pin.sym} 980 690 0 0 {name=l77 lab=vdd}
 C {lab_pin.sym} 980 720 0 0 {name=l78 lab=vdd}
-T {25 uA diode, low VDSAT for the npn loads} 900 770 0 0 0.2 0.2 {}
+T {12.5 uA diode, low VDSAT for the npn loads} 900 770 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1280 720 0 0 {name=CW_pg model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1280 690 0 0 {name=l79 lab=pg}
 C {lab_pin.sym} 1280 750 0 0 {name=l80 lab=vss}
 T {pmos gate line} 1220 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 720 0 0 {name=CK_p model=cap_cmim w=2.2e-6 l=2.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 720 0 0 {name=CK_p model=cap_cmim w=1.6e-6 l=1.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 690 0 0 {name=l81 lab=stby_n}
 C {lab_pin.sym} 1600 750 0 0 {name=l82 lab=pg}
 T {cancels the pg kick of the main slices} 1540 770 0 0 0.2 0.2 {}
@@ -182,7 +182,7 @@ C {lab_pin.sym} 1940 750 0 0 {name=l83 lab=ib_cb}
 C {lab_pin.sym} 1900 720 0 0 {name=l84 lab=pg}
 C {lab_pin.sym} 1940 690 0 0 {name=l85 lab=vdd}
 C {lab_pin.sym} 1940 720 0 0 {name=l86 lab=vdd}
-T {25 uA, always on} 1860 770 0 0 0.2 0.2 {}
+T {25 uA, twice the diode, always on} 1860 770 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2240 720 0 0 {name=MP_cet l=0.3u w=0.3788u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.1099p ad=0.1099p ps=1.338u pd=1.338u}
 C {lab_pin.sym} 2260 750 0 0 {name=l87 lab=ib_ce}
@@ -233,8 +233,8 @@ C {lab_pin.sym} 1620 950 0 0 {name=l113 lab=cmp_m}
 C {lab_pin.sym} 1620 980 0 0 {name=l114 lab=vdd}
 T {enable switch} 1540 1030 0 0 0.2 0.2 {}
 T {PTAT CORE} -100 1330 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1440 0 0 {name=MP_a0 l=0.3u w=0.7576u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.2197p ad=0.2197p ps=2.095u pd=2.095u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1440 0 0 {name=MP_a0 l=0.3u w=1.515u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.4394p ad=0.4394p ps=3.61u pd=3.61u}
 C {lab_pin.sym} 20 1470 0 0 {name=l115 lab=na}
 C {lab_pin.sym} -20 1440 0 0 {name=l116 lab=pg}
 C {lab_pin.sym} 20 1410 0 0 {name=l117 lab=vdd}
@@ -294,7 +294,7 @@ C {lab_pin.sym} 300 1700 0 0 {name=l150 lab=nb}
 C {lab_pin.sym} 340 1730 0 0 {name=l151 lab=eb}
 C {lab_pin.sym} 340 1700 0 0 {name=l152 lab=vss}
 T {area 16 with QB2a} 260 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 640 1700 0 0 {name=RB w=0.5e-6 l=159.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 640 1700 0 0 {name=RB w=0.5e-6 l=164.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 1670 0 0 {name=l153 lab=eb}
 C {lab_pin.sym} 640 1730 0 0 {name=l154 lab=vss}
 T {same as RA} 580 1750 0 0 0.2 0.2 {}
@@ -632,17 +632,17 @@ C {lab_pin.sym} 1580 4120 0 0 {name=l342 lab=nb}
 C {lab_pin.sym} 1620 4150 0 0 {name=l343 lab=ec}
 C {lab_pin.sym} 1620 4120 0 0 {name=l344 lab=vss}
 T {ten emitters, four instances average Is} 1540 4170 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1920 4120 0 0 {name=RC w=1e-6 l=5.24e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1920 4120 0 0 {name=RC w=1e-6 l=12.06e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 4090 0 0 {name=l345 lab=ec}
 C {lab_pin.sym} 1920 4150 0 0 {name=l346 lab=vss}
-T {25 uA PTAT into the buffer diode} 1860 4170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 4120 0 0 {name=MP_pb l=0.4u w=22.5u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.745p ad=2.745p ps=28.64u pd=28.64u}
+T {16 uA PTAT into the buffer diode} 1860 4170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 4120 0 0 {name=MP_pb l=0.4u w=14.4u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.872p ad=1.872p ps=18.9u pd=18.9u}
 C {lab_pin.sym} 2260 4150 0 0 {name=l347 lab=pb}
 C {lab_pin.sym} 2220 4120 0 0 {name=l348 lab=pb}
 C {lab_pin.sym} 2260 4090 0 0 {name=l349 lab=vdd}
 C {lab_pin.sym} 2260 4120 0 0 {name=l350 lab=vdd}
-T {25 uA buffer line diode, 1.5 um fingers} 2180 4170 0 0 0.2 0.2 {}
+T {16 uA buffer line diode, 1.5 um fingers} 2180 4170 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 4380 0 0 {name=CW_pb model=cparasitic C=15f spiceprefix=X}
 C {lab_pin.sym} 0 4350 0 0 {name=l351 lab=pb}
 C {lab_pin.sym} 0 4410 0 0 {name=l352 lab=vss}
