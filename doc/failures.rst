@@ -88,16 +88,17 @@ Bias cell
 - **PTAT feeders followed VDD by 2 %** with 2 um PMOS between a 0.42 V diode and drains at 0.5 to
   0.9 V. The PTAT PMOS family is now 4 um long.
 - **Buffer current 13 % low at slow_1p08V_m40C** (``bias_ptat``) through three mirrors in series.
-  The buffer diode now takes its 25 uA from its own delta-VBE output of the second stage, with
+  The buffer diode now takes its current from its own delta-VBE output of the second stage, with
   1.5 um fingers in the diode and the slices. It is still 8.4 % low there because the slices have
   0.2 V of VSD at 1.08 V, which stays open.
 - **Hold and buffer currents woke in 12 to 18 ns** (``bias_wake``, typ_1p20V_27C) on 5 and 10 uA
   gate lines loaded ten times over. The hold line is now 10 uA of 1 um devices and the buffer line
-  25 uA, with resized cancelling capacitors. The hold currents still take about 5 to 6 ns, which
-  stays open.
-- **ib_cb 5 % low at typ_1p20V_27C and 10 % low at slow_1p08V_m40C** (``bias_dc``) after the flat
-  PMOS diode was halved to pay for those lines. The narrow master slice set the ratio, so the diode
-  is back at 25 uA.
+  16 uA, with resized cancelling capacitors. A 25 uA buffer line woke in 0.7 ns but is not
+  affordable in standby. Both still take more than 3 ns, which stays open.
+- **Standby current of 0.999 mA at fast_1p32V_m40C** (``standby``) with the dump diodes, a 25 uA
+  buffer line and the 25 uA flat PMOS diode. The flat diode now runs at 12.5 uA from one finger of
+  a master drawn in 1.25 um fingers. Halving it with a narrower master slice first left ib_cb 5 %
+  low at typ_1p20V_27C and 10 % low at slow_1p08V_m40C (``bias_dc``).
 - **Hold currents 7 % high at fast_1p32V_m40C and 6 % low at slow_1p08V_85C** (``bias_ptat``). The
   1 um hold slices see 0.2 to 0.4 V more VDS than their diode, and the error moves with VDD. Longer
   slices met 5 % but woke in over 10 ns, so this stays open with the hold wake.
