@@ -98,7 +98,8 @@ Bias cell
 - **Standby current of 0.999 mA at fast_1p32V_m40C** (``standby``) with the dump diodes, a 25 uA
   buffer line and the 25 uA flat PMOS diode. The flat diode now runs at 12.5 uA from one finger of
   a master drawn in 1.25 um fingers. Halving it with a narrower master slice first left ib_cb 5 %
-  low at typ_1p20V_27C and 10 % low at slow_1p08V_m40C (``bias_dc``).
+  low at typ_1p20V_27C and 10 % low at slow_1p08V_m40C (``bias_dc``). With the 16 uA buffer line
+  the standby current is 0.98 mA at fast_1p32V_m40C, so the margin is still thin and stays open.
 - **Hold currents 7 % high at fast_1p32V_m40C and 6 % low at slow_1p08V_85C** (``bias_ptat``). The
   1 um hold slices see 0.2 to 0.4 V more VDS than their diode, and the error moves with VDD. Longer
   slices met 5 % but woke in over 10 ns, so this stays open with the hold wake.
