@@ -22,8 +22,9 @@ First review
      - Branch-line coils tie the VGA collectors, the buffer base and the H4 termination together in
        DC near 80 mV, so the VGAs saturate and the buffer is off.
      - serious
-     - The hybrid is DC-isolated. Its ports have their own blocking capacitors and H4 returns to VSS
-       through its termination. Each VGA output has its own load to VDD.
+     - The hybrid is DC-isolated. Its VGA ports have their own blocking capacitors, H4 returns to VSS
+       through its termination, and H3 is blocked at the buffer's input, which returns it to VSS
+       through the buffer's 80 ohm input termination. Each VGA output has its own load to VDD.
      - ``benches/op_states.sp`` prints each selected VGA transistor's VCE, the buffer base voltage and
        current and the termination's DC current in all 32 states.
    * - R2
@@ -201,3 +202,159 @@ The reviewer found these sound: the off pair's junction voltages, RF leakage thr
 after a sign change with the enable high (about 1 ns), glitches when sign and enable change
 together, standby current (0.78 mA or less at 85 C), headroom at 1.08 V and -40 C, and the thermal
 tail.
+
+Review of the first circuit
+---------------------------
+
+The netlists, testbenches, CI outputs and wake waveform of the first circuit were read as a designer
+would. Figures in the failing cases come from that circuit's clean CI run. The runs named in the
+last column are those of ``signoff/vecmod.toml`` unless a make target is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - Untrimmed worst state of 13.2 dB at fast_1p32V_m40C and -3.3 dB at slow_1p08V_85C. Every
+       stage is gm-limited at a current that does not follow temperature, and the VGA's degeneration
+       is mostly the HBT's own emitter resistance and the switch, which follow process.
+     - serious
+     - The DAC unit currents, the VGA hold currents and the buffer reference now follow absolute
+       temperature over an rppd resistance (two delta-VBE stages fed from IREF). A VGA with real
+       rsil emitter resistors was built but not taken into the macro (``doc/failures.rst``). Open:
+       the worst state is still under 0 dB at slow_1p08V_85C and the spread is over 6 dB.
+     - ``trim`` prints ``gain_worst_untrimmed_db`` at every corner (stretch row
+       ``gain_worst_untrimmed``), and ``make crossed`` at the crossed corners.
+   * - C2
+     - Mismatch samples 5 and 6 need -2.1 dB of balance, and the word reaches -1.1 dB of gain.
+     - serious
+     - The balance DAC spans about -4 to +3.7 dB of Q unit current in two segments, monotonic at
+       every corner. Open: the present VGA turns that into only -2.2/+1.6 dB of gain at typical.
+     - ``balance_reach`` at every corner and ``balance_reach_mismatch`` on eight samples, each
+       against its own imbalance.
+   * - C3
+     - Sample 4 has 6.9 deg of untrimmed phase error with only 0.64 dB of I/Q imbalance, from the
+       sign pairs and the balun (Q-/Q+ at 3.1 dB), because bipolar mirrors are not degenerated and the
+       DAC units are 0.18 um2.
+     - serious
+     - The balun's devices are split into two degenerated Nx=2 instances each (0.16 dB and 1.1 deg
+       sigma of imbalance over eight samples, was 1.26 dB). The VGA and DAC redesign that took the
+       sign-pair ratio to 0.26 dB RMS is not yet in the macro (``doc/failures.rst``).
+     - ``trim`` prints the bisected figures on every sample (stretch rows ``*_bisect_mismatch``).
+   * - C4
+     - Wake of 21.3 ns at typical: the buffer's base network, with 3.6 pF on it, sits at VSS in
+       standby and recharges from 100 uA.
+     - serious
+     - The buffer is cut at its emitters and its base network stays biased through standby. The
+       hybrid's output block is folded into the buffer's input network. The balun's common-emitter
+       half is cut at its emitters too.
+     - ``wake`` in five states at every corner, failing when its final window drifts by more than
+       0.05 dB or 0.2 deg.
+   * - C5
+     - The least mu lies at 0.1 GHz, only two sweep points fall in band, and the VGA base-line loop
+       was shown at two corners.
+     - serious
+     - 250 points a decade (0.46 GHz or finer up to 50 GHz), with the in-band least mu printed. The
+       loop of each VGA is broken at its driver's drain by a two-injection probe at every code the
+       decoder uses and at balance words 0 and 31.
+     - ``stability`` and ``loop`` (row ``loop_stability``) at every corner.
+   * - C6
+     - A 1 Tohm shunt on every node stands in for keep-alives on the switched emitters.
+     - moderate
+     - The buffer and the balun's switched emitters have keep-alives. The VGA's are in the redesign
+       that is not yet in the macro, and the macro's operating point still needs the shunt at
+       slow_1p08V_m40C (``doc/failures.rst``).
+     - ``op`` at slow_1p08V_m40C without the shunt, still to pass.
+   * - C7
+     - The compression testbench ramps the input at 3.2 dB/ns, faster than bias and self-heating
+       follow.
+     - moderate
+     - The input steps by 1 dB and dwells 2 ns a level. The output's drift over the last two
+       0.6 ns windows of each level is printed up to the compressed level.
+     - ``compression`` (``settle_drift_state*_db``).
+   * - C8
+     - The tone testbench never makes the 31 to 0 step.
+     - moderate
+     - The word steps 0 to 16 in one transient and 16 to 31 and back to 0 in a second, run side by
+       side.
+     - ``tone`` (``steps_made`` = 32, ``step_31_to_0_deg``).
+   * - C9
+     - The README's table mixes two runs and leaves out the mismatch samples.
+     - moderate
+     - The README's figures come from one named run and list the samples.
+     - README.
+
+Review of the architecture changes
+----------------------------------
+
+The changes made for the review above (the bias cell's currents that follow absolute temperature,
+the wider balance DAC, the buffer and balun cut at their emitters, the hybrid's output block moved
+into the buffer, the split and degenerated balun devices) were read by a reviewer outside the design
+with the specification, the plan and the new netlists in hand. The reviewer simulated the changed
+cells and the macro at the four locked corners, and the figures below come from those runs. S11,
+the stability sweep, the macro's wake at fast_1p32V_m40C and the mismatch samples were not part of
+this review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - A1
+     - The balance word moves the Q-only to I-only gain ratio by -2.24/+1.60 dB at typ_1p20V_27C and
+       by no more than -2.28/+1.86 dB at any corner, although the Q current spans -4.1/+3.7 dB. The
+       28 GHz gain moves only 0.45 to 0.55 dB per dB of current.
+     - serious
+     - Open. Let the word pull the I unit current down as it pushes Q up, or widen the current span
+       to about +/-5.5 dB once headroom at slow_1p08V_m40C allows it.
+     - ``balance_reach_mismatch`` (listed in ``signoff/pending``).
+   * - A2
+     - The I-only state at full code spans 12.5 dB over the corners (10.97 dB at fast_1p32V_m40C,
+       -1.51 dB at slow_1p08V_85C). At typical, hbt wcs alone costs 3.2 dB and temperature 2.6 dB,
+       1.8 dB of which is the balun on its flat current.
+     - serious
+     - Open. Bias the balun from the temperature-following line with its input match checked, and
+       add current or gain that follows the HBT corner rather than the rppd sheet.
+     - ``trim`` (``gain_worst_untrimmed``) at every corner and ``make crossed``.
+   * - A3
+     - The buffer's collector current over its reference is 35.8 at slow_1p08V_m40C and 55.8 at
+       ff, 1.32 V and 85 C, because the reference drops about 80 mV on rsil and the output emitters
+       about 7 mV.
+     - moderate
+     - Open. Give the output devices the reference's emitter drop, or feed the reference without
+       the rsil drop.
+     - Buffer current over its reference at every corner, within 10 %.
+   * - A4
+     - Standby current at 85 C is run only at the locked corners, and ff at 1.32 V and 85 C is
+       estimated at about 1.04 mA from the measured temperature step.
+     - moderate
+     - Open. Recover about 60 uA (the dump diodes and the buffer line in standby) and run the
+       standby testbench at that crossing.
+     - ``make crossed`` with a standby run at ff, 1.32 V and 85 C.
+   * - A5
+     - The balun's standby hold is 58 mV high at fast_1p32V_m40C, so at wake the common-emitter
+       current overshoots to 1.63 times its final value and the in- path starts about 4 dB hot.
+     - minor
+     - Open. Let the hold drop track the reference's rsil drop.
+     - ``balun_hold`` at every corner, and ``wake`` at fast_1p32V_m40C.
+   * - A6
+     - At slow_1p08V_m40C and reltol 1e-4 the macro's operating point fails in standby and in some
+       states, with trouble at the first delta-VBE diode.
+     - minor
+     - Every simulation now runs at reltol 1e-3, at which the point converges. A start-up leak or a
+       node set in the cell is still open.
+     - ``states``, ``match`` and ``trim`` at slow_1p08V_m40C.
+
+The reviewer found these sound: the delta-VBE stages have a single operating point and no loop, the
+balance law is monotonic with the step from word 15 to 16 at +0.13 dB of gain, the balun and buffer
+wake well within 20 ns at three corners, the balun's mismatch figure agrees with its reference's
+base error, and the buffer blocks DC correctly now that the hybrid's output capacitor is gone.

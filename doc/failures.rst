@@ -97,6 +97,19 @@ Weighting VGA and DAC
 - **0 to 15 took 2.36 ns at slow_1p08V_m40C.** The 0.36 ns base RC needed four time constants for a
   60 mV line step. The base resistors were cut to 400 ohm. 300 ohm dropped the code-15 phase margin
   at fast_1p32V_m40C to 37 deg.
+- **Split output devices and large DAC units, not taken into the macro.** A redesign for mismatch
+  made each VGA output transistor fifteen Nx=1 devices with their own 81 ohm rsil (gm·RE 0.53, the
+  rsil 61 % of it), the reference three such devices, and the DAC 31 units of 4/1 um with a unit
+  diode. The sign-pair gain ratio fell from about 3 dB to 0.26 dB RMS over eight mismatch samples of
+  that version's block testbench at typ_1p20V_27C. It failed in the macro on two counts. The split
+  devices carry three times the junction area of one Nx=5, so the balun outputs fell from +0.7 to
+  -6.9 dB at 28 GHz (state 0, typ_1p20V_27C, an AC run of the macro that prints each node) and
+  retuning the balun's load coils from 278 pH down to 150 pH won back only 4 dB, because a smaller
+  coil also has a lower parallel resistance. The 4/1 um units put about 1.2 pF on the DAC's gate
+  line, which then took 19.8 ns to recharge from its 5 % standby trickle (``vga_wake`` on that
+  version). The macro keeps the first circuit's VGA and DAC until a version with about the first
+  circuit's input capacitance (for example five Nx=1 devices per output transistor) and a gate line
+  that holds its level through standby is done.
 
 Bias cell
 ---------
@@ -184,9 +197,16 @@ Macro and testbenches
   would have run for over an hour with no valid point. A bleed on the VGA's switched emitters did not
   help. A 1 Tohm shunt from every node to ground (ngspice option rshunt, 1 pA at 1 V) lets the point
   converge in seconds, and it is set for every simulation in the configuration.
-- **Wake-up over 20 ns, open.** After STBY falls the output sits near -26 dB until about 8 ns in
-  every state and then rises with a phase swing of about 25 deg, reaching 0.5 dB and 2 deg of final
-  at 21.4 ns at typ_1p20V_27C and 23.4 ns at slow_1p08V_m40C (``wake`` testbench). Since the shape
-  is the same in every state, a block common to all states sets it: the balun's common-emitter
-  half, whose loss unbalances the VGA drive, or the output buffer's bias (10.8 ns alone at block
-  level). The two are not yet separated, and the row stays open.
+- **Wake-up over 20 ns.** After STBY fell the output sat near -26 dB until about 8 ns in every state
+  and then rose with a phase swing of about 25 deg, reaching 0.5 dB and 2 deg of final at 21.4 ns at
+  typ_1p20V_27C and 23.4 ns at slow_1p08V_m40C (``wake`` testbench). The buffer's base network sat
+  at VSS in standby with the hybrid's 3 pF output block on it. The buffer is now cut at its emitters
+  with its base network biased, and the wake figure is taken against a final window that must have
+  settled.
+- **Operating point at slow_1p08V_m40C failed again after the bias change.** With the delta-VBE core
+  in the bias cell, the macro's operating point in some states (state 11 of the states testbench,
+  standby) fell through gmin and source stepping at reltol 1e-4, with ngspice reporting trouble at
+  the first delta-VBE diode, and the AC analyses of those states were lost. The point converges at
+  reltol 1e-3, which the configuration now sets for every simulation (the RF transients already ran
+  at 1e-3). The cell itself still needs a start-up leak or a node set so that the tighter tolerance
+  converges too.

@@ -22,12 +22,13 @@ CROSSINGS = [
     {"name": "ssbcs_1p08V_m40C", "process": "ss", "vdd": 1.08, "temp": -40, "passives": "bcs"},
     {"name": "ffwcs_1p08V_m40C", "process": "ff", "vdd": 1.08, "temp": -40, "passives": "wcs"},
     {"name": "ffwcs_1p32V_85C", "process": "ff", "vdd": 1.32, "temp": 85, "passives": "wcs"},
+    {"name": "fast_1p32V_85C", "process": "ff", "vdd": 1.32, "temp": 85, "passives": "bcs"},
 ]
 
 # the shortest testbench of each block, then the macro's
 BLOCK_BENCHES = ["balun_ac", "vga_gainlaw", "dac4_headroom", "hybrid_ac", "buffer_ac", "bias_dc",
                  "detector_slope", "comparator_decide"]
-MACRO_BENCHES = ["states", "match", "trim"]
+MACRO_BENCHES = ["states", "match", "standby", "trim"]
 
 
 def corner_lines(crossing):
