@@ -350,8 +350,8 @@ this review.
      - At slow_1p08V_m40C and reltol 1e-4 the macro's operating point fails in standby and in some
        states, with trouble at the first delta-VBE diode.
      - minor
-     - Every simulation now runs at reltol 1e-3, at which the point converges. A start-up leak or a
-       node set in the cell is still open.
+     - Every macro testbench sets the core's diode nodes to their usual levels, and every simulation
+       runs at reltol 1e-3. A start-up leak in the cell is still open.
      - ``states``, ``match`` and ``trim`` at slow_1p08V_m40C.
 
 The reviewer found these sound: the delta-VBE stages have a single operating point and no loop, the

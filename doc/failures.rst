@@ -204,9 +204,10 @@ Macro and testbenches
   with its base network biased, and the wake figure is taken against a final window that must have
   settled.
 - **Operating point at slow_1p08V_m40C failed again after the bias change.** With the delta-VBE core
-  in the bias cell, the macro's operating point in some states (state 11 of the states testbench,
-  standby) fell through gmin and source stepping at reltol 1e-4, with ngspice reporting trouble at
-  the first delta-VBE diode, and the AC analyses of those states were lost. The point converges at
-  reltol 1e-3, which the configuration now sets for every simulation (the RF transients already ran
-  at 1e-3). The cell itself still needs a start-up leak or a node set so that the tighter tolerance
-  converges too.
+  in the bias cell, the macro's operating point in some states (states 8 and 11 of the states
+  testbench, standby) fell through gmin and source stepping, with ngspice reporting trouble at the
+  first delta-VBE diode, and the AC analyses of those states were lost. At reltol 1e-3 state 11
+  converged but state 8 still did not. Every macro testbench now sets the four diode nodes of the
+  core to their usual levels (.nodeset), after which the point converges, and every simulation runs
+  at reltol 1e-3 (the RF transients already did). A start-up leak in the cell that needs neither is
+  still open.

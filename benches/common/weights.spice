@@ -29,3 +29,5 @@ Rq3 sq3 cq3 1k
 Xdut rfin rfout iref stby sign_i en_i ci0 ci1 ci2 ci3 sign_q en_q cq0 cq1 cq2 cq3 bal0 bal1 bal2 bal3 bal4
 + det_en sample strobe cmp_out vdd 0 vecmod_analog
 Ccmp_load cmp_out 0 5f
+* as in dut.spice, the bias cell's delta-VBE diodes start from their usual levels
+.nodeset v(xdut.xbias.na)=0.75 v(xdut.xbias.nb)=0.73 v(xdut.xbias.ea)=0.09 v(xdut.xbias.eb)=0.085
