@@ -62,9 +62,11 @@ check: test
 	signoff run $(CONFIG)
 
 # crossed corners, outside CI; the table goes to build/crossed/table.txt
+# CROSSED_BENCHES picks some of the testbenches, all by default
 CROSSED_JOBS ?= 4
+CROSSED_BENCHES ?=
 
 crossed: all
 	$(PYTHON) scripts/crossed.py config build/crossed/crossed.toml
-	$(PYTHON) scripts/crossed.py run build/crossed/crossed.toml $(CROSSED_JOBS)
+	$(PYTHON) scripts/crossed.py run build/crossed/crossed.toml $(CROSSED_JOBS) $(CROSSED_BENCHES)
 	$(PYTHON) scripts/crossed.py table build/crossed | tee build/crossed/table.txt

@@ -211,3 +211,9 @@ Macro and testbenches
   core to their usual levels (.nodeset), after which the point converges, and every simulation runs
   at reltol 1e-3 (the RF transients already did). A start-up leak in the cell that needs neither is
   still open.
+- **Output compression fell after the block changes, open.** The stepped compression testbench gave
+  +0.8 dBm of output 1 dB compression at typ_1p20V_27C on the first circuit's blocks and -12.4 dBm
+  once the new balun, buffer and bias cell were merged, with the small-signal gain 1 dB lower
+  (``compression``, clean CI run of commit ad6b8e1). The buffer alone compresses at +0.9 dBm
+  (``buffer_p1db``), so the balun's degenerated and bypassed common-base devices are the first
+  suspect. The stage has not been traced yet.

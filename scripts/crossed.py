@@ -2,7 +2,7 @@
 """Crossed corners: a configuration that adds them to the macro's, and a table of what each bench printed there.
 
     crossed.py config OUT.toml          the configuration, with every block testbench as a bench
-    crossed.py run OUT.toml JOBS        each bench at each crossing, JOBS runs at once, under OUT.toml's folder
+    crossed.py run OUT.toml JOBS [BENCH ...]   each bench (or those named) at each crossing, JOBS runs at once
     crossed.py table OUT_FOLDER         one row a crossing and bench, from the runs under OUT_FOLDER
 """
 
@@ -47,7 +47,7 @@ def config(out):
     Path(out).write_text("\n".join(lines))
 
 
-def run(config_path, jobs):
+def run(config_path, jobs, benches=None):
     folder = Path(config_path).parent
 
     def one(job):
@@ -58,7 +58,8 @@ def run(config_path, jobs):
             subprocess.run(["signoff", "sim", str(config_path), bench, "--corner", crossing, "--samples", "0",
                             "--out", str(out), "-j", "1"], cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
 
-    work = [(crossing["name"], bench) for crossing in CROSSINGS for bench in BLOCK_BENCHES + MACRO_BENCHES]
+    chosen = benches or BLOCK_BENCHES + MACRO_BENCHES
+    work = [(crossing["name"], bench) for crossing in CROSSINGS for bench in chosen]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         list(pool.map(one, work))
 
@@ -73,20 +74,30 @@ def parse(text, bench, corner):
         name, _, value = item.partition("=")
         if not _:
             return None
-        figures[name.strip()] = float(value)
+        # a figure printed more than once in a run reads as its least and greatest, "a..b", and a
+        # long printout ends in "... and N more"
+        value = re.sub(r" and \d+ more$", "", value)
+        ends = value.split("..")
+        if len(ends) > 2:
+            return None
+        figures[name.strip()] = tuple(float(end) for end in ends) if len(ends) == 2 else float(value)
     return figures
 
 
 def table(folder):
-    """Figures of each run as rows of crossing, bench and figures; a run that printed none is a failure."""
+    """Rows of crossing, bench and figures: None where a run printed no figures, "not run" where none was made."""
     folder = Path(folder)
     rows = []
     for crossing in CROSSINGS:
         for bench in BLOCK_BENCHES + MACRO_BENCHES:
             path = folder / crossing["name"] / f"{bench}.txt"
-            figures = parse(path.read_text(), bench, crossing["name"]) if path.exists() else None
+            figures = parse(path.read_text(), bench, crossing["name"]) if path.exists() else "not run"
             rows.append((crossing["name"], bench, figures))
     return rows
+
+
+def show(value):
+    return f"{value[0]:.4g}..{value[1]:.4g}" if isinstance(value, tuple) else f"{value:.4g}"
 
 
 def main():
@@ -95,15 +106,17 @@ def main():
     if sys.argv[1] == "config":
         config(sys.argv[2])
     elif sys.argv[1] == "run":
-        run(Path(sys.argv[2]).resolve(), int(sys.argv[3]))
+        run(Path(sys.argv[2]).resolve(), int(sys.argv[3]), sys.argv[4:])
     else:
         failed = 0
         for crossing, bench, figures in table(sys.argv[2]):
-            if figures is None:
+            if figures == "not run":
+                print(f"{crossing} {bench}: not run")
+            elif figures is None:
                 failed += 1
                 print(f"{crossing} {bench}: FAILED, no figures")
             else:
-                print(f"{crossing} {bench}: " + ", ".join(f"{k}={v:.4g}" for k, v in figures.items()))
+                print(f"{crossing} {bench}: " + ", ".join(f"{k}={show(v)}" for k, v in figures.items()))
         print(f"runs without figures: {failed}")
 
 

@@ -8,7 +8,15 @@ and an I/Q balance DAC, a detector with a sample capacitor and a latched compara
 one-time production trim of the Q path against the I path.
 
 State k lags state 0 by k x 11.25 deg. The macro runs from 1.08 V to 1.32 V and from -40 C to 85 C,
-and sleeps between TDD slots with only the balun's common-base stage and the bias master on.
+and sleeps between TDD slots with only the balun's common-base stage and the bias master on. In
+standby the VGAs, the balun's common-emitter half and the buffer are cut at their emitters while
+their base networks stay biased, so the macro wakes well inside its 20 ns (see the results).
+
+The DAC unit currents, the VGA hold currents and the buffer's reference follow absolute temperature
+over an rppd resistance, from two delta-VBE stages fed by IREF, so the gm-limited stages keep their
+gain over temperature. The balun's currents stay flat, because its common-base current sets the
+input match and the standby current. The balance word scales the Q unit current from about -4 dB to
++3.7 dB.
 
 ```
             choke                   +--------+ load  +---------+      +--------+
@@ -24,52 +32,57 @@ and sleeps between TDD slots with only the balun's common-base stage and the bia
 
 ## Results
 
-The figures come from the schematic (every leaf cell as netlisted from xschem, no layout yet), from
-one `signoff run signoff/vecmod.toml` of commit 0770138 on 2026-12-20. Its last line was
-`SIGNOFF FAIL` only because the wake and table-quantisation rows were not yet on the list of open
-items; both now are. A dash is a row that this run did not measure at that corner.
+The figures come from the schematic (every leaf cell as netlisted from xschem, no cell drawn yet),
+from one `bash .ci/run` of commit ad6b8e1 in a clean clone on 2026-12-21, whose `signoff run
+signoff/vecmod.toml` ended in `SIGNOFF OPEN`: every item that failed is on the list in
+`signoff/pending`. A dash is a row that the run does not measure at that corner.
 
 | Row | Limit | typ_1p20V_27C | slow_1p08V_m40C | slow_1p08V_85C | fast_1p32V_m40C | Status |
 |---|---|---|---|---|---|---|
 | states_in_order | 32 or more | 32 | 32 | 32 | 32 | met |
-| tone_in_order | 32 or more | 32 | – | – | – | met (typical only) |
-| s11_active (dB) | -8 or less | -31.6 | -30.0 | -17.9 | -17.5 | met |
-| s11_standby (dB) | -8 or less | -21.9 | -23.0 | -15.8 | -16.9 | met |
-| wake (ns) | 20 or less | 21.4 | 23.4 | 22.7 | 19.3 | missed, open |
-| standby_current at 85 C (mA) | 1 or less | 0.84 | 0.72 | 0.72 | 0.92 | met |
-| active_power (mW) | 24 or less | 12.5 | – | – | – | met (typical only) |
-| stability, least mu | 1 or more | 1.0009 | 1.0010 | 1.0010 | 1.0007 | met |
-| op1db (dBm), stretch | -8 or more | -1.4 | – | – | – | met (typical only) |
-| phase_rms_untrimmed (deg), reported | none | 1.96 | 1.83 | 2.19 | 3.92 | reported |
-| gain_rms_untrimmed (dB), reported | none | 0.29 | 0.41 | 0.43 | 0.30 | reported |
+| tone_in_order (31 to 0 made) | 32 or more | 32 | – | – | – | met (typical only) |
+| s11_active (dB) | -8 or less | -20.8 | -20.6 | -15.5 | -17.5 | met |
+| s11_standby (dB) | -8 or less | -24.1 | -23.1 | -15.3 | -20.1 | met |
+| wake (ns) | 20 or less | 9.3 | 11.9 | 12.2 | 7.5 | met |
+| standby_current at 85 C (mA) | 1 or less | 0.83 | 0.73 | 0.73 | 0.92 | met |
+| active_power (mW) | 24 or less | 13.2 | – | – | – | met (typical only) |
+| stability, least mu | 1 or more | 1.0009 | no value | 1.0010 | 1.0007 | open (operating point failed at slow_1p08V_m40C) |
+| loop_stability (deg) | 45 or more | no margin | no margin | no margin | 50.1 | missed, open |
+| op1db (dBm), stretch | -8 or more | -12.4 | – | – | – | missed (stretch), open |
+| gain_worst_untrimmed (dB), reported | none | 4.10 | -0.66 | -2.83 | 10.53 | reported |
+| phase_rms_untrimmed (deg), reported | none | 1.89 | 2.06 | 2.35 | 3.08 | reported |
+| phase_rms_bisect (deg), reported | none | 1.89 | 1.77 | 2.12 | 2.56 | reported |
+| gain_worst_bisect (dB), reported | none | 4.10 | -0.73 | -2.89 | 10.47 | reported |
 | phase_rms, gain_rms, gain_worst, model_agreement | see the specification | – | – | – | – | open, need the model and its search |
 | logic and flow rows | see the specification | – | – | – | – | open, need the trim logic |
 
-The project adds rows of its own from the design review:
+"No margin" is a loop whose gain at 1 Hz has the wrong sign: with the balance word at 31 and the Q
+code at 15 the Q VGA's base-line loop turns to positive feedback, because the first circuit's VGA and
+DAC were not sized for the 1.58 times Q unit current of the wider balance DAC. At every other code and
+word the least margin is 63.5 deg at typical.
+
+The project adds rows of its own from the design reviews:
 
 | Row | Limit | typ_1p20V_27C | slow_1p08V_m40C | slow_1p08V_85C | fast_1p32V_m40C | Status |
 |---|---|---|---|---|---|---|
-| balance_reach | 1.5 or more | 9.4 | 3.8 | 9.7 | 5.5 | met |
-| table_quantisation (deg) | 0.8 or less | 1.08 | 1.53 | 1.87 | 2.28 | missed, open |
+| balance_reach | 1.5 or more | 30.4 | 35.4 | 34.6 | 12.5 | met |
+| balance_reach_mismatch | 1.5 or more | 0.92 to 50.9 over 8 samples | – | – | – | missed, open |
+| table_quantisation (deg) | 0.8 or less | 1.06 | 1.40 | 1.98 | 1.79 | missed, open |
 | vga_headroom, least VCE (V) | 0.4 or more | 0.93 | – | – | – | met (typical only) |
 | hybrid_dc_isolation (uA) | 1 or less | 0 | – | – | – | met (typical only) |
 
-Other figures of the same run: the untrimmed worst state is 5.1 dB at typical, 2.3 dB at
-slow_1p08V_m40C, -3.3 dB at slow_1p08V_85C and 13.2 dB at fast_1p32V_m40C. The I-only to Q-only
-ratio before trim is -0.09 dB at typical and at most 0.21 dB off at any corner, with 87.2 to 91.7
-deg between them. The buffer runs at 3.9 mA. The least VCE of a selected VGA output device over the 32 states is
-0.93 V, from `signoff sim signoff/vecmod.toml op --corner typ_1p20V_27C` after the operating-point
-testbench was corrected to pick the selected device (the whole run above read 0.79 V from the idle
-one).
+The eight mismatch samples at typical give, before trim, 1.81 to 5.13 deg of RMS phase error and I/Q
+imbalance from -1.81 to +0.96 dB. At the word of a five-step bisection on the I-only and Q-only gains
+they give 1.80 to 3.86 deg and 0.25 to 0.55 dB of RMS gain error. Sample 1 needs the Q path raised
+by 1.81 dB and the balance word reaches 1.67 dB.
 
-The tone, wake and compression testbenches integrate trapezoidally. The tone and wake records use
-steps of up to 4 ps, which warps a 28 GHz tone by about 4 %, so their figures are relative (step
-order, settling to the final value). Absolute gains and phases come from the AC testbenches, and the
-compression record uses 2 ps steps (about 1 %).
+The buffer runs at 4.5 mA. The tone and wake records use trapezoidal steps of up to 4 ps, which warp
+a 28 GHz tone by about 4 %, so their figures are relative (step order, settling to the final value),
+and absolute gains and phases come from the AC testbenches. The compression testbench uses 2 ps steps.
 
-Simulation cost at typical, one thread, measured in that run with seven others sharing the machine:
-the tone testbench took 16 minutes for its 160 ns record (about 6 s a simulated ns, over the plan's 10 CPU-minutes), the wake testbench 13 minutes for five 28 ns records, and each testbench of
-32 AC operating points 3 to 6 minutes. The CI log prints every run's time.
+The CI log prints every run's wall time. In this run the trim testbench took about 9 minutes for each
+of its 12 runs (80 AC operating points each), and the whole `.ci/run` took 63 minutes on 8 cores
+(341 CPU-minutes), over the 30-minute aim.
 
 ## Ports
 
@@ -102,12 +115,16 @@ The project needs these on the PATH, with the IHP SG13G2 kit under `$PDK_ROOT`:
 ```
 make typ      # netlists, decoder gates, then the states testbench at typ_1p20V_27C
 make check    # the scripts' tests, then signoff run on signoff/vecmod.toml (what CI runs)
+make crossed  # block and macro testbenches at the crossed corners, outside CI
 ```
 
 Other targets: `make gainlaw` reruns the gain-law testbench at typical and copies its result to
 `rtl/gainlaw_typ.csv`, and `make table` writes the decoder table `rtl/phase_table.svh` from it. Both
 files are generated and committed. The block testbenches in `benches/blocks/` are plain decks that
-were run with `signoff sim` while the blocks were designed.
+were run with `signoff sim` while the blocks were designed. `make crossed` writes
+`build/crossed/crossed.toml`, which adds the crossed corners of `scripts/crossed.py` to the macro's
+configuration, runs every block's shortest testbench and the states, match, standby and trim
+testbenches there, and prints a table. Its results are in `doc/crossed_corners.rst`.
 
 ## Layout of the repository
 
@@ -120,4 +137,4 @@ were run with `signoff sim` while the blocks were designed.
 | `scripts/` | measurement code that the testbenches call, the table generator and the gate-netlist writer |
 | `tests/` | tests of the scripts and of the decoder, test cases and the planted fault |
 | `signoff/` | configuration, the locked limits and the list of open items |
-| `doc/` | design review table and design failures |
+| `doc/` | design reviews, design failures and the crossed-corner runs |
