@@ -33,9 +33,12 @@ input match and the standby current. The balance word scales the Q unit current 
 ## Results
 
 The figures come from the schematic (every leaf cell as netlisted from xschem, no cell drawn yet),
-from one `bash .ci/run` of commit ad6b8e1 in a clean clone on 2026-12-21, whose `signoff run
-signoff/vecmod.toml` ended in `SIGNOFF OPEN`: every item that failed is on the list in
-`signoff/pending`. A dash is a row that the run does not measure at that corner.
+from one `bash .ci/run` of commit ad6b8e1 in a clean clone on 2026-12-21. Its `signoff run
+signoff/vecmod.toml` ended in `SIGNOFF FAIL` only because the operating point of one state failed
+at slow_1p08V_m40C twice: in the stability testbench, which then gave no value there, and in the
+planted fault's copy, whose row then read as an error rather than a failure. Both items are now on
+the list in `signoff/pending` with every other item that failed. A dash is a row that the run does
+not measure at that corner.
 
 | Row | Limit | typ_1p20V_27C | slow_1p08V_m40C | slow_1p08V_85C | fast_1p32V_m40C | Status |
 |---|---|---|---|---|---|---|
