@@ -172,6 +172,10 @@ Detector and comparator
 - **Held did not settle at slow_1p08V_m40C** (-4.1 mV) through a 0.5 um switch. A 3 um switch with a
   1.25 um dummy replaced it.
 
+- **Wrong decisions with ss MOS and bcs passives, open.** ``comparator_decide`` counts 3 decision
+  errors at ssbcs_1p08V_85C and ssbcs_1p08V_m40C (``make crossed`` on commit ad6b8e1) and none at
+  the locked corners or the other crossings. The cause is not traced yet.
+
 Macro and testbenches
 ---------------------
 
@@ -217,3 +221,8 @@ Macro and testbenches
   (``compression``, clean CI run of commit ad6b8e1). The buffer alone compresses at +0.9 dBm
   (``buffer_p1db``), so the balun's degenerated and bypassed common-base devices are the first
   suspect. The stage has not been traced yet.
+- **Base-line loop turned to positive feedback at the top balance word, open.** With the wider
+  balance DAC the Q unit current reaches 1.58 times nominal at word 31, and at code 15 the loop
+  bench reads a loop gain of about -7400 at 1 Hz at typ_1p20V_27C (``loop``, clean CI run of commit
+  ad6b8e1), so no margin can be read there or at the two slow corners. The first circuit's VGA and
+  DAC were not sized for that current.
