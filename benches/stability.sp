@@ -6,10 +6,8 @@
 .include common/dut.spice
 
 * TWO 50 OHM PORTS
-Vport1 rfs 0 dc 0 ac 2
-Rport1 rfs rfin 50
-Vport2 rls 0 dc 0 ac 0
-Rport2 rfout rls 50
+Vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+Vport2 rfout 0 dc 0 ac 1 portnum 2 z0 50
 
 .control
 shell rm -f forward.txt reverse.txt
@@ -23,18 +21,9 @@ while state < 33
   else
     .include common/set_state.ctl
   end
-  alter vport1 acmag = 2
-  alter vport2 acmag = 0
-  ac dec 250 1e8 1e11
-  let s11 = v(rfin) - 1
-  let s21 = v(rfout)
-  wrdata forward.txt s11 s21
-  alter vport1 acmag = 0
-  alter vport2 acmag = 2
-  ac dec 250 1e8 1e11
-  let s12 = v(rfin)
-  let s22 = v(rfout) - 1
-  wrdata reverse.txt s12 s22
+  sp dec 250 1e8 1e11
+  wrdata forward.txt s_1_1 s_2_1
+  wrdata reverse.txt s_1_2 s_2_2
   let state = state + 1
 end
 let runs = state
