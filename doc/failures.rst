@@ -39,6 +39,16 @@ Balun
   0.16 V with the 80 mV drops and already deliver 19.6 to 20.3 uA instead of 25 uA
   (``balun_headroom``), so 150 mV does not fit.
 
+- **Standby hold did not follow temperature.** With R9 in rppd the hold step read +28 mV
+  at fast_1p32V_m40C, +38 mV at slow_1p08V_m40C and -44 mV at slow_1p08V_85C (``balun_hold``),
+  and -56 mV at the crossing ssbcs_1p08V_85C. The drop that R9 stands in for, the density step of
+  the references and the drop on R7a and R7b, is proportional to absolute temperature, while rppd is
+  nearly flat. R9 is now a 184 kohm rsil in 32 strips, which follows VT as R7a and R7b do. The step
+  reads -6.6 mV at typ_1p20V_27C, +0.9 mV at slow_1p08V_m40C, +13.1 mV at slow_1p08V_85C and
+  -15.6 mV at fast_1p32V_m40C, and -28.4 to +17.2 mV at the seven crossings of the crossed
+  configuration (-56 to +43 mV before). What is left comes mostly from the rsil sheet corners, which
+  move R9's drop but not the density step.
+
 Output buffer
 -------------
 

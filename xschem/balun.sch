@@ -178,9 +178,9 @@ C {lab_pin.sym} 1100 1970 0 0 {name=l46 lab=ib_ce}
 C {lab_pin.sym} 1100 2030 0 0 {name=l47 lab=ref_ce}
 T {14k, 24 times R6 so beta cancels} 1060 2050 0 0 0.2 0.2 {}
 N 1000 2160 1000 2190 {}
-C {sg13g2_pr/rppd.sym} 1000 2220 0 0 {name=R9 w=0.5e-6 l=350e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1000 2220 0 0 {name=R9 w=0.5e-6 l=420e-6 model=rsil body=vss spiceprefix=X b=31 m=1}
 C {lab_pin.sym} 1000 2250 0 0 {name=l48 lab=vss}
-T {180k, holds the base at its active level in standby} 1030 2260 0 0 0.2 0.2 {}
+T {184k rsil, 32 strips, follows VT like R7a, R7b} 1030 2260 0 0 0.2 0.2 {}
 N 1000 2160 1400 2160 {}
 N 1400 2160 1400 2190 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1380 2220 0 0 {name=M3 l=0.13u w=1.33u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
