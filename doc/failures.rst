@@ -49,6 +49,22 @@ Balun
   configuration (-56 to +43 mV before). What is left comes mostly from the rsil sheet corners, which
   move R9's drop but not the density step.
 
+- **Compression of the degenerated halves, open.** The balun is the first stage of the macro to
+  compress. In the ``compression`` testbench at typ_1p20V_27C (state 0, rerun with the stage nodes
+  saved), at the macro's 1 dB point (-16 dBm in) the balun's output difference had lost 0.5 dB, the
+  VGA 0.5 dB and the buffer 0.04 dB, and at -11 dBm 1.5, 0.85 and 0.12 dB. ``balun_p1db`` puts the
+  balun's input 1 dB point at -14.2 dBm for the common-base output, -9.4 dBm for the common-emitter
+  output and -11.8 dBm for the difference, while the first circuit's balun gains up to 1.2 dB and
+  has not compressed at -3.6 dBm. The 80 mV DC drop on R1a and R1b (and on R5a and R5b) holds each
+  half near class A at its 0.6 mA, because the drop rises with the rectified current and takes it
+  off VBE. The common-base emitter sits at 74 mV without RF and at 119 mV at -9 dBm. The
+  undegenerated first circuit let the mean current rise freely with drive. With 20 mV on R1a and R1b
+  and the reference resized for the same current, the common-base output no longer compresses up to
+  -3.6 dBm, but the common-emitter output then compresses at -12.7 dBm and the two outputs differ by
+  1.7 dB (``balun_p1db``). A mend needs less drop on both halves with a new balance trim, at the
+  cost of mirror mismatch, or more current, which the headroom of the bias cell's outputs at
+  slow_1p08V_m40C does not allow through a larger reference drop.
+
 Output buffer
 -------------
 
