@@ -61,9 +61,12 @@ Balun
   undegenerated first circuit let the mean current rise freely with drive. With 20 mV on R1a and R1b
   and the reference resized for the same current, the common-base output no longer compresses up to
   -3.6 dBm, but the common-emitter output then compresses at -12.7 dBm and the two outputs differ by
-  1.7 dB (``balun_p1db``). A mend needs less drop on both halves with a new balance trim, at the
-  cost of mirror mismatch, or more current, which the headroom of the bias cell's outputs at
-  slow_1p08V_m40C does not allow through a larger reference drop.
+  1.7 dB (``balun_p1db``). Twice the current in both halves while active (a switched resistor beside
+  R1a and R1b, R5a and R5b at 105 ohm) moves the difference's 1 dB point to -7.8 dBm but leaves an
+  active S11 of -7.9 dB and a standby S11 of -11.4 dB (``balun_p1db``, ``balun_ac``). A mend
+  therefore needs either less drop on both halves with a new balance trim, at the cost of mirror
+  mismatch, or more current with a new input match. A larger reference drop does not fit the
+  headroom of the bias cell's outputs at slow_1p08V_m40C.
 
 Output buffer
 -------------
@@ -207,7 +210,10 @@ Detector and comparator
   towards the opposite of the last one by more than 1.5 mV at the latch input. The decision nodes
   now drive two identical inverters and a NAND latch holds the result, so their load no longer
   depends on the held decision. ``comparator_decide`` counts no error at the four locked corners and
-  at the seven crossings of the crossed configuration.
+  at the seven crossings of the crossed configuration. Above the testbench's 0.6 V the preamplifier
+  still runs out of tail headroom with ss MOS at 1.08 V. A common mode of 0.7 V at ssbcs_1p08V_m40C
+  and 0.8 V at ssbcs_1p08V_85C gives wrong decisions at 1 mV, and the detector's live output there
+  reaches 0.59 V at -7 dBm on RFOUT (``detector_slope``, ssbcs_1p08V_85C). That range is still open.
 
 Macro and testbenches
 ---------------------
