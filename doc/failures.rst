@@ -201,14 +201,14 @@ Detector and comparator
 - **Held did not settle at slow_1p08V_m40C** (-4.1 mV) through a 0.5 um switch. A 3 um switch with a
   1.25 um dummy replaced it.
 
-- **Wrong decisions with ss MOS and bcs passives.** ``comparator_decide`` counted 3 decision errors at
-  ssbcs_1p08V_85C and ssbcs_1p08V_m40C, all at 1 mV and a common mode of 0.6 V. There the
+- **Wrong decisions with ss MOS and bcs passives.** ``comparator_decide`` counted 3 decision errors
+  at ssbcs_1p08V_85C and ssbcs_1p08V_m40C, all at 1 mV and a common mode of 0.6 V. There the
   preamplifier tail sits at 1.03 V and is out of saturation, so the outputs fall to 0.10 V and carry
   1.5 mV for 1 mV of input (0.21 V and 2.3 mV at a common mode of 0.3 V, ssbcs_1p08V_85C). The NOR
   latch behind the decision nodes loaded them by an amount that depended on the decision it held,
-  because one of its set transistors had its drain high and the other low. That pulled every decision
-  towards the opposite of the last one by more than 1.5 mV at the latch input. The decision nodes
-  now drive two identical inverters and a NAND latch holds the result, so their load no longer
+  because one of its set transistors had its drain high and the other low. That pulled every
+  decision towards the opposite of the last one by more than 1.5 mV at the latch input. The decision
+  nodes now drive two identical inverters and a NAND latch holds the result, so their load no longer
   depends on the held decision. ``comparator_decide`` counts no error at the four locked corners and
   at the seven crossings of the crossed configuration. Above the testbench's 0.6 V the preamplifier
   still runs out of tail headroom with ss MOS at 1.08 V. A common mode of 0.7 V at ssbcs_1p08V_m40C
