@@ -39,6 +39,35 @@ Balun
   0.16 V with the 80 mV drops and already deliver 19.6 to 20.3 uA instead of 25 uA
   (``balun_headroom``), so 150 mV does not fit.
 
+- **Standby hold did not follow temperature.** With R9 in rppd the hold step read +28 mV
+  at fast_1p32V_m40C, +38 mV at slow_1p08V_m40C and -44 mV at slow_1p08V_85C (``balun_hold``),
+  and -56 mV at the crossing ssbcs_1p08V_85C. The drop that R9 stands in for, the density step of
+  the references and the drop on R7a and R7b, is proportional to absolute temperature, while rppd is
+  nearly flat. R9 is now a 184 kohm rsil in 32 strips, which follows VT as R7a and R7b do. The step
+  reads -6.6 mV at typ_1p20V_27C, +0.9 mV at slow_1p08V_m40C, +13.1 mV at slow_1p08V_85C and
+  -15.6 mV at fast_1p32V_m40C, and -28.4 to +17.2 mV at the seven crossings of the crossed
+  configuration (-56 to +43 mV before). What is left comes mostly from the rsil sheet corners, which
+  move R9's drop but not the density step.
+
+- **Compression of the degenerated halves, open.** The balun is the first stage of the macro to
+  compress. In the ``compression`` testbench at typ_1p20V_27C (state 0, rerun with the stage nodes
+  saved), at the macro's 1 dB point (-16 dBm in) the balun's output difference had lost 0.5 dB, the
+  VGA 0.5 dB and the buffer 0.04 dB, and at -11 dBm 1.5, 0.85 and 0.12 dB. ``balun_p1db`` puts the
+  balun's input 1 dB point at -14.2 dBm for the common-base output, -9.4 dBm for the common-emitter
+  output and -11.8 dBm for the difference, while the first circuit's balun gains up to 1.2 dB and
+  has not compressed at -3.6 dBm. The 80 mV DC drop on R1a and R1b (and on R5a and R5b) holds each
+  half near class A at its 0.6 mA, because the drop rises with the rectified current and takes it
+  off VBE. The common-base emitter sits at 74 mV without RF and at 119 mV at -9 dBm. The
+  undegenerated first circuit let the mean current rise freely with drive. With 20 mV on R1a and R1b
+  and the reference resized for the same current, the common-base output no longer compresses up to
+  -3.6 dBm, but the common-emitter output then compresses at -12.7 dBm and the two outputs differ by
+  1.7 dB (``balun_p1db``). Twice the current in both halves while active (a switched resistor beside
+  R1a and R1b, R5a and R5b at 105 ohm) moves the difference's 1 dB point to -7.8 dBm but leaves an
+  active S11 of -7.9 dB and a standby S11 of -11.4 dB (``balun_p1db``, ``balun_ac``). A mend
+  therefore needs either less drop on both halves with a new balance trim, at the cost of mirror
+  mismatch, or more current with a new input match. A larger reference drop does not fit the
+  headroom of the bias cell's outputs at slow_1p08V_m40C.
+
 Output buffer
 -------------
 
@@ -172,9 +201,19 @@ Detector and comparator
 - **Held did not settle at slow_1p08V_m40C** (-4.1 mV) through a 0.5 um switch. A 3 um switch with a
   1.25 um dummy replaced it.
 
-- **Wrong decisions with ss MOS and bcs passives, open.** ``comparator_decide`` counts 3 decision
-  errors at ssbcs_1p08V_85C and ssbcs_1p08V_m40C (``make crossed`` on commit ad6b8e1) and none at
-  the locked corners or the other crossings. The cause is not traced yet.
+- **Wrong decisions with ss MOS and bcs passives.** ``comparator_decide`` counted 3 decision errors
+  at ssbcs_1p08V_85C and ssbcs_1p08V_m40C, all at 1 mV and a common mode of 0.6 V. There the
+  preamplifier tail sits at 1.03 V and is out of saturation, so the outputs fall to 0.10 V and carry
+  1.5 mV for 1 mV of input (0.21 V and 2.3 mV at a common mode of 0.3 V, ssbcs_1p08V_85C). The NOR
+  latch behind the decision nodes loaded them by an amount that depended on the decision it held,
+  because one of its set transistors had its drain high and the other low. That pulled every
+  decision towards the opposite of the last one by more than 1.5 mV at the latch input. The decision
+  nodes now drive two identical inverters and a NAND latch holds the result, so their load no longer
+  depends on the held decision. ``comparator_decide`` counts no error at the four locked corners and
+  at the seven crossings of the crossed configuration. Above the testbench's 0.6 V the preamplifier
+  still runs out of tail headroom with ss MOS at 1.08 V. A common mode of 0.7 V at ssbcs_1p08V_m40C
+  and 0.8 V at ssbcs_1p08V_85C gives wrong decisions at 1 mV, and the detector's live output there
+  reaches 0.59 V at -7 dBm on RFOUT (``detector_slope``, ssbcs_1p08V_85C). That range is still open.
 
 Macro and testbenches
 ---------------------
