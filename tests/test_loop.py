@@ -61,3 +61,14 @@ def test_break_at_driver_cuts_one_device():
         loop.break_at_driver(netlist, "vga", "line", "nothing")
     with pytest.raises(ValueError):
         loop.break_at_driver(netlist, "dac4", "line", "drive")
+
+
+def test_break_at_driver_cuts_every_extracted_finger():
+    netlist = (".subckt vga a line vdd\nX1 line drive vdd vdd sg13_lv_pmos w=1u\nX2 vdd drive line vdd sg13_lv_pmos w=1u\n"
+               "X3 vdd drive idac vss sg13_lv_nmos w=1u\nX4 drive drive vdd vdd sg13_lv_pmos w=1u\n.ends\n")
+    text = loop.break_at_driver(netlist, "vga", "line", "drive")
+    assert "X1 line_drv drive vdd vdd" in text
+    assert "X2 vdd drive line_drv vdd" in text
+    assert "X3 vdd drive idac vss" in text
+    assert "X4 drive drive vdd vdd" in text
+    assert text.count("line_drv") == 3

@@ -47,22 +47,30 @@ def phase_margin_deg(frequency, gain):
 
 
 def break_at_driver(netlist, cell, drain, gate):
-    """The netlist with cell's driver (a device whose first two nodes are drain and gate) cut from drain.
+    """The netlist with cell's driver (every MOS whose gate is gate and whose drain or source is drain) cut from drain.
 
-    The driver's drain becomes DRAIN_drv, and a probe joins it to DRAIN: vprobe (series, 0 V) and
-    iprobe (into DRAIN), both with zero AC until a run sets them.
+    An extracted driver comes as one device per finger, with drain and source in either order. The
+    cut side becomes DRAIN_drv, and a probe joins it to DRAIN: vprobe (series, 0 V) and iprobe (into
+    DRAIN), both with zero AC until a run sets them.
     """
     lines = netlist.splitlines()
     start = next((n for n, line in enumerate(lines) if re.match(rf"\.subckt\s+{cell}\s", line, re.I)), None)
     if start is None:
         raise ValueError(f"no subcircuit {cell}")
     end = next(n for n in range(start, len(lines)) if re.match(r"\.ends", lines[n], re.I))
-    found = [n for n in range(start + 1, end)
-             if re.match(r"[xm]", lines[n], re.I) and lines[n].split()[1:3] == [drain, gate]]
-    if len(found) != 1:
-        raise ValueError(f"{len(found)} devices in {cell} drive {drain} from {gate}, expected one")
-    words = lines[found[0]].split()
-    words[1] = f"{drain}_drv"
-    lines[found[0]] = " ".join(words)
+    found = []
+    for n in range(start + 1, end):
+        words = lines[n].split()
+        if not re.match(r"[xm]", lines[n], re.I) or len(words) < 5 or words[2] != gate:
+            continue
+        sides = [index for index in (1, 3) if words[index] == drain]
+        if len(sides) == 1:
+            found.append((n, sides[0]))
+    if not found:
+        raise ValueError(f"no device in {cell} drives {drain} from {gate}")
+    for n, side in found:
+        words = lines[n].split()
+        words[side] = f"{drain}_drv"
+        lines[n] = " ".join(words)
     probe = [f"vprobe {drain} {drain}_drv dc 0 ac 0", f"iprobe 0 {drain} dc 0 ac 0"]
     return "\n".join(lines[:end] + probe + lines[end:]) + "\n"
