@@ -12,7 +12,7 @@ PYTHON ?= python3
 CONFIG := signoff/vecmod.toml
 CORNER ?= typ_1p20V_27C
 
-.PHONY: all netlist logic gainlaw table test check signoff typ clean crossed
+.PHONY: all netlist logic layout gainlaw table test check signoff typ clean crossed
 
 all: netlist logic
 
@@ -34,6 +34,18 @@ build/logic/phase_decoder.json: rtl/phase_decoder.sv rtl/phase_table.svh syn/dec
 
 build/logic/phase_decoder.spice: build/logic/phase_decoder.json scripts/gates_to_spice.py
 	$(PYTHON) scripts/gates_to_spice.py $< --top phase_decoder --kit-spice $(KIT_SPICE) --out $@
+
+# drawn cells, from the kit's PCells
+DRAWN := vga dac4
+LAYOUTS := $(DRAWN:%=build/gds/%.gds)
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.py
+	@mkdir -p $(@D)
+	KLAYOUT_PATH=$(KLAYOUT_TECH) GDS_OUT=$@ klayout -zz -r $<
+	@test -s $@
 
 # decoder table from the macro's gain law at typical; both files are committed
 GAINLAW_RUN := build/signoff/vecmod.sim.gainlaw/spec/gainlaw/typ_1p20V_27C/gainlaw.csv
@@ -58,8 +70,10 @@ clean:
 	rm -rf build
 
 # the README's test command
-check: test
+check: test layout
 	signoff run $(CONFIG)
+	signoff run signoff/dac4.toml
+	signoff run signoff/vga.toml
 
 # crossed corners, outside CI; the table goes to build/crossed/table.txt
 # CROSSED_BENCHES picks some of the testbenches, all by default

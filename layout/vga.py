@@ -1,0 +1,469 @@
+import os
+import pya
+
+OUT = os.environ.get("GDS_OUT", "build/gds/vga.gds")
+
+layout = pya.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("vga")
+kit = pya.Library.library_by_name("SG13_dev")
+
+LAYERS = {
+    "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0),
+    "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "TopMetal2": (134, 0), "NWell": (31, 0),
+}
+LAYER = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+
+def device(name, **params):
+    return layout.cell(layout.add_pcell_variant(kit, kit.layout().pcell_id(name), params))
+
+
+def place(cell, x, y, into=None, mirror=False, flip=False):
+    """mirror turns the cell about its y axis, flip about its x axis."""
+    turn = pya.DTrans.M90 if mirror else pya.DTrans.M0 if flip else pya.DTrans.R0
+    trans = pya.DTrans(turn, pya.DVector(x, y))
+    (into or top).insert(pya.DCellInstArray(cell.cell_index(), trans))
+
+
+def rect(layer, x1, y1, x2, y2, into=None):
+    (into or top).shapes(LAYER[layer]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+VIAS = {}
+
+
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+
+
+def via(bottom, upper, x, y, into=None, columns=1, rows=1):
+    key = (bottom, upper, columns, rows)
+    if key not in VIAS:
+        VIAS[key] = device("via_stack", b_layer=bottom, t_layer=upper, vn_columns=columns, vn_rows=rows)
+    place(VIAS[key], x, y, into)
+    # the stack's inner pads alone are under the minimum metal area
+    for metal in METALS[METALS.index(bottom) + 1:METALS.index(upper)]:
+        rect(metal, x - 0.2, y - 0.2, x + 0.2, y + 0.2, into)
+
+
+def contact(x, y, into=None):
+    rect("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08, into)
+    rect("Metal1", x - 0.17, y - 0.15, x + 0.17, y + 0.15, into)
+
+
+def port(name, layer, x1, y1, x2, y2):
+    number = LAYERS[layer][0]
+    pin = layout.layer(number, 2)
+    top.shapes(pin).insert(pya.DBox(x1, y1, x2, y2))
+    top.shapes(pin).insert(pya.DText(name, (x1 + x2) / 2, (y1 + y2) / 2))
+
+
+def strips(cell, height):
+    """Centres of the source and drain strips of a kit MOS, left to right."""
+    found = set()
+    for shape in cell.shapes(LAYER["Metal1"]).each():
+        box = shape.dbbox()
+        if abs(box.height() - height) < 1e-3:
+            found.add(round(box.center().x, 3))
+    return sorted(found)
+
+
+def fingers(cell):
+    return sorted({(round(s.dbbox().left, 3), round(s.dbbox().right, 3)) for s in cell.shapes(LAYER["GatPoly"]).each()})
+
+
+# SIGN HALF
+# One weighting half: coupling capacitor, base resistor, fifteen npn13G2 with their own rsil
+# emitter resistors, the emitter switch and its keep-alive sink. Drawn once and placed four
+# times, mirrored on the B side, so the two output halves are images about the axis.
+half = layout.create_cell("sign_half")
+
+switch = device("nmos", w="400u", l="0.13u", ng="40")
+keep = device("nmos", w="0.15u", l="8u", ng="1")
+emitter_resistor = device("rsil", w="2u", l="22u", b="0")
+base_resistor = device("rppd", w="3u", l="4.5u", b="0")
+coupling = device("cmim", w="20u", l="20u")
+npn = device("npn13G2", Nx=1)
+
+VSS_BUS_Y = -1.6
+GATE_PIN_Y = -3.2
+SUM_Y = 12.2                        # emitter sum bar under the resistors
+RESISTOR_Y = 12.4
+RESISTOR_TOP_Y = RESISTOR_Y + 22.2
+NPN_Y = [40.0, 47.6, 55.2]
+NPN_X = [4.0 + 9.0 * column for column in range(5)]
+COLLECTOR_X = 45.5
+BASE_X = -1.5
+RB_Y = 61.0
+CC_X, CC_Y = 8.0, 62.0
+LINE_X = 1.5
+HALF_TOP = CC_Y + 20.6
+
+# emitter switch, even strips to vss, odd strips up to the sum bar
+place(switch, 0.0, 0.0, half)
+switch_strips = strips(switch, 10.0)
+switch_poly = fingers(switch)
+for index, centre in enumerate(switch_strips):
+    if index % 2:
+        rect("Metal1", centre - 0.08, 10.0, centre + 0.08, SUM_Y, half)
+    else:
+        rect("Metal1", centre - 0.08, 0.0, centre + 0.08, VSS_BUS_Y, half)
+        via("Metal1", "Metal2", centre, VSS_BUS_Y, half)
+GATE_CONTACTS = (switch_poly[0][0] - 1.0, switch_poly[-1][1] + 1.0)
+rect("GatPoly", GATE_CONTACTS[0] - 0.4, -0.62, GATE_CONTACTS[1] + 0.4, -0.1, half)
+for x in GATE_CONTACTS:
+    contact(x, -0.36, half)
+    via("Metal1", "Metal3", x, -0.36, half)
+    rect("Metal3", x - 0.2, -0.36, x + 0.2, GATE_PIN_Y, half)
+rect("Metal2", -0.8, VSS_BUS_Y - 0.3, COLLECTOR_X + 0.3, VSS_BUS_Y + 0.3, half)
+
+# substrate taps under the vss strips
+ptap = device("ptap1", w="1u", l="1u")
+TAP_Y = -3.0
+for index in (4, 20, 36):
+    centre = switch_strips[index]
+    place(ptap, centre - 0.5, TAP_Y, half)
+    rect("Metal1", centre - 0.08, TAP_Y + 0.5, centre + 0.08, VSS_BUS_Y, half)
+
+# keep-alive sink, gate on vdd through the collector side
+KEEP_X, KEEP_Y = 22.13, 4.0         # gate at x 26.5, clear of the emitter tracks
+place(keep, KEEP_X, KEEP_Y, half)
+keep_poly = fingers(keep)[0]
+rect("Metal1", KEEP_X + 0.07, KEEP_Y + 0.02, KEEP_X + 0.23, SUM_Y, half)
+rect("Metal1", KEEP_X + 8.51, KEEP_Y + 0.02, KEEP_X + 8.67, VSS_BUS_Y, half)
+via("Metal1", "Metal2", KEEP_X + 8.59, VSS_BUS_Y, half)
+place(ptap, KEEP_X + 8.09, TAP_Y, half)
+rect("Metal1", KEEP_X + 8.51, TAP_Y + 0.5, KEEP_X + 8.67, VSS_BUS_Y, half)
+keep_gate = KEEP_X + (keep_poly[0] + keep_poly[1]) / 2
+rect("GatPoly", keep_gate - 0.2, KEEP_Y + 0.3, keep_gate + 0.2, KEEP_Y + 1.1, half)
+contact(keep_gate, KEEP_Y + 0.85, half)
+via("Metal1", "Metal2", keep_gate, KEEP_Y + 0.85, half)
+rect("Metal2", keep_gate - 0.2, KEEP_Y + 0.85, keep_gate + 0.2, HALF_TOP, half)
+
+# emitter resistors on one sum bar
+rect("Metal1", 0.02, SUM_Y - 0.13, 44.0, SUM_Y + 0.13, half)
+for index in range(15):
+    place(emitter_resistor, 3.0 * index, RESISTOR_Y, half)
+
+# npn array, emitters down to their own resistors: row 0 on Metal3 to the left,
+# row 1 straight on Metal4, row 2 on Metal3 to the right
+for row, y in enumerate(NPN_Y):
+    for column, x in enumerate(NPN_X):
+        place(npn, x, y, half)
+        target = 9.0 * column + 1.0 + 3.0 * row
+        metal = "Metal4" if row == 1 else "Metal3"
+        via("Metal2", metal, x, y, half)
+        rect(metal, x, y - 0.2, target, y + 0.2, half)
+        rect(metal, target - 0.2, y + 0.2, target + 0.2, RESISTOR_TOP_Y, half)
+        via("Metal1", metal, target, RESISTOR_TOP_Y, half)
+    rect("Metal1", NPN_X[0] - 0.9, y + 1.01, COLLECTOR_X + 0.15, y + 1.25, half)
+    via("Metal1", "Metal2", COLLECTOR_X, y + 1.13, half)
+    rect("Metal1", BASE_X - 0.15, y - 1.26, NPN_X[-1] + 0.95, y - 1.02, half)
+    via("Metal1", "Metal2", BASE_X, y - 1.14, half)
+rect("Metal2", COLLECTOR_X - 0.3, NPN_Y[0] + 0.8, COLLECTOR_X + 0.3, HALF_TOP, half)
+
+# base resistor from the line, coupling capacitor from the input
+place(base_resistor, 0.0, RB_Y, half)
+rect("Metal1", BASE_X - 0.15, RB_Y - 0.43, 2.98, RB_Y - 0.13, half)
+via("Metal1", "Metal2", BASE_X, RB_Y - 0.28, half)
+rect("Metal2", BASE_X - 0.3, NPN_Y[0] - 1.5, BASE_X + 0.3, CC_Y + 8.5, half)
+via("Metal1", "Metal3", LINE_X, RB_Y + 4.78, half)
+rect("Metal3", LINE_X - 0.3, RB_Y + 4.78, LINE_X + 0.3, HALF_TOP, half)
+place(coupling, CC_X, CC_Y, half)
+rect("Metal5", BASE_X - 0.5, CC_Y + 7.5, CC_X, CC_Y + 8.5, half)
+via("Metal2", "Metal5", BASE_X, CC_Y + 8.0, half, 2, 2)
+
+# TOP LEVEL
+# An, Ap | axis | Bn, Bp: the output halves Ap and Bn are images about the axis, so both
+# reach out over the same length.
+EDGE = 2.5                          # left edge of a half's drawing from its origin
+HALF_W = 48.5
+AXIS = 2 * (HALF_W + 1.5) + 2.5
+HALVES = [
+    ("An", EDGE, False, "vdd", "inn", "ga"),
+    ("Ap", EDGE + HALF_W + 1.5, False, "out", "inp", "ga"),
+    ("Bn", 2 * AXIS - EDGE - HALF_W - 1.5, True, "out", "inn", "gb"),
+    ("Bp", 2 * AXIS - EDGE, True, "vdd", "inp", "gb"),
+]
+OUT_Y = HALF_TOP + 1.6
+VDD_Y = HALF_TOP + 3.6
+LINE_Y = HALF_TOP + 5.6
+INP_Y = HALF_TOP + 10.0
+INN_Y = HALF_TOP + 15.0
+GATE_BUS_Y = GATE_PIN_Y - 0.3
+RIGHT = 2 * AXIS
+
+
+def local(origin, mirror, x):
+    return origin - x if mirror else origin + x
+
+
+gate_span = {}
+for name, origin, mirror, collector, source, gate in HALVES:
+    place(half, origin, 0.0, mirror=mirror)
+    collector_x = local(origin, mirror, COLLECTOR_X)
+    bus_y = OUT_Y if collector == "out" else VDD_Y
+    rect("Metal2", collector_x - 0.3, HALF_TOP, collector_x + 0.3, bus_y + 0.4)
+    keep_x = local(origin, mirror, 26.5)
+    rect("Metal2", keep_x - 0.2, HALF_TOP, keep_x + 0.2, VDD_Y + 0.4)
+    line_x = local(origin, mirror, LINE_X)
+    rect("Metal3", line_x - 0.3, HALF_TOP, line_x + 0.3, LINE_Y + 0.3)
+
+    # input straps from the capacitor top plates
+    strap_x = local(origin, mirror, CC_X + 10.0)
+    if source == "inp":
+        rect("TopMetal1", strap_x - 1.5, CC_Y + 18.0, strap_x + 1.5, INP_Y + 1.5)
+    else:
+        rect("TopMetal1", strap_x - 1.5, CC_Y + 18.0, strap_x + 1.5, INP_Y - 3.5)
+        via("TopMetal1", "TopMetal2", strap_x, INP_Y - 5.0)
+        rect("TopMetal2", strap_x - 1.5, INP_Y - 6.0, strap_x + 1.5, INN_Y + 1.5)
+
+    for x in GATE_CONTACTS:
+        gate_x = local(origin, mirror, x)
+        low, high = gate_span.get(gate, (gate_x, gate_x))
+        gate_span[gate] = (min(low, gate_x), max(high, gate_x))
+
+left_collector = local(HALVES[1][1], False, COLLECTOR_X)
+right_collector = local(HALVES[2][1], True, COLLECTOR_X)
+rect("Metal2", left_collector - 0.3, OUT_Y - 0.4, right_collector + 0.3, OUT_Y + 0.4)
+rect("Metal2", local(EDGE, False, 26.5) - 0.3, VDD_Y - 0.4, local(HALVES[3][1], True, COLLECTOR_X) + 0.3, VDD_Y + 0.4)
+rect("Metal3", local(EDGE, False, LINE_X) - 0.3, LINE_Y - 0.3, local(HALVES[3][1], True, LINE_X) + 0.3, LINE_Y + 0.3)
+rect("TopMetal1", local(HALVES[1][1], False, CC_X + 8.5), INP_Y - 1.5, local(HALVES[3][1], True, CC_X + 8.5), INP_Y + 1.5)
+rect("TopMetal2", local(EDGE, False, CC_X + 8.5), INN_Y - 1.5, local(HALVES[2][1], True, CC_X + 8.5), INN_Y + 1.5)
+rect("Metal2", 0.0, VSS_BUS_Y - 0.3, RIGHT, VSS_BUS_Y + 0.3)
+for gate, (low, high) in gate_span.items():
+    rect("Metal3", low - 0.2, GATE_BUS_Y - 0.3, high + 0.2, GATE_BUS_Y + 0.3)
+
+# CONTROL ROWS
+# PMOS above and NMOS below a channel of gate tracks. Every net has one Metal2 track in each
+# group that uses it and one Metal3 column at the right, where the groups meet.
+PMOS = [
+    ("MHD", 2.5, 1.0, 1, "ibf", "ibf", "vdd"),
+    ("MHS", 4.5, 1.0, 1, "hold", "ibf", "vdd"),
+    ("MHE", 2.0, 0.13, 1, "idac", "end", "hold"),
+    ("MHF", 2.0, 0.13, 1, "vss", "enf", "hold"),
+    ("MY", 1.0, 0.13, 1, "drive", "drive", "vdd"),
+    ("MP", 8.0, 0.13, 8, "line", "drive", "vdd"),
+    ("MEP1", 1.0, 0.13, 1, "enb", "en", "vdd"),
+    ("MEP2", 0.3, 1.0, 1, "end", "enb", "vdd"),
+    ("MEP3", 0.3, 1.0, 1, "enf", "en", "vdd"),
+    ("MIP1", 1.0, 0.13, 1, "stbyb", "stby", "vdd"),
+    ("MIP2", 1.0, 0.13, 1, "signb", "sign", "vdd"),
+    ("MNPA0", 3.0, 0.13, 1, "cuta", "en", "vdd"),
+    ("MNPA1", 3.0, 0.13, 1, "cuta", "stbyb", "vdd"),
+    ("MNPA2", 3.0, 0.13, 1, "cuta", "signb", "vdd"),
+    ("MDPA", 48.0, 0.13, 12, "ga", "cuta", "vdd"),
+    ("MNPB0", 3.0, 0.13, 1, "cutb", "en", "vdd"),
+    ("MNPB1", 3.0, 0.13, 1, "cutb", "stbyb", "vdd"),
+    ("MNPB2", 3.0, 0.13, 1, "cutb", "sign", "vdd"),
+    ("MDPB", 48.0, 0.13, 12, "gb", "cutb", "vdd"),
+]
+NMOS = [
+    ("MSR", 80.0, 0.13, 8, "refs", "vdd", "vss"),
+    ("MN", 4.0, 0.25, 1, "drive", "idac", "vss"),
+    ("MCL", 0.15, 1.5, 1, "vdd", "drive", "idac"),
+    ("MEN1", 0.5, 0.13, 1, "enb", "en", "vss"),
+    ("MEN2", 1.0, 0.13, 1, "end", "enb", "vss"),
+    ("MEN3", 1.0, 0.13, 1, "enf", "en", "vss"),
+    ("MIN1", 0.5, 0.13, 1, "stbyb", "stby", "vss"),
+    ("MIN2", 0.5, 0.13, 1, "signb", "sign", "vss"),
+    ("MNNA0", 4.5, 0.13, 1, "cuta", "en", "na1"),
+    ("MNNA1", 4.5, 0.13, 1, "na1", "stbyb", "na2"),
+    ("MNNA2", 4.5, 0.13, 1, "na2", "signb", "vss"),
+    ("MDNA", 24.0, 0.13, 6, "ga", "cuta", "vss"),
+    ("MNNB0", 4.5, 0.13, 1, "cutb", "en", "nb1"),
+    ("MNNB1", 4.5, 0.13, 1, "nb1", "stbyb", "nb2"),
+    ("MNNB2", 4.5, 0.13, 1, "nb2", "sign", "vss"),
+    ("MDNB", 24.0, 0.13, 6, "gb", "cutb", "vss"),
+]
+TRACK = 0.8
+CTRL_TOP = -7.0
+CTRL_X = 2 * (2 * (48.5 + 1.5) + 2.5) + 6.0          # right of the halves
+
+
+def ordered(nets):
+    return list(dict.fromkeys(nets))
+
+
+P_NETS = ordered(net for row in PMOS for net in (row[4], row[6]))
+GATE_NETS = ordered(row[5] for row in PMOS + NMOS)
+N_NETS = ordered(net for row in NMOS for net in (row[4], row[6]))
+P_TRACK_Y = {net: CTRL_TOP - TRACK * index for index, net in enumerate(P_NETS)}
+P_Y = CTRL_TOP - TRACK * len(P_NETS) - 5.0          # PMOS activ bottom
+GATE_TRACK_Y = {net: P_Y - 1.4 - TRACK * index for index, net in enumerate(GATE_NETS)}
+N_TOP = P_Y - 1.4 - TRACK * len(GATE_NETS) - 1.0    # NMOS activ top
+N_TRACK_Y = {net: N_TOP - 11.0 - TRACK * index for index, net in enumerate(N_NETS)}
+CTRL_BOTTOM = N_TOP - 11.0 - TRACK * len(N_NETS)
+
+reach = {}                          # net: [lowest y, highest y, leftmost x] of its tracks
+
+
+def touch(net, x, y):
+    low, high, left = reach.get(net, (y, y, x))
+    reach[net] = (min(low, y), max(high, y), min(left, x))
+
+
+def mos(kind, width, length, count, x, nets, lower):
+    cell = device(kind, w=f"{width}u", l=f"{length}u", ng=str(count))
+    metal1 = [shape.dbbox() for shape in cell.shapes(LAYER["Metal1"]).each()]
+    centres = sorted({round(box.center().x, 3) for box in metal1})
+    strip_top = max(box.top for box in metal1)
+    poly = fingers(cell)
+
+    def y_of(local):
+        return N_TOP - local if lower else P_Y + local
+
+    place(cell, x, N_TOP if lower else P_Y, flip=lower)
+    drain, gate, source = nets
+    tracks = N_TRACK_Y if lower else P_TRACK_Y
+    for index, centre in enumerate(centres):
+        net = source if index % 2 == 0 else drain
+        rect("Metal1", x + centre - 0.08, y_of(strip_top - 0.1), x + centre + 0.08, tracks[net])
+        via("Metal1", "Metal2", x + centre, tracks[net])
+        touch(net, x + centre, tracks[net])
+    middle = x + (poly[0][0] + poly[-1][1]) / 2
+    rect("GatPoly", min(x + poly[0][0], middle - 0.15), y_of(-0.1), max(x + poly[-1][1], middle + 0.15), y_of(-0.62))
+    contact(middle, y_of(-0.46))
+    rect("Metal1", middle - 0.08, y_of(-0.46), middle + 0.08, GATE_TRACK_Y[gate])
+    via("Metal1", "Metal2", middle, GATE_TRACK_Y[gate])
+    touch(gate, middle, GATE_TRACK_Y[gate])
+    return x + centres[-1] + 0.23
+
+
+# taps within 20 um of every device, as latch-up asks
+ntap = device("ntap1", w="1u", l="1u")
+ptap = device("ptap1", w="1u", l="1u")
+TAP_EVERY = 16.0
+
+
+def tap(lower, tap_x):
+    if lower:
+        place(ptap, tap_x, N_TOP - 1.0)
+        rect("Metal1", tap_x + 0.3, N_TOP - 0.5, tap_x + 0.7, N_TRACK_Y["vss"])
+        via("Metal1", "Metal2", tap_x + 0.5, N_TRACK_Y["vss"])
+        touch("vss", tap_x + 0.5, N_TRACK_Y["vss"])
+    else:
+        place(ntap, tap_x, P_Y + 1.5)
+        rect("Metal1", tap_x + 0.3, P_Y + 2.0, tap_x + 0.7, P_TRACK_Y["vdd"])
+        via("Metal1", "Metal2", tap_x + 0.5, P_TRACK_Y["vdd"])
+        touch("vdd", tap_x + 0.5, P_TRACK_Y["vdd"])
+    return tap_x + 1.0 + 1.2
+
+
+right = {}
+for lower, devices in ((False, PMOS), (True, NMOS)):
+    x = tap(lower, CTRL_X)
+    last_tap = x
+    for name, width, length, count, drain, gate, source in devices:
+        if x - last_tap > TAP_EVERY:
+            x = tap(lower, x)
+            last_tap = x
+        x = mos("nmos" if lower else "pmos", width, length, count, x, (drain, gate, source), lower) + 1.2
+    right[lower] = tap(lower, x)
+rect("NWell", CTRL_X - 0.24, P_Y - 0.31, right[False] - 1.2 + 0.24, P_Y + 4.81)
+
+# REFERENCE
+# The replica of one output device (three npn13G2 with their emitter resistors and the
+# always-on switch), the line's loop network and the enable delay capacitors, under a group of
+# their own tracks.
+REF_NETS = ["idac", "refb", "refs", "line", "mil", "vss", "end", "enf"]
+R_TRACK_Y = {net: CTRL_BOTTOM - 1.5 - TRACK * index for index, net in enumerate(REF_NETS)}
+R_TOP = CTRL_BOTTOM - 1.5 - TRACK * len(REF_NETS) - 1.0
+
+
+def riser(net, x, y):
+    """Metal1 from a terminal up to the net's track."""
+    rect("Metal1", x - 0.15, y, x + 0.15, R_TRACK_Y[net])
+    via("Metal1", "Metal2", x, R_TRACK_Y[net])
+    touch(net, x, R_TRACK_Y[net])
+
+
+# replica npn13G2 with emitter resistors below
+ref_x = CTRL_X + 3.0
+npn_y = R_TOP - 4.0
+resistor_top = npn_y - 5.0
+for index in range(3):
+    x = ref_x + 9.0 * index
+    place(npn, x, npn_y)
+    rect("Metal1", x - 0.9, npn_y + 1.01, x + 0.9, npn_y + 1.25)
+    riser("idac", x, npn_y + 1.13)
+    rect("Metal1", x - 2.2, npn_y - 1.26, x + 0.95, npn_y - 1.02)
+    riser("refb", x - 2.05, npn_y - 1.26)
+    via("Metal2", "Metal3", x, npn_y)
+    rect("Metal3", x - 0.2, npn_y, x + 0.2, resistor_top)
+    via("Metal1", "Metal3", x, resistor_top)
+    place(emitter_resistor, x - 1.0, resistor_top - 22.2)
+sum_y = resistor_top - 22.2 - 0.2
+rect("Metal1", ref_x - 3.5, sum_y - 0.13, ref_x + 18.0 + 1.0, sum_y + 0.13)
+via("Metal1", "Metal3", ref_x - 3.5, sum_y)
+rect("Metal3", ref_x - 3.7, sum_y, ref_x - 3.3, R_TRACK_Y["refs"])
+via("Metal2", "Metal3", ref_x - 3.5, R_TRACK_Y["refs"])
+touch("refs", ref_x - 3.5, R_TRACK_Y["refs"])
+
+# resistors: top terminal straight up, bottom terminal beside the body
+x = ref_x + 24.0
+for width, length, upper, lower_net in ((0.6, 4.5, "line", "refb"), (1.0, 6.0, "idac", "mil"), (0.5, 60.0, "line", "vss")):
+    resistor = device("rppd", w=f"{width}u", l=f"{length}u", b="0")
+    y = R_TOP - length - 0.5
+    place(resistor, x, y)
+    riser(upper, x + width / 2, y + length + 0.28)
+    rect("Metal1", x + 0.02, y - 0.43, x + width + 1.0, y - 0.13)
+    riser(lower_net, x + width + 0.85, y - 0.43)
+    x += width + 3.0
+
+# capacitors: top plate on TopMetal1 at the left, bottom plate on Metal5 at the right
+for size, upper, lower_net in ((10.0, "line", "refb"), (30.0, "line", "mil"), (10.0, "line", "vss"), (3.0, "end", "vss"), (3.0, "enf", "vss")):
+    cap = device("cmim", w=f"{size}u", l=f"{size}u")
+    y = R_TOP - 3.0 - size
+    place(cap, x, y)
+    rect("TopMetal1", x + 0.55, y + size - 2.2, x + 2.55, R_TOP - 0.5)
+    via("Metal1", "TopMetal1", x + 1.55, R_TOP - 1.5, columns=2, rows=2)
+    riser(upper, x + 1.55, R_TOP - 1.5)
+    rect("Metal5", x + size - 0.4, y + size - 1.0, x + size + 1.6, R_TOP - 0.5)
+    via("Metal1", "Metal5", x + size + 0.6, R_TOP - 1.5, columns=2, rows=2)
+    riser(lower_net, x + size + 0.6, R_TOP - 1.5)
+    x += size + 4.0
+
+# net columns
+COLUMN_X0 = max(max(right.values()), x) + 3.0
+COLUMN_X = {}
+for group in (P_TRACK_Y, GATE_TRACK_Y, N_TRACK_Y, R_TRACK_Y):
+    for net in group:
+        COLUMN_X.setdefault(net, COLUMN_X0 + 0.8 * len(COLUMN_X))
+for group in (P_TRACK_Y, GATE_TRACK_Y, N_TRACK_Y, R_TRACK_Y):
+    for net, y in group.items():
+        rect("Metal2", reach[net][2] - 0.2, y - 0.2, COLUMN_X[net] + 0.2, y + 0.2)
+        via("Metal2", "Metal3", COLUMN_X[net], y)
+for net, column in COLUMN_X.items():
+    low, high, _ = reach[net]
+    rect("Metal3", column - 0.2, low - 0.2, column + 0.2, high + 0.2)
+
+# CONTROL TO HALVES
+# Supplies and the line go up the columns to the halves' buses; the gate drives cross to the
+# gate lines on Metal4, one level each, over the other's riser.
+for net, y, metal in (("vdd", VDD_Y, "Metal2"), ("vss", VSS_BUS_Y, "Metal2"), ("line", LINE_Y, "Metal3")):
+    column = COLUMN_X[net]
+    rect("Metal3", column - 0.2, reach[net][1], column + 0.2, y)
+    if metal == "Metal2":
+        via("Metal2", "Metal3", column, y)
+    rect(metal, RIGHT - 50.0, y - 0.3, column + 0.3, y + 0.3)
+for net, y, target in (("ga", GATE_BUS_Y - 1.0, gate_span["ga"][1] - 1.0), ("gb", GATE_BUS_Y - 2.0, gate_span["gb"][1] - 1.0)):
+    column = COLUMN_X[net]
+    rect("Metal3", column - 0.2, reach[net][1], column + 0.2, y)
+    via("Metal3", "Metal4", column, y)
+    rect("Metal4", target - 0.2, y - 0.2, column + 0.2, y + 0.2)
+    via("Metal3", "Metal4", target, y)
+    rect("Metal3", target - 0.2, y, target + 0.2, GATE_BUS_Y)
+
+# PORTS
+port("out", "Metal2", AXIS - 1.0, OUT_Y - 0.4, AXIS + 1.0, OUT_Y + 0.4)
+port("vdd", "Metal2", AXIS - 1.0, VDD_Y - 0.4, AXIS + 1.0, VDD_Y + 0.4)
+port("vss", "Metal2", AXIS - 1.0, VSS_BUS_Y - 0.3, AXIS + 1.0, VSS_BUS_Y + 0.3)
+port("inp", "TopMetal1", AXIS - 1.0, INP_Y - 1.5, AXIS + 1.0, INP_Y + 1.5)
+port("inn", "TopMetal2", AXIS - 1.0, INN_Y - 1.5, AXIS + 1.0, INN_Y + 1.5)
+for net in ("idac", "sign", "en", "ibf", "stby"):
+    column = COLUMN_X[net]
+    port(net, "Metal3", column - 0.2, reach[net][0] - 0.2, column + 0.2, reach[net][0] + 0.2)
+
+os.makedirs(os.path.dirname(OUT), exist_ok=True)
+layout.write(OUT)
