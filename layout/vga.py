@@ -1,4 +1,6 @@
+import math
 import os
+
 import pya
 
 OUT = os.environ.get("GDS_OUT", "build/gds/vga.gds")
@@ -72,171 +74,21 @@ def fingers(cell):
     return sorted({(round(s.dbbox().left, 3), round(s.dbbox().right, 3)) for s in cell.shapes(LAYER["GatPoly"]).each()})
 
 
-# SIGN HALF
-# One weighting half: coupling capacitor, base resistor, fifteen npn13G2 with their own rsil
-# emitter resistors, the emitter switch and its keep-alive sink. Drawn once and placed four
-# times, mirrored on the B side, so the two output halves are images about the axis.
-half = layout.create_cell("sign_half")
+# DEVICE TABLE
+# Sizes as the schematic gives them, in um; the split counts set the array shapes below.
+SPLIT = 15                          # npn13G2 Nx=1 per output transistor
+SPLIT_ROWS = 3
+EMITTER_R = (2.0, 22.0)             # rsil w, l under each split device
+SWITCH = (400.0, 40)                # emitter switch w, fingers
+KEEP_ALIVE = (0.15, 8.0)            # sink on the switched emitters, w, l
+BASE_R = (3.0, 4.5)                 # rppd w, l from the line
+COUPLING = 20.0                     # cmim side
+REFERENCE_SPLIT = 3
+REFERENCE_R = (2.0, 22.0)
+LOOP_RESISTORS = [(0.6, 4.5, "line", "refb"), (1.0, 6.0, "idac", "mil"), (0.5, 60.0, "line", "vss")]
+LOOP_CAPACITORS = [(10.0, "line", "refb"), (30.0, "line", "mil"), (10.0, "line", "vss"), (3.0, "end", "vss"), (3.0, "enf", "vss")]
 
-switch = device("nmos", w="400u", l="0.13u", ng="40")
-keep = device("nmos", w="0.15u", l="8u", ng="1")
-emitter_resistor = device("rsil", w="2u", l="22u", b="0")
-base_resistor = device("rppd", w="3u", l="4.5u", b="0")
-coupling = device("cmim", w="20u", l="20u")
-npn = device("npn13G2", Nx=1)
-
-VSS_BUS_Y = -1.6
-GATE_PIN_Y = -3.2
-SUM_Y = 12.2                        # emitter sum bar under the resistors
-RESISTOR_Y = 12.4
-RESISTOR_TOP_Y = RESISTOR_Y + 22.2
-NPN_Y = [40.0, 47.6, 55.2]
-NPN_X = [4.0 + 9.0 * column for column in range(5)]
-COLLECTOR_X = 45.5
-BASE_X = -1.5
-RB_Y = 61.0
-CC_X, CC_Y = 8.0, 62.0
-LINE_X = 1.5
-HALF_TOP = CC_Y + 20.6
-
-# emitter switch, even strips to vss, odd strips up to the sum bar
-place(switch, 0.0, 0.0, half)
-switch_strips = strips(switch, 10.0)
-switch_poly = fingers(switch)
-for index, centre in enumerate(switch_strips):
-    if index % 2:
-        rect("Metal1", centre - 0.08, 10.0, centre + 0.08, SUM_Y, half)
-    else:
-        rect("Metal1", centre - 0.08, 0.0, centre + 0.08, VSS_BUS_Y, half)
-        via("Metal1", "Metal2", centre, VSS_BUS_Y, half)
-GATE_CONTACTS = (switch_poly[0][0] - 1.0, switch_poly[-1][1] + 1.0)
-rect("GatPoly", GATE_CONTACTS[0] - 0.4, -0.62, GATE_CONTACTS[1] + 0.4, -0.1, half)
-for x in GATE_CONTACTS:
-    contact(x, -0.36, half)
-    via("Metal1", "Metal3", x, -0.36, half)
-    rect("Metal3", x - 0.2, -0.36, x + 0.2, GATE_PIN_Y, half)
-rect("Metal2", -0.8, VSS_BUS_Y - 0.3, COLLECTOR_X + 0.3, VSS_BUS_Y + 0.3, half)
-
-# substrate taps under the vss strips
-ptap = device("ptap1", w="1u", l="1u")
-TAP_Y = -3.0
-for index in (4, 20, 36):
-    centre = switch_strips[index]
-    place(ptap, centre - 0.5, TAP_Y, half)
-    rect("Metal1", centre - 0.08, TAP_Y + 0.5, centre + 0.08, VSS_BUS_Y, half)
-
-# keep-alive sink, gate on vdd through the collector side
-KEEP_X, KEEP_Y = 22.13, 4.0         # gate at x 26.5, clear of the emitter tracks
-place(keep, KEEP_X, KEEP_Y, half)
-keep_poly = fingers(keep)[0]
-rect("Metal1", KEEP_X + 0.07, KEEP_Y + 0.02, KEEP_X + 0.23, SUM_Y, half)
-rect("Metal1", KEEP_X + 8.51, KEEP_Y + 0.02, KEEP_X + 8.67, VSS_BUS_Y, half)
-via("Metal1", "Metal2", KEEP_X + 8.59, VSS_BUS_Y, half)
-place(ptap, KEEP_X + 8.09, TAP_Y, half)
-rect("Metal1", KEEP_X + 8.51, TAP_Y + 0.5, KEEP_X + 8.67, VSS_BUS_Y, half)
-keep_gate = KEEP_X + (keep_poly[0] + keep_poly[1]) / 2
-rect("GatPoly", keep_gate - 0.2, KEEP_Y + 0.3, keep_gate + 0.2, KEEP_Y + 1.1, half)
-contact(keep_gate, KEEP_Y + 0.85, half)
-via("Metal1", "Metal2", keep_gate, KEEP_Y + 0.85, half)
-rect("Metal2", keep_gate - 0.2, KEEP_Y + 0.85, keep_gate + 0.2, HALF_TOP, half)
-
-# emitter resistors on one sum bar
-rect("Metal1", 0.02, SUM_Y - 0.13, 44.0, SUM_Y + 0.13, half)
-for index in range(15):
-    place(emitter_resistor, 3.0 * index, RESISTOR_Y, half)
-
-# npn array, emitters down to their own resistors: row 0 on Metal3 to the left,
-# row 1 straight on Metal4, row 2 on Metal3 to the right
-for row, y in enumerate(NPN_Y):
-    for column, x in enumerate(NPN_X):
-        place(npn, x, y, half)
-        target = 9.0 * column + 1.0 + 3.0 * row
-        metal = "Metal4" if row == 1 else "Metal3"
-        via("Metal2", metal, x, y, half)
-        rect(metal, x, y - 0.2, target, y + 0.2, half)
-        rect(metal, target - 0.2, y + 0.2, target + 0.2, RESISTOR_TOP_Y, half)
-        via("Metal1", metal, target, RESISTOR_TOP_Y, half)
-    rect("Metal1", NPN_X[0] - 0.9, y + 1.01, COLLECTOR_X + 0.15, y + 1.25, half)
-    via("Metal1", "Metal2", COLLECTOR_X, y + 1.13, half)
-    rect("Metal1", BASE_X - 0.15, y - 1.26, NPN_X[-1] + 0.95, y - 1.02, half)
-    via("Metal1", "Metal2", BASE_X, y - 1.14, half)
-rect("Metal2", COLLECTOR_X - 0.3, NPN_Y[0] + 0.8, COLLECTOR_X + 0.3, HALF_TOP, half)
-
-# base resistor from the line, coupling capacitor from the input
-place(base_resistor, 0.0, RB_Y, half)
-rect("Metal1", BASE_X - 0.15, RB_Y - 0.43, 2.98, RB_Y - 0.13, half)
-via("Metal1", "Metal2", BASE_X, RB_Y - 0.28, half)
-rect("Metal2", BASE_X - 0.3, NPN_Y[0] - 1.5, BASE_X + 0.3, CC_Y + 8.5, half)
-via("Metal1", "Metal3", LINE_X, RB_Y + 4.78, half)
-rect("Metal3", LINE_X - 0.3, RB_Y + 4.78, LINE_X + 0.3, HALF_TOP, half)
-place(coupling, CC_X, CC_Y, half)
-rect("Metal5", BASE_X - 0.5, CC_Y + 7.5, CC_X, CC_Y + 8.5, half)
-via("Metal2", "Metal5", BASE_X, CC_Y + 8.0, half, 2, 2)
-
-# TOP LEVEL
-# An, Ap | axis | Bn, Bp: the output halves Ap and Bn are images about the axis, so both
-# reach out over the same length.
-EDGE = 2.5                          # left edge of a half's drawing from its origin
-HALF_W = 48.5
-AXIS = 2 * (HALF_W + 1.5) + 2.5
-HALVES = [
-    ("An", EDGE, False, "vdd", "inn", "ga"),
-    ("Ap", EDGE + HALF_W + 1.5, False, "out", "inp", "ga"),
-    ("Bn", 2 * AXIS - EDGE - HALF_W - 1.5, True, "out", "inn", "gb"),
-    ("Bp", 2 * AXIS - EDGE, True, "vdd", "inp", "gb"),
-]
-OUT_Y = HALF_TOP + 1.6
-VDD_Y = HALF_TOP + 3.6
-LINE_Y = HALF_TOP + 5.6
-INP_Y = HALF_TOP + 10.0
-INN_Y = HALF_TOP + 15.0
-GATE_BUS_Y = GATE_PIN_Y - 0.3
-RIGHT = 2 * AXIS
-
-
-def local(origin, mirror, x):
-    return origin - x if mirror else origin + x
-
-
-gate_span = {}
-for name, origin, mirror, collector, source, gate in HALVES:
-    place(half, origin, 0.0, mirror=mirror)
-    collector_x = local(origin, mirror, COLLECTOR_X)
-    bus_y = OUT_Y if collector == "out" else VDD_Y
-    rect("Metal2", collector_x - 0.3, HALF_TOP, collector_x + 0.3, bus_y + 0.4)
-    keep_x = local(origin, mirror, 26.5)
-    rect("Metal2", keep_x - 0.2, HALF_TOP, keep_x + 0.2, VDD_Y + 0.4)
-    line_x = local(origin, mirror, LINE_X)
-    rect("Metal3", line_x - 0.3, HALF_TOP, line_x + 0.3, LINE_Y + 0.3)
-
-    # input straps from the capacitor top plates
-    strap_x = local(origin, mirror, CC_X + 10.0)
-    if source == "inp":
-        rect("TopMetal1", strap_x - 1.5, CC_Y + 18.0, strap_x + 1.5, INP_Y + 1.5)
-    else:
-        rect("TopMetal1", strap_x - 1.5, CC_Y + 18.0, strap_x + 1.5, INP_Y - 3.5)
-        via("TopMetal1", "TopMetal2", strap_x, INP_Y - 5.0)
-        rect("TopMetal2", strap_x - 1.5, INP_Y - 6.0, strap_x + 1.5, INN_Y + 1.5)
-
-    for x in GATE_CONTACTS:
-        gate_x = local(origin, mirror, x)
-        low, high = gate_span.get(gate, (gate_x, gate_x))
-        gate_span[gate] = (min(low, gate_x), max(high, gate_x))
-
-left_collector = local(HALVES[1][1], False, COLLECTOR_X)
-right_collector = local(HALVES[2][1], True, COLLECTOR_X)
-rect("Metal2", left_collector - 0.3, OUT_Y - 0.4, right_collector + 0.3, OUT_Y + 0.4)
-rect("Metal2", local(EDGE, False, 26.5) - 0.3, VDD_Y - 0.4, local(HALVES[3][1], True, COLLECTOR_X) + 0.3, VDD_Y + 0.4)
-rect("Metal3", local(EDGE, False, LINE_X) - 0.3, LINE_Y - 0.3, local(HALVES[3][1], True, LINE_X) + 0.3, LINE_Y + 0.3)
-rect("TopMetal1", local(HALVES[1][1], False, CC_X + 8.5), INP_Y - 1.5, local(HALVES[3][1], True, CC_X + 8.5), INP_Y + 1.5)
-rect("TopMetal2", local(EDGE, False, CC_X + 8.5), INN_Y - 1.5, local(HALVES[2][1], True, CC_X + 8.5), INN_Y + 1.5)
-rect("Metal2", 0.0, VSS_BUS_Y - 0.3, RIGHT, VSS_BUS_Y + 0.3)
-for gate, (low, high) in gate_span.items():
-    rect("Metal3", low - 0.2, GATE_BUS_Y - 0.3, high + 0.2, GATE_BUS_Y + 0.3)
-
-# CONTROL ROWS
-# PMOS above and NMOS below a channel of gate tracks. Every net has one Metal2 track in each
-# group that uses it and one Metal3 column at the right, where the groups meet.
+# name, w, l, fingers, drain, gate, source
 PMOS = [
     ("MHD", 2.5, 1.0, 1, "ibf", "ibf", "vdd"),
     ("MHS", 4.5, 1.0, 1, "hold", "ibf", "vdd"),
@@ -276,9 +128,191 @@ NMOS = [
     ("MNNB2", 4.5, 0.13, 1, "nb2", "sign", "vss"),
     ("MDNB", 24.0, 0.13, 6, "gb", "cutb", "vss"),
 ]
+
+
+# SIGN HALF
+# One weighting half: coupling capacitor, base resistor, the split npn13G2 with their own rsil
+# emitter resistors, the emitter switch and its keep-alive sink. Drawn once and placed four
+# times, mirrored on the B side, so the two output halves are images about the axis.
+half = layout.create_cell("sign_half")
+
+switch = device("nmos", w=f"{SWITCH[0]}u", l="0.13u", ng=str(SWITCH[1]))
+keep = device("nmos", w=f"{KEEP_ALIVE[0]}u", l=f"{KEEP_ALIVE[1]}u", ng="1")
+emitter_resistor = device("rsil", w=f"{EMITTER_R[0]}u", l=f"{EMITTER_R[1]}u", b="0")
+base_resistor = device("rppd", w=f"{BASE_R[0]}u", l=f"{BASE_R[1]}u", b="0")
+coupling = device("cmim", w=f"{COUPLING}u", l=f"{COUPLING}u")
+npn = device("npn13G2", Nx=1)
+
+# Each npn column serves one group of SPLIT_ROWS resistors, so its emitters drop straight down
+# or jog by one resistor pitch.
+COLUMNS = -(-SPLIT // SPLIT_ROWS)
+RESISTOR_PITCH = max(EMITTER_R[0] + 1.0, 9.0 / SPLIT_ROWS)
+GROUP_PITCH = SPLIT_ROWS * RESISTOR_PITCH
+VSS_BUS_Y = -1.6
+GATE_PIN_Y = -3.2
+FINGER_W = SWITCH[0] / SWITCH[1]
+SUM_Y = FINGER_W + 2.2              # emitter sum bar under the resistors
+SUM_RIGHT = (SPLIT - 1) * RESISTOR_PITCH + EMITTER_R[0] - 0.02
+RESISTOR_Y = SUM_Y + 0.2
+RESISTOR_TOP_Y = RESISTOR_Y + EMITTER_R[1] + 0.2
+NPN_Y = [RESISTOR_TOP_Y + 5.4 + 7.6 * row for row in range(SPLIT_ROWS)]
+NPN_X = [GROUP_PITCH * column + (SPLIT_ROWS - 1) / 2 * RESISTOR_PITCH + EMITTER_R[0] / 2 for column in range(COLUMNS)]
+COLLECTOR_X = math.ceil(2 * (max(SUM_RIGHT, NPN_X[-1] + 3.35) + 1.5)) / 2
+BASE_X = -1.5
+RB_Y = NPN_Y[-1] + 5.8
+CC_X, CC_Y = 8.0, RB_Y + 1.0
+LINE_X = BASE_R[0] / 2
+HALF_TOP = CC_Y + COUPLING + 0.6
+
+# emitter switch, even strips to vss, odd strips up to the sum bar
+place(switch, 0.0, 0.0, half)
+switch_strips = strips(switch, FINGER_W)
+switch_poly = fingers(switch)
+switch_right = switch.dbbox().right
+for index, centre in enumerate(switch_strips):
+    if index % 2:
+        rect("Metal1", centre - 0.08, FINGER_W, centre + 0.08, SUM_Y, half)
+    else:
+        rect("Metal1", centre - 0.08, 0.0, centre + 0.08, VSS_BUS_Y, half)
+        via("Metal1", "Metal2", centre, VSS_BUS_Y, half)
+GATE_CONTACTS = (switch_poly[0][0] - 1.0, switch_poly[-1][1] + 1.0)
+rect("GatPoly", GATE_CONTACTS[0] - 0.4, -0.62, GATE_CONTACTS[1] + 0.4, -0.1, half)
+for x in GATE_CONTACTS:
+    contact(x, -0.36, half)
+    via("Metal1", "Metal3", x, -0.36, half)
+    rect("Metal3", x - 0.2, -0.36, x + 0.2, GATE_PIN_Y, half)
+rect("Metal2", -0.8, VSS_BUS_Y - 0.3, COLLECTOR_X + 0.3, VSS_BUS_Y + 0.3, half)
+
+# substrate taps under the vss strips
+ptap = device("ptap1", w="1u", l="1u")
+TAP_Y = -3.0
+for index in (4, 2 * (SWITCH[1] // 4), SWITCH[1] - 4):
+    centre = switch_strips[index]
+    place(ptap, centre - 0.5, TAP_Y, half)
+    rect("Metal1", centre - 0.08, TAP_Y + 0.5, centre + 0.08, VSS_BUS_Y, half)
+
+# keep-alive sink, its gate riser between two npn columns, clear of the emitter pads
+keep_poly = fingers(keep)[0]
+keep_strips = strips(keep, 0.26)
+keep_offset = (keep_poly[0] + keep_poly[1]) / 2
+gaps = [(left + right) / 2 for left, right in zip(NPN_X, NPN_X[1:])]
+KEEP_GATE_X = min(gap for gap in gaps if gap - keep_offset >= switch_right + 1.4)
+KEEP_X, KEEP_Y = KEEP_GATE_X - keep_offset, 4.0
+place(keep, KEEP_X, KEEP_Y, half)
+keep_source, keep_drain = (KEEP_X + strip for strip in keep_strips)
+rect("Metal1", keep_source - 0.08, KEEP_Y + 0.02, keep_source + 0.08, SUM_Y, half)
+rect("Metal1", keep_drain - 0.08, KEEP_Y + 0.02, keep_drain + 0.08, VSS_BUS_Y, half)
+via("Metal1", "Metal2", keep_drain, VSS_BUS_Y, half)
+place(ptap, keep_drain - 0.5, TAP_Y, half)
+rect("Metal1", keep_drain - 0.08, TAP_Y + 0.5, keep_drain + 0.08, VSS_BUS_Y, half)
+rect("GatPoly", KEEP_GATE_X - 0.2, KEEP_Y + 0.3, KEEP_GATE_X + 0.2, KEEP_Y + 1.1, half)
+contact(KEEP_GATE_X, KEEP_Y + 0.85, half)
+via("Metal1", "Metal2", KEEP_GATE_X, KEEP_Y + 0.85, half)
+rect("Metal2", KEEP_GATE_X - 0.2, KEEP_Y + 0.85, KEEP_GATE_X + 0.2, HALF_TOP, half)
+
+# emitter resistors on one sum bar
+rect("Metal1", 0.02, SUM_Y - 0.13, SUM_RIGHT, SUM_Y + 0.13, half)
+for index in range(SPLIT):
+    place(emitter_resistor, RESISTOR_PITCH * index, RESISTOR_Y, half)
+
+# npn array, emitters down to their own resistors: rows below the middle jog left on Metal3,
+# rows above it jog right on Metal3, and the middle row drops straight on Metal4 past the
+# jogs under it
+for row, y in enumerate(NPN_Y):
+    row_x = [x for column, x in enumerate(NPN_X) if SPLIT_ROWS * column + row < SPLIT]
+    for column, x in enumerate(row_x):
+        place(npn, x, y, half)
+        target = RESISTOR_PITCH * (SPLIT_ROWS * column + row) + EMITTER_R[0] / 2
+        metal = "Metal4" if abs(target - x) < 1e-6 and row > 0 else "Metal3"
+        via("Metal2", metal, x, y, half)
+        rect(metal, x, y - 0.2, target, y + 0.2, half)
+        rect(metal, target - 0.2, y + 0.2, target + 0.2, RESISTOR_TOP_Y, half)
+        via("Metal1", metal, target, RESISTOR_TOP_Y, half)
+    rect("Metal1", row_x[0] - 0.9, y + 1.01, COLLECTOR_X + 0.15, y + 1.25, half)
+    via("Metal1", "Metal2", COLLECTOR_X, y + 1.13, half)
+    rect("Metal1", BASE_X - 0.15, y - 1.26, row_x[-1] + 0.95, y - 1.02, half)
+    via("Metal1", "Metal2", BASE_X, y - 1.14, half)
+rect("Metal2", COLLECTOR_X - 0.3, NPN_Y[0] + 0.8, COLLECTOR_X + 0.3, HALF_TOP, half)
+
+# base resistor from the line, coupling capacitor from the input
+BOTTOM_PLATE_Y = CC_Y + min(8.0, COUPLING / 2)
+place(base_resistor, 0.0, RB_Y, half)
+rect("Metal1", BASE_X - 0.15, RB_Y - 0.43, BASE_R[0] - 0.02, RB_Y - 0.13, half)
+via("Metal1", "Metal2", BASE_X, RB_Y - 0.28, half)
+rect("Metal2", BASE_X - 0.3, NPN_Y[0] - 1.5, BASE_X + 0.3, BOTTOM_PLATE_Y + 0.5, half)
+via("Metal1", "Metal3", LINE_X, RB_Y + BASE_R[1] + 0.28, half)
+rect("Metal3", LINE_X - 0.3, RB_Y + BASE_R[1] + 0.28, LINE_X + 0.3, HALF_TOP, half)
+place(coupling, CC_X, CC_Y, half)
+rect("Metal5", BASE_X - 0.5, BOTTOM_PLATE_Y - 0.5, CC_X, BOTTOM_PLATE_Y + 0.5, half)
+via("Metal2", "Metal5", BASE_X, BOTTOM_PLATE_Y, half, 2, 2)
+
+# TOP LEVEL
+# An, Ap | axis | Bn, Bp: the output halves Ap and Bn are images about the axis, so both
+# reach out over the same length.
+EDGE = 2.5                          # left edge of a half's drawing from its origin
+HALF_W = COLLECTOR_X + 3.0
+AXIS = 2 * (HALF_W + 1.5) + 2.5
+HALVES = [
+    ("An", EDGE, False, "vdd", "inn", "ga"),
+    ("Ap", EDGE + HALF_W + 1.5, False, "out", "inp", "ga"),
+    ("Bn", 2 * AXIS - EDGE - HALF_W - 1.5, True, "out", "inn", "gb"),
+    ("Bp", 2 * AXIS - EDGE, True, "vdd", "inp", "gb"),
+]
+OUT_Y = HALF_TOP + 1.6
+VDD_Y = HALF_TOP + 3.6
+LINE_Y = HALF_TOP + 5.6
+INP_Y = HALF_TOP + 10.0
+INN_Y = HALF_TOP + 15.0
+GATE_BUS_Y = GATE_PIN_Y - 0.3
+RIGHT = 2 * AXIS
+
+
+def local(origin, mirror, x):
+    return origin - x if mirror else origin + x
+
+
+gate_span = {}
+for name, origin, mirror, collector, source, gate in HALVES:
+    place(half, origin, 0.0, mirror=mirror)
+    collector_x = local(origin, mirror, COLLECTOR_X)
+    bus_y = OUT_Y if collector == "out" else VDD_Y
+    rect("Metal2", collector_x - 0.3, HALF_TOP, collector_x + 0.3, bus_y + 0.4)
+    keep_x = local(origin, mirror, KEEP_GATE_X)
+    rect("Metal2", keep_x - 0.2, HALF_TOP, keep_x + 0.2, VDD_Y + 0.4)
+    line_x = local(origin, mirror, LINE_X)
+    rect("Metal3", line_x - 0.3, HALF_TOP, line_x + 0.3, LINE_Y + 0.3)
+
+    # input straps from the capacitor top plates
+    strap_x = local(origin, mirror, CC_X + COUPLING / 2)
+    if source == "inp":
+        rect("TopMetal1", strap_x - 1.5, CC_Y + COUPLING - 2.0, strap_x + 1.5, INP_Y + 1.5)
+    else:
+        rect("TopMetal1", strap_x - 1.5, CC_Y + COUPLING - 2.0, strap_x + 1.5, INP_Y - 3.5)
+        via("TopMetal1", "TopMetal2", strap_x, INP_Y - 5.0)
+        rect("TopMetal2", strap_x - 1.5, INP_Y - 6.0, strap_x + 1.5, INN_Y + 1.5)
+
+    for x in GATE_CONTACTS:
+        gate_x = local(origin, mirror, x)
+        low, high = gate_span.get(gate, (gate_x, gate_x))
+        gate_span[gate] = (min(low, gate_x), max(high, gate_x))
+
+left_collector = local(HALVES[1][1], False, COLLECTOR_X)
+right_collector = local(HALVES[2][1], True, COLLECTOR_X)
+rect("Metal2", left_collector - 0.3, OUT_Y - 0.4, right_collector + 0.3, OUT_Y + 0.4)
+rect("Metal2", local(EDGE, False, KEEP_GATE_X) - 0.3, VDD_Y - 0.4, local(HALVES[3][1], True, COLLECTOR_X) + 0.3, VDD_Y + 0.4)
+rect("Metal3", local(EDGE, False, LINE_X) - 0.3, LINE_Y - 0.3, local(HALVES[3][1], True, LINE_X) + 0.3, LINE_Y + 0.3)
+rect("TopMetal1", local(HALVES[1][1], False, CC_X + COUPLING / 2 - 1.5), INP_Y - 1.5, local(HALVES[3][1], True, CC_X + COUPLING / 2 - 1.5), INP_Y + 1.5)
+rect("TopMetal2", local(EDGE, False, CC_X + COUPLING / 2 - 1.5), INN_Y - 1.5, local(HALVES[2][1], True, CC_X + COUPLING / 2 - 1.5), INN_Y + 1.5)
+rect("Metal2", 0.0, VSS_BUS_Y - 0.3, RIGHT, VSS_BUS_Y + 0.3)
+for gate, (low, high) in gate_span.items():
+    rect("Metal3", low - 0.2, GATE_BUS_Y - 0.3, high + 0.2, GATE_BUS_Y + 0.3)
+
+# CONTROL ROWS
+# PMOS above and NMOS below a channel of gate tracks. Every net has one Metal2 track in each
+# group that uses it and one Metal3 column at the right, where the groups meet.
 TRACK = 0.8
 CTRL_TOP = -7.0
-CTRL_X = 2 * (2 * (48.5 + 1.5) + 2.5) + 6.0          # right of the halves
+CTRL_X = 2 * AXIS + 6.0           # right of the halves
 
 
 def ordered(nets):
@@ -363,7 +397,7 @@ for lower, devices in ((False, PMOS), (True, NMOS)):
 rect("NWell", CTRL_X - 0.24, P_Y - 0.31, right[False] - 1.2 + 0.24, P_Y + 4.81)
 
 # REFERENCE
-# The replica of one output device (three npn13G2 with their emitter resistors and the
+# The replica of one output device (its split npn13G2 with their emitter resistors and the
 # always-on switch), the line's loop network and the enable delay capacitors, under a group of
 # their own tracks.
 REF_NETS = ["idac", "refb", "refs", "line", "mil", "vss", "end", "enf"]
@@ -382,7 +416,8 @@ def riser(net, x, y):
 ref_x = CTRL_X + 3.0
 npn_y = R_TOP - 4.0
 resistor_top = npn_y - 5.0
-for index in range(3):
+reference_resistor = device("rsil", w=f"{REFERENCE_R[0]}u", l=f"{REFERENCE_R[1]}u", b="0")
+for index in range(REFERENCE_SPLIT):
     x = ref_x + 9.0 * index
     place(npn, x, npn_y)
     rect("Metal1", x - 0.9, npn_y + 1.01, x + 0.9, npn_y + 1.25)
@@ -392,17 +427,17 @@ for index in range(3):
     via("Metal2", "Metal3", x, npn_y)
     rect("Metal3", x - 0.2, npn_y, x + 0.2, resistor_top)
     via("Metal1", "Metal3", x, resistor_top)
-    place(emitter_resistor, x - 1.0, resistor_top - 22.2)
-sum_y = resistor_top - 22.2 - 0.2
-rect("Metal1", ref_x - 3.5, sum_y - 0.13, ref_x + 18.0 + 1.0, sum_y + 0.13)
+    place(reference_resistor, x - REFERENCE_R[0] / 2, resistor_top - REFERENCE_R[1] - 0.2)
+sum_y = resistor_top - REFERENCE_R[1] - 0.4
+rect("Metal1", ref_x - 3.5, sum_y - 0.13, ref_x + 9.0 * (REFERENCE_SPLIT - 1) + REFERENCE_R[0] / 2, sum_y + 0.13)
 via("Metal1", "Metal3", ref_x - 3.5, sum_y)
 rect("Metal3", ref_x - 3.7, sum_y, ref_x - 3.3, R_TRACK_Y["refs"])
 via("Metal2", "Metal3", ref_x - 3.5, R_TRACK_Y["refs"])
 touch("refs", ref_x - 3.5, R_TRACK_Y["refs"])
 
 # resistors: top terminal straight up, bottom terminal beside the body
-x = ref_x + 24.0
-for width, length, upper, lower_net in ((0.6, 4.5, "line", "refb"), (1.0, 6.0, "idac", "mil"), (0.5, 60.0, "line", "vss")):
+x = ref_x + 9.0 * (REFERENCE_SPLIT - 1) + 6.0
+for width, length, upper, lower_net in LOOP_RESISTORS:
     resistor = device("rppd", w=f"{width}u", l=f"{length}u", b="0")
     y = R_TOP - length - 0.5
     place(resistor, x, y)
@@ -412,7 +447,7 @@ for width, length, upper, lower_net in ((0.6, 4.5, "line", "refb"), (1.0, 6.0, "
     x += width + 3.0
 
 # capacitors: top plate on TopMetal1 at the left, bottom plate on Metal5 at the right
-for size, upper, lower_net in ((10.0, "line", "refb"), (30.0, "line", "mil"), (10.0, "line", "vss"), (3.0, "end", "vss"), (3.0, "enf", "vss")):
+for size, upper, lower_net in LOOP_CAPACITORS:
     cap = device("cmim", w=f"{size}u", l=f"{size}u")
     y = R_TOP - 3.0 - size
     place(cap, x, y)
@@ -446,7 +481,7 @@ for net, y, metal in (("vdd", VDD_Y, "Metal2"), ("vss", VSS_BUS_Y, "Metal2"), ("
     rect("Metal3", column - 0.2, reach[net][1], column + 0.2, y)
     if metal == "Metal2":
         via("Metal2", "Metal3", column, y)
-    rect(metal, RIGHT - 50.0, y - 0.3, column + 0.3, y + 0.3)
+    rect(metal, RIGHT - HALF_W - 1.5, y - 0.3, column + 0.3, y + 0.3)
 for net, y, target in (("ga", GATE_BUS_Y - 1.0, gate_span["ga"][1] - 1.0), ("gb", GATE_BUS_Y - 2.0, gate_span["gb"][1] - 1.0)):
     column = COLUMN_X[net]
     rect("Metal3", column - 0.2, reach[net][1], column + 0.2, y)
