@@ -1,59 +1,89 @@
-* vga gain at code 15 and 28 GHz in both signs, with dac4, balun stand-in and hybrid port
-.param lcoil=150p
+* vga gain at code 15 and 28 GHz in both signs, inside the analog macro between the balun and the hybrid
 
-* SUPPLY AND PTAT BIAS STAND-INS, SCALED BY V(KS)
+* SUPPLY, REFERENCE AND RF PORTS
+* The tester's IREF source and 50 ohm at both RF ports, as in the macro testbenches.
 vdd vdd 0 {vdd}
-vddl vddl 0 {vdd}
-vss vss 0 0
-vks ks 0 1
-bunit iunit 0 i = 10u*v(ks)*(temper+273.15)/300.15
-bibf ibf 0 i = 25u*v(ks)*(temper+273.15)/300.15
+iref 0 iref 50u
+rref iref 0 1meg
+cref iref 0 1p
+vrf rfs 0 dc 0 ac 2
+rsource rfs rfin 50
+rload rfout 0 50
 
-* BALUN STAND-IN
-vsp sp 0 dc {vdd-0.3} ac 0.5
-vsn sn 0 dc {vdd-0.3} ac 0.5 180
-rsp sp sp1 25
-rsn sn sn1 25
-xrip sp1 inp vss rppd w=1e-6 l=0.12e-6 m=1 b=0
-xrin sn1 inn vss rppd w=1e-6 l=0.12e-6 m=1 b=0
+* CONTROLS
+* The I weight at code 15 in the sign under test, the Q weight off, balance word at mid.
+vsign sign_i 0 0
+ven_i en_i 0 {vdd}
+vci0 ci0 0 {vdd}
+vci1 ci1 0 {vdd}
+vci2 ci2 0 {vdd}
+vci3 ci3 0 {vdd}
+vsq sign_q 0 0
+veq en_q 0 0
+vcq0 cq0 0 0
+vcq1 cq1 0 0
+vcq2 cq2 0 0
+vcq3 cq3 0 0
+vstby stby 0 0
+vbal0 bal0 0 0
+vbal1 bal1 0 0
+vbal2 bal2 0 0
+vbal3 bal3 0 0
+vbal4 bal4 0 {vdd}
+vdet det_en 0 0
+rsample sample 0 1k
+rstrobe strobe 0 1k
+ccmp cmp_out 0 5f
 
-* CONTROL BITS THROUGH KIT CELLS
-vb0 b0 0 {vdd}
-vb1 b1 0 {vdd}
-vb2 b2 0 {vdd}
-vb3 b3 0 {vdd}
-vbe be 0 {vdd}
-vbs bs 0 0
-vbt bt 0 0
-xd0 code0 b0 vddl vss sg13g2_buf_1
-xd1 code1 b1 vddl vss sg13g2_buf_1
-xd2 code2 b2 vddl vss sg13g2_buf_1
-xd3 code3 b3 vddl vss sg13g2_buf_1
-xde en be vddl vss sg13g2_buf_1
-xds sign bs vddl vss sg13g2_buf_1
-xdt stby bt vddl vss sg13g2_buf_1
+* CONTROL BUFFERS
+Xbstby stby_int stby vdd 0 sg13g2_buf_4
 
-* CELLS
-xdac iunit code0 code1 code2 code3 idac vdd vss dac4
-xvga inp inn out idac sign en ibf stby vdd vss vga
+* BIAS
+Xbias iref stby_int bal0 bal1 bal2 bal3 bal4 det_en ib_cb ib_ce ib_buf iu_i iu_q ibf_i ibf_q ib_det ib_cmp
++ vdd 0 bias
 
-* TOP-LEVEL LOAD AND HYBRID PORT, COLLECTOR CURRENT SENSED
-vload vdd vdd_load 0
-xl out mid coil l={lcoil}
-xrl mid vdd_load vss rppd w=6e-6 l=0.75e-6 m=1 b=0
-xcp out port cap_cmim w=36.5e-6 l=36.5e-6 m=1
-rp port 0 50
-iz 0 out dc 0 ac 0
+* BALUN
+Xchoke rfin 0 coil l=650p
+Xbalun rfin bp bn ib_cb ib_ce stby_int vdd 0 balun
+* outp and outn loads differ by a few pH to centre the imbalance over the corners
+Xlbp vdd bp coil l=278p
+Xrbp vdd bp 0 rppd w=2e-6 l=2.55e-6 m=1 b=0
+Xlbn vdd bn coil l=272p
+Xrbn vdd bn 0 rppd w=2e-6 l=2.44e-6 m=1 b=0
+
+* WEIGHTING VGAS
+Xdaci iu_i ci0 ci1 ci2 ci3 idac_i vdd 0 dac4
+Xdacq iu_q cq0 cq1 cq2 cq3 idac_q vdd 0 dac4
+Xvgai bp bn vout_i idac_i sign_i en_i ibf_i stby_int vdd 0 vga
+Xvgaq bp bn vout_q idac_q sign_q en_q ibf_q stby_int vdd 0 vga
+* coil and 44 ohm in series to VDD present about 47 ohm to each hybrid port
+Xlvi vout_i load_i coil l=150p
+Xrvi load_i vdd 0 rppd w=6e-6 l=0.75e-6 m=1 b=0
+Xlvq vout_q load_q coil l=150p
+Xrvq load_q vdd 0 rppd w=6e-6 l=0.75e-6 m=1 b=0
+
+* QUADRATURE HYBRID
+Xhyb vout_i vout_q hout 0 hybrid
+
+* OUTPUT BUFFER
+Xbuf hout bout ib_buf stby_int vdd 0 buffer
+Xlbuf vdd bout coil l=250p
+Xcout bout rfout cap_cmim w=7e-6 l=7e-6 m=1
+
+* TRIM SENSING
+Xdet rfout sample live held ib_det vdd 0 detector
+Xcmp live held strobe cmp_out ib_cmp vdd 0 comparator
+.nodeset v(xbias.na)=0.75 v(xbias.nb)=0.73 v(xbias.ea)=0.09 v(xbias.eb)=0.085
 
 .control
 let vsup = @vdd[dc]
 let worst = 1000
 let sel = 0
 while sel < 2
-  alter vbs = sel * vsup
+  alter vsign = sel * vsup
   op
   ac lin 1 28e9 28e9
-  let gdb = db(v(port)/v(inp))
+  let gdb = db(v(vout_i)/(v(bp) - v(bn)))
   echo "gain_db_c15_s$&sel = $&gdb"
   if gdb < worst
     let worst = gdb
