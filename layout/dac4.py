@@ -193,7 +193,7 @@ rect(NWELL, -2.2 - 0.31, row_y(UNIT_W + 0.31, True), ARRAY_RIGHT + 2.0 + 0.31, U
 
 # SWITCH PAIRS
 # Each bit steers its slice to iout or to vss through two pmos in one well tied to the slice.
-SWITCH_Y = -27.0
+SWITCH_Y = -15.0 - SWITCH_W
 LOCAL_Y = SWITCH_Y + SWITCH_W + 0.8          # slice bus
 VSS_Y = SWITCH_Y + SWITCH_W + 1.6
 IOUT_Y = SWITCH_Y + SWITCH_W + 2.5
@@ -225,8 +225,8 @@ for bit in range(4):
         via("Metal1", "Metal2", middle, GATE_PAD_Y)
         switch_gates[gate] = middle
 
-    place(device("ntap1", w="1u", l="1u"), tap_x, SWITCH_Y + 5.5)
-    rect(METAL1, tap_x + 0.3, SWITCH_Y + 6.4, tap_x + 0.7, LOCAL_Y + 0.105)
+    place(device("ntap1", w="1u", l="1u"), tap_x, SWITCH_Y + SWITCH_W / 2 - 0.5)
+    rect(METAL1, tap_x + 0.3, SWITCH_Y + SWITCH_W / 2 + 0.4, tap_x + 0.7, LOCAL_Y + 0.105)
     via("Metal1", "Metal2", tap_x + 0.5, LOCAL_Y)
     rect(METAL2, steer_x - 0.2, LOCAL_Y - 0.2, tap_x + 1.2, LOCAL_Y + 0.2)
     rect(NWELL, steer_x - 0.31, SWITCH_Y - 0.31, tap_x + 1.24, SWITCH_Y + SWITCH_W + 0.31)
