@@ -111,6 +111,42 @@ Weighting VGA and DAC
   circuit's input capacitance (for example five Nx=1 devices per output transistor) and a gate line
   that holds its level through standby is done.
 
+Drawn core
+----------
+
+- **Array dummies matched as a device.** With their gates on the unit gate line and both
+  diffusions on VDD, the DAC's end dummies were read by LVS as one more parallel PMOS (18 against
+  17 after merging). Every dummy gate is now tied to its own source, so the dummies are shorted
+  and dropped. The spare slot of the lower row sits under a live unit, so each row has its own gate
+  contact and gate line, joined between live columns only.
+- **Lone gate contacts under the minimum Metal1 area.** A 0.26 um contact pad with its via pad
+  gave about 0.075 um2 against 0.09 (M1.d), and the lone via pads on the supply drops failed the
+  Metal2 area (M2.d). Contact pads are now 0.34 x 0.30 um, and the drops have Metal2 patches.
+- **Latch-up spacing across the unit rows.** Taps at the row ends left the middle units over
+  20 um from a well tie (LU.a), and the code inverters' NMOS over 20 um from a substrate tie (LU.b).
+  A tap column now sits at the array centre, where it keeps the point symmetry, and the inverter
+  row has well and substrate taps at both ends.
+
+- **Poly bars too near the diffusion.** Gate bars joining the fingers of the VGA's control
+  devices started 0.05 um from the diffusion (Gat.d asks 0.07). They now start 0.1 um away.
+- **Well tap on the well's edge.** An ntap1 placed level with the PMOS diffusion put its own
+  buried-layer ring against the well edge and left a 0.48 um notch (NBL.a). The taps now sit well
+  inside the well, and a tap is placed every 16 um along both control rows for latch-up.
+- **Delay capacitors shorted to ground.** On the 3 um MIM capacitors the top-plate via stack's
+  Metal5 pad reached the bottom-plate tab, so the enable delay nets fell onto vss in LVS. The
+  bottom-plate tab now leaves from the plate's far side.
+- **One keep-alive gate left open.** The VDD bus stopped at the first half's collector riser, short
+  of its keep-alive gate riser. The bus now starts at that riser.
+- **Port label off its metal.** A 1 um pin box on a column of one track put the label's centre
+  beyond the Metal3 (Pin.f), and LVS lost the ports sign, en and stby. Pin boxes now lie on the
+  column's track.
+
+- **VGA schematic refused by LVS, open.** Besides its block of estimated wire loads (CW_ga to
+  CW_hold), the schematic holds eight more cparasitic loads on the bases and switched emitters
+  (CWAp to CWBn, CEAp to CEBn), and LVS refuses every ideal element. Against a copy of the
+  netlist without all eighteen, the layout matches (185 devices, 10 ports). Until those loads
+  leave the schematic, the VGA keeps all its estimates and the macro simulates its schematic.
+
 Bias cell
 ---------
 
