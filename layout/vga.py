@@ -80,7 +80,7 @@ SPLIT = 15                          # npn13G2 Nx=1 per output transistor
 SPLIT_ROWS = 3
 EMITTER_R = (2.0, 22.0)             # rsil w, l under each split device
 SWITCH = (400.0, 40)                # emitter switch w, fingers
-KEEP_ALIVE = (0.15, 8.0)            # sink on the switched emitters, w, l
+KEEP_ALIVE = (0.15, 8.0)            # sink on the switched emitters, w, l, or None
 BASE_R = (3.0, 4.5)                 # rppd w, l from the line
 COUPLING = 20.0                     # cmim side
 REFERENCE_SPLIT = 3
@@ -137,7 +137,6 @@ NMOS = [
 half = layout.create_cell("sign_half")
 
 switch = device("nmos", w=f"{SWITCH[0]}u", l="0.13u", ng=str(SWITCH[1]))
-keep = device("nmos", w=f"{KEEP_ALIVE[0]}u", l=f"{KEEP_ALIVE[1]}u", ng="1")
 emitter_resistor = device("rsil", w=f"{EMITTER_R[0]}u", l=f"{EMITTER_R[1]}u", b="0")
 base_resistor = device("rppd", w=f"{BASE_R[0]}u", l=f"{BASE_R[1]}u", b="0")
 coupling = device("cmim", w=f"{COUPLING}u", l=f"{COUPLING}u")
@@ -192,23 +191,27 @@ for index in (4, 2 * (SWITCH[1] // 4), SWITCH[1] - 4):
     rect("Metal1", centre - 0.08, TAP_Y + 0.5, centre + 0.08, VSS_BUS_Y, half)
 
 # keep-alive sink, its gate riser between two npn columns, clear of the emitter pads
-keep_poly = fingers(keep)[0]
-keep_strips = strips(keep, 0.26)
-keep_offset = (keep_poly[0] + keep_poly[1]) / 2
-gaps = [(left + right) / 2 for left, right in zip(NPN_X, NPN_X[1:])]
-KEEP_GATE_X = min(gap for gap in gaps if gap - keep_offset >= switch_right + 1.4)
-KEEP_X, KEEP_Y = KEEP_GATE_X - keep_offset, 4.0
-place(keep, KEEP_X, KEEP_Y, half)
-keep_source, keep_drain = (KEEP_X + strip for strip in keep_strips)
-rect("Metal1", keep_source - 0.08, KEEP_Y + 0.02, keep_source + 0.08, SUM_Y, half)
-rect("Metal1", keep_drain - 0.08, KEEP_Y + 0.02, keep_drain + 0.08, VSS_BUS_Y, half)
-via("Metal1", "Metal2", keep_drain, VSS_BUS_Y, half)
-place(ptap, keep_drain - 0.5, TAP_Y, half)
-rect("Metal1", keep_drain - 0.08, TAP_Y + 0.5, keep_drain + 0.08, VSS_BUS_Y, half)
-rect("GatPoly", KEEP_GATE_X - 0.2, KEEP_Y + 0.3, KEEP_GATE_X + 0.2, KEEP_Y + 1.1, half)
-contact(KEEP_GATE_X, KEEP_Y + 0.85, half)
-via("Metal1", "Metal2", KEEP_GATE_X, KEEP_Y + 0.85, half)
-rect("Metal2", KEEP_GATE_X - 0.2, KEEP_Y + 0.85, KEEP_GATE_X + 0.2, HALF_TOP, half)
+VDD_RISERS = [COLLECTOR_X]
+if KEEP_ALIVE:
+    keep = device("nmos", w=f"{KEEP_ALIVE[0]}u", l=f"{KEEP_ALIVE[1]}u", ng="1")
+    keep_poly = fingers(keep)[0]
+    keep_strips = strips(keep, 0.26)
+    keep_offset = (keep_poly[0] + keep_poly[1]) / 2
+    gaps = [(left + right) / 2 for left, right in zip(NPN_X, NPN_X[1:])]
+    KEEP_GATE_X = min(gap for gap in gaps if gap - keep_offset >= switch_right + 1.4)
+    KEEP_X, KEEP_Y = KEEP_GATE_X - keep_offset, 4.0
+    place(keep, KEEP_X, KEEP_Y, half)
+    keep_source, keep_drain = (KEEP_X + strip for strip in keep_strips)
+    rect("Metal1", keep_source - 0.08, KEEP_Y + 0.02, keep_source + 0.08, SUM_Y, half)
+    rect("Metal1", keep_drain - 0.08, KEEP_Y + 0.02, keep_drain + 0.08, VSS_BUS_Y, half)
+    via("Metal1", "Metal2", keep_drain, VSS_BUS_Y, half)
+    place(ptap, keep_drain - 0.5, TAP_Y, half)
+    rect("Metal1", keep_drain - 0.08, TAP_Y + 0.5, keep_drain + 0.08, VSS_BUS_Y, half)
+    rect("GatPoly", KEEP_GATE_X - 0.2, KEEP_Y + 0.3, KEEP_GATE_X + 0.2, KEEP_Y + 1.1, half)
+    contact(KEEP_GATE_X, KEEP_Y + 0.85, half)
+    via("Metal1", "Metal2", KEEP_GATE_X, KEEP_Y + 0.85, half)
+    rect("Metal2", KEEP_GATE_X - 0.2, KEEP_Y + 0.85, KEEP_GATE_X + 0.2, HALF_TOP, half)
+    VDD_RISERS.append(KEEP_GATE_X)
 
 # emitter resistors on one sum bar
 rect("Metal1", 0.02, SUM_Y - 0.13, SUM_RIGHT, SUM_Y + 0.13, half)
@@ -277,8 +280,9 @@ for name, origin, mirror, collector, source, gate in HALVES:
     collector_x = local(origin, mirror, COLLECTOR_X)
     bus_y = OUT_Y if collector == "out" else VDD_Y
     rect("Metal2", collector_x - 0.3, HALF_TOP, collector_x + 0.3, bus_y + 0.4)
-    keep_x = local(origin, mirror, KEEP_GATE_X)
-    rect("Metal2", keep_x - 0.2, HALF_TOP, keep_x + 0.2, VDD_Y + 0.4)
+    for riser_x in VDD_RISERS[1:]:
+        keep_x = local(origin, mirror, riser_x)
+        rect("Metal2", keep_x - 0.2, HALF_TOP, keep_x + 0.2, VDD_Y + 0.4)
     line_x = local(origin, mirror, LINE_X)
     rect("Metal3", line_x - 0.3, HALF_TOP, line_x + 0.3, LINE_Y + 0.3)
 
@@ -299,7 +303,7 @@ for name, origin, mirror, collector, source, gate in HALVES:
 left_collector = local(HALVES[1][1], False, COLLECTOR_X)
 right_collector = local(HALVES[2][1], True, COLLECTOR_X)
 rect("Metal2", left_collector - 0.3, OUT_Y - 0.4, right_collector + 0.3, OUT_Y + 0.4)
-rect("Metal2", local(EDGE, False, KEEP_GATE_X) - 0.3, VDD_Y - 0.4, local(HALVES[3][1], True, COLLECTOR_X) + 0.3, VDD_Y + 0.4)
+rect("Metal2", local(EDGE, False, min(VDD_RISERS)) - 0.3, VDD_Y - 0.4, local(HALVES[3][1], True, COLLECTOR_X) + 0.3, VDD_Y + 0.4)
 rect("Metal3", local(EDGE, False, LINE_X) - 0.3, LINE_Y - 0.3, local(HALVES[3][1], True, LINE_X) + 0.3, LINE_Y + 0.3)
 rect("TopMetal1", local(HALVES[1][1], False, CC_X + COUPLING / 2 - 1.5), INP_Y - 1.5, local(HALVES[3][1], True, CC_X + COUPLING / 2 - 1.5), INP_Y + 1.5)
 rect("TopMetal2", local(EDGE, False, CC_X + COUPLING / 2 - 1.5), INN_Y - 1.5, local(HALVES[2][1], True, CC_X + COUPLING / 2 - 1.5), INN_Y + 1.5)
