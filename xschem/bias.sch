@@ -328,97 +328,97 @@ C {sg13g2_pr/cap_cpara.sym} 640 2160 0 0 {name=CW_nu model=cparasitic C=10f spic
 C {lab_pin.sym} 640 2130 0 0 {name=l169 lab=nu}
 C {lab_pin.sym} 640 2190 0 0 {name=l170 lab=vss}
 T {unit gate line} 580 2210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 2160 0 0 {name=MN_oi l=10u w=8u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.938p ad=0.938p ps=15.18u pd=15.18u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 2160 0 0 {name=MN_oi l=10u w=64u ng=160 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=21.76p ad=21.76p ps=236.8u pd=236.8u}
 C {lab_pin.sym} 980 2130 0 0 {name=l171 lab=ui_m}
 C {lab_pin.sym} 940 2160 0 0 {name=l172 lab=nu}
 C {lab_pin.sym} 980 2190 0 0 {name=l173 lab=vss}
 C {lab_pin.sym} 980 2160 0 0 {name=l174 lab=vss}
-T {iu_i, 80 um2 for 0.4 % sigma} 900 2210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 2160 0 0 {name=MS_ui l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.58p ad=0.58p ps=4.58u pd=4.58u}
+T {iu_i, 80 uA for a four-unit DAC diode} 900 2210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 2160 0 0 {name=MS_ui l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=18.72u pd=18.72u}
 C {lab_pin.sym} 1300 2130 0 0 {name=l175 lab=iu_i}
 C {lab_pin.sym} 1260 2160 0 0 {name=l176 lab=stby_n}
 C {lab_pin.sym} 1300 2190 0 0 {name=l177 lab=ui_m}
 C {lab_pin.sym} 1300 2160 0 0 {name=l178 lab=vss}
 T {steers iu_i out} 1220 2210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2160 0 0 {name=MD_ui l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.58p ad=0.58p ps=4.58u pd=4.58u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2160 0 0 {name=MD_ui l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=18.72u pd=18.72u}
 C {lab_pin.sym} 1620 2130 0 0 {name=l179 lab=dump_i}
 C {lab_pin.sym} 1580 2160 0 0 {name=l180 lab=stby}
 C {lab_pin.sym} 1620 2190 0 0 {name=l181 lab=ui_m}
 C {lab_pin.sym} 1620 2160 0 0 {name=l182 lab=vss}
 T {steers iu_i to its dump in standby} 1540 2210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 2160 0 0 {name=MP_dmi l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.203p ad=0.203p ps=1.98u pd=1.98u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 2160 0 0 {name=MP_dmi l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.44p ad=5.44p ps=34.72u pd=34.72u}
 C {lab_pin.sym} 1940 2190 0 0 {name=l183 lab=dump_i}
 C {lab_pin.sym} 1900 2160 0 0 {name=l184 lab=dump_i}
 C {lab_pin.sym} 1940 2130 0 0 {name=l185 lab=vdd}
 C {lab_pin.sym} 1940 2160 0 0 {name=l186 lab=vdd}
-T {dump at the DAC diode voltage} 1860 2210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 2160 0 0 {name=MN_tii l=40u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.464p ad=0.464p ps=3.78u pd=3.78u}
+T {dump, four DAC units, at the DAC diode voltage} 1860 2210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 2160 0 0 {name=MN_tii l=40u w=12.8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=4.352p ad=4.352p ps=31.04u pd=31.04u}
 C {lab_pin.sym} 2260 2130 0 0 {name=l187 lab=iu_i}
 C {lab_pin.sym} 2220 2160 0 0 {name=l188 lab=nu}
 C {lab_pin.sym} 2260 2190 0 0 {name=l189 lab=vss}
 C {lab_pin.sym} 2260 2160 0 0 {name=l190 lab=vss}
-T {5 % trickle, 64 um2 as it adds to iu_i} 2180 2210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2420 0 0 {name=MN_oq0 l=10u w=4.8u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.586p ad=0.586p ps=9.66u pd=9.66u}
+T {5 % trickle, eight fingers as it adds to iu_i} 2180 2210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2420 0 0 {name=MN_oq0 l=10u w=38.4u ng=96 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=13.06p ad=13.06p ps=142.1u pd=142.1u}
 C {lab_pin.sym} 20 2390 0 0 {name=l191 lab=q_dac}
 C {lab_pin.sym} -20 2420 0 0 {name=l192 lab=nu}
 C {lab_pin.sym} 20 2450 0 0 {name=l193 lab=vss}
 C {lab_pin.sym} 20 2420 0 0 {name=l194 lab=vss}
 T {0.6 of iu_q, word 0 to 15} -60 2470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 2420 0 0 {name=MN_oq4 l=10u w=3.2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.41p ad=0.41p ps=6.9u pd=6.9u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 2420 0 0 {name=MN_oq4 l=10u w=25.6u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=8.704p ad=8.704p ps=94.72u pd=94.72u}
 C {lab_pin.sym} 340 2390 0 0 {name=l195 lab=q4_m}
 C {lab_pin.sym} 300 2420 0 0 {name=l196 lab=nu}
 C {lab_pin.sym} 340 2450 0 0 {name=l197 lab=vss}
 C {lab_pin.sym} 340 2420 0 0 {name=l198 lab=vss}
 T {0.4 of iu_q, added by bal4} 260 2470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 2420 0 0 {name=MS_q4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.58p ad=0.58p ps=4.58u pd=4.58u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 2420 0 0 {name=MS_q4 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=18.72u pd=18.72u}
 C {lab_pin.sym} 660 2390 0 0 {name=l199 lab=q_dac}
 C {lab_pin.sym} 620 2420 0 0 {name=l200 lab=bal4}
 C {lab_pin.sym} 660 2450 0 0 {name=l201 lab=q4_m}
 C {lab_pin.sym} 660 2420 0 0 {name=l202 lab=vss}
 T {steers it to iu_q on bal4} 580 2470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 2420 0 0 {name=MD_q4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.58p ad=0.58p ps=4.58u pd=4.58u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 2420 0 0 {name=MD_q4 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=18.72u pd=18.72u}
 C {lab_pin.sym} 980 2390 0 0 {name=l203 lab=dump_q}
 C {lab_pin.sym} 940 2420 0 0 {name=l204 lab=bal4_n}
 C {lab_pin.sym} 980 2450 0 0 {name=l205 lab=q4_m}
 C {lab_pin.sym} 980 2420 0 0 {name=l206 lab=vss}
 T {or to the dump, so nu is not kicked} 900 2470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 2420 0 0 {name=MN_tiq l=40u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.464p ad=0.464p ps=3.78u pd=3.78u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 2420 0 0 {name=MN_tiq l=40u w=12.8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=4.352p ad=4.352p ps=31.04u pd=31.04u}
 C {lab_pin.sym} 1300 2390 0 0 {name=l207 lab=iu_q}
 C {lab_pin.sym} 1260 2420 0 0 {name=l208 lab=nu}
 C {lab_pin.sym} 1300 2450 0 0 {name=l209 lab=vss}
 C {lab_pin.sym} 1300 2420 0 0 {name=l210 lab=vss}
-T {5 % trickle, 64 um2 as it adds to iu_q} 1220 2470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2420 0 0 {name=MS_qd l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.58p ad=0.58p ps=4.58u pd=4.58u}
+T {5 % trickle, eight fingers as it adds to iu_q} 1220 2470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2420 0 0 {name=MS_qd l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=18.72u pd=18.72u}
 C {lab_pin.sym} 1620 2390 0 0 {name=l211 lab=iu_q}
 C {lab_pin.sym} 1580 2420 0 0 {name=l212 lab=stby_n}
 C {lab_pin.sym} 1620 2450 0 0 {name=l213 lab=q_dac}
 C {lab_pin.sym} 1620 2420 0 0 {name=l214 lab=vss}
 T {steers iu_q out} 1540 2470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 2420 0 0 {name=MD_qd l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.58p ad=0.58p ps=4.58u pd=4.58u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 2420 0 0 {name=MD_qd l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=18.72u pd=18.72u}
 C {lab_pin.sym} 1940 2390 0 0 {name=l215 lab=dump_q}
 C {lab_pin.sym} 1900 2420 0 0 {name=l216 lab=stby}
 C {lab_pin.sym} 1940 2450 0 0 {name=l217 lab=q_dac}
 C {lab_pin.sym} 1940 2420 0 0 {name=l218 lab=vss}
 T {steers iu_q to its dump in standby} 1860 2470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 2420 0 0 {name=MP_dmq l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.203p ad=0.203p ps=1.98u pd=1.98u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 2420 0 0 {name=MP_dmq l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.44p ad=5.44p ps=34.72u pd=34.72u}
 C {lab_pin.sym} 2260 2450 0 0 {name=l219 lab=dump_q}
 C {lab_pin.sym} 2220 2420 0 0 {name=l220 lab=dump_q}
 C {lab_pin.sym} 2260 2390 0 0 {name=l221 lab=vdd}
 C {lab_pin.sym} 2260 2420 0 0 {name=l222 lab=vdd}
-T {dump at the DAC diode voltage} 2180 2470 0 0 0.2 0.2 {}
+T {dump, four DAC units, at the DAC diode voltage} 2180 2470 0 0 0.2 0.2 {}
 T {BALANCE FINE STEPS} -100 2770 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2880 0 0 {name=MP_fn0 l=4u w=9u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.314p ad=1.314p ps=12.54u pd=12.54u}
@@ -459,85 +459,85 @@ C {sg13g2_pr/cap_cpara.sym} 1600 2880 0 0 {name=CW_nfn model=cparasitic C=10f sp
 C {lab_pin.sym} 1600 2850 0 0 {name=l243 lab=nfn}
 C {lab_pin.sym} 1600 2910 0 0 {name=l244 lab=vss}
 T {fine gate line} 1540 2930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 2880 0 0 {name=MN_f0 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.145p ad=0.145p ps=1.58u pd=1.58u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 2880 0 0 {name=MN_f0 l=8u w=4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=13.44u pd=13.44u}
 C {lab_pin.sym} 1940 2850 0 0 {name=l245 lab=f0_m}
 C {lab_pin.sym} 1900 2880 0 0 {name=l246 lab=nfn}
 C {lab_pin.sym} 1940 2910 0 0 {name=l247 lab=vss}
 C {lab_pin.sym} 1940 2880 0 0 {name=l248 lab=vss}
-T {1 fine units} 1860 2930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 2880 0 0 {name=MS_f0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.29p ad=0.29p ps=2.58u pd=2.58u}
+T {8 fine units} 1860 2930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 2880 0 0 {name=MS_f0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 2260 2850 0 0 {name=l249 lab=q_dac}
 C {lab_pin.sym} 2220 2880 0 0 {name=l250 lab=bal0}
 C {lab_pin.sym} 2260 2910 0 0 {name=l251 lab=f0_m}
 C {lab_pin.sym} 2260 2880 0 0 {name=l252 lab=vss}
 T {steers to iu_q on bal0} 2180 2930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3140 0 0 {name=MD_f0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.29p ad=0.29p ps=2.58u pd=2.58u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3140 0 0 {name=MD_f0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 20 3110 0 0 {name=l253 lab=dump_q}
 C {lab_pin.sym} -20 3140 0 0 {name=l254 lab=bal0_n}
 C {lab_pin.sym} 20 3170 0 0 {name=l255 lab=f0_m}
 C {lab_pin.sym} 20 3140 0 0 {name=l256 lab=vss}
 T {or to the dump} -60 3190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 3140 0 0 {name=MN_f1 l=8u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.1825p ad=0.1825p ps=3.16u pd=3.16u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 3140 0 0 {name=MN_f1 l=8u w=8u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=26.88u pd=26.88u}
 C {lab_pin.sym} 340 3110 0 0 {name=l257 lab=f1_m}
 C {lab_pin.sym} 300 3140 0 0 {name=l258 lab=nfn}
 C {lab_pin.sym} 340 3170 0 0 {name=l259 lab=vss}
 C {lab_pin.sym} 340 3140 0 0 {name=l260 lab=vss}
-T {2 fine units} 260 3190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 3140 0 0 {name=MS_f1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.29p ad=0.29p ps=2.58u pd=2.58u}
+T {16 fine units} 260 3190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 3140 0 0 {name=MS_f1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=9.36u pd=9.36u}
 C {lab_pin.sym} 660 3110 0 0 {name=l261 lab=q_dac}
 C {lab_pin.sym} 620 3140 0 0 {name=l262 lab=bal1}
 C {lab_pin.sym} 660 3170 0 0 {name=l263 lab=f1_m}
 C {lab_pin.sym} 660 3140 0 0 {name=l264 lab=vss}
 T {steers to iu_q on bal1} 580 3190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 3140 0 0 {name=MD_f1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.29p ad=0.29p ps=2.58u pd=2.58u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 3140 0 0 {name=MD_f1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=9.36u pd=9.36u}
 C {lab_pin.sym} 980 3110 0 0 {name=l265 lab=dump_q}
 C {lab_pin.sym} 940 3140 0 0 {name=l266 lab=bal1_n}
 C {lab_pin.sym} 980 3170 0 0 {name=l267 lab=f1_m}
 C {lab_pin.sym} 980 3140 0 0 {name=l268 lab=vss}
 T {or to the dump} 900 3190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 3140 0 0 {name=MN_f2 l=8u w=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.2925p ad=0.2925p ps=4.74u pd=4.74u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 3140 0 0 {name=MN_f2 l=8u w=16u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.44p ad=5.44p ps=53.76u pd=53.76u}
 C {lab_pin.sym} 1300 3110 0 0 {name=l269 lab=f2_m}
 C {lab_pin.sym} 1260 3140 0 0 {name=l270 lab=nfn}
 C {lab_pin.sym} 1300 3170 0 0 {name=l271 lab=vss}
 C {lab_pin.sym} 1300 3140 0 0 {name=l272 lab=vss}
-T {4 fine units} 1220 3190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3140 0 0 {name=MS_f2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.29p ad=0.29p ps=2.58u pd=2.58u}
+T {32 fine units} 1220 3190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3140 0 0 {name=MS_f2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=9.36u pd=9.36u}
 C {lab_pin.sym} 1620 3110 0 0 {name=l273 lab=q_dac}
 C {lab_pin.sym} 1580 3140 0 0 {name=l274 lab=bal2}
 C {lab_pin.sym} 1620 3170 0 0 {name=l275 lab=f2_m}
 C {lab_pin.sym} 1620 3140 0 0 {name=l276 lab=vss}
 T {steers to iu_q on bal2} 1540 3190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 3140 0 0 {name=MD_f2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.29p ad=0.29p ps=2.58u pd=2.58u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 3140 0 0 {name=MD_f2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=9.36u pd=9.36u}
 C {lab_pin.sym} 1940 3110 0 0 {name=l277 lab=dump_q}
 C {lab_pin.sym} 1900 3140 0 0 {name=l278 lab=bal2_n}
 C {lab_pin.sym} 1940 3170 0 0 {name=l279 lab=f2_m}
 C {lab_pin.sym} 1940 3140 0 0 {name=l280 lab=vss}
 T {or to the dump} 1860 3190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 3140 0 0 {name=MN_f3 l=8u w=4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.5125p ad=0.5125p ps=7.9u pd=7.9u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 3140 0 0 {name=MN_f3 l=8u w=32u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=10.88p ad=10.88p ps=107.5u pd=107.5u}
 C {lab_pin.sym} 2260 3110 0 0 {name=l281 lab=f3_m}
 C {lab_pin.sym} 2220 3140 0 0 {name=l282 lab=nfn}
 C {lab_pin.sym} 2260 3170 0 0 {name=l283 lab=vss}
 C {lab_pin.sym} 2260 3140 0 0 {name=l284 lab=vss}
-T {8 fine units} 2180 3190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3400 0 0 {name=MS_f3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.29p ad=0.29p ps=2.58u pd=2.58u}
+T {64 fine units} 2180 3190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3400 0 0 {name=MS_f3 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=18.72u pd=18.72u}
 C {lab_pin.sym} 20 3370 0 0 {name=l285 lab=q_dac}
 C {lab_pin.sym} -20 3400 0 0 {name=l286 lab=bal3}
 C {lab_pin.sym} 20 3430 0 0 {name=l287 lab=f3_m}
 C {lab_pin.sym} 20 3400 0 0 {name=l288 lab=vss}
 T {steers to iu_q on bal3} -60 3450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 3400 0 0 {name=MD_f3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.29p ad=0.29p ps=2.58u pd=2.58u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 3400 0 0 {name=MD_f3 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=18.72u pd=18.72u}
 C {lab_pin.sym} 340 3370 0 0 {name=l289 lab=dump_q}
 C {lab_pin.sym} 300 3400 0 0 {name=l290 lab=bal3_n}
 C {lab_pin.sym} 340 3430 0 0 {name=l291 lab=f3_m}

@@ -1,5 +1,5 @@
 * dac4 headroom and current ratios into the vga reference, balance word 31
-.param iu=12.6u
+.param iu=120u
 
 * SUPPLY AND BIAS STAND-INS
 vdd vdd 0 {vdd}
@@ -97,7 +97,7 @@ while c < 16
   alter vb3 = c3 * vsup
   op
   let io = i(viout)
-  let ideal = c * 2 * @iunit[dc]
+  let ideal = c * @iunit[dc] / 4
   let r = io / ideal
   if c = 1
     let i1 = io

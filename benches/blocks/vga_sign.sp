@@ -5,7 +5,7 @@
 vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}
 vss vss 0 0
-iunit iunit 0 10u
+iunit iunit 0 80u
 iibf ibf 0 25u
 
 * BALUN STAND-IN WITH A 10 MV TONE

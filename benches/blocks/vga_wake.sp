@@ -6,7 +6,7 @@
 vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}
 vss vss 0 0
-iunit iunit 0 pwl(0 0.5u {tw} 0.5u {tw+1n} 10u)
+iunit iunit 0 pwl(0 4u {tw} 4u {tw+1n} 80u)
 iibf ibf 0 pwl(0 1.25u {tw} 1.25u {tw+1n} 25u)
 
 * BALUN STAND-IN WITH A 10 MV TONE
