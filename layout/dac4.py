@@ -72,8 +72,8 @@ def fingers(cell):
 
 # DEVICE TABLE
 UNIT_W, UNIT_L = 4.0, 1.0           # every mirror unit, reference and bits alike
-REFERENCE_UNITS = 1                 # diode units on iunit
-BIT_UNITS = [2, 4, 8, 16]
+REFERENCE_UNITS = 4                 # diode units on iunit
+BIT_UNITS = [1, 2, 4, 8]
 SWITCH_FINGERS = [1, 2, 4, 8]       # each steering pmos
 SWITCH_W = 12.0                     # per finger
 INVERTER_P_W, INVERTER_N_W = 1.0, 0.5

@@ -266,10 +266,3 @@ C {lab_pin.sym} 200 560 0 1 {name=l68 lab=vdd}
 C {lab_pin.sym} 200 690 0 0 {name=l69 lab=vss}
 C {lab_pin.sym} 200 660 0 1 {name=l70 lab=vss}
 T {code inverters, minimum length} -600 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 500 600 0 0 {name=CW_iunit model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 500 570 0 0 {name=l71 lab=iunit}
-C {lab_pin.sym} 500 630 0 0 {name=l72 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 700 600 0 0 {name=CW_iout model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 700 570 0 0 {name=l73 lab=iout}
-C {lab_pin.sym} 700 630 0 0 {name=l74 lab=vss}
-T {wire estimates} 480 660 0 0 0.2 0.2 {}

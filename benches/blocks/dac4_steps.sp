@@ -1,5 +1,5 @@
 * dac4 step error over the 16 codes, output held at the vga reference level
-.param iu=15.8u
+.param iu=80u
 
 * SUPPLY, UNIT CURRENT AND LOAD STAND-INS
 vdd vdd 0 {vdd}
