@@ -126,6 +126,11 @@ Drawn core
   20 um from a well tie (LU.a), and the code inverters' NMOS over 20 um from a substrate tie (LU.b).
   A tap column now sits at the array centre, where it keeps the point symmetry, and the inverter
   row has well and substrate taps at both ends.
+- **Planted fault caught for the wrong reason.** After the DAC moved to a four-unit reference
+  with 1, 2, 4 and 8 units a bit, the planted patch still wrote out the earlier 16-slot lower row
+  by hand. LVS failed on device and net counts of a broken array, so the faults check passed
+  without testing the miswiring. The patch is now written against the rows the device table
+  gives, and LVS reports the slices of bits 2 and 3 as 20 and 28 um wide against 16 and 32.
 
 - **Poly bars too near the diffusion.** Gate bars joining the fingers of the VGA's control
   devices started 0.05 um from the diffusion (Gat.d asks 0.07). They now start 0.1 um away.
