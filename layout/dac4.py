@@ -248,10 +248,10 @@ rect(METAL2, -0.3, IOUT_Y - 0.3, switch_right, IOUT_Y + 0.3)
 # CODE INVERTERS
 # One inverter under each switch pair, its input on the steering switch and its output on
 # the output switch.
-P_Y = SWITCH_Y - 5.0
-N_Y = P_Y - 2.1
-VDD_RAIL = P_Y + 1.7
-VSS_RAIL = N_Y - 0.7
+INVERTER_P_Y = SWITCH_Y - 5.0
+INVERTER_N_Y = INVERTER_P_Y - 2.1
+VDD_RAIL = INVERTER_P_Y + 1.7
+VSS_RAIL = INVERTER_N_Y - 0.7
 JOG_Y = SWITCH_Y - 2.6
 
 inverter_p = device("pmos", w=f"{INVERTER_P_W}u", l="0.13u", ng="1")
@@ -264,25 +264,25 @@ for bit in range(4):
     steer = switch_gates[f"code{bit}"]
     out = switch_gates[f"codeb{bit}"]
     x = round((steer + out) / 2 - 0.4, 2)
-    place(inverter_p, x, P_Y)
-    place(inverter_n, x, N_Y)
-    rect(POLY, x + inverter_poly[0], N_Y + 0.4, x + inverter_poly[1], P_Y + 0.1)
-    rect(POLY, x - 0.5, P_Y - 0.95, x + inverter_poly[1], P_Y - 0.65)
-    contact(x - 0.3, P_Y - 0.8)
-    rect(METAL1, x + p_source - 0.08, P_Y + 0.9, x + p_source + 0.08, VDD_RAIL)
-    rect(METAL1, x + n_source - 0.08, N_Y + 0.1, x + n_source + 0.08, VSS_RAIL)
-    rect(METAL1, x + p_drain - 0.08, N_Y + 0.1, x + p_drain + 0.08, P_Y + 0.9)
+    place(inverter_p, x, INVERTER_P_Y)
+    place(inverter_n, x, INVERTER_N_Y)
+    rect(POLY, x + inverter_poly[0], INVERTER_N_Y + 0.4, x + inverter_poly[1], INVERTER_P_Y + 0.1)
+    rect(POLY, x - 0.5, INVERTER_P_Y - 0.95, x + inverter_poly[1], INVERTER_P_Y - 0.65)
+    contact(x - 0.3, INVERTER_P_Y - 0.8)
+    rect(METAL1, x + p_source - 0.08, INVERTER_P_Y + 0.9, x + p_source + 0.08, VDD_RAIL)
+    rect(METAL1, x + n_source - 0.08, INVERTER_N_Y + 0.1, x + n_source + 0.08, VSS_RAIL)
+    rect(METAL1, x + p_drain - 0.08, INVERTER_N_Y + 0.1, x + p_drain + 0.08, INVERTER_P_Y + 0.9)
 
     # code in, to the steering gate
-    via("Metal1", "Metal2", x - 0.3, P_Y - 0.8)
-    rect(METAL2, x - 0.4, P_Y - 0.8, x - 0.2, JOG_Y + 0.1)
+    via("Metal1", "Metal2", x - 0.3, INVERTER_P_Y - 0.8)
+    rect(METAL2, x - 0.4, INVERTER_P_Y - 0.8, x - 0.2, JOG_Y + 0.1)
     rect(METAL2, steer - 0.1, JOG_Y - 0.1, x - 0.2, JOG_Y + 0.1)
     rect(METAL2, steer - 0.1, JOG_Y - 0.1, steer + 0.1, GATE_PAD_Y)
-    port(f"code{bit}", "Metal2", x - 0.4, P_Y - 0.6, x - 0.2, P_Y - 0.2)
+    port(f"code{bit}", "Metal2", x - 0.4, INVERTER_P_Y - 0.6, x - 0.2, INVERTER_P_Y - 0.2)
 
     # inverted code, to the output gate
-    via("Metal1", "Metal2", x + p_drain, P_Y - 0.8)
-    rect(METAL2, x + p_drain - 0.1, P_Y - 0.8, x + p_drain + 0.1, JOG_Y + 0.1)
+    via("Metal1", "Metal2", x + p_drain, INVERTER_P_Y - 0.8)
+    rect(METAL2, x + p_drain - 0.1, INVERTER_P_Y - 0.8, x + p_drain + 0.1, JOG_Y + 0.1)
     rect(METAL2, x + p_drain - 0.1, JOG_Y - 0.1, out + 0.1, JOG_Y + 0.1)
     rect(METAL2, out - 0.1, JOG_Y - 0.1, out + 0.1, GATE_PAD_Y)
 
@@ -290,11 +290,11 @@ for bit in range(4):
     inverter_right = x + 0.81
 
 for x in (inverter_left - 2.5, inverter_right + 1.0):
-    place(device("ntap1", w="1u", l="1u"), x, P_Y)
-    rect(METAL1, x + 0.3, P_Y + 0.9, x + 0.7, VDD_RAIL)
-    place(device("ptap1", w="1u", l="1u"), x, N_Y - 0.25)
-    rect(METAL1, x + 0.3, N_Y + 0.7, x + 0.7, VSS_RAIL)
-rect(NWELL, inverter_left - 2.74, P_Y - 0.31, inverter_right + 2.24, P_Y + 1.31)
+    place(device("ntap1", w="1u", l="1u"), x, INVERTER_P_Y)
+    rect(METAL1, x + 0.3, INVERTER_P_Y + 0.9, x + 0.7, VDD_RAIL)
+    place(device("ptap1", w="1u", l="1u"), x, INVERTER_N_Y - 0.25)
+    rect(METAL1, x + 0.3, INVERTER_N_Y + 0.7, x + 0.7, VSS_RAIL)
+rect(NWELL, inverter_left - 2.74, INVERTER_P_Y - 0.31, inverter_right + 2.24, INVERTER_P_Y + 1.31)
 rect(METAL1, VDD_X - 0.3, VDD_RAIL - 0.2, inverter_right + 2.3, VDD_RAIL + 0.2)
 rect(METAL1, inverter_left - 2.8, VSS_RAIL - 0.2, VSS_X + 0.3, VSS_RAIL + 0.2)
 

@@ -158,10 +158,10 @@ NPN_Y = [RESISTOR_TOP_Y + 5.4 + 7.6 * row for row in range(SPLIT_ROWS)]
 NPN_X = [GROUP_PITCH * column + (SPLIT_ROWS - 1) / 2 * RESISTOR_PITCH + EMITTER_R[0] / 2 for column in range(COLUMNS)]
 COLLECTOR_X = math.ceil(2 * (max(SUM_RIGHT, NPN_X[-1] + 3.35) + 1.5)) / 2
 BASE_X = -1.5
-RB_Y = NPN_Y[-1] + 5.8
-CC_X, CC_Y = 8.0, RB_Y + 1.0
+BASE_RESISTOR_Y = NPN_Y[-1] + 5.8
+COUPLING_X, COUPLING_Y = 8.0, BASE_RESISTOR_Y + 1.0
 LINE_X = BASE_R[0] / 2
-HALF_TOP = CC_Y + COUPLING + 0.6
+HALF_TOP = COUPLING_Y + COUPLING + 0.6
 
 # emitter switch, even strips to vss, odd strips up to the sum bar
 place(switch, 0.0, 0.0, half)
@@ -238,15 +238,15 @@ for row, y in enumerate(NPN_Y):
 rect("Metal2", COLLECTOR_X - 0.3, NPN_Y[0] + 0.8, COLLECTOR_X + 0.3, HALF_TOP, half)
 
 # base resistor from the line, coupling capacitor from the input
-BOTTOM_PLATE_Y = CC_Y + min(8.0, COUPLING / 2)
-place(base_resistor, 0.0, RB_Y, half)
-rect("Metal1", BASE_X - 0.15, RB_Y - 0.43, BASE_R[0] - 0.02, RB_Y - 0.13, half)
-via("Metal1", "Metal2", BASE_X, RB_Y - 0.28, half)
+BOTTOM_PLATE_Y = COUPLING_Y + min(8.0, COUPLING / 2)
+place(base_resistor, 0.0, BASE_RESISTOR_Y, half)
+rect("Metal1", BASE_X - 0.15, BASE_RESISTOR_Y - 0.43, BASE_R[0] - 0.02, BASE_RESISTOR_Y - 0.13, half)
+via("Metal1", "Metal2", BASE_X, BASE_RESISTOR_Y - 0.28, half)
 rect("Metal2", BASE_X - 0.3, NPN_Y[0] - 1.5, BASE_X + 0.3, BOTTOM_PLATE_Y + 0.5, half)
-via("Metal1", "Metal3", LINE_X, RB_Y + BASE_R[1] + 0.28, half)
-rect("Metal3", LINE_X - 0.3, RB_Y + BASE_R[1] + 0.28, LINE_X + 0.3, HALF_TOP, half)
-place(coupling, CC_X, CC_Y, half)
-rect("Metal5", BASE_X - 0.5, BOTTOM_PLATE_Y - 0.5, CC_X, BOTTOM_PLATE_Y + 0.5, half)
+via("Metal1", "Metal3", LINE_X, BASE_RESISTOR_Y + BASE_R[1] + 0.28, half)
+rect("Metal3", LINE_X - 0.3, BASE_RESISTOR_Y + BASE_R[1] + 0.28, LINE_X + 0.3, HALF_TOP, half)
+place(coupling, COUPLING_X, COUPLING_Y, half)
+rect("Metal5", BASE_X - 0.5, BOTTOM_PLATE_Y - 0.5, COUPLING_X, BOTTOM_PLATE_Y + 0.5, half)
 via("Metal2", "Metal5", BASE_X, BOTTOM_PLATE_Y, half, 2, 2)
 
 # TOP LEVEL
@@ -287,11 +287,11 @@ for name, origin, mirror, collector, source, gate in HALVES:
     rect("Metal3", line_x - 0.3, HALF_TOP, line_x + 0.3, LINE_Y + 0.3)
 
     # input straps from the capacitor top plates
-    strap_x = local(origin, mirror, CC_X + COUPLING / 2)
+    strap_x = local(origin, mirror, COUPLING_X + COUPLING / 2)
     if source == "inp":
-        rect("TopMetal1", strap_x - 1.5, CC_Y + COUPLING - 2.0, strap_x + 1.5, INP_Y + 1.5)
+        rect("TopMetal1", strap_x - 1.5, COUPLING_Y + COUPLING - 2.0, strap_x + 1.5, INP_Y + 1.5)
     else:
-        rect("TopMetal1", strap_x - 1.5, CC_Y + COUPLING - 2.0, strap_x + 1.5, INP_Y - 3.5)
+        rect("TopMetal1", strap_x - 1.5, COUPLING_Y + COUPLING - 2.0, strap_x + 1.5, INP_Y - 3.5)
         via("TopMetal1", "TopMetal2", strap_x, INP_Y - 5.0)
         rect("TopMetal2", strap_x - 1.5, INP_Y - 6.0, strap_x + 1.5, INN_Y + 1.5)
 
@@ -305,8 +305,8 @@ right_collector = local(HALVES[2][1], True, COLLECTOR_X)
 rect("Metal2", left_collector - 0.3, OUT_Y - 0.4, right_collector + 0.3, OUT_Y + 0.4)
 rect("Metal2", local(EDGE, False, min(VDD_RISERS)) - 0.3, VDD_Y - 0.4, local(HALVES[3][1], True, COLLECTOR_X) + 0.3, VDD_Y + 0.4)
 rect("Metal3", local(EDGE, False, LINE_X) - 0.3, LINE_Y - 0.3, local(HALVES[3][1], True, LINE_X) + 0.3, LINE_Y + 0.3)
-rect("TopMetal1", local(HALVES[1][1], False, CC_X + COUPLING / 2 - 1.5), INP_Y - 1.5, local(HALVES[3][1], True, CC_X + COUPLING / 2 - 1.5), INP_Y + 1.5)
-rect("TopMetal2", local(EDGE, False, CC_X + COUPLING / 2 - 1.5), INN_Y - 1.5, local(HALVES[2][1], True, CC_X + COUPLING / 2 - 1.5), INN_Y + 1.5)
+rect("TopMetal1", local(HALVES[1][1], False, COUPLING_X + COUPLING / 2 - 1.5), INP_Y - 1.5, local(HALVES[3][1], True, COUPLING_X + COUPLING / 2 - 1.5), INP_Y + 1.5)
+rect("TopMetal2", local(EDGE, False, COUPLING_X + COUPLING / 2 - 1.5), INN_Y - 1.5, local(HALVES[2][1], True, COUPLING_X + COUPLING / 2 - 1.5), INN_Y + 1.5)
 rect("Metal2", 0.0, VSS_BUS_Y - 0.3, RIGHT, VSS_BUS_Y + 0.3)
 for gate, (low, high) in gate_span.items():
     rect("Metal3", low - 0.2, GATE_BUS_Y - 0.3, high + 0.2, GATE_BUS_Y + 0.3)
@@ -315,23 +315,25 @@ for gate, (low, high) in gate_span.items():
 # PMOS above and NMOS below a channel of gate tracks. Every net has one Metal2 track in each
 # group that uses it and one Metal3 column at the right, where the groups meet.
 TRACK = 0.8
-CTRL_TOP = -7.0
-CTRL_X = 2 * AXIS + 6.0           # right of the halves
+CONTROL_TOP = -7.0
+CONTROL_X = 2 * AXIS + 6.0           # right of the halves
 
 
 def ordered(nets):
     return list(dict.fromkeys(nets))
 
 
-P_NETS = ordered(net for row in PMOS for net in (row[4], row[6]))
+PMOS_NETS = ordered(net for row in PMOS for net in (row[4], row[6]))
 GATE_NETS = ordered(row[5] for row in PMOS + NMOS)
-N_NETS = ordered(net for row in NMOS for net in (row[4], row[6]))
-P_TRACK_Y = {net: CTRL_TOP - TRACK * index for index, net in enumerate(P_NETS)}
-P_Y = CTRL_TOP - TRACK * len(P_NETS) - 5.0          # PMOS activ bottom
-GATE_TRACK_Y = {net: P_Y - 1.4 - TRACK * index for index, net in enumerate(GATE_NETS)}
-N_TOP = P_Y - 1.4 - TRACK * len(GATE_NETS) - 1.0    # NMOS activ top
-N_TRACK_Y = {net: N_TOP - 11.0 - TRACK * index for index, net in enumerate(N_NETS)}
-CTRL_BOTTOM = N_TOP - 11.0 - TRACK * len(N_NETS)
+NMOS_NETS = ordered(net for row in NMOS for net in (row[4], row[6]))
+PMOS_TRACK_Y = {net: CONTROL_TOP - TRACK * index for index, net in enumerate(PMOS_NETS)}
+PMOS_FINGER = max(row[1] / row[3] for row in PMOS)
+NMOS_FINGER = max(row[1] / row[3] for row in NMOS)
+PMOS_Y = CONTROL_TOP - TRACK * len(PMOS_NETS) - PMOS_FINGER - 0.5       # PMOS activ bottom
+GATE_TRACK_Y = {net: PMOS_Y - 1.4 - TRACK * index for index, net in enumerate(GATE_NETS)}
+NMOS_TOP = PMOS_Y - 1.4 - TRACK * len(GATE_NETS) - 1.0    # NMOS activ top
+NMOS_TRACK_Y = {net: NMOS_TOP - NMOS_FINGER - 1.0 - TRACK * index for index, net in enumerate(NMOS_NETS)}
+CONTROL_BOTTOM = NMOS_TOP - NMOS_FINGER - 1.0 - TRACK * len(NMOS_NETS)
 
 reach = {}                          # net: [lowest y, highest y, leftmost x] of its tracks
 
@@ -349,11 +351,11 @@ def mos(kind, width, length, count, x, nets, lower):
     poly = fingers(cell)
 
     def y_of(local):
-        return N_TOP - local if lower else P_Y + local
+        return NMOS_TOP - local if lower else PMOS_Y + local
 
-    place(cell, x, N_TOP if lower else P_Y, flip=lower)
+    place(cell, x, NMOS_TOP if lower else PMOS_Y, flip=lower)
     drain, gate, source = nets
-    tracks = N_TRACK_Y if lower else P_TRACK_Y
+    tracks = NMOS_TRACK_Y if lower else PMOS_TRACK_Y
     for index, centre in enumerate(centres):
         net = source if index % 2 == 0 else drain
         rect("Metal1", x + centre - 0.08, y_of(strip_top - 0.1), x + centre + 0.08, tracks[net])
@@ -376,21 +378,22 @@ TAP_EVERY = 16.0
 
 def tap(lower, tap_x):
     if lower:
-        place(ptap, tap_x, N_TOP - 1.0)
-        rect("Metal1", tap_x + 0.3, N_TOP - 0.5, tap_x + 0.7, N_TRACK_Y["vss"])
-        via("Metal1", "Metal2", tap_x + 0.5, N_TRACK_Y["vss"])
-        touch("vss", tap_x + 0.5, N_TRACK_Y["vss"])
+        place(ptap, tap_x, NMOS_TOP - 1.0)
+        rect("Metal1", tap_x + 0.3, NMOS_TOP - 0.5, tap_x + 0.7, NMOS_TRACK_Y["vss"])
+        via("Metal1", "Metal2", tap_x + 0.5, NMOS_TRACK_Y["vss"])
+        touch("vss", tap_x + 0.5, NMOS_TRACK_Y["vss"])
     else:
-        place(ntap, tap_x, P_Y + 1.5)
-        rect("Metal1", tap_x + 0.3, P_Y + 2.0, tap_x + 0.7, P_TRACK_Y["vdd"])
-        via("Metal1", "Metal2", tap_x + 0.5, P_TRACK_Y["vdd"])
-        touch("vdd", tap_x + 0.5, P_TRACK_Y["vdd"])
+        tap_y = PMOS_Y + PMOS_FINGER / 2 - 0.75
+        place(ntap, tap_x, tap_y)
+        rect("Metal1", tap_x + 0.3, tap_y + 0.5, tap_x + 0.7, PMOS_TRACK_Y["vdd"])
+        via("Metal1", "Metal2", tap_x + 0.5, PMOS_TRACK_Y["vdd"])
+        touch("vdd", tap_x + 0.5, PMOS_TRACK_Y["vdd"])
     return tap_x + 1.0 + 1.2
 
 
 right = {}
 for lower, devices in ((False, PMOS), (True, NMOS)):
-    x = tap(lower, CTRL_X)
+    x = tap(lower, CONTROL_X)
     last_tap = x
     for name, width, length, count, drain, gate, source in devices:
         if x - last_tap > TAP_EVERY:
@@ -398,52 +401,52 @@ for lower, devices in ((False, PMOS), (True, NMOS)):
             last_tap = x
         x = mos("nmos" if lower else "pmos", width, length, count, x, (drain, gate, source), lower) + 1.2
     right[lower] = tap(lower, x)
-rect("NWell", CTRL_X - 0.24, P_Y - 0.31, right[False] - 1.2 + 0.24, P_Y + 4.81)
+rect("NWell", CONTROL_X - 0.24, PMOS_Y - 0.31, right[False] - 1.2 + 0.24, PMOS_Y + PMOS_FINGER + 0.31)
 
 # REFERENCE
 # The replica of one output device (its split npn13G2 with their emitter resistors and the
 # always-on switch), the line's loop network and the enable delay capacitors, under a group of
 # their own tracks.
-REF_NETS = ["idac", "refb", "refs", "line", "mil", "vss", "end", "enf"]
-R_TRACK_Y = {net: CTRL_BOTTOM - 1.5 - TRACK * index for index, net in enumerate(REF_NETS)}
-R_TOP = CTRL_BOTTOM - 1.5 - TRACK * len(REF_NETS) - 1.0
+REFERENCE_NETS = ["idac", "refb", "refs", "line", "mil", "vss", "end", "enf"]
+REFERENCE_TRACK_Y = {net: CONTROL_BOTTOM - 1.5 - TRACK * index for index, net in enumerate(REFERENCE_NETS)}
+REFERENCE_TOP = CONTROL_BOTTOM - 1.5 - TRACK * len(REFERENCE_NETS) - 1.0
 
 
 def riser(net, x, y):
     """Metal1 from a terminal up to the net's track."""
-    rect("Metal1", x - 0.15, y, x + 0.15, R_TRACK_Y[net])
-    via("Metal1", "Metal2", x, R_TRACK_Y[net])
-    touch(net, x, R_TRACK_Y[net])
+    rect("Metal1", x - 0.15, y, x + 0.15, REFERENCE_TRACK_Y[net])
+    via("Metal1", "Metal2", x, REFERENCE_TRACK_Y[net])
+    touch(net, x, REFERENCE_TRACK_Y[net])
 
 
 # replica npn13G2 with emitter resistors below
-ref_x = CTRL_X + 3.0
-npn_y = R_TOP - 4.0
-resistor_top = npn_y - 5.0
+reference_x = CONTROL_X + 3.0
+reference_npn_y = REFERENCE_TOP - 4.0
+resistor_top = reference_npn_y - 5.0
 reference_resistor = device("rsil", w=f"{REFERENCE_R[0]}u", l=f"{REFERENCE_R[1]}u", b="0")
 for index in range(REFERENCE_SPLIT):
-    x = ref_x + 9.0 * index
-    place(npn, x, npn_y)
-    rect("Metal1", x - 0.9, npn_y + 1.01, x + 0.9, npn_y + 1.25)
-    riser("idac", x, npn_y + 1.13)
-    rect("Metal1", x - 2.2, npn_y - 1.26, x + 0.95, npn_y - 1.02)
-    riser("refb", x - 2.05, npn_y - 1.26)
-    via("Metal2", "Metal3", x, npn_y)
-    rect("Metal3", x - 0.2, npn_y, x + 0.2, resistor_top)
+    x = reference_x + 9.0 * index
+    place(npn, x, reference_npn_y)
+    rect("Metal1", x - 0.9, reference_npn_y + 1.01, x + 0.9, reference_npn_y + 1.25)
+    riser("idac", x, reference_npn_y + 1.13)
+    rect("Metal1", x - 2.2, reference_npn_y - 1.26, x + 0.95, reference_npn_y - 1.02)
+    riser("refb", x - 2.05, reference_npn_y - 1.26)
+    via("Metal2", "Metal3", x, reference_npn_y)
+    rect("Metal3", x - 0.2, reference_npn_y, x + 0.2, resistor_top)
     via("Metal1", "Metal3", x, resistor_top)
     place(reference_resistor, x - REFERENCE_R[0] / 2, resistor_top - REFERENCE_R[1] - 0.2)
 sum_y = resistor_top - REFERENCE_R[1] - 0.4
-rect("Metal1", ref_x - 3.5, sum_y - 0.13, ref_x + 9.0 * (REFERENCE_SPLIT - 1) + REFERENCE_R[0] / 2, sum_y + 0.13)
-via("Metal1", "Metal3", ref_x - 3.5, sum_y)
-rect("Metal3", ref_x - 3.7, sum_y, ref_x - 3.3, R_TRACK_Y["refs"])
-via("Metal2", "Metal3", ref_x - 3.5, R_TRACK_Y["refs"])
-touch("refs", ref_x - 3.5, R_TRACK_Y["refs"])
+rect("Metal1", reference_x - 3.5, sum_y - 0.13, reference_x + 9.0 * (REFERENCE_SPLIT - 1) + REFERENCE_R[0] / 2, sum_y + 0.13)
+via("Metal1", "Metal3", reference_x - 3.5, sum_y)
+rect("Metal3", reference_x - 3.7, sum_y, reference_x - 3.3, REFERENCE_TRACK_Y["refs"])
+via("Metal2", "Metal3", reference_x - 3.5, REFERENCE_TRACK_Y["refs"])
+touch("refs", reference_x - 3.5, REFERENCE_TRACK_Y["refs"])
 
 # resistors: top terminal straight up, bottom terminal beside the body
-x = ref_x + 9.0 * (REFERENCE_SPLIT - 1) + 6.0
+x = reference_x + 9.0 * (REFERENCE_SPLIT - 1) + 6.0
 for width, length, upper, lower_net in LOOP_RESISTORS:
     resistor = device("rppd", w=f"{width}u", l=f"{length}u", b="0")
-    y = R_TOP - length - 0.5
+    y = REFERENCE_TOP - length - 0.5
     place(resistor, x, y)
     riser(upper, x + width / 2, y + length + 0.28)
     rect("Metal1", x + 0.02, y - 0.43, x + width + 1.0, y - 0.13)
@@ -453,23 +456,23 @@ for width, length, upper, lower_net in LOOP_RESISTORS:
 # capacitors: top plate on TopMetal1 at the left, bottom plate on Metal5 at the right
 for size, upper, lower_net in LOOP_CAPACITORS:
     cap = device("cmim", w=f"{size}u", l=f"{size}u")
-    y = R_TOP - 3.0 - size
+    y = REFERENCE_TOP - 3.0 - size
     place(cap, x, y)
-    rect("TopMetal1", x + 0.55, y + size - 2.2, x + 2.55, R_TOP - 0.5)
-    via("Metal1", "TopMetal1", x + 1.55, R_TOP - 1.5, columns=2, rows=2)
-    riser(upper, x + 1.55, R_TOP - 1.5)
-    rect("Metal5", x + size - 0.4, y + size - 1.0, x + size + 1.6, R_TOP - 0.5)
-    via("Metal1", "Metal5", x + size + 0.6, R_TOP - 1.5, columns=2, rows=2)
-    riser(lower_net, x + size + 0.6, R_TOP - 1.5)
+    rect("TopMetal1", x + 0.55, y + size - 2.2, x + 2.55, REFERENCE_TOP - 0.5)
+    via("Metal1", "TopMetal1", x + 1.55, REFERENCE_TOP - 1.5, columns=2, rows=2)
+    riser(upper, x + 1.55, REFERENCE_TOP - 1.5)
+    rect("Metal5", x + size - 0.4, y + size - 1.0, x + size + 1.6, REFERENCE_TOP - 0.5)
+    via("Metal1", "Metal5", x + size + 0.6, REFERENCE_TOP - 1.5, columns=2, rows=2)
+    riser(lower_net, x + size + 0.6, REFERENCE_TOP - 1.5)
     x += size + 4.0
 
 # net columns
 COLUMN_X0 = max(max(right.values()), x) + 3.0
 COLUMN_X = {}
-for group in (P_TRACK_Y, GATE_TRACK_Y, N_TRACK_Y, R_TRACK_Y):
+for group in (PMOS_TRACK_Y, GATE_TRACK_Y, NMOS_TRACK_Y, REFERENCE_TRACK_Y):
     for net in group:
         COLUMN_X.setdefault(net, COLUMN_X0 + 0.8 * len(COLUMN_X))
-for group in (P_TRACK_Y, GATE_TRACK_Y, N_TRACK_Y, R_TRACK_Y):
+for group in (PMOS_TRACK_Y, GATE_TRACK_Y, NMOS_TRACK_Y, REFERENCE_TRACK_Y):
     for net, y in group.items():
         rect("Metal2", reach[net][2] - 0.2, y - 0.2, COLUMN_X[net] + 0.2, y + 0.2)
         via("Metal2", "Metal3", COLUMN_X[net], y)
