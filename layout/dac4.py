@@ -193,7 +193,7 @@ rect(NWELL, -2.2 - 0.31, row_y(UNIT_W + 0.31, True), ARRAY_RIGHT + 2.0 + 0.31, U
 
 # SWITCH PAIRS
 # Each bit steers its slice to iout or to vss through two pmos in one well tied to the slice.
-SWITCH_Y = -15.0 - SWITCH_W
+SWITCH_Y = row_y(BUS_Y["d3"], True) - 4.3 - SWITCH_W     # iout bus 1.8 um under the lowest slice bus
 LOCAL_Y = SWITCH_Y + SWITCH_W + 0.8          # slice bus
 VSS_Y = SWITCH_Y + SWITCH_W + 1.6
 IOUT_Y = SWITCH_Y + SWITCH_W + 2.5
