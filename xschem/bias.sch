@@ -349,8 +349,8 @@ C {lab_pin.sym} 1580 2160 0 0 {name=l180 lab=stby}
 C {lab_pin.sym} 1620 2190 0 0 {name=l181 lab=ui_m}
 C {lab_pin.sym} 1620 2160 0 0 {name=l182 lab=vss}
 T {steers iu_i to its dump in standby} 1540 2210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 2160 0 0 {name=MP_dmi l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.44p ad=5.44p ps=34.72u pd=34.72u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 2160 0 0 {name=MP_dmi l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=10.88p ad=10.88p ps=69.44u pd=69.44u}
 C {lab_pin.sym} 1940 2190 0 0 {name=l183 lab=dump_i}
 C {lab_pin.sym} 1900 2160 0 0 {name=l184 lab=dump_i}
 C {lab_pin.sym} 1940 2130 0 0 {name=l185 lab=vdd}
@@ -412,8 +412,8 @@ C {lab_pin.sym} 1900 2420 0 0 {name=l216 lab=stby}
 C {lab_pin.sym} 1940 2450 0 0 {name=l217 lab=q_dac}
 C {lab_pin.sym} 1940 2420 0 0 {name=l218 lab=vss}
 T {steers iu_q to its dump in standby} 1860 2470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 2420 0 0 {name=MP_dmq l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.44p ad=5.44p ps=34.72u pd=34.72u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 2420 0 0 {name=MP_dmq l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=10.88p ad=10.88p ps=69.44u pd=69.44u}
 C {lab_pin.sym} 2260 2450 0 0 {name=l219 lab=dump_q}
 C {lab_pin.sym} 2220 2420 0 0 {name=l220 lab=dump_q}
 C {lab_pin.sym} 2260 2390 0 0 {name=l221 lab=vdd}

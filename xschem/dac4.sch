@@ -17,26 +17,26 @@ N -120 -70 2920 -70 {lab=iunit}
 N -120 -110 2960 -110 {lab=vdd}
 C {lab_pin.sym} -120 -70 0 0 {name=l1 lab=iunit}
 C {lab_pin.sym} -120 -110 0 0 {name=l2 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MR0 model=sg13_lv_pmos spiceprefix=X w=4e-6 l=1e-6 ng=1 m=1
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MR0 model=sg13_lv_pmos spiceprefix=X w=8e-6 l=1e-6 ng=1 m=1
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05}
 N -20 0 -20 -70 {}
 N 20 -30 20 -110 {}
 C {lab_pin.sym} 20 0 0 1 {name=l3 lab=vdd}
 N 20 30 20 60 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 130 0 0 0 {name=MR1 model=sg13_lv_pmos spiceprefix=X w=4e-6 l=1e-6 ng=1 m=1
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06}
+C {sg13g2_pr/sg13_lv_pmos.sym} 130 0 0 0 {name=MR1 model=sg13_lv_pmos spiceprefix=X w=8e-6 l=1e-6 ng=1 m=1
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05}
 N 110 0 110 -70 {}
 N 150 -30 150 -110 {}
 C {lab_pin.sym} 150 0 0 1 {name=l4 lab=vdd}
 N 150 30 150 60 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=MR2 model=sg13_lv_pmos spiceprefix=X w=4e-6 l=1e-6 ng=1 m=1
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=MR2 model=sg13_lv_pmos spiceprefix=X w=8e-6 l=1e-6 ng=1 m=1
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05}
 N 240 0 240 -70 {}
 N 280 -30 280 -110 {}
 C {lab_pin.sym} 280 0 0 1 {name=l5 lab=vdd}
 N 280 30 280 60 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 390 0 0 0 {name=MR3 model=sg13_lv_pmos spiceprefix=X w=4e-6 l=1e-6 ng=1 m=1
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06}
+C {sg13g2_pr/sg13_lv_pmos.sym} 390 0 0 0 {name=MR3 model=sg13_lv_pmos spiceprefix=X w=8e-6 l=1e-6 ng=1 m=1
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05}
 N 370 0 370 -70 {}
 N 410 -30 410 -110 {}
 C {lab_pin.sym} 410 0 0 1 {name=l6 lab=vdd}
@@ -46,8 +46,8 @@ N 20 60 -60 60 {}
 N -60 60 -60 -70 {}
 T {reference, 4 units fed 80 uA} -40 100 0 0 0.2 0.2 {}
 T {4 units make the gate line four times faster} -40 125 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 670 0 0 0 {name=MU0_0 model=sg13_lv_pmos spiceprefix=X w=4e-6 l=1e-6 ng=1 m=1
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06}
+C {sg13g2_pr/sg13_lv_pmos.sym} 670 0 0 0 {name=MU0_0 model=sg13_lv_pmos spiceprefix=X w=8e-6 l=1e-6 ng=1 m=1
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05}
 N 650 0 650 -70 {}
 N 690 -30 690 -110 {}
 C {lab_pin.sym} 690 0 0 1 {name=l7 lab=vdd}
@@ -55,14 +55,14 @@ N 690 30 690 80 {}
 N 690 80 690 80 {lab=d0}
 C {lab_pin.sym} 690 80 0 1 {name=l8 lab=d0}
 T {bit 0: 1 unit} 650 -170 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 950 0 0 0 {name=MU1_0 model=sg13_lv_pmos spiceprefix=X w=4e-6 l=1e-6 ng=1 m=1
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06}
+C {sg13g2_pr/sg13_lv_pmos.sym} 950 0 0 0 {name=MU1_0 model=sg13_lv_pmos spiceprefix=X w=8e-6 l=1e-6 ng=1 m=1
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05}
 N 930 0 930 -70 {}
 N 970 -30 970 -110 {}
 C {lab_pin.sym} 970 0 0 1 {name=l9 lab=vdd}
 N 970 30 970 80 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 0 0 0 {name=MU1_1 model=sg13_lv_pmos spiceprefix=X w=4e-6 l=1e-6 ng=1 m=1
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 0 0 0 {name=MU1_1 model=sg13_lv_pmos spiceprefix=X w=8e-6 l=1e-6 ng=1 m=1
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05}
 N 1060 0 1060 -70 {}
 N 1100 -30 1100 -110 {}
 C {lab_pin.sym} 1100 0 0 1 {name=l10 lab=vdd}
@@ -70,26 +70,26 @@ N 1100 30 1100 80 {}
 N 970 80 1100 80 {lab=d1}
 C {lab_pin.sym} 1100 80 0 1 {name=l11 lab=d1}
 T {bit 1: 2 units} 930 -170 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 0 0 0 {name=MU2_0 model=sg13_lv_pmos spiceprefix=X w=4e-6 l=1e-6 ng=1 m=1
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 0 0 0 {name=MU2_0 model=sg13_lv_pmos spiceprefix=X w=8e-6 l=1e-6 ng=1 m=1
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05}
 N 1340 0 1340 -70 {}
 N 1380 -30 1380 -110 {}
 C {lab_pin.sym} 1380 0 0 1 {name=l12 lab=vdd}
 N 1380 30 1380 80 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1490 0 0 0 {name=MU2_1 model=sg13_lv_pmos spiceprefix=X w=4e-6 l=1e-6 ng=1 m=1
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1490 0 0 0 {name=MU2_1 model=sg13_lv_pmos spiceprefix=X w=8e-6 l=1e-6 ng=1 m=1
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05}
 N 1470 0 1470 -70 {}
 N 1510 -30 1510 -110 {}
 C {lab_pin.sym} 1510 0 0 1 {name=l13 lab=vdd}
 N 1510 30 1510 80 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1620 0 0 0 {name=MU2_2 model=sg13_lv_pmos spiceprefix=X w=4e-6 l=1e-6 ng=1 m=1
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1620 0 0 0 {name=MU2_2 model=sg13_lv_pmos spiceprefix=X w=8e-6 l=1e-6 ng=1 m=1
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05}
 N 1600 0 1600 -70 {}
 N 1640 -30 1640 -110 {}
 C {lab_pin.sym} 1640 0 0 1 {name=l14 lab=vdd}
 N 1640 30 1640 80 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1750 0 0 0 {name=MU2_3 model=sg13_lv_pmos spiceprefix=X w=4e-6 l=1e-6 ng=1 m=1
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1750 0 0 0 {name=MU2_3 model=sg13_lv_pmos spiceprefix=X w=8e-6 l=1e-6 ng=1 m=1
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05}
 N 1730 0 1730 -70 {}
 N 1770 -30 1770 -110 {}
 C {lab_pin.sym} 1770 0 0 1 {name=l15 lab=vdd}
@@ -97,50 +97,50 @@ N 1770 30 1770 80 {}
 N 1380 80 1770 80 {lab=d2}
 C {lab_pin.sym} 1770 80 0 1 {name=l16 lab=d2}
 T {bit 2: 4 units} 1340 -170 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2030 0 0 0 {name=MU3_0 model=sg13_lv_pmos spiceprefix=X w=4e-6 l=1e-6 ng=1 m=1
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2030 0 0 0 {name=MU3_0 model=sg13_lv_pmos spiceprefix=X w=8e-6 l=1e-6 ng=1 m=1
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05}
 N 2010 0 2010 -70 {}
 N 2050 -30 2050 -110 {}
 C {lab_pin.sym} 2050 0 0 1 {name=l17 lab=vdd}
 N 2050 30 2050 80 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2160 0 0 0 {name=MU3_1 model=sg13_lv_pmos spiceprefix=X w=4e-6 l=1e-6 ng=1 m=1
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2160 0 0 0 {name=MU3_1 model=sg13_lv_pmos spiceprefix=X w=8e-6 l=1e-6 ng=1 m=1
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05}
 N 2140 0 2140 -70 {}
 N 2180 -30 2180 -110 {}
 C {lab_pin.sym} 2180 0 0 1 {name=l18 lab=vdd}
 N 2180 30 2180 80 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2290 0 0 0 {name=MU3_2 model=sg13_lv_pmos spiceprefix=X w=4e-6 l=1e-6 ng=1 m=1
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2290 0 0 0 {name=MU3_2 model=sg13_lv_pmos spiceprefix=X w=8e-6 l=1e-6 ng=1 m=1
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05}
 N 2270 0 2270 -70 {}
 N 2310 -30 2310 -110 {}
 C {lab_pin.sym} 2310 0 0 1 {name=l19 lab=vdd}
 N 2310 30 2310 80 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2420 0 0 0 {name=MU3_3 model=sg13_lv_pmos spiceprefix=X w=4e-6 l=1e-6 ng=1 m=1
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2420 0 0 0 {name=MU3_3 model=sg13_lv_pmos spiceprefix=X w=8e-6 l=1e-6 ng=1 m=1
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05}
 N 2400 0 2400 -70 {}
 N 2440 -30 2440 -110 {}
 C {lab_pin.sym} 2440 0 0 1 {name=l20 lab=vdd}
 N 2440 30 2440 80 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2550 0 0 0 {name=MU3_4 model=sg13_lv_pmos spiceprefix=X w=4e-6 l=1e-6 ng=1 m=1
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2550 0 0 0 {name=MU3_4 model=sg13_lv_pmos spiceprefix=X w=8e-6 l=1e-6 ng=1 m=1
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05}
 N 2530 0 2530 -70 {}
 N 2570 -30 2570 -110 {}
 C {lab_pin.sym} 2570 0 0 1 {name=l21 lab=vdd}
 N 2570 30 2570 80 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2680 0 0 0 {name=MU3_5 model=sg13_lv_pmos spiceprefix=X w=4e-6 l=1e-6 ng=1 m=1
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2680 0 0 0 {name=MU3_5 model=sg13_lv_pmos spiceprefix=X w=8e-6 l=1e-6 ng=1 m=1
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05}
 N 2660 0 2660 -70 {}
 N 2700 -30 2700 -110 {}
 C {lab_pin.sym} 2700 0 0 1 {name=l22 lab=vdd}
 N 2700 30 2700 80 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2810 0 0 0 {name=MU3_6 model=sg13_lv_pmos spiceprefix=X w=4e-6 l=1e-6 ng=1 m=1
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2810 0 0 0 {name=MU3_6 model=sg13_lv_pmos spiceprefix=X w=8e-6 l=1e-6 ng=1 m=1
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05}
 N 2790 0 2790 -70 {}
 N 2830 -30 2830 -110 {}
 C {lab_pin.sym} 2830 0 0 1 {name=l23 lab=vdd}
 N 2830 30 2830 80 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2940 0 0 0 {name=MU3_7 model=sg13_lv_pmos spiceprefix=X w=4e-6 l=1e-6 ng=1 m=1
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2940 0 0 0 {name=MU3_7 model=sg13_lv_pmos spiceprefix=X w=8e-6 l=1e-6 ng=1 m=1
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05}
 N 2920 0 2920 -70 {}
 N 2960 -30 2960 -110 {}
 C {lab_pin.sym} 2960 0 0 1 {name=l24 lab=vdd}
@@ -148,7 +148,7 @@ N 2960 30 2960 80 {}
 N 2050 80 2960 80 {lab=d3}
 C {lab_pin.sym} 2960 80 0 1 {name=l25 lab=d3}
 T {bit 3: 8 units} 2010 -170 0 0 0.25 0.25 {}
-T {units 4/1 um (4 um2), 20 uA, VT sigma 1.1 mV} 650 -210 0 0 0.25 0.25 {}
+T {units 8/1 um, 20 uA, VT sigma 0.8 mV, low overdrive for headroom} 650 -210 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 670 220 0 0 {name=MO0 model=sg13_lv_pmos spiceprefix=X w=12e-6 l=0.13e-6 ng=1 m=1
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=4.08e-12 ad=4.08e-12 ps=2.468e-05 pd=2.468e-05}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 220 0 0 {name=MX0 model=sg13_lv_pmos spiceprefix=X w=12e-6 l=0.13e-6 ng=1 m=1
