@@ -69,7 +69,7 @@ while sel < 2
     end
     op
     ac lin 1 28e9 28e9
-    let ic = 1e3 * (@q.xvga.xqap.qnpn13g2[ic] + @q.xvga.xqbn.qnpn13g2[ic])
+    let ic = 1e3 * (@q.xvga.xqap1.qnpn13g2[ic] + @q.xvga.xqbn1.qnpn13g2[ic])
     let g = v(port)/v(inp)
     let gdb = db(g)
     let gph = 180/pi*cph(g)
