@@ -71,7 +71,7 @@ def fingers(cell):
 
 
 # DEVICE TABLE
-UNIT_W, UNIT_L = 4.0, 1.0           # every mirror unit, reference and bits alike
+UNIT_W, UNIT_L = 8.0, 1.0           # every mirror unit, reference and bits alike
 REFERENCE_UNITS = 4                 # diode units on iunit
 BIT_UNITS = [1, 2, 4, 8]
 SWITCH_FINGERS = [1, 2, 4, 8]       # each steering pmos

@@ -76,16 +76,17 @@ def fingers(cell):
 
 # DEVICE TABLE
 # Sizes as the schematic gives them, in um; the split counts set the array shapes below.
-SPLIT = 15                          # npn13G2 Nx=1 per output transistor
-SPLIT_ROWS = 3
+SPLIT = 6                           # npn13G2 Nx=1 per output transistor
+SPLIT_ROWS = 1
 EMITTER_R = (2.0, 22.0)             # rsil w, l under each split device
+EMITTER_BYPASS = 15.0               # cmim side across each emitter resistor, or None
 SWITCH = (400.0, 40)                # emitter switch w, fingers
 KEEP_ALIVE = (0.15, 8.0)            # sink on the switched emitters, w, l, or None
 BASE_R = (3.0, 4.5)                 # rppd w, l from the line
 COUPLING = 20.0                     # cmim side
-REFERENCE_SPLIT = 3
+REFERENCE_SPLIT = 1
 REFERENCE_R = (2.0, 22.0)
-LOOP_RESISTORS = [(0.6, 4.5, "line", "refb"), (1.0, 6.0, "idac", "mil"), (0.5, 60.0, "line", "vss")]
+LOOP_RESISTORS = [(0.6, 4.5, "line", "refb"), (1.0, 12.0, "idac", "mil"), (1.0, 30.0, "line", "vss"), (0.5, 15.0, "idac", "rep")]
 LOOP_CAPACITORS = [(10.0, "line", "refb"), (30.0, "line", "mil"), (10.0, "line", "vss"), (3.0, "end", "vss"), (3.0, "enf", "vss")]
 
 # name, w, l, fingers, drain, gate, source
@@ -95,6 +96,7 @@ PMOS = [
     ("MHE", 2.0, 0.13, 1, "idac", "end", "hold"),
     ("MHF", 2.0, 0.13, 1, "vss", "enf", "hold"),
     ("MY", 1.0, 0.13, 1, "drive", "drive", "vdd"),
+    ("MYR", 1.0, 0.13, 1, "rep", "drive", "vdd"),
     ("MP", 8.0, 0.13, 8, "line", "drive", "vdd"),
     ("MEP1", 1.0, 0.13, 1, "enb", "en", "vdd"),
     ("MEP2", 0.3, 1.0, 1, "end", "enb", "vdd"),
@@ -112,7 +114,8 @@ PMOS = [
 ]
 NMOS = [
     ("MSR", 80.0, 0.13, 8, "refs", "vdd", "vss"),
-    ("MN", 4.0, 0.25, 1, "drive", "idac", "vss"),
+    ("MN", 1.0, 1.0, 1, "drive", "idac", "vss"),
+    ("MRP", 1.0, 1.0, 1, "rep", "rep", "vss"),
     ("MCL", 0.15, 1.5, 1, "vdd", "drive", "idac"),
     ("MEN1", 0.5, 0.13, 1, "enb", "en", "vss"),
     ("MEN2", 1.0, 0.13, 1, "end", "enb", "vss"),
@@ -131,8 +134,8 @@ NMOS = [
 
 
 # SIGN HALF
-# One weighting half: coupling capacitor, base resistor, the split npn13G2 with their own rsil
-# emitter resistors, the emitter switch and its keep-alive sink. Drawn once and placed four
+# One weighting half: coupling capacitor, base resistor, the split npn13G2 with their own
+# bypassed rsil emitter resistors, the emitter switch and its keep-alive sink. Drawn once and placed four
 # times, mirrored on the B side, so the two output halves are images about the axis.
 half = layout.create_cell("sign_half")
 
@@ -154,7 +157,10 @@ SUM_Y = FINGER_W + 2.2              # emitter sum bar under the resistors
 SUM_RIGHT = (SPLIT - 1) * RESISTOR_PITCH + EMITTER_R[0] - 0.02
 RESISTOR_Y = SUM_Y + 0.2
 RESISTOR_TOP_Y = RESISTOR_Y + EMITTER_R[1] + 0.2
-NPN_Y = [RESISTOR_TOP_Y + 5.4 + 7.6 * row for row in range(SPLIT_ROWS)]
+BYPASS_Y = RESISTOR_TOP_Y + 2.0
+BYPASS_GAP = 6.0                    # between the two capacitor rows, for the top-plate stacks
+BYPASS_HEIGHT = 2.0 + 2 * EMITTER_BYPASS + BYPASS_GAP + 2.0 if EMITTER_BYPASS else 0.0
+NPN_Y = [RESISTOR_TOP_Y + 5.4 + BYPASS_HEIGHT + 7.6 * row for row in range(SPLIT_ROWS)]
 NPN_X = [GROUP_PITCH * column + (SPLIT_ROWS - 1) / 2 * RESISTOR_PITCH + EMITTER_R[0] / 2 for column in range(COLUMNS)]
 COLLECTOR_X = math.ceil(2 * (max(SUM_RIGHT, NPN_X[-1] + 3.35) + 1.5)) / 2
 BASE_X = -1.5
@@ -217,6 +223,39 @@ if KEEP_ALIVE:
 rect("Metal1", 0.02, SUM_Y - 0.13, SUM_RIGHT, SUM_Y + 0.13, half)
 for index in range(SPLIT):
     place(emitter_resistor, RESISTOR_PITCH * index, RESISTOR_Y, half)
+
+# emitter bypass capacitors in two rows, each column over a pair of emitter drops: the lower
+# capacitor takes the left drop and the upper one the right, both through a stack in the gap
+# between the rows; the bottom plates are joined on Metal5 and go down to the sum bar on Metal4
+if EMITTER_BYPASS:
+    assert SPLIT_ROWS == 1 and EMITTER_BYPASS <= 2 * RESISTOR_PITCH - 3.0
+    bypass = device("cmim", w=f"{EMITTER_BYPASS}u", l=f"{EMITTER_BYPASS}u")
+    side = EMITTER_BYPASS
+    rows_y = (BYPASS_Y, BYPASS_Y + side + BYPASS_GAP)
+    stack_y = BYPASS_Y + side + BYPASS_GAP / 2
+    plates = []
+    for index in range(SPLIT):
+        column, upper = divmod(index, 2)
+        drop_x = NPN_X[index]
+        left = NPN_X[2 * column] - 0.5
+        y = rows_y[upper]
+        place(bypass, left, y, half)
+        plates.append((left - 0.6, left + side + 0.6))
+        if upper:
+            rect("TopMetal1", drop_x - 1.0, stack_y - 1.0, drop_x + 1.0, y + 1.0, half)
+        else:
+            rect("TopMetal1", drop_x - 1.0, y + side - 1.0, drop_x + 1.0, stack_y + 1.0, half)
+        via("Metal3", "TopMetal1", drop_x, stack_y, half)
+        if upper or index == SPLIT - 1:
+            middle = left + side / 2
+            rect("Metal5", middle - 1.0, rows_y[0] + side, middle + 1.0, rows_y[-1], half)
+    joins = sorted(set(plates))
+    for (_, right), (next_left, _) in zip(joins, joins[1:]):
+        rect("Metal5", right - 0.1, BYPASS_Y + 4.0, next_left + 0.1, BYPASS_Y + side - 4.0, half)
+    riser_x = (joins[0][1] + joins[1][0]) / 2
+    via("Metal1", "Metal4", riser_x, SUM_Y, half)
+    rect("Metal4", riser_x - 0.3, SUM_Y, riser_x + 0.3, BYPASS_Y + side / 2, half)
+    via("Metal4", "Metal5", riser_x, BYPASS_Y + side / 2, half)
 
 # npn array, emitters down to their own resistors: rows below the middle jog left on Metal3,
 # rows above it jog right on Metal3, and the middle row drops straight on Metal4 past the
@@ -343,6 +382,9 @@ def touch(net, x, y):
     reach[net] = (min(low, y), max(high, y), min(left, x))
 
 
+PMOS_GATES = []
+
+
 def mos(kind, width, length, count, x, nets, lower):
     cell = device(kind, w=f"{width}u", l=f"{length}u", ng=str(count))
     metal1 = [shape.dbbox() for shape in cell.shapes(LAYER["Metal1"]).each()]
@@ -352,6 +394,15 @@ def mos(kind, width, length, count, x, nets, lower):
 
     def y_of(local):
         return NMOS_TOP - local if lower else PMOS_Y + local
+
+    # an NMOS gate riser must not meet a PMOS one in the gate channel
+    offset = (poly[0][0] + poly[-1][1]) / 2
+    for step in range(10):
+        if not lower or all(abs(x + offset - other) >= 0.7 for other in PMOS_GATES):
+            break
+        x += 0.2
+    if not lower:
+        PMOS_GATES.append(x + offset)
 
     place(cell, x, NMOS_TOP if lower else PMOS_Y, flip=lower)
     drain, gate, source = nets
@@ -407,7 +458,7 @@ rect("NWell", CONTROL_X - 0.24, PMOS_Y - 0.31, right[False] - 1.2 + 0.24, PMOS_Y
 # The replica of one output device (its split npn13G2 with their emitter resistors and the
 # always-on switch), the line's loop network and the enable delay capacitors, under a group of
 # their own tracks.
-REFERENCE_NETS = ["idac", "refb", "refs", "line", "mil", "vss", "end", "enf"]
+REFERENCE_NETS = ["idac", "refb", "refs", "line", "mil", "rep", "vss", "end", "enf"]
 REFERENCE_TRACK_Y = {net: CONTROL_BOTTOM - 1.5 - TRACK * index for index, net in enumerate(REFERENCE_NETS)}
 REFERENCE_TOP = CONTROL_BOTTOM - 1.5 - TRACK * len(REFERENCE_NETS) - 1.0
 

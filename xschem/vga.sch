@@ -667,58 +667,3 @@ C {sg13g2_pr/cap_cmim.sym} 2060 3600 0 0 {name=CD3 model=cap_cmim w=3e-6 l=3e-6 
 C {lab_pin.sym} 2060 3570 0 0 {name=l265 lab=enf}
 C {lab_pin.sym} 2060 3630 0 0 {name=l266 lab=vss}
 T {emitter switch drivers 48/24 um after a NAND3 of en, stbyb and the sign} -600 3700 0 0 0.2 0.2 {}
-T {WIRE ESTIMATES} -900 3950 0 0 0.5 0.5 {}
-C {sg13g2_pr/cap_cpara.sym} -600 4100 0 0 {name=CWAp model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} -600 4070 0 0 {name=l267 lab=bap}
-C {lab_pin.sym} -600 4130 0 0 {name=l268 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -350 4100 0 0 {name=CEAp model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} -350 4070 0 0 {name=l269 lab=eap}
-C {lab_pin.sym} -350 4130 0 0 {name=l270 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -100 4100 0 0 {name=CWAn model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} -100 4070 0 0 {name=l271 lab=ban}
-C {lab_pin.sym} -100 4130 0 0 {name=l272 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 150 4100 0 0 {name=CEAn model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 150 4070 0 0 {name=l273 lab=ean}
-C {lab_pin.sym} 150 4130 0 0 {name=l274 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 4100 0 0 {name=CWBp model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 400 4070 0 0 {name=l275 lab=bbp}
-C {lab_pin.sym} 400 4130 0 0 {name=l276 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 650 4100 0 0 {name=CEBp model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 650 4070 0 0 {name=l277 lab=ebp}
-C {lab_pin.sym} 650 4130 0 0 {name=l278 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 900 4100 0 0 {name=CWBn model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 900 4070 0 0 {name=l279 lab=bbn}
-C {lab_pin.sym} 900 4130 0 0 {name=l280 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1150 4100 0 0 {name=CEBn model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1150 4070 0 0 {name=l281 lab=ebn}
-C {lab_pin.sym} 1150 4130 0 0 {name=l282 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1400 4100 0 0 {name=CW_ga model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1400 4070 0 0 {name=l283 lab=ga}
-C {lab_pin.sym} 1400 4130 0 0 {name=l284 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1650 4100 0 0 {name=CW_gb model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1650 4070 0 0 {name=l285 lab=gb}
-C {lab_pin.sym} 1650 4130 0 0 {name=l286 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1900 4100 0 0 {name=CW_out model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1900 4070 0 0 {name=l287 lab=out}
-C {lab_pin.sym} 1900 4130 0 0 {name=l288 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2150 4100 0 0 {name=CW_inp model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2150 4070 0 0 {name=l289 lab=inp}
-C {lab_pin.sym} 2150 4130 0 0 {name=l290 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -600 4300 0 0 {name=CW_inn model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} -600 4270 0 0 {name=l291 lab=inn}
-C {lab_pin.sym} -600 4330 0 0 {name=l292 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -350 4300 0 0 {name=CW_line model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} -350 4270 0 0 {name=l293 lab=line}
-C {lab_pin.sym} -350 4330 0 0 {name=l294 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -100 4300 0 0 {name=CW_idac model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} -100 4270 0 0 {name=l295 lab=idac}
-C {lab_pin.sym} -100 4330 0 0 {name=l296 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 150 4300 0 0 {name=CW_drive model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 150 4270 0 0 {name=l297 lab=drive}
-C {lab_pin.sym} 150 4330 0 0 {name=l298 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 4300 0 0 {name=CW_ibf model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 400 4270 0 0 {name=l299 lab=ibf}
-C {lab_pin.sym} 400 4330 0 0 {name=l300 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 650 4300 0 0 {name=CW_hold model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 650 4270 0 0 {name=l301 lab=hold}
-C {lab_pin.sym} 650 4330 0 0 {name=l302 lab=vss}
