@@ -146,11 +146,16 @@ Drawn core
   beyond the Metal3 (Pin.f), and LVS lost the ports sign, en and stby. Pin boxes now lie on the
   column's track.
 
-- **VGA schematic refused by LVS, open.** Besides its block of estimated wire loads (CW_ga to
-  CW_hold), the schematic holds eight more cparasitic loads on the bases and switched emitters
-  (CWAp to CWBn, CEAp to CEBn), and LVS refuses every ideal element. Against a copy of the
-  netlist without all eighteen, the layout matches (185 devices, 10 ports). Until those loads
-  leave the schematic, the VGA keeps all its estimates and the macro simulates its schematic.
+- **VGA schematic refused by LVS.** Besides its block of estimated wire loads (CW_ga to
+  CW_hold), the schematic held eight more cparasitic loads on the bases and emitters (CWAp to
+  CWBn, CEAp to CEBn), and LVS refuses every ideal element. All eighteen were taken off the
+  schematic once the drawn VGA came into the macro, whose testbenches now simulate the extracted
+  cell.
+- **Gate risers of the two control rows shorted.** The VGA's NMOS row is placed independently of
+  its PMOS row, and after the replica load (MYR, MRP) was added an NMOS gate riser fell on the
+  same x as a PMOS gate riser. Both run on Metal1 through the gate channel, so en was shorted to
+  signb and two Via1 cuts merged (V1.a). An NMOS device now moves right in 0.2 um steps until its
+  gate riser is 0.7 um from every PMOS one.
 
 Bias cell
 ---------
