@@ -130,7 +130,8 @@ Drawn core
   with 1, 2, 4 and 8 units a bit, the planted patch still wrote out the earlier 16-slot lower row
   by hand. LVS failed on device and net counts of a broken array, so the faults check passed
   without testing the miswiring. The patch is now written against the rows the device table
-  gives, and LVS reports the slices of bits 2 and 3 as 20 and 28 um wide against 16 and 32.
+  gives, and LVS reports the slices of bits 2 and 3 one unit wider and one unit narrower than
+  the schematic.
 
 - **Poly bars too near the diffusion.** Gate bars joining the fingers of the VGA's control
   devices started 0.05 um from the diffusion (Gat.d asks 0.07). They now start 0.1 um away.
@@ -156,6 +157,16 @@ Drawn core
   same x as a PMOS gate riser. Both run on Metal1 through the gate channel, so en was shorted to
   signb and two Via1 cuts merged (V1.a). An NMOS device now moves right in 0.2 um steps until its
   gate riser is 0.7 um from every PMOS one.
+
+- **Balun outputs detuned by the drawn VGA's input, open.** In the macro's ``states`` run at
+  typ_1p20V_27C every state lost about 4.7 dB with the drawn cells against the schematic without
+  wire loads (worst state 0.92 dB against 5.63 dB), although the VGA's own gain at code 15 moved
+  only from -6.81 to -7.15 dB (``gain15``, same corner). The loss is at the balun's outputs. Each
+  drawn VGA input sees about 25 fF of wiring on inp and inn and 15 fF on each base, which brings
+  the input from about 95 to about 50 ohm at 28 GHz and pulls the 278 and 272 pH output coils off
+  their resonance. Without the extracted wiring capacitance the drawn VGA gives the schematic's
+  figures. The balun's output loads must be retuned for the drawn input, or the input buses and
+  base wiring made smaller.
 
 Bias cell
 ---------
