@@ -163,9 +163,8 @@ Drawn core
   wire loads (worst state 0.92 dB against 5.63 dB), although the VGA's own gain at code 15 moved
   only from -6.81 to -7.15 dB (``gain15``, same corner). The loss is at the balun's outputs. Each
   drawn VGA input sees about 25 fF of wiring on inp and inn and 15 fF on each base, which brings
-  the input from about 95 to about 50 ohm at 28 GHz and pulls the 278 and 272 pH output coils off
-  their resonance. Without the extracted wiring capacitance the drawn VGA gives the schematic's
-  figures. The balun's output loads must be retuned for the drawn input, or the input buses and
+  the magnitude of each VGA input from about 95 to about 50 ohm at 28 GHz. With its wiring
+  capacitance taken out, the extracted VGA gives the schematic's figures again. The balun's output loads must be retuned for the drawn input, or the input buses and
   base wiring made smaller.
 
 Bias cell

@@ -258,8 +258,8 @@ if EMITTER_BYPASS:
     via("Metal4", "Metal5", riser_x, BYPASS_Y + side / 2, half)
 
 # npn array, emitters down to their own resistors: rows below the middle jog left on Metal3,
-# rows above it jog right on Metal3, and the middle row drops straight on Metal4 past the
-# jogs under it
+# rows above it jog right on Metal3, and a middle row drops straight on Metal4 past the jogs
+# under it (a single row drops straight on Metal3)
 for row, y in enumerate(NPN_Y):
     row_x = [x for column, x in enumerate(NPN_X) if SPLIT_ROWS * column + row < SPLIT]
     for column, x in enumerate(row_x):
@@ -455,9 +455,8 @@ for lower, devices in ((False, PMOS), (True, NMOS)):
 rect("NWell", CONTROL_X - 0.24, PMOS_Y - 0.31, right[False] - 1.2 + 0.24, PMOS_Y + PMOS_FINGER + 0.31)
 
 # REFERENCE
-# The replica of one output device (its split npn13G2 with their emitter resistors and the
-# always-on switch), the line's loop network and the enable delay capacitors, under a group of
-# their own tracks.
+# The reference npn13G2 with its emitter resistor over the always-on switch, the line's loop
+# network and the enable delay capacitors, under a group of their own tracks.
 REFERENCE_NETS = ["idac", "refb", "refs", "line", "mil", "rep", "vss", "end", "enf"]
 REFERENCE_TRACK_Y = {net: CONTROL_BOTTOM - 1.5 - TRACK * index for index, net in enumerate(REFERENCE_NETS)}
 REFERENCE_TOP = CONTROL_BOTTOM - 1.5 - TRACK * len(REFERENCE_NETS) - 1.0
