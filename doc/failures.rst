@@ -110,6 +110,47 @@ Weighting VGA and DAC
   version). The macro keeps the first circuit's VGA and DAC until a version with about the first
   circuit's input capacitance (for example five Nx=1 devices per output transistor) and a gate line
   that holds its level through standby is done.
+- **Sign pairs set by single area draws.** With one Nx=5 device per output transistor, eight
+  mismatch samples of ``vga_match`` at typ_1p20V_27C gave a standard deviation of 0.41 dB (code 15)
+  and 0.61 dB (code 2) in the gain ratio between the signs. Each output transistor is now six Nx=1
+  devices, each on its own 77 ohm rsil, and the reference is one such device at the same current.
+  The same samples give 0.26 and 0.39 dB. Five devices gave 0.30 and 0.51 dB. At code 2 each device
+  runs at 40 uA, where no emitter drop that still fits at code 15 degenerates much, so the number of
+  devices does the work there.
+- **Real emitter resistors cost 3 dB of gain.** Five devices on unbypassed 77 ohm rsil cut the gain
+  from the balun stand-in at code 15 from -14.3 to -17.3 dB (``vga_match``, typ_1p20V_27C). Each
+  rsil is now bypassed by a 340 fF capacitor, so the resistors set the DC currents and the RF gain
+  stays that of the first circuit. With six devices the output transistor carries 1.8 mA at code 15
+  (1.5 mA before). At typ_1p20V_27C and code 15 the input at inp moved from 22.3-j62.9 to
+  15.5-j56.4 ohm with the transimpedance to the hybrid port within 0.1 dB, and the hybrid-side load
+  from 57.7+j4.2 to 57.2-j1.5 ohm (``vga_gainlaw``, both with the new DAC).
+- **DAC gate line slow with a one-unit diode.** Thirty-one 4/1 um units and a one-unit diode woke
+  in about 20 ns from the 5 % trickle. The DAC is now fifteen units, one unit per LSB at 20 uA, and
+  a reference of four units fed 80 uA, so the bias cell's iu_i and iu_q outputs, trickles, balance
+  slices, switches and dumps are eight times their former size. The balance span at
+  typ_1p20V_27C is -4.05 to +3.68 dB in a DC operating point at words 0 and 31 (-4.09 to +3.76 dB
+  before). The 40 ns steps of ``bias_balance`` now read +3.55 dB at word 31 because the larger
+  fine slices settle more slowly.
+- **DAC slices out of headroom at slow_1p08V_85C.** At the top balance word and 85 C each 4/1 um
+  unit carries 38 uA at 0.9 V of VSG, which left the DAC output below the 0.5 V that the reference
+  collector needs. The units are 8/1 um (0.74 V of VSG there), and the bias dump diodes follow them.
+- **Base-line loop inverted at high current.** The loop gain at 1 Hz had a phase of -180 deg at
+  typ_1p20V_27C from code 9 up at 1.6 times the unit current and at fast_1p32V_m40C from code 14 up
+  (a Tian probe at the driver in a block testbench, as the ``loop`` testbench does). The reference
+  transistor's small-signal output conductance at 1 Hz is negative (-21.5 uS at fast_1p32V_m40C,
+  code 15, 1.6 times the unit current, VCE 0.5 V) although a DC sweep of the same device gives
+  +28 uS. The short-channel units of the first DAC masked it, the 1 um units do not. A 7.8 kohm
+  resistor now joins idac to a replica of the sense NMOS fed from a copy of its PMOS load. The
+  replica sits at the idac level in DC and gives the node a positive conductance in AC. The sense
+  NMOS is 1/1 um, which puts idac at 0.51 to 0.73 V over the corners, and the line load is 110 uA.
+  The ``loop`` testbench gives 75.2 deg at typ_1p20V_27C, 62.6 deg at fast_1p32V_m40C, 77.0 deg at
+  slow_1p08V_m40C and 77.4 deg at slow_1p08V_85C.
+- **Replica offset, open.** The replica sits up to 25 mV away from idac at slow_1p08V_85C and
+  24 mV at slow_1p08V_m40C (block operating point, code 15), so the resistor takes 2 to 3 uA from
+  the DAC current, 4 to 8 % of the code-2 current at those corners. The mirror that feeds the replica has 0.13 um devices at unequal VDS.
+- **Double injection disagreed with the probe.** Middlebrook's two-copy injection at the driver
+  gave 13 to 24 deg at code 15 where the Tian probe gives 75 deg, and it cannot see the inverted
+  loop, so it is not used.
 
 Bias cell
 ---------
