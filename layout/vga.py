@@ -79,7 +79,7 @@ def fingers(cell):
 SPLIT = 6                           # npn13G2 Nx=1 per output transistor
 SPLIT_ROWS = 1
 EMITTER_R = (2.0, 22.0)             # rsil w, l under each split device
-EMITTER_BYPASS = 15.0               # cmim side across each emitter resistor, or None
+EMITTER_BYPASS = 15.0               # cmim side from each emitter to vss, or None
 SWITCH = (400.0, 40)                # emitter switch w, fingers
 KEEP_ALIVE = (0.15, 8.0)            # sink on the switched emitters, w, l, or None
 BASE_R = (3.0, 4.5)                 # rppd w, l from the line
@@ -134,8 +134,8 @@ NMOS = [
 
 
 # SIGN HALF
-# One weighting half: coupling capacitor, base resistor, the split npn13G2 with their own
-# bypassed rsil emitter resistors, the emitter switch and its keep-alive sink. Drawn once and placed four
+# One weighting half: coupling capacitor, base resistor, the split npn13G2 with their own rsil
+# emitter resistors and bypass capacitors, the emitter switch and its keep-alive sink. Drawn once and placed four
 # times, mirrored on the B side, so the two output halves are images about the axis.
 half = layout.create_cell("sign_half")
 
@@ -226,7 +226,7 @@ for index in range(SPLIT):
 
 # emitter bypass capacitors in two rows, each column over a pair of emitter drops: the lower
 # capacitor takes the left drop and the upper one the right, both through a stack in the gap
-# between the rows; the bottom plates are joined on Metal5 and go down to the sum bar on Metal4
+# between the rows; the bottom plates are joined on Metal5 and go down to the vss bus on Metal4
 if EMITTER_BYPASS:
     assert SPLIT_ROWS == 1 and EMITTER_BYPASS <= 2 * RESISTOR_PITCH - 3.0
     bypass = device("cmim", w=f"{EMITTER_BYPASS}u", l=f"{EMITTER_BYPASS}u")
@@ -253,8 +253,8 @@ if EMITTER_BYPASS:
     for (_, right), (next_left, _) in zip(joins, joins[1:]):
         rect("Metal5", right - 0.1, BYPASS_Y + 4.0, next_left + 0.1, BYPASS_Y + side - 4.0, half)
     riser_x = (joins[0][1] + joins[1][0]) / 2
-    via("Metal1", "Metal4", riser_x, SUM_Y, half)
-    rect("Metal4", riser_x - 0.3, SUM_Y, riser_x + 0.3, BYPASS_Y + side / 2, half)
+    via("Metal2", "Metal4", riser_x, VSS_BUS_Y, half)
+    rect("Metal4", riser_x - 0.3, VSS_BUS_Y, riser_x + 0.3, BYPASS_Y + side / 2, half)
     via("Metal4", "Metal5", riser_x, BYPASS_Y + side / 2, half)
 
 # npn array, emitters down to their own resistors: rows below the middle jog left on Metal3,
