@@ -199,14 +199,15 @@ Drawn core
   signb and two Via1 cuts merged (V1.a). An NMOS device now moves right in 0.2 um steps until its
   gate riser is 0.7 um from every PMOS one.
 
-- **Balun outputs detuned by the drawn VGA's input, open.** In the macro's ``states`` run at
+- **Balun outputs loaded by the drawn VGA inputs, open.** In the macro's ``states`` run at
   typ_1p20V_27C every state lost about 4.7 dB with the drawn cells against the schematic without
-  wire loads (worst state 0.92 dB against 5.63 dB), although the VGA's own gain at code 15 moved
-  only from -6.81 to -7.15 dB (``gain15``, same corner). The loss is at the balun's outputs. Each
-  drawn VGA input sees about 25 fF of wiring on inp and inn and 15 fF on each base, which brings
-  the magnitude of each VGA input from about 95 to about 50 ohm at 28 GHz. With its wiring
-  capacitance taken out, the extracted VGA gives the schematic's figures again. The balun's output loads must be retuned for the drawn input, or the input buses and
-  base wiring made smaller.
+  wire loads (worst state 1.19 dB against 5.88 dB), although the VGA's own gain at code 15 moved
+  only from -6.31 to -6.64 dB (``gain15``, same corner). The loss is at the balun's outputs, whose
+  differential swing falls from 6.9 to 2.4 dB over the RF input. Each drawn VGA input carries about
+  18 fF of wiring to ground on inp and inn and 11 fF on each base, which brings the magnitude of
+  the VGA's input impedance from about 72 to about 45 ohm at 28 GHz. With its wiring capacitance
+  taken out, the extracted VGA gives the schematic's figures again. The balun's output loads must
+  be sized with the drawn input, or the input buses and base wiring made smaller.
 
 Bias cell
 ---------
