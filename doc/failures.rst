@@ -119,9 +119,11 @@ Weighting VGA and DAC
   devices does the work there.
 - **Real emitter resistors cost 3 dB of gain.** Five devices on unbypassed 77 ohm rsil cut the gain
   from the balun stand-in at code 15 from -14.3 to -17.3 dB (``vga_match``, typ_1p20V_27C). Each
-  rsil is now bypassed by a 340 fF capacitor, so the resistors set the DC currents and the RF gain
-  stays that of the first circuit. With six devices the output transistor carries 1.8 mA at code 15
-  (1.5 mA before). At typ_1p20V_27C and code 15 the input at inp moved from 22.3-j62.9 to
+  emitter now has a 340 fF capacitor, so the resistors set the DC currents and the RF gain stays
+  that of the first circuit. Capacitors across the rsil left the emitter switch in the RF path, and
+  the macro's untrimmed worst state came out 0.16 dB under the first circuit's (``trim``,
+  typ_1p20V_27C). Returned to VSS they give 0.39 dB more at code 15 (``vga_match``). With six
+  devices the output transistor carries 1.8 mA at code 15 (1.5 mA before). At typ_1p20V_27C and code 15 the input at inp moved from 22.3-j62.9 to
   15.5-j56.4 ohm with the transimpedance to the hybrid port within 0.1 dB, and the hybrid-side load
   from 57.7+j4.2 to 57.2-j1.5 ohm (``vga_gainlaw``, both with the new DAC).
 - **DAC gate line slow with a one-unit diode.** Thirty-one 4/1 um units and a one-unit diode woke
@@ -136,7 +138,7 @@ Weighting VGA and DAC
   collector needs. The units are 8/1 um (0.74 V of VSG there), and the bias dump diodes follow them.
 - **Base-line loop inverted at high current.** The loop gain at 1 Hz had a phase of -180 deg at
   typ_1p20V_27C from code 9 up at 1.6 times the unit current and at fast_1p32V_m40C from code 14 up
-  (a Tian probe at the driver in a block testbench, as the ``loop`` testbench does). The reference
+  (a Tian probe at the driver in a block-level run, as the ``loop`` testbench does). The reference
   transistor's small-signal output conductance at 1 Hz is negative (-21.5 uS at fast_1p32V_m40C,
   code 15, 1.6 times the unit current, VCE 0.5 V) although a DC sweep of the same device gives
   +28 uS. The short-channel units of the first DAC masked it, the 1 um units do not. A 7.8 kohm
@@ -148,6 +150,11 @@ Weighting VGA and DAC
 - **Replica offset, open.** The replica sits up to 25 mV away from idac at slow_1p08V_85C and
   24 mV at slow_1p08V_m40C (block operating point, code 15), so the resistor takes 2 to 3 uA from
   the DAC current, 4 to 8 % of the code-2 current at those corners. The mirror that feeds the replica has 0.13 um devices at unequal VDS.
+- **Wake slower than the first circuit, open against 12 ns.** The ``wake`` testbench gives
+  11.8 ns at typ_1p20V_27C and 16.2 ns at slow_1p08V_85C (9.3 and 12.2 ns with the first circuit).
+  At slow_1p08V_85C the DAC gate line moves from 0.69 to 0.44 V and the base line from 0.67 to
+  0.78 V after the release, and the states with both VGAs on are the slowest. A larger standby
+  trickle on the DAC gate line is the next thing to try.
 - **Double injection disagreed with the probe.** Middlebrook's two-copy injection at the driver
   gave 13 to 24 deg at code 15 where the Tian probe gives 75 deg, and it cannot see the inverted
   loop, so it is not used.
