@@ -499,254 +499,265 @@ C {sg13g2_pr/cap_cmim.sym} 1240 2400 0 0 {name=CL model=cap_cmim w=10e-6 l=10e-6
 C {lab_pin.sym} 1240 2370 0 0 {name=l163 lab=line}
 C {lab_pin.sym} 1240 2430 0 0 {name=l164 lab=vss}
 T {line decoupling} 1200 2460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1660 2400 0 0 {name=RPD w=1e-6 l=30e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1660 2400 0 0 {name=RPD w=0.5e-6 l=60e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1660 2370 0 0 {name=l165 lab=line}
 C {lab_pin.sym} 1660 2430 0 0 {name=l166 lab=vss}
-T {line load, about 110 uA} 1620 2460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 2400 0 0 {name=MHD model=sg13_lv_pmos spiceprefix=X w=2.5e-6 l=1e-6 ng=1 m=1
+T {line load, 27 uA} 1620 2460 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2080 2400 0 0 {name=RPX w=1e-6 l=39e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2080 2370 0 0 {name=l167 lab=line}
+C {lab_pin.sym} 2080 2430 0 0 {name=l168 lab=lpx}
+T {added line load when active, 83 uA} 2040 2460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 2400 0 0 {name=MPX model=sg13_lv_nmos spiceprefix=X w=2e-6 l=0.13e-6 ng=1 m=1
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
+C {lab_pin.sym} 2520 2370 0 0 {name=l169 lab=lpx}
+C {lab_pin.sym} 2480 2400 0 0 {name=l170 lab=stbyb}
+C {lab_pin.sym} 2520 2430 0 1 {name=l171 lab=vss}
+C {lab_pin.sym} 2520 2400 0 1 {name=l172 lab=vss}
+T {off in standby to save current} 2460 2460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2920 2400 0 0 {name=MHD model=sg13_lv_pmos spiceprefix=X w=2.5e-6 l=1e-6 ng=1 m=1
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=8.5e-13 ad=8.5e-13 ps=5.68e-06 pd=5.68e-06}
-C {lab_pin.sym} 2100 2430 0 0 {name=l167 lab=ibf}
-C {lab_pin.sym} 2060 2400 0 0 {name=l168 lab=ibf}
-C {lab_pin.sym} 2100 2370 0 1 {name=l169 lab=vdd}
-C {lab_pin.sym} 2100 2400 0 1 {name=l170 lab=vdd}
-T {hold mirror diode} 2040 2460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 2400 0 0 {name=MHS model=sg13_lv_pmos spiceprefix=X w=4.5e-6 l=1e-6 ng=1 m=1
+C {lab_pin.sym} 2940 2430 0 0 {name=l173 lab=ibf}
+C {lab_pin.sym} 2900 2400 0 0 {name=l174 lab=ibf}
+C {lab_pin.sym} 2940 2370 0 1 {name=l175 lab=vdd}
+C {lab_pin.sym} 2940 2400 0 1 {name=l176 lab=vdd}
+T {hold mirror diode} 2880 2460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3340 2400 0 0 {name=MHS model=sg13_lv_pmos spiceprefix=X w=4.5e-6 l=1e-6 ng=1 m=1
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.53e-12 ad=1.53e-12 ps=9.68e-06 pd=9.68e-06}
-C {lab_pin.sym} 2520 2430 0 0 {name=l171 lab=hold}
-C {lab_pin.sym} 2480 2400 0 0 {name=l172 lab=ibf}
-C {lab_pin.sym} 2520 2370 0 1 {name=l173 lab=vdd}
-C {lab_pin.sym} 2520 2400 0 1 {name=l174 lab=vdd}
-T {42 uA hold} 2460 2460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2920 2400 0 0 {name=MHE model=sg13_lv_pmos spiceprefix=X w=2e-6 l=0.13e-6 ng=1 m=1
+C {lab_pin.sym} 3360 2430 0 0 {name=l177 lab=hold}
+C {lab_pin.sym} 3320 2400 0 0 {name=l178 lab=ibf}
+C {lab_pin.sym} 3360 2370 0 1 {name=l179 lab=vdd}
+C {lab_pin.sym} 3360 2400 0 1 {name=l180 lab=vdd}
+T {42 uA hold} 3300 2460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3760 2400 0 0 {name=MHE model=sg13_lv_pmos spiceprefix=X w=2e-6 l=0.13e-6 ng=1 m=1
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
-C {lab_pin.sym} 2940 2430 0 0 {name=l175 lab=idac}
-C {lab_pin.sym} 2900 2400 0 0 {name=l176 lab=end}
-C {lab_pin.sym} 2940 2370 0 1 {name=l177 lab=hold}
-C {lab_pin.sym} 2940 2400 0 1 {name=l178 lab=vdd}
-T {hold into the reference} 2880 2460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3340 2400 0 0 {name=MHF model=sg13_lv_pmos spiceprefix=X w=2e-6 l=0.13e-6 ng=1 m=1
+C {lab_pin.sym} 3780 2430 0 0 {name=l181 lab=idac}
+C {lab_pin.sym} 3740 2400 0 0 {name=l182 lab=end}
+C {lab_pin.sym} 3780 2370 0 1 {name=l183 lab=hold}
+C {lab_pin.sym} 3780 2400 0 1 {name=l184 lab=vdd}
+T {hold into the reference} 3720 2460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2800 0 0 {name=MHF model=sg13_lv_pmos spiceprefix=X w=2e-6 l=0.13e-6 ng=1 m=1
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
-C {lab_pin.sym} 3360 2430 0 0 {name=l179 lab=vss}
-C {lab_pin.sym} 3320 2400 0 0 {name=l180 lab=enf}
-C {lab_pin.sym} 3360 2370 0 1 {name=l181 lab=hold}
-C {lab_pin.sym} 3360 2400 0 1 {name=l182 lab=vdd}
-T {hold to VSS} 3300 2460 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 2830 0 0 {name=l185 lab=vss}
+C {lab_pin.sym} 380 2800 0 0 {name=l186 lab=enf}
+C {lab_pin.sym} 420 2770 0 1 {name=l187 lab=hold}
+C {lab_pin.sym} 420 2800 0 1 {name=l188 lab=vdd}
+T {hold to VSS} 360 2860 0 0 0.2 0.2 {}
 T {SIGN, ENABLE AND STANDBY LOGIC} -900 2750 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -600 3000 0 0 {name=MIP1 model=sg13_lv_pmos spiceprefix=X w=1e-6 l=0.13e-6 ng=1 m=1
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
-C {lab_pin.sym} -580 3030 0 0 {name=l183 lab=stbyb}
-C {lab_pin.sym} -620 3000 0 0 {name=l184 lab=stby}
-C {lab_pin.sym} -580 2970 0 1 {name=l185 lab=vdd}
-C {lab_pin.sym} -580 3000 0 1 {name=l186 lab=vdd}
+C {lab_pin.sym} -580 3030 0 0 {name=l189 lab=stbyb}
+C {lab_pin.sym} -620 3000 0 0 {name=l190 lab=stby}
+C {lab_pin.sym} -580 2970 0 1 {name=l191 lab=vdd}
+C {lab_pin.sym} -580 3000 0 1 {name=l192 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -220 3000 0 0 {name=MIN1 model=sg13_lv_nmos spiceprefix=X w=0.5e-6 l=0.13e-6 ng=1 m=1
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
-C {lab_pin.sym} -200 2970 0 0 {name=l187 lab=stbyb}
-C {lab_pin.sym} -240 3000 0 0 {name=l188 lab=stby}
-C {lab_pin.sym} -200 3030 0 1 {name=l189 lab=vss}
-C {lab_pin.sym} -200 3000 0 1 {name=l190 lab=vss}
+C {lab_pin.sym} -200 2970 0 0 {name=l193 lab=stbyb}
+C {lab_pin.sym} -240 3000 0 0 {name=l194 lab=stby}
+C {lab_pin.sym} -200 3030 0 1 {name=l195 lab=vss}
+C {lab_pin.sym} -200 3000 0 1 {name=l196 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 3000 0 0 {name=MIP2 model=sg13_lv_pmos spiceprefix=X w=1e-6 l=0.13e-6 ng=1 m=1
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
-C {lab_pin.sym} 180 3030 0 0 {name=l191 lab=signb}
-C {lab_pin.sym} 140 3000 0 0 {name=l192 lab=sign}
-C {lab_pin.sym} 180 2970 0 1 {name=l193 lab=vdd}
-C {lab_pin.sym} 180 3000 0 1 {name=l194 lab=vdd}
+C {lab_pin.sym} 180 3030 0 0 {name=l197 lab=signb}
+C {lab_pin.sym} 140 3000 0 0 {name=l198 lab=sign}
+C {lab_pin.sym} 180 2970 0 1 {name=l199 lab=vdd}
+C {lab_pin.sym} 180 3000 0 1 {name=l200 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 540 3000 0 0 {name=MIN2 model=sg13_lv_nmos spiceprefix=X w=0.5e-6 l=0.13e-6 ng=1 m=1
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
-C {lab_pin.sym} 560 2970 0 0 {name=l195 lab=signb}
-C {lab_pin.sym} 520 3000 0 0 {name=l196 lab=sign}
-C {lab_pin.sym} 560 3030 0 1 {name=l197 lab=vss}
-C {lab_pin.sym} 560 3000 0 1 {name=l198 lab=vss}
+C {lab_pin.sym} 560 2970 0 0 {name=l201 lab=signb}
+C {lab_pin.sym} 520 3000 0 0 {name=l202 lab=sign}
+C {lab_pin.sym} 560 3030 0 1 {name=l203 lab=vss}
+C {lab_pin.sym} 560 3000 0 1 {name=l204 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 920 3000 0 0 {name=MNPA0 model=sg13_lv_pmos spiceprefix=X w=3e-6 l=0.13e-6 ng=1 m=1
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.02e-12 ad=1.02e-12 ps=6.68e-06 pd=6.68e-06}
-C {lab_pin.sym} 940 3030 0 0 {name=l199 lab=cuta}
-C {lab_pin.sym} 900 3000 0 0 {name=l200 lab=en}
-C {lab_pin.sym} 940 2970 0 1 {name=l201 lab=vdd}
-C {lab_pin.sym} 940 3000 0 1 {name=l202 lab=vdd}
+C {lab_pin.sym} 940 3030 0 0 {name=l205 lab=cuta}
+C {lab_pin.sym} 900 3000 0 0 {name=l206 lab=en}
+C {lab_pin.sym} 940 2970 0 1 {name=l207 lab=vdd}
+C {lab_pin.sym} 940 3000 0 1 {name=l208 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 3000 0 0 {name=MNPA1 model=sg13_lv_pmos spiceprefix=X w=3e-6 l=0.13e-6 ng=1 m=1
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.02e-12 ad=1.02e-12 ps=6.68e-06 pd=6.68e-06}
-C {lab_pin.sym} 1320 3030 0 0 {name=l203 lab=cuta}
-C {lab_pin.sym} 1280 3000 0 0 {name=l204 lab=stbyb}
-C {lab_pin.sym} 1320 2970 0 1 {name=l205 lab=vdd}
-C {lab_pin.sym} 1320 3000 0 1 {name=l206 lab=vdd}
+C {lab_pin.sym} 1320 3030 0 0 {name=l209 lab=cuta}
+C {lab_pin.sym} 1280 3000 0 0 {name=l210 lab=stbyb}
+C {lab_pin.sym} 1320 2970 0 1 {name=l211 lab=vdd}
+C {lab_pin.sym} 1320 3000 0 1 {name=l212 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1680 3000 0 0 {name=MNPA2 model=sg13_lv_pmos spiceprefix=X w=3e-6 l=0.13e-6 ng=1 m=1
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.02e-12 ad=1.02e-12 ps=6.68e-06 pd=6.68e-06}
-C {lab_pin.sym} 1700 3030 0 0 {name=l207 lab=cuta}
-C {lab_pin.sym} 1660 3000 0 0 {name=l208 lab=signb}
-C {lab_pin.sym} 1700 2970 0 1 {name=l209 lab=vdd}
-C {lab_pin.sym} 1700 3000 0 1 {name=l210 lab=vdd}
+C {lab_pin.sym} 1700 3030 0 0 {name=l213 lab=cuta}
+C {lab_pin.sym} 1660 3000 0 0 {name=l214 lab=signb}
+C {lab_pin.sym} 1700 2970 0 1 {name=l215 lab=vdd}
+C {lab_pin.sym} 1700 3000 0 1 {name=l216 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2060 3000 0 0 {name=MNNA0 model=sg13_lv_nmos spiceprefix=X w=4.5e-6 l=0.13e-6 ng=1 m=1
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.53e-12 ad=1.53e-12 ps=9.68e-06 pd=9.68e-06}
-C {lab_pin.sym} 2080 2970 0 0 {name=l211 lab=cuta}
-C {lab_pin.sym} 2040 3000 0 0 {name=l212 lab=en}
-C {lab_pin.sym} 2080 3030 0 1 {name=l213 lab=na1}
-C {lab_pin.sym} 2080 3000 0 1 {name=l214 lab=vss}
+C {lab_pin.sym} 2080 2970 0 0 {name=l217 lab=cuta}
+C {lab_pin.sym} 2040 3000 0 0 {name=l218 lab=en}
+C {lab_pin.sym} 2080 3030 0 1 {name=l219 lab=na1}
+C {lab_pin.sym} 2080 3000 0 1 {name=l220 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2440 3000 0 0 {name=MNNA1 model=sg13_lv_nmos spiceprefix=X w=4.5e-6 l=0.13e-6 ng=1 m=1
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.53e-12 ad=1.53e-12 ps=9.68e-06 pd=9.68e-06}
-C {lab_pin.sym} 2460 2970 0 0 {name=l215 lab=na1}
-C {lab_pin.sym} 2420 3000 0 0 {name=l216 lab=stbyb}
-C {lab_pin.sym} 2460 3030 0 1 {name=l217 lab=na2}
-C {lab_pin.sym} 2460 3000 0 1 {name=l218 lab=vss}
+C {lab_pin.sym} 2460 2970 0 0 {name=l221 lab=na1}
+C {lab_pin.sym} 2420 3000 0 0 {name=l222 lab=stbyb}
+C {lab_pin.sym} 2460 3030 0 1 {name=l223 lab=na2}
+C {lab_pin.sym} 2460 3000 0 1 {name=l224 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2820 3000 0 0 {name=MNNA2 model=sg13_lv_nmos spiceprefix=X w=4.5e-6 l=0.13e-6 ng=1 m=1
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.53e-12 ad=1.53e-12 ps=9.68e-06 pd=9.68e-06}
-C {lab_pin.sym} 2840 2970 0 0 {name=l219 lab=na2}
-C {lab_pin.sym} 2800 3000 0 0 {name=l220 lab=signb}
-C {lab_pin.sym} 2840 3030 0 1 {name=l221 lab=vss}
-C {lab_pin.sym} 2840 3000 0 1 {name=l222 lab=vss}
+C {lab_pin.sym} 2840 2970 0 0 {name=l225 lab=na2}
+C {lab_pin.sym} 2800 3000 0 0 {name=l226 lab=signb}
+C {lab_pin.sym} 2840 3030 0 1 {name=l227 lab=vss}
+C {lab_pin.sym} 2840 3000 0 1 {name=l228 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -600 3300 0 0 {name=MDPA model=sg13_lv_pmos spiceprefix=X w=48e-6 l=0.13e-6 ng=12 m=1
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.632e-11 ad=1.632e-11 ps=0.0001042 pd=0.0001042}
-C {lab_pin.sym} -580 3330 0 0 {name=l223 lab=ga}
-C {lab_pin.sym} -620 3300 0 0 {name=l224 lab=cuta}
-C {lab_pin.sym} -580 3270 0 1 {name=l225 lab=vdd}
-C {lab_pin.sym} -580 3300 0 1 {name=l226 lab=vdd}
+C {lab_pin.sym} -580 3330 0 0 {name=l229 lab=ga}
+C {lab_pin.sym} -620 3300 0 0 {name=l230 lab=cuta}
+C {lab_pin.sym} -580 3270 0 1 {name=l231 lab=vdd}
+C {lab_pin.sym} -580 3300 0 1 {name=l232 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -220 3300 0 0 {name=MDNA model=sg13_lv_nmos spiceprefix=X w=24e-6 l=0.13e-6 ng=6 m=1
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=8.16e-12 ad=8.16e-12 ps=5.208e-05 pd=5.208e-05}
-C {lab_pin.sym} -200 3270 0 0 {name=l227 lab=ga}
-C {lab_pin.sym} -240 3300 0 0 {name=l228 lab=cuta}
-C {lab_pin.sym} -200 3330 0 1 {name=l229 lab=vss}
-C {lab_pin.sym} -200 3300 0 1 {name=l230 lab=vss}
+C {lab_pin.sym} -200 3270 0 0 {name=l233 lab=ga}
+C {lab_pin.sym} -240 3300 0 0 {name=l234 lab=cuta}
+C {lab_pin.sym} -200 3330 0 1 {name=l235 lab=vss}
+C {lab_pin.sym} -200 3300 0 1 {name=l236 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 3300 0 0 {name=MNPB0 model=sg13_lv_pmos spiceprefix=X w=3e-6 l=0.13e-6 ng=1 m=1
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.02e-12 ad=1.02e-12 ps=6.68e-06 pd=6.68e-06}
-C {lab_pin.sym} 180 3330 0 0 {name=l231 lab=cutb}
-C {lab_pin.sym} 140 3300 0 0 {name=l232 lab=en}
-C {lab_pin.sym} 180 3270 0 1 {name=l233 lab=vdd}
-C {lab_pin.sym} 180 3300 0 1 {name=l234 lab=vdd}
+C {lab_pin.sym} 180 3330 0 0 {name=l237 lab=cutb}
+C {lab_pin.sym} 140 3300 0 0 {name=l238 lab=en}
+C {lab_pin.sym} 180 3270 0 1 {name=l239 lab=vdd}
+C {lab_pin.sym} 180 3300 0 1 {name=l240 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 540 3300 0 0 {name=MNPB1 model=sg13_lv_pmos spiceprefix=X w=3e-6 l=0.13e-6 ng=1 m=1
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.02e-12 ad=1.02e-12 ps=6.68e-06 pd=6.68e-06}
-C {lab_pin.sym} 560 3330 0 0 {name=l235 lab=cutb}
-C {lab_pin.sym} 520 3300 0 0 {name=l236 lab=stbyb}
-C {lab_pin.sym} 560 3270 0 1 {name=l237 lab=vdd}
-C {lab_pin.sym} 560 3300 0 1 {name=l238 lab=vdd}
+C {lab_pin.sym} 560 3330 0 0 {name=l241 lab=cutb}
+C {lab_pin.sym} 520 3300 0 0 {name=l242 lab=stbyb}
+C {lab_pin.sym} 560 3270 0 1 {name=l243 lab=vdd}
+C {lab_pin.sym} 560 3300 0 1 {name=l244 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 920 3300 0 0 {name=MNPB2 model=sg13_lv_pmos spiceprefix=X w=3e-6 l=0.13e-6 ng=1 m=1
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.02e-12 ad=1.02e-12 ps=6.68e-06 pd=6.68e-06}
-C {lab_pin.sym} 940 3330 0 0 {name=l239 lab=cutb}
-C {lab_pin.sym} 900 3300 0 0 {name=l240 lab=sign}
-C {lab_pin.sym} 940 3270 0 1 {name=l241 lab=vdd}
-C {lab_pin.sym} 940 3300 0 1 {name=l242 lab=vdd}
+C {lab_pin.sym} 940 3330 0 0 {name=l245 lab=cutb}
+C {lab_pin.sym} 900 3300 0 0 {name=l246 lab=sign}
+C {lab_pin.sym} 940 3270 0 1 {name=l247 lab=vdd}
+C {lab_pin.sym} 940 3300 0 1 {name=l248 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 3300 0 0 {name=MNNB0 model=sg13_lv_nmos spiceprefix=X w=4.5e-6 l=0.13e-6 ng=1 m=1
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.53e-12 ad=1.53e-12 ps=9.68e-06 pd=9.68e-06}
-C {lab_pin.sym} 1320 3270 0 0 {name=l243 lab=cutb}
-C {lab_pin.sym} 1280 3300 0 0 {name=l244 lab=en}
-C {lab_pin.sym} 1320 3330 0 1 {name=l245 lab=nb1}
-C {lab_pin.sym} 1320 3300 0 1 {name=l246 lab=vss}
+C {lab_pin.sym} 1320 3270 0 0 {name=l249 lab=cutb}
+C {lab_pin.sym} 1280 3300 0 0 {name=l250 lab=en}
+C {lab_pin.sym} 1320 3330 0 1 {name=l251 lab=nb1}
+C {lab_pin.sym} 1320 3300 0 1 {name=l252 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 3300 0 0 {name=MNNB1 model=sg13_lv_nmos spiceprefix=X w=4.5e-6 l=0.13e-6 ng=1 m=1
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.53e-12 ad=1.53e-12 ps=9.68e-06 pd=9.68e-06}
-C {lab_pin.sym} 1700 3270 0 0 {name=l247 lab=nb1}
-C {lab_pin.sym} 1660 3300 0 0 {name=l248 lab=stbyb}
-C {lab_pin.sym} 1700 3330 0 1 {name=l249 lab=nb2}
-C {lab_pin.sym} 1700 3300 0 1 {name=l250 lab=vss}
+C {lab_pin.sym} 1700 3270 0 0 {name=l253 lab=nb1}
+C {lab_pin.sym} 1660 3300 0 0 {name=l254 lab=stbyb}
+C {lab_pin.sym} 1700 3330 0 1 {name=l255 lab=nb2}
+C {lab_pin.sym} 1700 3300 0 1 {name=l256 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2060 3300 0 0 {name=MNNB2 model=sg13_lv_nmos spiceprefix=X w=4.5e-6 l=0.13e-6 ng=1 m=1
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.53e-12 ad=1.53e-12 ps=9.68e-06 pd=9.68e-06}
-C {lab_pin.sym} 2080 3270 0 0 {name=l251 lab=nb2}
-C {lab_pin.sym} 2040 3300 0 0 {name=l252 lab=sign}
-C {lab_pin.sym} 2080 3330 0 1 {name=l253 lab=vss}
-C {lab_pin.sym} 2080 3300 0 1 {name=l254 lab=vss}
+C {lab_pin.sym} 2080 3270 0 0 {name=l257 lab=nb2}
+C {lab_pin.sym} 2040 3300 0 0 {name=l258 lab=sign}
+C {lab_pin.sym} 2080 3330 0 1 {name=l259 lab=vss}
+C {lab_pin.sym} 2080 3300 0 1 {name=l260 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2440 3300 0 0 {name=MDPB model=sg13_lv_pmos spiceprefix=X w=48e-6 l=0.13e-6 ng=12 m=1
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.632e-11 ad=1.632e-11 ps=0.0001042 pd=0.0001042}
-C {lab_pin.sym} 2460 3330 0 0 {name=l255 lab=gb}
-C {lab_pin.sym} 2420 3300 0 0 {name=l256 lab=cutb}
-C {lab_pin.sym} 2460 3270 0 1 {name=l257 lab=vdd}
-C {lab_pin.sym} 2460 3300 0 1 {name=l258 lab=vdd}
+C {lab_pin.sym} 2460 3330 0 0 {name=l261 lab=gb}
+C {lab_pin.sym} 2420 3300 0 0 {name=l262 lab=cutb}
+C {lab_pin.sym} 2460 3270 0 1 {name=l263 lab=vdd}
+C {lab_pin.sym} 2460 3300 0 1 {name=l264 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2820 3300 0 0 {name=MDNB model=sg13_lv_nmos spiceprefix=X w=24e-6 l=0.13e-6 ng=6 m=1
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=8.16e-12 ad=8.16e-12 ps=5.208e-05 pd=5.208e-05}
-C {lab_pin.sym} 2840 3270 0 0 {name=l259 lab=gb}
-C {lab_pin.sym} 2800 3300 0 0 {name=l260 lab=cutb}
-C {lab_pin.sym} 2840 3330 0 1 {name=l261 lab=vss}
-C {lab_pin.sym} 2840 3300 0 1 {name=l262 lab=vss}
+C {lab_pin.sym} 2840 3270 0 0 {name=l265 lab=gb}
+C {lab_pin.sym} 2800 3300 0 0 {name=l266 lab=cutb}
+C {lab_pin.sym} 2840 3330 0 1 {name=l267 lab=vss}
+C {lab_pin.sym} 2840 3300 0 1 {name=l268 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -600 3600 0 0 {name=MEP1 model=sg13_lv_pmos spiceprefix=X w=1e-6 l=0.13e-6 ng=1 m=1
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
-C {lab_pin.sym} -580 3630 0 0 {name=l263 lab=enb}
-C {lab_pin.sym} -620 3600 0 0 {name=l264 lab=en}
-C {lab_pin.sym} -580 3570 0 1 {name=l265 lab=vdd}
-C {lab_pin.sym} -580 3600 0 1 {name=l266 lab=vdd}
+C {lab_pin.sym} -580 3630 0 0 {name=l269 lab=enb}
+C {lab_pin.sym} -620 3600 0 0 {name=l270 lab=en}
+C {lab_pin.sym} -580 3570 0 1 {name=l271 lab=vdd}
+C {lab_pin.sym} -580 3600 0 1 {name=l272 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -220 3600 0 0 {name=MEN1 model=sg13_lv_nmos spiceprefix=X w=0.5e-6 l=0.13e-6 ng=1 m=1
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06}
-C {lab_pin.sym} -200 3570 0 0 {name=l267 lab=enb}
-C {lab_pin.sym} -240 3600 0 0 {name=l268 lab=en}
-C {lab_pin.sym} -200 3630 0 1 {name=l269 lab=vss}
-C {lab_pin.sym} -200 3600 0 1 {name=l270 lab=vss}
+C {lab_pin.sym} -200 3570 0 0 {name=l273 lab=enb}
+C {lab_pin.sym} -240 3600 0 0 {name=l274 lab=en}
+C {lab_pin.sym} -200 3630 0 1 {name=l275 lab=vss}
+C {lab_pin.sym} -200 3600 0 1 {name=l276 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 3600 0 0 {name=MEP2 model=sg13_lv_pmos spiceprefix=X w=0.3e-6 l=1e-6 ng=1 m=1
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
-C {lab_pin.sym} 180 3630 0 0 {name=l271 lab=end}
-C {lab_pin.sym} 140 3600 0 0 {name=l272 lab=enb}
-C {lab_pin.sym} 180 3570 0 1 {name=l273 lab=vdd}
-C {lab_pin.sym} 180 3600 0 1 {name=l274 lab=vdd}
+C {lab_pin.sym} 180 3630 0 0 {name=l277 lab=end}
+C {lab_pin.sym} 140 3600 0 0 {name=l278 lab=enb}
+C {lab_pin.sym} 180 3570 0 1 {name=l279 lab=vdd}
+C {lab_pin.sym} 180 3600 0 1 {name=l280 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 540 3600 0 0 {name=MEN2 model=sg13_lv_nmos spiceprefix=X w=1e-6 l=0.13e-6 ng=1 m=1
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
-C {lab_pin.sym} 560 3570 0 0 {name=l275 lab=end}
-C {lab_pin.sym} 520 3600 0 0 {name=l276 lab=enb}
-C {lab_pin.sym} 560 3630 0 1 {name=l277 lab=vss}
-C {lab_pin.sym} 560 3600 0 1 {name=l278 lab=vss}
+C {lab_pin.sym} 560 3570 0 0 {name=l281 lab=end}
+C {lab_pin.sym} 520 3600 0 0 {name=l282 lab=enb}
+C {lab_pin.sym} 560 3630 0 1 {name=l283 lab=vss}
+C {lab_pin.sym} 560 3600 0 1 {name=l284 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 920 3600 0 0 {name=CD2 model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 920 3570 0 0 {name=l279 lab=end}
-C {lab_pin.sym} 920 3630 0 0 {name=l280 lab=vss}
+C {lab_pin.sym} 920 3570 0 0 {name=l285 lab=end}
+C {lab_pin.sym} 920 3630 0 0 {name=l286 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 3600 0 0 {name=MEP3 model=sg13_lv_pmos spiceprefix=X w=0.3e-6 l=1e-6 ng=1 m=1
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
-C {lab_pin.sym} 1320 3630 0 0 {name=l281 lab=enf}
-C {lab_pin.sym} 1280 3600 0 0 {name=l282 lab=en}
-C {lab_pin.sym} 1320 3570 0 1 {name=l283 lab=vdd}
-C {lab_pin.sym} 1320 3600 0 1 {name=l284 lab=vdd}
+C {lab_pin.sym} 1320 3630 0 0 {name=l287 lab=enf}
+C {lab_pin.sym} 1280 3600 0 0 {name=l288 lab=en}
+C {lab_pin.sym} 1320 3570 0 1 {name=l289 lab=vdd}
+C {lab_pin.sym} 1320 3600 0 1 {name=l290 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 3600 0 0 {name=MEN3 model=sg13_lv_nmos spiceprefix=X w=1e-6 l=0.13e-6 ng=1 m=1
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
-C {lab_pin.sym} 1700 3570 0 0 {name=l285 lab=enf}
-C {lab_pin.sym} 1660 3600 0 0 {name=l286 lab=en}
-C {lab_pin.sym} 1700 3630 0 1 {name=l287 lab=vss}
-C {lab_pin.sym} 1700 3600 0 1 {name=l288 lab=vss}
+C {lab_pin.sym} 1700 3570 0 0 {name=l291 lab=enf}
+C {lab_pin.sym} 1660 3600 0 0 {name=l292 lab=en}
+C {lab_pin.sym} 1700 3630 0 1 {name=l293 lab=vss}
+C {lab_pin.sym} 1700 3600 0 1 {name=l294 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 2060 3600 0 0 {name=CD3 model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2060 3570 0 0 {name=l289 lab=enf}
-C {lab_pin.sym} 2060 3630 0 0 {name=l290 lab=vss}
+C {lab_pin.sym} 2060 3570 0 0 {name=l295 lab=enf}
+C {lab_pin.sym} 2060 3630 0 0 {name=l296 lab=vss}
 T {emitter switch drivers 48/24 um after a NAND3 of en, stbyb and the sign} -600 3700 0 0 0.2 0.2 {}
 T {WIRE ESTIMATES} -900 3950 0 0 0.5 0.5 {}
 C {sg13g2_pr/cap_cpara.sym} -600 4100 0 0 {name=CWAp model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} -600 4070 0 0 {name=l291 lab=bap}
-C {lab_pin.sym} -600 4130 0 0 {name=l292 lab=vss}
+C {lab_pin.sym} -600 4070 0 0 {name=l297 lab=bap}
+C {lab_pin.sym} -600 4130 0 0 {name=l298 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} -350 4100 0 0 {name=CEAp model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} -350 4070 0 0 {name=l293 lab=eap}
-C {lab_pin.sym} -350 4130 0 0 {name=l294 lab=vss}
+C {lab_pin.sym} -350 4070 0 0 {name=l299 lab=eap}
+C {lab_pin.sym} -350 4130 0 0 {name=l300 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} -100 4100 0 0 {name=CWAn model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} -100 4070 0 0 {name=l295 lab=ban}
-C {lab_pin.sym} -100 4130 0 0 {name=l296 lab=vss}
+C {lab_pin.sym} -100 4070 0 0 {name=l301 lab=ban}
+C {lab_pin.sym} -100 4130 0 0 {name=l302 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 150 4100 0 0 {name=CEAn model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 150 4070 0 0 {name=l297 lab=ean}
-C {lab_pin.sym} 150 4130 0 0 {name=l298 lab=vss}
+C {lab_pin.sym} 150 4070 0 0 {name=l303 lab=ean}
+C {lab_pin.sym} 150 4130 0 0 {name=l304 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 400 4100 0 0 {name=CWBp model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 400 4070 0 0 {name=l299 lab=bbp}
-C {lab_pin.sym} 400 4130 0 0 {name=l300 lab=vss}
+C {lab_pin.sym} 400 4070 0 0 {name=l305 lab=bbp}
+C {lab_pin.sym} 400 4130 0 0 {name=l306 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 650 4100 0 0 {name=CEBp model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 650 4070 0 0 {name=l301 lab=ebp}
-C {lab_pin.sym} 650 4130 0 0 {name=l302 lab=vss}
+C {lab_pin.sym} 650 4070 0 0 {name=l307 lab=ebp}
+C {lab_pin.sym} 650 4130 0 0 {name=l308 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 900 4100 0 0 {name=CWBn model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 900 4070 0 0 {name=l303 lab=bbn}
-C {lab_pin.sym} 900 4130 0 0 {name=l304 lab=vss}
+C {lab_pin.sym} 900 4070 0 0 {name=l309 lab=bbn}
+C {lab_pin.sym} 900 4130 0 0 {name=l310 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1150 4100 0 0 {name=CEBn model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1150 4070 0 0 {name=l305 lab=ebn}
-C {lab_pin.sym} 1150 4130 0 0 {name=l306 lab=vss}
+C {lab_pin.sym} 1150 4070 0 0 {name=l311 lab=ebn}
+C {lab_pin.sym} 1150 4130 0 0 {name=l312 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1400 4100 0 0 {name=CW_ga model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1400 4070 0 0 {name=l307 lab=ga}
-C {lab_pin.sym} 1400 4130 0 0 {name=l308 lab=vss}
+C {lab_pin.sym} 1400 4070 0 0 {name=l313 lab=ga}
+C {lab_pin.sym} 1400 4130 0 0 {name=l314 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1650 4100 0 0 {name=CW_gb model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1650 4070 0 0 {name=l309 lab=gb}
-C {lab_pin.sym} 1650 4130 0 0 {name=l310 lab=vss}
+C {lab_pin.sym} 1650 4070 0 0 {name=l315 lab=gb}
+C {lab_pin.sym} 1650 4130 0 0 {name=l316 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1900 4100 0 0 {name=CW_out model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1900 4070 0 0 {name=l311 lab=out}
-C {lab_pin.sym} 1900 4130 0 0 {name=l312 lab=vss}
+C {lab_pin.sym} 1900 4070 0 0 {name=l317 lab=out}
+C {lab_pin.sym} 1900 4130 0 0 {name=l318 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2150 4100 0 0 {name=CW_inp model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2150 4070 0 0 {name=l313 lab=inp}
-C {lab_pin.sym} 2150 4130 0 0 {name=l314 lab=vss}
+C {lab_pin.sym} 2150 4070 0 0 {name=l319 lab=inp}
+C {lab_pin.sym} 2150 4130 0 0 {name=l320 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} -600 4300 0 0 {name=CW_inn model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} -600 4270 0 0 {name=l315 lab=inn}
-C {lab_pin.sym} -600 4330 0 0 {name=l316 lab=vss}
+C {lab_pin.sym} -600 4270 0 0 {name=l321 lab=inn}
+C {lab_pin.sym} -600 4330 0 0 {name=l322 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} -350 4300 0 0 {name=CW_line model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} -350 4270 0 0 {name=l317 lab=line}
-C {lab_pin.sym} -350 4330 0 0 {name=l318 lab=vss}
+C {lab_pin.sym} -350 4270 0 0 {name=l323 lab=line}
+C {lab_pin.sym} -350 4330 0 0 {name=l324 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} -100 4300 0 0 {name=CW_idac model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} -100 4270 0 0 {name=l319 lab=idac}
-C {lab_pin.sym} -100 4330 0 0 {name=l320 lab=vss}
+C {lab_pin.sym} -100 4270 0 0 {name=l325 lab=idac}
+C {lab_pin.sym} -100 4330 0 0 {name=l326 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 150 4300 0 0 {name=CW_drive model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 150 4270 0 0 {name=l321 lab=drive}
-C {lab_pin.sym} 150 4330 0 0 {name=l322 lab=vss}
+C {lab_pin.sym} 150 4270 0 0 {name=l327 lab=drive}
+C {lab_pin.sym} 150 4330 0 0 {name=l328 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 400 4300 0 0 {name=CW_ibf model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 400 4270 0 0 {name=l323 lab=ibf}
-C {lab_pin.sym} 400 4330 0 0 {name=l324 lab=vss}
+C {lab_pin.sym} 400 4270 0 0 {name=l329 lab=ibf}
+C {lab_pin.sym} 400 4330 0 0 {name=l330 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 650 4300 0 0 {name=CW_hold model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 650 4270 0 0 {name=l325 lab=hold}
-C {lab_pin.sym} 650 4330 0 0 {name=l326 lab=vss}
+C {lab_pin.sym} 650 4270 0 0 {name=l331 lab=hold}
+C {lab_pin.sym} 650 4330 0 0 {name=l332 lab=vss}
