@@ -86,7 +86,10 @@ BASE_R = (3.0, 4.5)                 # rppd w, l from the line
 COUPLING = 20.0                     # cmim side
 REFERENCE_SPLIT = 1
 REFERENCE_R = (2.0, 22.0)
-LOOP_RESISTORS = [(0.6, 4.5, "line", "refb"), (1.0, 12.0, "idac", "mil"), (1.0, 30.0, "line", "vss"), (0.5, 15.0, "idac", "rep")]
+LOOP_RESISTORS = [
+    (0.6, 4.5, "line", "refb"), (1.0, 12.0, "idac", "mil"), (0.5, 60.0, "line", "vss"),
+    (1.0, 39.0, "line", "lpx"), (0.5, 15.0, "idac", "rep"),
+]
 LOOP_CAPACITORS = [(10.0, "line", "refb"), (30.0, "line", "mil"), (10.0, "line", "vss"), (3.0, "end", "vss"), (3.0, "enf", "vss")]
 
 # name, w, l, fingers, drain, gate, source
@@ -116,6 +119,7 @@ NMOS = [
     ("MSR", 80.0, 0.13, 8, "refs", "vdd", "vss"),
     ("MN", 1.0, 1.0, 1, "drive", "idac", "vss"),
     ("MRP", 1.0, 1.0, 1, "rep", "rep", "vss"),
+    ("MPX", 2.0, 0.13, 1, "lpx", "stbyb", "vss"),
     ("MCL", 0.15, 1.5, 1, "vdd", "drive", "idac"),
     ("MEN1", 0.5, 0.13, 1, "enb", "en", "vss"),
     ("MEN2", 1.0, 0.13, 1, "end", "enb", "vss"),
@@ -457,7 +461,7 @@ rect("NWell", CONTROL_X - 0.24, PMOS_Y - 0.31, right[False] - 1.2 + 0.24, PMOS_Y
 # REFERENCE
 # The reference npn13G2 with its emitter resistor over the always-on switch, the line's loop
 # network and the enable delay capacitors, under a group of their own tracks.
-REFERENCE_NETS = ["idac", "refb", "refs", "line", "mil", "rep", "vss", "end", "enf"]
+REFERENCE_NETS = ["idac", "refb", "refs", "line", "mil", "rep", "lpx", "vss", "end", "enf"]
 REFERENCE_TRACK_Y = {net: CONTROL_BOTTOM - 1.5 - TRACK * index for index, net in enumerate(REFERENCE_NETS)}
 REFERENCE_TOP = CONTROL_BOTTOM - 1.5 - TRACK * len(REFERENCE_NETS) - 1.0
 
