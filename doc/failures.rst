@@ -114,7 +114,7 @@ Weighting VGA and DAC
   mismatch samples of ``vga_match`` at typ_1p20V_27C gave a standard deviation of 0.41 dB (code 15)
   and 0.61 dB (code 2) in the gain ratio between the signs. Each output transistor is now six Nx=1
   devices, each on its own 77 ohm rsil, and the reference is one such device at the same current.
-  The same samples give 0.26 and 0.39 dB. Five devices gave 0.30 and 0.51 dB. At code 2 each device
+  The same samples give 0.26 and 0.37 dB RMS. Five devices gave 0.30 and 0.51 dB. At code 2 each device
   runs at 40 uA, where no emitter drop that still fits at code 15 degenerates much, so the number of
   devices does the work there.
 - **Real emitter resistors cost 3 dB of gain.** Five devices on unbypassed 77 ohm rsil cut the gain
@@ -144,14 +144,23 @@ Weighting VGA and DAC
   +28 uS. The short-channel units of the first DAC masked it, the 1 um units do not. A 7.8 kohm
   resistor now joins idac to a replica of the sense NMOS fed from a copy of its PMOS load. The
   replica sits at the idac level in DC and gives the node a positive conductance in AC. The sense
-  NMOS is 1/1 um, which puts idac at 0.51 to 0.73 V over the corners, and the line load is 110 uA.
-  The ``loop`` testbench gives 75.2 deg at typ_1p20V_27C, 62.6 deg at fast_1p32V_m40C, 77.0 deg at
-  slow_1p08V_m40C and 77.4 deg at slow_1p08V_85C.
+  NMOS is 1/1 um, which puts idac at 0.51 to 0.73 V over the corners, and the line load is 110 uA
+  while active, because with the first circuit's 27 uA the loop still inverted at fast_1p32V_m40C.
+  The ``loop`` testbench gives 75.3 deg at typ_1p20V_27C, 62.7 deg at fast_1p32V_m40C, 77.0 deg at
+  slow_1p08V_m40C and 77.4 deg at slow_1p08V_85C, the slow corners measured before the bypass
+  capacitors went to VSS and the line load was switched.
 - **Replica offset, open.** The replica sits up to 25 mV away from idac at slow_1p08V_85C and
   24 mV at slow_1p08V_m40C (block operating point, code 15), so the resistor takes 2 to 3 uA from
   the DAC current, 4 to 8 % of the code-2 current at those corners. The mirror that feeds the replica has 0.13 um devices at unequal VDS.
+- **Standby current over 1 mA.** The eight-times unit outputs dump 80 uA each in standby and the
+  110 uA line load stayed on, so ``standby`` read 1.063 mA at slow_1p08V_85C (0.73 mA before).
+  Switching 83 uA of the load off in standby gave 0.921 mA, but the line then sagged at the
+  release and ``wake`` read 20.9 ns at slow_1p08V_85C. Half of the load (55 uA) now goes through an
+  NMOS that is off in standby, which gives 0.969 mA and 18.0 ns there. The margin is thin.
 - **Wake slower than the first circuit, open against 12 ns.** The ``wake`` testbench gives
-  11.8 ns at typ_1p20V_27C and 16.2 ns at slow_1p08V_85C (9.3 and 12.2 ns with the first circuit).
+  11.8 ns at typ_1p20V_27C, 15.3 ns at slow_1p08V_m40C, 8.1 ns at fast_1p32V_m40C and 16.2 ns at
+  slow_1p08V_85C before the line load was switched (9.3, 11.9, 7.5 and 12.2 ns with the first
+  circuit), and 18.0 ns at slow_1p08V_85C with it.
   At slow_1p08V_85C the DAC gate line moves from 0.69 to 0.44 V and the base line from 0.67 to
   0.78 V after the release, and the states with both VGAs on are the slowest. A larger standby
   trickle on the DAC gate line is the next thing to try.
