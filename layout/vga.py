@@ -87,8 +87,8 @@ COUPLING = 20.0                     # cmim side
 REFERENCE_SPLIT = 1
 REFERENCE_R = (2.0, 22.0)
 LOOP_RESISTORS = [
-    (0.6, 4.5, "line", "refb"), (1.0, 12.0, "idac", "mil"), (0.5, 60.0, "line", "vss"),
-    (1.0, 39.0, "line", "lpx"), (0.5, 15.0, "idac", "rep"),
+    (0.6, 4.5, "line", "refb"), (1.0, 12.0, "idac", "mil"), (1.0, 60.0, "line", "vss"),
+    (1.0, 59.0, "line", "lpx"), (0.5, 15.0, "idac", "rep"),
 ]
 LOOP_CAPACITORS = [(10.0, "line", "refb"), (30.0, "line", "mil"), (10.0, "line", "vss"), (3.0, "end", "vss"), (3.0, "enf", "vss")]
 
