@@ -139,6 +139,120 @@ Weighting VGA and DAC
   version). The macro keeps the first circuit's VGA and DAC until a version with about the first
   circuit's input capacitance (for example five Nx=1 devices per output transistor) and a gate line
   that holds its level through standby is done.
+- **Sign pairs set by single area draws.** With one Nx=5 device per output transistor, eight
+  mismatch samples of ``vga_match`` at typ_1p20V_27C gave a standard deviation of 0.41 dB (code 15)
+  and 0.61 dB (code 2) in the gain ratio between the signs. Each output transistor is now six Nx=1
+  devices, each on its own 77 ohm rsil, and the reference is one such device at the same current.
+  The same samples give 0.26 and 0.37 dB RMS. Five devices gave 0.30 and 0.51 dB. At code 2 each device
+  runs at 40 uA, where no emitter drop that still fits at code 15 degenerates much, so the number of
+  devices does the work there.
+- **Real emitter resistors cost 3 dB of gain.** Five devices on unbypassed 77 ohm rsil cut the gain
+  from the balun stand-in at code 15 from -14.3 to -17.3 dB (``vga_match``, typ_1p20V_27C). Each
+  emitter now has a 340 fF capacitor, so the resistors set the DC currents and the RF gain stays
+  that of the first circuit. Capacitors across the rsil left the emitter switch in the RF path, and
+  the macro's untrimmed worst state came out 0.16 dB under the first circuit's (``trim``,
+  typ_1p20V_27C). Returned to VSS they give 0.39 dB more at code 15 (``vga_match``). With six
+  devices the output transistor carries 1.8 mA at code 15 (1.5 mA before). At typ_1p20V_27C and code 15 the input at inp moved from 22.3-j62.9 to
+  15.5-j56.4 ohm with the transimpedance to the hybrid port within 0.1 dB, and the hybrid-side load
+  from 57.7+j4.2 to 57.2-j1.5 ohm (``vga_gainlaw``, both with the new DAC).
+- **DAC gate line slow with a one-unit diode.** Thirty-one 4/1 um units and a one-unit diode woke
+  in about 20 ns from the 5 % trickle. The DAC is now fifteen units, one unit per LSB at 20 uA, and
+  a reference of four units fed 80 uA, so the bias cell's iu_i and iu_q outputs, trickles, balance
+  slices, switches and dumps are eight times their former size. The balance span at
+  typ_1p20V_27C is -4.05 to +3.68 dB in a DC operating point at words 0 and 31 (-4.09 to +3.76 dB
+  before). The 40 ns steps of ``bias_balance`` now read +3.55 dB at word 31 because the larger
+  fine slices settle more slowly.
+- **DAC slices out of headroom at slow_1p08V_85C.** At the top balance word and 85 C each 4/1 um
+  unit carries 38 uA at 0.9 V of VSG, which left the DAC output below the 0.5 V that the reference
+  collector needs. The units are 8/1 um (0.74 V of VSG there), and the bias dump diodes follow them.
+- **Base-line loop inverted at high current.** The loop gain at 1 Hz had a phase of -180 deg at
+  typ_1p20V_27C from code 9 up at 1.6 times the unit current and at fast_1p32V_m40C from code 14 up
+  (a Tian probe at the driver in a block-level run, as the ``loop`` testbench does). The reference
+  transistor's small-signal output conductance at 1 Hz is negative (-21.5 uS at fast_1p32V_m40C,
+  code 15, 1.6 times the unit current, VCE 0.5 V) although a DC sweep of the same device gives
+  +28 uS. The short-channel units of the first DAC masked it, the 1 um units do not. A 7.8 kohm
+  resistor now joins idac to a replica of the sense NMOS fed from a copy of its PMOS load. The
+  replica sits at the idac level in DC and gives the node a positive conductance in AC. The sense
+  NMOS is 1/1 um, which puts idac at 0.51 to 0.73 V over the corners, and the line load is 110 uA
+  while active, because with the first circuit's 27 uA the loop still inverted at fast_1p32V_m40C.
+  The ``loop`` testbench gives 75.3 deg at typ_1p20V_27C, 62.7 deg at fast_1p32V_m40C, 77.0 deg at
+  slow_1p08V_m40C and 77.4 deg at slow_1p08V_85C, the slow corners measured before the bypass
+  capacitors went to VSS and the line load was switched.
+- **Replica offset, open.** The replica sits up to 25 mV away from idac at slow_1p08V_85C and
+  24 mV at slow_1p08V_m40C (block operating point, code 15), so the resistor takes 2 to 3 uA from
+  the DAC current, 4 to 8 % of the code-2 current at those corners. The mirror that feeds the replica has 0.13 um devices at unequal VDS.
+- **Standby current over 1 mA.** The eight-times unit outputs dump 80 uA each in standby and the
+  110 uA line load stayed on, so ``standby`` read 1.063 mA at slow_1p08V_85C (0.73 mA before).
+  Switching 83 uA of the load off in standby gave 0.921 mA, but the line then sagged at the
+  release and ``wake`` read 20.9 ns at slow_1p08V_85C. Half of the load (55 uA) now goes through an
+  NMOS that is off in standby, which gives 0.969 mA and 18.0 ns there. The margin is thin.
+- **Wake slower than the first circuit, open against 12 ns.** The ``wake`` testbench gives
+  11.8 ns at typ_1p20V_27C, 15.3 ns at slow_1p08V_m40C, 8.1 ns at fast_1p32V_m40C and 16.2 ns at
+  slow_1p08V_85C before the line load was switched (9.3, 11.9, 7.5 and 12.2 ns with the first
+  circuit), and 18.0 ns at slow_1p08V_85C with it.
+  At slow_1p08V_85C the DAC gate line moves from 0.69 to 0.44 V and the base line from 0.67 to
+  0.78 V after the release, and the states with both VGAs on are the slowest. A larger standby
+  trickle on the DAC gate line is the next thing to try.
+- **Double injection disagreed with the probe.** Middlebrook's two-copy injection at the driver
+  gave 13 to 24 deg at code 15 where the Tian probe gives 75 deg, and it cannot see the inverted
+  loop, so it is not used.
+
+Drawn core
+----------
+
+- **Array dummies matched as a device.** With their gates on the unit gate line and both
+  diffusions on VDD, the DAC's end dummies were read by LVS as one more parallel PMOS (18 against
+  17 after merging). Every dummy gate is now tied to its own source, so the dummies are shorted
+  and dropped. The spare slot of the lower row sits under a live unit, so each row has its own gate
+  contact and gate line, joined between live columns only.
+- **Lone gate contacts under the minimum Metal1 area.** A 0.26 um contact pad with its via pad
+  gave about 0.075 um2 against 0.09 (M1.d), and the lone via pads on the supply drops failed the
+  Metal2 area (M2.d). Contact pads are now 0.34 x 0.30 um, and the drops have Metal2 patches.
+- **Latch-up spacing across the unit rows.** Taps at the row ends left the middle units over
+  20 um from a well tie (LU.a), and the code inverters' NMOS over 20 um from a substrate tie (LU.b).
+  A tap column now sits at the array centre, where it keeps the point symmetry, and the inverter
+  row has well and substrate taps at both ends.
+- **Planted fault caught for the wrong reason.** After the DAC moved to a four-unit reference
+  with 1, 2, 4 and 8 units a bit, the planted patch still wrote out the earlier 16-slot lower row
+  by hand. LVS failed on device and net counts of a broken array, so the faults check passed
+  without testing the miswiring. The patch is now written against the rows the device table
+  gives, and LVS reports the slices of bits 2 and 3 one unit wider and one unit narrower than
+  the schematic.
+
+- **Poly bars too near the diffusion.** Gate bars joining the fingers of the VGA's control
+  devices started 0.05 um from the diffusion (Gat.d asks 0.07). They now start 0.1 um away.
+- **Well tap on the well's edge.** An ntap1 placed level with the PMOS diffusion put its own
+  buried-layer ring against the well edge and left a 0.48 um notch (NBL.a). The taps now sit well
+  inside the well, and a tap is placed every 16 um along both control rows for latch-up.
+- **Delay capacitors shorted to ground.** On the 3 um MIM capacitors the top-plate via stack's
+  Metal5 pad reached the bottom-plate tab, so the enable delay nets fell onto vss in LVS. The
+  bottom-plate tab now leaves from the plate's far side.
+- **One keep-alive gate left open.** The VDD bus stopped at the first half's collector riser, short
+  of its keep-alive gate riser. The bus now starts at that riser.
+- **Port label off its metal.** A 1 um pin box on a column of one track put the label's centre
+  beyond the Metal3 (Pin.f), and LVS lost the ports sign, en and stby. Pin boxes now lie on the
+  column's track.
+
+- **VGA schematic refused by LVS.** Besides its block of estimated wire loads (CW_ga to
+  CW_hold), the schematic held eight more cparasitic loads on the bases and emitters (CWAp to
+  CWBn, CEAp to CEBn), and LVS refuses every ideal element. All eighteen were taken off the
+  schematic once the drawn VGA came into the macro, whose testbenches now simulate the extracted
+  cell.
+- **Gate risers of the two control rows shorted.** The VGA's NMOS row is placed independently of
+  its PMOS row, and after the replica load (MYR, MRP) was added an NMOS gate riser fell on the
+  same x as a PMOS gate riser. Both run on Metal1 through the gate channel, so en was shorted to
+  signb and two Via1 cuts merged (V1.a). An NMOS device now moves right in 0.2 um steps until its
+  gate riser is 0.7 um from every PMOS one.
+
+- **Balun outputs loaded by the drawn VGA inputs, open.** In the macro's ``states`` run at
+  typ_1p20V_27C every state lost about 4.7 dB with the drawn cells against the schematic without
+  wire loads (worst state 1.19 dB against 5.88 dB), although the VGA's own gain at code 15 moved
+  only from -6.31 to -6.64 dB (``gain15``, same corner). The loss is at the balun's outputs, whose
+  differential swing falls from 6.9 to 2.4 dB over the RF input. Each drawn VGA input carries about
+  18 fF of wiring to ground on inp and inn and 11 fF on each base, which brings the magnitude of
+  the VGA's input impedance from about 72 to about 45 ohm at 28 GHz. With its wiring capacitance
+  taken out, the extracted VGA gives the schematic's figures again. The balun's output loads must
+  be sized with the drawn input, or the input buses and base wiring made smaller.
 
 Bias cell
 ---------
