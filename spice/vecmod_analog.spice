@@ -15,10 +15,11 @@ Xbias iref stby_int bal0 bal1 bal2 bal3 bal4 det_en ib_cb ib_ce ib_buf iu_i iu_q
 Xchoke rfin vss coil l=650p
 Xbalun rfin bp bn ib_cb ib_ce stby_int vdd vss balun
 * outp and outn loads differ by a few pH to centre the imbalance over the corners
+* Load resistors are rsil so that the balun gains at the slow corner and hot, where the rest of the path loses.
 Xlbp vdd bp coil l=278p
-Xrbp vdd bp vss rppd w=2e-6 l=2.55e-6 m=1 b=0
+Xrbp vdd bp vss rsil w=1e-6 l=50e-6 m=1 b=0
 Xlbn vdd bn coil l=272p
-Xrbn vdd bn vss rppd w=2e-6 l=2.44e-6 m=1 b=0
+Xrbn vdd bn vss rsil w=1e-6 l=48e-6 m=1 b=0
 
 * WEIGHTING VGAS
 Xdaci iu_i ci0 ci1 ci2 ci3 idac_i vdd vss dac4

@@ -13,7 +13,8 @@ C {ipin.sym} -400 -500 0 0 {name=p6 lab=stby}
 C {iopin.sym} -400 -480 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -400 -460 0 0 {name=p8 lab=vss}
 T {COMMON BASE} 0 -250 0 0 0.4 0.4 {}
-T {Each output device is two Nx=2 instances with 80 mV on its own bypassed emitter resistor, which cuts the area mismatch to about 1.5 %.} 0 -200 0 0 0.2 0.2 {}
+T {Each output device is two Nx=2 instances with about 70 mV on its own bypassed emitter resistor, which cuts the area mismatch to about 1.5 %.
+The emitter resistors are rppd against the rsil references, so the current rises with temperature and at the slow corner and the gain holds.} 0 -200 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 300 0 0 {name=l1 lab=in}
 N 0 300 300 300 {}
 N 300 300 800 300 {}
@@ -26,8 +27,8 @@ T {0.3 mA, 0.15 mA a stripe} 350 40 0 0 0.2 0.2 {}
 N 320 -30 320 -80 {}
 N 320 30 320 80 {}
 N 320 80 320 120 {}
-C {sg13g2_pr/rsil.sym} 320 150 0 0 {name=R1a w=1e-6 l=36e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
-T {270 ohm, 80 mV} 350 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 320 150 0 0 {name=R1a w=4e-6 l=3.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {230 ohm rppd, 70 mV} 350 205 0 0 0.2 0.2 {}
 N 320 80 470 80 {}
 N 470 80 470 120 {}
 C {sg13g2_pr/cap_cmim.sym} 470 150 0 0 {name=C1a model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
@@ -42,7 +43,7 @@ T {second instance} 850 40 0 0 0.2 0.2 {}
 N 820 -30 820 -80 {}
 N 820 30 820 80 {}
 N 820 80 820 120 {}
-C {sg13g2_pr/rsil.sym} 820 150 0 0 {name=R1b w=1e-6 l=36e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 820 150 0 0 {name=R1b w=4e-6 l=3.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {same as R1a} 850 190 0 0 0.2 0.2 {}
 N 820 80 970 80 {}
 N 970 80 970 120 {}
@@ -63,7 +64,7 @@ C {lab_pin.sym} 1900 -30 0 0 {name=l10 lab=ib_cb}
 C {lab_pin.sym} 1900 30 0 0 {name=l11 lab=base_cb}
 T {1.7k, base feed} 1860 50 0 0 0.2 0.2 {}
 T {COMMON-BASE REFERENCE} 0 500 0 0 0.4 0.4 {}
-T {Two Nx=1 references share 25 uA. 145 mV on each emitter resistor covers the density step and the 80 mV of R1a and R1b.} 0 540 0 0 0.2 0.2 {}
+T {Two Nx=1 references share 25 uA. 145 mV on each emitter resistor covers the density step and the drop on R1a and R1b.} 0 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 100 700 0 0 {name=Q2a model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 120 670 0 0 {name=l12 lab=ib_cb}
 C {lab_pin.sym} 80 700 0 0 {name=l13 lab=ref_cb}
@@ -102,7 +103,7 @@ T {same as Q1a} 350 1360 0 0 0.2 0.2 {}
 N 320 1290 320 1240 {}
 N 320 1350 320 1400 {}
 N 320 1400 320 1440 {}
-C {sg13g2_pr/rsil.sym} 320 1470 0 0 {name=R5a w=1e-6 l=36e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 320 1470 0 0 {name=R5a w=4e-6 l=3.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {same as R1a} 350 1510 0 0 0.2 0.2 {}
 N 320 1400 470 1400 {}
 N 470 1400 470 1440 {}
@@ -117,7 +118,7 @@ T {second instance} 850 1360 0 0 0.2 0.2 {}
 N 820 1290 820 1240 {}
 N 820 1350 820 1400 {}
 N 820 1400 820 1440 {}
-C {sg13g2_pr/rsil.sym} 820 1470 0 0 {name=R5b w=1e-6 l=36e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 820 1470 0 0 {name=R5b w=4e-6 l=3.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {same as R1a} 850 1510 0 0 0.2 0.2 {}
 N 820 1400 970 1400 {}
 N 970 1400 970 1440 {}
