@@ -27,8 +27,8 @@ T {0.3 mA, 0.15 mA a stripe} 350 40 0 0 0.2 0.2 {}
 N 320 -30 320 -80 {}
 N 320 30 320 80 {}
 N 320 80 320 120 {}
-C {sg13g2_pr/rppd.sym} 320 150 0 0 {name=R1a w=4e-6 l=3.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {230 ohm rppd, 70 mV} 350 205 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 320 150 0 0 {name=R1a w=4e-6 l=3.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {270 ohm rppd, 70 mV} 350 205 0 0 0.2 0.2 {}
 N 320 80 470 80 {}
 N 470 80 470 120 {}
 C {sg13g2_pr/cap_cmim.sym} 470 150 0 0 {name=C1a model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
@@ -43,7 +43,7 @@ T {second instance} 850 40 0 0 0.2 0.2 {}
 N 820 -30 820 -80 {}
 N 820 30 820 80 {}
 N 820 80 820 120 {}
-C {sg13g2_pr/rppd.sym} 820 150 0 0 {name=R1b w=4e-6 l=3.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 820 150 0 0 {name=R1b w=4e-6 l=3.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {same as R1a} 850 190 0 0 0.2 0.2 {}
 N 820 80 970 80 {}
 N 970 80 970 120 {}
@@ -103,7 +103,7 @@ T {same as Q1a} 350 1360 0 0 0.2 0.2 {}
 N 320 1290 320 1240 {}
 N 320 1350 320 1400 {}
 N 320 1400 320 1440 {}
-C {sg13g2_pr/rppd.sym} 320 1470 0 0 {name=R5a w=4e-6 l=3.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 320 1470 0 0 {name=R5a w=4e-6 l=3.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {same as R1a} 350 1510 0 0 0.2 0.2 {}
 N 320 1400 470 1400 {}
 N 470 1400 470 1440 {}
@@ -118,7 +118,7 @@ T {second instance} 850 1360 0 0 0.2 0.2 {}
 N 820 1290 820 1240 {}
 N 820 1350 820 1400 {}
 N 820 1400 820 1440 {}
-C {sg13g2_pr/rppd.sym} 820 1470 0 0 {name=R5b w=4e-6 l=3.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 820 1470 0 0 {name=R5b w=4e-6 l=3.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {same as R1a} 850 1510 0 0 0.2 0.2 {}
 N 820 1400 970 1400 {}
 N 970 1400 970 1440 {}
