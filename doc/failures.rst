@@ -72,16 +72,18 @@ Balun
   rppd, the balun's gain to outp read 6.15 dB at typ_1p20V_27C, 5.87 dB at slow_1p08V_m40C, 4.24 dB
   at slow_1p08V_85C and 7.63 dB at fast_1p32V_m40C (``balun_ac``), while the rest of the path also
   loses at the slow corner, so the macro's untrimmed worst state spread over 13.4 dB. R1a, R1b, R5a
-  and R5b are now rppd (230 ohm) against the rsil references. The drop that sets the output current
-  is the reference drop less the density step, and it follows the rsil sheet and rises faster than
-  VT, so against the flat rppd the current rises with temperature and at the slow corner. The common-base
-  current reads 0.60 mA at typ_1p20V_27C, 0.57 mA at slow_1p08V_m40C, 0.67 mA at slow_1p08V_85C,
-  0.47 mA at fast_1p32V_m40C and 0.58 mA at ff, 1.32 V and 85 C (``balun_idle`` with the rsil loads).
-  The loads are rsil for the same reason. The gain reads 6.18, 5.03, 5.10 and 6.06 dB at the four
-  corners (``balun_loads``), with S11 of -19.2 dB or less active and -21.7 dB or less in standby.
-  Because 1/gm now follows VT, the input match improved at every corner (``match``, -24.9 and
-  -29.3 dB at typ_1p20V_27C). The cost is the common-base current in standby at 85 C, 0.93 mA for
-  the macro at typ_1p20V_27C (``standby``, 0.83 mA before).
+  and R5b are now rppd against the rsil references. The output current is set by the reference drop
+  less the density step, which follows the rsil sheet and rises faster than VT, so against the flat
+  rppd the current rises with temperature and at the slow corner. The loads are rsil for the same
+  reason. The common-base current reads 0.54 mA at typ_1p20V_27C, 0.51 mA at slow_1p08V_m40C, 0.61
+  mA at slow_1p08V_85C, 0.43 mA at fast_1p32V_m40C and 0.53 mA at ff, 1.32 V and 85 C
+  (``balun_idle``), and the gain 5.80, 4.67, 4.74 and 5.66 dB at the four corners (``balun_loads``).
+  Because 1/gm now follows VT, S11 is -18.1 dB or less active and -19.0 dB or less in standby at
+  these corners and at ff, 1.32 V and 85 C.
+- **Standby current over 1 mA.** With 230 ohm emitter resistors (0.60 mA at typ_1p20V_27C) the macro
+  drew 1.002 mA in standby at ff, 1.32 V and 85 C (``standby`` at fast_1p32V_m40C). At 270 ohm it
+  draws 0.941 mA there and 0.871 mA at typ_1p20V_27C and 85 C (0.83 mA before). More balun current
+  for compression therefore needs the common-base half to drop to its present current in standby.
 
 Output buffer
 -------------
@@ -107,8 +109,8 @@ Output buffer
 - **Current ratio low at slow_1p08V_m40C, open.** With the bias cell in place the collector
   current over the reference reads 46.3 at typ_1p20V_27C, 35.8 at slow_1p08V_m40C, 42.9 at
   slow_1p08V_85C and 43.1 at fast_1p32V_m40C against a nominal 45 (``buffer_ratio``). The stage
-  then runs at 2.29 mA at slow_1p08V_m40C instead of 4.55 mA at typical, which costs the macro
-  about 4 dB of buffer gm there. Two causes were found:
+  then runs at 2.29 mA at slow_1p08V_m40C against 4.55 mA at typical, which leaves its gm 3.8 dB
+  under typical there. Two causes were found:
 
   * The bias cell's buffer output keeps only 0.18 V at slow_1p08V_m40C, with the reference
     collector at 0.898 V, and gives 63.8 uA. With the bias cell on 1.32 V it gives 71.1 uA and the
@@ -118,14 +120,14 @@ Output buffer
     typ_1p20V_27C, 9 mV at slow_1p08V_m40C, 22 mV at slow_1p08V_85C and 6.5 mV at
     fast_1p32V_m40C, which follows the HBT corner and not a sheet.
 
-  Neither resistor material fits every corner. R4 in rppd gave 54.4, 50.6, 41.2 and 72.8 at the
-  four corners, and rsil with rppd in series 56.1, 46.8, 46.4 and 63.8 (``buffer_ratio``). A linear fit over
-  these runs predicts no better than 13 % at two corners for any mix. R6 raised to 20 kohm, so that the base
-  current of the output devices is cancelled rather than balanced, moved the ratio at
-  slow_1p08V_m40C only to 36.6, and a reference of Nx=2 lowered it at every corner. R4 stays at
-  800 ohm rsil. A mend needs more headroom for the bias cell's buffer output, or an output stage
-  with its emitter drop large against its own resistance, bypassed at 28 GHz, which has not been
-  checked for stability.
+  Neither resistor material fits every corner. R4 in rppd gave 54.4, 50.6, 41.2 and 72.8 at the four
+  corners, and rsil with rppd in series 56.1, 46.8, 46.4 and 63.8 (``buffer_ratio``). A linear fit
+  over these runs predicts no better than 13 % at two corners for any mix. R6 raised to 20 kohm, so
+  that the base current of the output devices is cancelled rather than balanced, moved the ratio at
+  slow_1p08V_m40C only to 36.6, and a reference of Nx=2 with R4 cut by a quarter halved it at every corner. R4 stays at 800
+  ohm rsil. A mend needs more headroom for the bias cell's buffer output, or an output stage with
+  its emitter drop large against its own resistance, bypassed at 28 GHz, which has not been checked
+  for stability.
 
 Weighting VGA and DAC
 ---------------------
