@@ -79,7 +79,10 @@ Balun
   mA at slow_1p08V_85C, 0.43 mA at fast_1p32V_m40C and 0.53 mA at ff, 1.32 V and 85 C
   (``balun_idle``), and the gain 5.80, 4.67, 4.74 and 5.66 dB at the four corners (``balun_loads``).
   Because 1/gm now follows VT, S11 is -18.1 dB or less active and -19.0 dB or less in standby at
-  these corners and at ff, 1.32 V and 85 C.
+  these corners and at ff, 1.32 V and 85 C. In the macro the untrimmed worst state reads 3.82 dB at
+  typ_1p20V_27C, -1.59 dB at slow_1p08V_m40C, -2.48 dB at slow_1p08V_85C and 9.17 dB at
+  fast_1p32V_m40C (``trim``), 11.6 dB of spread against 13.4 dB before. The rest comes mostly from
+  the VGAs and from the buffer's current at slow_1p08V_m40C (see Output buffer).
 - **Standby current over 1 mA.** With 230 ohm emitter resistors (0.60 mA at typ_1p20V_27C) the macro
   drew 1.002 mA in standby at ff, 1.32 V and 85 C (``standby`` at fast_1p32V_m40C). At 270 ohm it
   draws 0.941 mA there and 0.871 mA at typ_1p20V_27C and 85 C (0.83 mA before). More balun current
