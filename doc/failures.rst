@@ -78,8 +78,8 @@ Balun
   reason. The common-base current reads 0.54 mA at typ_1p20V_27C, 0.51 mA at slow_1p08V_m40C, 0.61
   mA at slow_1p08V_85C, 0.43 mA at fast_1p32V_m40C and 0.53 mA at ff, 1.32 V and 85 C
   (``balun_idle``), and the gain 5.80, 4.67, 4.74 and 5.66 dB at the four corners (``balun_loads``).
-  Because 1/gm now follows VT, S11 is -18.1 dB or less active and -19.0 dB or less in standby at
-  these corners and at ff, 1.32 V and 85 C. In the macro the untrimmed worst state reads 3.82 dB at
+  Because the current now rises with VT, 1/gm holds near 50 ohm, and S11 is -18.1 dB or less
+  active and -19.0 dB or less in standby at these corners and at ff, 1.32 V and 85 C. In the macro the untrimmed worst state reads 3.82 dB at
   typ_1p20V_27C, -1.59 dB at slow_1p08V_m40C, -2.48 dB at slow_1p08V_85C and 9.17 dB at
   fast_1p32V_m40C (``trim``), 11.6 dB of spread against 13.4 dB before. The rest comes mostly from
   the VGAs and from the buffer's current at slow_1p08V_m40C (see Output buffer).
