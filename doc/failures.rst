@@ -87,6 +87,8 @@ Balun
   drew 1.002 mA in standby at ff, 1.32 V and 85 C (``standby`` at fast_1p32V_m40C). At 270 ohm it
   draws 0.941 mA there and 0.871 mA at typ_1p20V_27C and 85 C (0.83 mA before). More balun current
   for compression therefore needs the common-base half to drop to its present current in standby.
+  With 0.54 mA the output 1 dB point at typ_1p20V_27C is -13.0 dBm (``compression``, -12.4 dBm
+  before).
 
 Output buffer
 -------------
