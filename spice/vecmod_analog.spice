@@ -15,10 +15,11 @@ Xbias iref stby_int bal0 bal1 bal2 bal3 bal4 det_en ib_cb ib_ce ib_buf iu_i iu_q
 Xchoke rfin vss coil l=650p
 Xbalun rfin bp bn ib_cb ib_ce stby_int vdd vss balun
 * outp and outn loads differ by a few pH to centre the imbalance over the corners
+* The coils resonate with the drawn VGAs' inputs, whose wiring adds about 30 fF a VGA to each output.
 * Load resistors are rsil so that the balun gains at the slow corner and hot, where the rest of the path loses.
-Xlbp vdd bp coil l=278p
+Xlbp vdd bp coil l=139p
 Xrbp vdd bp vss rsil w=1e-6 l=50e-6 m=1 b=0
-Xlbn vdd bn coil l=272p
+Xlbn vdd bn coil l=136p
 Xrbn vdd bn vss rsil w=1e-6 l=48e-6 m=1 b=0
 
 * WEIGHTING VGAS
