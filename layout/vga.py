@@ -98,8 +98,8 @@ PMOS = [
     ("MHS", 4.5, 1.0, 1, "hold", "ibf", "vdd"),
     ("MHE", 2.0, 0.13, 1, "idac", "end", "hold"),
     ("MHF", 2.0, 0.13, 1, "vss", "enf", "hold"),
-    ("MY", 1.0, 0.13, 1, "drive", "drive", "vdd"),
-    ("MYR", 1.0, 0.13, 1, "rep", "drive", "vdd"),
+    ("MY", 4.0, 0.13, 4, "drive", "drive", "vdd"),
+    ("MYR", 4.0, 0.13, 4, "rep", "drive", "vdd"),
     ("MP", 8.0, 0.13, 8, "line", "drive", "vdd"),
     ("MEP1", 1.0, 0.13, 1, "enb", "en", "vdd"),
     ("MEP2", 0.3, 1.0, 1, "end", "enb", "vdd"),
@@ -117,8 +117,8 @@ PMOS = [
 ]
 NMOS = [
     ("MSR", 80.0, 0.13, 8, "refs", "vdd", "vss"),
-    ("MN", 1.0, 1.0, 1, "drive", "idac", "vss"),
-    ("MRP", 1.0, 1.0, 1, "rep", "rep", "vss"),
+    ("MN", 4.0, 1.0, 4, "drive", "idac", "vss"),
+    ("MRP", 4.0, 1.0, 4, "rep", "rep", "vss"),
     ("MPX", 2.0, 0.13, 1, "lpx", "stbyb", "vss"),
     ("MCL", 0.15, 1.5, 1, "vdd", "drive", "idac"),
     ("MEN1", 0.5, 0.13, 1, "enb", "en", "vss"),

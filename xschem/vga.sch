@@ -441,22 +441,22 @@ C {sg13g2_pr/cap_cmim.sym} 820 2000 0 0 {name=CM model=cap_cmim w=10e-6 l=10e-6 
 C {lab_pin.sym} 820 1970 0 0 {name=l131 lab=line}
 C {lab_pin.sym} 820 2030 0 0 {name=l132 lab=refb}
 T {keeps refb on line at RF} 780 2060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 2000 0 0 {name=MN model=sg13_lv_nmos spiceprefix=X w=1e-6 l=1e-6 ng=1 m=1
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 2000 0 0 {name=MN model=sg13_lv_nmos spiceprefix=X w=4e-6 l=1e-6 ng=4 m=1
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36e-12 ad=1.36e-12 ps=1.072e-05 pd=1.072e-05}
 C {lab_pin.sym} 1260 1970 0 0 {name=l133 lab=drive}
 C {lab_pin.sym} 1220 2000 0 0 {name=l134 lab=idac}
 C {lab_pin.sym} 1260 2030 0 1 {name=l135 lab=vss}
 C {lab_pin.sym} 1260 2000 0 1 {name=l136 lab=vss}
-T {senses idac, 1/1 um puts idac near 0.5 V} 1200 2060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1660 2000 0 0 {name=MYR model=sg13_lv_pmos spiceprefix=X w=1e-6 l=0.13e-6 ng=1 m=1
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
+T {senses idac at 1 um length, four fingers for the drive pole} 1200 2060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1660 2000 0 0 {name=MYR model=sg13_lv_pmos spiceprefix=X w=4e-6 l=0.13e-6 ng=4 m=1
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36e-12 ad=1.36e-12 ps=1.072e-05 pd=1.072e-05}
 C {lab_pin.sym} 1680 2030 0 0 {name=l137 lab=rep}
 C {lab_pin.sym} 1640 2000 0 0 {name=l138 lab=drive}
 C {lab_pin.sym} 1680 1970 0 1 {name=l139 lab=vdd}
 C {lab_pin.sym} 1680 2000 0 1 {name=l140 lab=vdd}
 T {replica of MY} 1620 2060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 2000 0 0 {name=MRP model=sg13_lv_nmos spiceprefix=X w=1e-6 l=1e-6 ng=1 m=1
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 2000 0 0 {name=MRP model=sg13_lv_nmos spiceprefix=X w=4e-6 l=1e-6 ng=4 m=1
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36e-12 ad=1.36e-12 ps=1.072e-05 pd=1.072e-05}
 C {lab_pin.sym} 2100 1970 0 0 {name=l141 lab=rep}
 C {lab_pin.sym} 2060 2000 0 0 {name=l142 lab=rep}
 C {lab_pin.sym} 2100 2030 0 1 {name=l143 lab=vss}
@@ -466,13 +466,13 @@ C {sg13g2_pr/rppd.sym} 2500 2000 0 0 {name=RRP w=0.5e-6 l=15e-6 model=rppd body=
 C {lab_pin.sym} 2500 1970 0 0 {name=l145 lab=idac}
 C {lab_pin.sym} 2500 2030 0 0 {name=l146 lab=rep}
 T {7.8 kohm, keeps idac conductance positive} 2460 2060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2920 2000 0 0 {name=MY model=sg13_lv_pmos spiceprefix=X w=1e-6 l=0.13e-6 ng=1 m=1
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2920 2000 0 0 {name=MY model=sg13_lv_pmos spiceprefix=X w=4e-6 l=0.13e-6 ng=4 m=1
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36e-12 ad=1.36e-12 ps=1.072e-05 pd=1.072e-05}
 C {lab_pin.sym} 2940 2030 0 0 {name=l147 lab=drive}
 C {lab_pin.sym} 2900 2000 0 0 {name=l148 lab=drive}
 C {lab_pin.sym} 2940 1970 0 1 {name=l149 lab=vdd}
 C {lab_pin.sym} 2940 2000 0 1 {name=l150 lab=vdd}
-T {driver diode} 2880 2060 0 0 0.2 0.2 {}
+T {driver diode, four fingers hold the drive pole over the wiring} 2880 2060 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3340 2000 0 0 {name=MP model=sg13_lv_pmos spiceprefix=X w=8e-6 l=0.13e-6 ng=8 m=1
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72e-12 ad=2.72e-12 ps=2.144e-05 pd=2.144e-05}
 C {lab_pin.sym} 3360 2030 0 0 {name=l151 lab=line}
