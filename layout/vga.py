@@ -329,6 +329,11 @@ for name, origin, mirror, collector, source, gate in HALVES:
     line_x = local(origin, mirror, LINE_X)
     rect("Metal3", line_x - 0.3, HALF_TOP, line_x + 0.3, LINE_Y + 0.3)
 
+    # the first split device's emitter keeps the schematic's name for the operating-point probes
+    emitter_x = local(origin, mirror, EMITTER_R[0] / 2)
+    top.shapes(layout.layer(LAYERS["Metal3"][0], 25)).insert(
+        pya.DText("e" + name.lower(), emitter_x, (NPN_Y[0] + RESISTOR_TOP_Y) / 2))
+
     # input straps from the capacitor top plates
     strap_x = local(origin, mirror, COUPLING_X + COUPLING / 2)
     if source == "inp":

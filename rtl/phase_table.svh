@@ -2,34 +2,34 @@
 unique case (phase)
   5'd0: begin sign_i = 1'b0; en_i = 1'b1; code_i = 4'd15; sign_q = 1'b0; en_q = 1'b0; code_q = 4'd0; end
   5'd1: begin sign_i = 1'b0; en_i = 1'b1; code_i = 4'd14; sign_q = 1'b0; en_q = 1'b1; code_q = 4'd2; end
-  5'd2: begin sign_i = 1'b0; en_i = 1'b1; code_i = 4'd12; sign_q = 1'b0; en_q = 1'b1; code_q = 4'd4; end
-  5'd3: begin sign_i = 1'b0; en_i = 1'b1; code_i = 4'd10; sign_q = 1'b0; en_q = 1'b1; code_q = 4'd7; end
-  5'd4: begin sign_i = 1'b0; en_i = 1'b1; code_i = 4'd8; sign_q = 1'b0; en_q = 1'b1; code_q = 4'd9; end
-  5'd5: begin sign_i = 1'b0; en_i = 1'b1; code_i = 4'd6; sign_q = 1'b0; en_q = 1'b1; code_q = 4'd12; end
-  5'd6: begin sign_i = 1'b0; en_i = 1'b1; code_i = 4'd4; sign_q = 1'b0; en_q = 1'b1; code_q = 4'd14; end
+  5'd2: begin sign_i = 1'b0; en_i = 1'b1; code_i = 4'd13; sign_q = 1'b0; en_q = 1'b1; code_q = 4'd4; end
+  5'd3: begin sign_i = 1'b0; en_i = 1'b1; code_i = 4'd11; sign_q = 1'b0; en_q = 1'b1; code_q = 4'd7; end
+  5'd4: begin sign_i = 1'b0; en_i = 1'b1; code_i = 4'd9; sign_q = 1'b0; en_q = 1'b1; code_q = 4'd10; end
+  5'd5: begin sign_i = 1'b0; en_i = 1'b1; code_i = 4'd7; sign_q = 1'b0; en_q = 1'b1; code_q = 4'd12; end
+  5'd6: begin sign_i = 1'b0; en_i = 1'b1; code_i = 4'd5; sign_q = 1'b0; en_q = 1'b1; code_q = 4'd14; end
   5'd7: begin sign_i = 1'b0; en_i = 1'b1; code_i = 4'd2; sign_q = 1'b0; en_q = 1'b1; code_q = 4'd15; end
   5'd8: begin sign_i = 1'b0; en_i = 1'b0; code_i = 4'd0; sign_q = 1'b0; en_q = 1'b1; code_q = 4'd15; end
   5'd9: begin sign_i = 1'b1; en_i = 1'b1; code_i = 4'd2; sign_q = 1'b0; en_q = 1'b1; code_q = 4'd14; end
-  5'd10: begin sign_i = 1'b1; en_i = 1'b1; code_i = 4'd4; sign_q = 1'b0; en_q = 1'b1; code_q = 4'd13; end
-  5'd11: begin sign_i = 1'b1; en_i = 1'b1; code_i = 4'd6; sign_q = 1'b0; en_q = 1'b1; code_q = 4'd11; end
-  5'd12: begin sign_i = 1'b1; en_i = 1'b1; code_i = 4'd9; sign_q = 1'b0; en_q = 1'b1; code_q = 4'd9; end
-  5'd13: begin sign_i = 1'b1; en_i = 1'b1; code_i = 4'd11; sign_q = 1'b0; en_q = 1'b1; code_q = 4'd6; end
-  5'd14: begin sign_i = 1'b1; en_i = 1'b1; code_i = 4'd13; sign_q = 1'b0; en_q = 1'b1; code_q = 4'd4; end
-  5'd15: begin sign_i = 1'b1; en_i = 1'b1; code_i = 4'd15; sign_q = 1'b0; en_q = 1'b1; code_q = 4'd2; end
-  5'd16: begin sign_i = 1'b1; en_i = 1'b1; code_i = 4'd14; sign_q = 1'b0; en_q = 1'b0; code_q = 4'd0; end
-  5'd17: begin sign_i = 1'b1; en_i = 1'b1; code_i = 4'd13; sign_q = 1'b1; en_q = 1'b1; code_q = 4'd2; end
-  5'd18: begin sign_i = 1'b1; en_i = 1'b1; code_i = 4'd12; sign_q = 1'b1; en_q = 1'b1; code_q = 4'd4; end
-  5'd19: begin sign_i = 1'b1; en_i = 1'b1; code_i = 4'd10; sign_q = 1'b1; en_q = 1'b1; code_q = 4'd6; end
-  5'd20: begin sign_i = 1'b1; en_i = 1'b1; code_i = 4'd8; sign_q = 1'b1; en_q = 1'b1; code_q = 4'd9; end
-  5'd21: begin sign_i = 1'b1; en_i = 1'b1; code_i = 4'd6; sign_q = 1'b1; en_q = 1'b1; code_q = 4'd11; end
-  5'd22: begin sign_i = 1'b1; en_i = 1'b1; code_i = 4'd4; sign_q = 1'b1; en_q = 1'b1; code_q = 4'd13; end
-  5'd23: begin sign_i = 1'b1; en_i = 1'b1; code_i = 4'd2; sign_q = 1'b1; en_q = 1'b1; code_q = 4'd15; end
-  5'd24: begin sign_i = 1'b0; en_i = 1'b0; code_i = 4'd0; sign_q = 1'b1; en_q = 1'b1; code_q = 4'd15; end
-  5'd25: begin sign_i = 1'b0; en_i = 1'b1; code_i = 4'd2; sign_q = 1'b1; en_q = 1'b1; code_q = 4'd13; end
-  5'd26: begin sign_i = 1'b0; en_i = 1'b1; code_i = 4'd4; sign_q = 1'b1; en_q = 1'b1; code_q = 4'd12; end
-  5'd27: begin sign_i = 1'b0; en_i = 1'b1; code_i = 4'd6; sign_q = 1'b1; en_q = 1'b1; code_q = 4'd10; end
-  5'd28: begin sign_i = 1'b0; en_i = 1'b1; code_i = 4'd9; sign_q = 1'b1; en_q = 1'b1; code_q = 4'd8; end
-  5'd29: begin sign_i = 1'b0; en_i = 1'b1; code_i = 4'd11; sign_q = 1'b1; en_q = 1'b1; code_q = 4'd6; end
+  5'd10: begin sign_i = 1'b1; en_i = 1'b1; code_i = 4'd4; sign_q = 1'b0; en_q = 1'b1; code_q = 4'd12; end
+  5'd11: begin sign_i = 1'b1; en_i = 1'b1; code_i = 4'd7; sign_q = 1'b0; en_q = 1'b1; code_q = 4'd10; end
+  5'd12: begin sign_i = 1'b1; en_i = 1'b1; code_i = 4'd9; sign_q = 1'b0; en_q = 1'b1; code_q = 4'd8; end
+  5'd13: begin sign_i = 1'b1; en_i = 1'b1; code_i = 4'd12; sign_q = 1'b0; en_q = 1'b1; code_q = 4'd6; end
+  5'd14: begin sign_i = 1'b1; en_i = 1'b1; code_i = 4'd14; sign_q = 1'b0; en_q = 1'b1; code_q = 4'd3; end
+  5'd15: begin sign_i = 1'b1; en_i = 1'b1; code_i = 4'd15; sign_q = 1'b0; en_q = 1'b1; code_q = 4'd1; end
+  5'd16: begin sign_i = 1'b1; en_i = 1'b1; code_i = 4'd14; sign_q = 1'b1; en_q = 1'b1; code_q = 4'd1; end
+  5'd17: begin sign_i = 1'b1; en_i = 1'b1; code_i = 4'd14; sign_q = 1'b1; en_q = 1'b1; code_q = 4'd3; end
+  5'd18: begin sign_i = 1'b1; en_i = 1'b1; code_i = 4'd12; sign_q = 1'b1; en_q = 1'b1; code_q = 4'd5; end
+  5'd19: begin sign_i = 1'b1; en_i = 1'b1; code_i = 4'd10; sign_q = 1'b1; en_q = 1'b1; code_q = 4'd8; end
+  5'd20: begin sign_i = 1'b1; en_i = 1'b1; code_i = 4'd8; sign_q = 1'b1; en_q = 1'b1; code_q = 4'd10; end
+  5'd21: begin sign_i = 1'b1; en_i = 1'b1; code_i = 4'd6; sign_q = 1'b1; en_q = 1'b1; code_q = 4'd13; end
+  5'd22: begin sign_i = 1'b1; en_i = 1'b1; code_i = 4'd4; sign_q = 1'b1; en_q = 1'b1; code_q = 4'd15; end
+  5'd23: begin sign_i = 1'b1; en_i = 1'b1; code_i = 4'd1; sign_q = 1'b1; en_q = 1'b1; code_q = 4'd15; end
+  5'd24: begin sign_i = 1'b0; en_i = 1'b1; code_i = 4'd1; sign_q = 1'b1; en_q = 1'b1; code_q = 4'd15; end
+  5'd25: begin sign_i = 1'b0; en_i = 1'b1; code_i = 4'd3; sign_q = 1'b1; en_q = 1'b1; code_q = 4'd14; end
+  5'd26: begin sign_i = 1'b0; en_i = 1'b1; code_i = 4'd5; sign_q = 1'b1; en_q = 1'b1; code_q = 4'd13; end
+  5'd27: begin sign_i = 1'b0; en_i = 1'b1; code_i = 4'd8; sign_q = 1'b1; en_q = 1'b1; code_q = 4'd11; end
+  5'd28: begin sign_i = 1'b0; en_i = 1'b1; code_i = 4'd10; sign_q = 1'b1; en_q = 1'b1; code_q = 4'd9; end
+  5'd29: begin sign_i = 1'b0; en_i = 1'b1; code_i = 4'd13; sign_q = 1'b1; en_q = 1'b1; code_q = 4'd7; end
   5'd30: begin sign_i = 1'b0; en_i = 1'b1; code_i = 4'd14; sign_q = 1'b1; en_q = 1'b1; code_q = 4'd4; end
   5'd31: begin sign_i = 1'b0; en_i = 1'b1; code_i = 4'd15; sign_q = 1'b1; en_q = 1'b1; code_q = 4'd2; end
   default: begin sign_i = 1'b0; en_i = 1'b0; code_i = 4'd0; sign_q = 1'b0; en_q = 1'b0; code_q = 4'd0; end

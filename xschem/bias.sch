@@ -341,21 +341,7 @@ C {lab_pin.sym} 1300 2130 0 0 {name=l175 lab=iu_i}
 C {lab_pin.sym} 1260 2160 0 0 {name=l176 lab=stby_n}
 C {lab_pin.sym} 1300 2190 0 0 {name=l177 lab=ui_m}
 C {lab_pin.sym} 1300 2160 0 0 {name=l178 lab=vss}
-T {steers iu_i out} 1220 2210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2160 0 0 {name=MD_ui l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=18.72u pd=18.72u}
-C {lab_pin.sym} 1620 2130 0 0 {name=l179 lab=dump_i}
-C {lab_pin.sym} 1580 2160 0 0 {name=l180 lab=stby}
-C {lab_pin.sym} 1620 2190 0 0 {name=l181 lab=ui_m}
-C {lab_pin.sym} 1620 2160 0 0 {name=l182 lab=vss}
-T {steers iu_i to its dump in standby} 1540 2210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 2160 0 0 {name=MP_dmi l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=10.88p ad=10.88p ps=69.44u pd=69.44u}
-C {lab_pin.sym} 1940 2190 0 0 {name=l183 lab=dump_i}
-C {lab_pin.sym} 1900 2160 0 0 {name=l184 lab=dump_i}
-C {lab_pin.sym} 1940 2130 0 0 {name=l185 lab=vdd}
-C {lab_pin.sym} 1940 2160 0 0 {name=l186 lab=vdd}
-T {dump, four DAC units, at the DAC diode voltage} 1860 2210 0 0 0.2 0.2 {}
+T {steers iu_i out, open in standby while the trickle holds the DAC} 1220 2210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2240 2160 0 0 {name=MN_tii l=40u w=12.8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=4.352p ad=4.352p ps=31.04u pd=31.04u}
 C {lab_pin.sym} 2260 2130 0 0 {name=l187 lab=iu_i}
@@ -404,14 +390,7 @@ C {lab_pin.sym} 1620 2390 0 0 {name=l211 lab=iu_q}
 C {lab_pin.sym} 1580 2420 0 0 {name=l212 lab=stby_n}
 C {lab_pin.sym} 1620 2450 0 0 {name=l213 lab=q_dac}
 C {lab_pin.sym} 1620 2420 0 0 {name=l214 lab=vss}
-T {steers iu_q out} 1540 2470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 2420 0 0 {name=MD_qd l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=18.72u pd=18.72u}
-C {lab_pin.sym} 1940 2390 0 0 {name=l215 lab=dump_q}
-C {lab_pin.sym} 1900 2420 0 0 {name=l216 lab=stby}
-C {lab_pin.sym} 1940 2450 0 0 {name=l217 lab=q_dac}
-C {lab_pin.sym} 1940 2420 0 0 {name=l218 lab=vss}
-T {steers iu_q to its dump in standby} 1860 2470 0 0 0.2 0.2 {}
+T {steers iu_q out, open in standby while the trickle holds the DAC} 1540 2470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2240 2420 0 0 {name=MP_dmq l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=10.88p ad=10.88p ps=69.44u pd=69.44u}
 C {lab_pin.sym} 2260 2450 0 0 {name=l219 lab=dump_q}
