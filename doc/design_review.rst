@@ -225,9 +225,11 @@ last column are those of ``signoff/vecmod.toml`` unless a make target is named.
        is mostly the HBT's own emitter resistance and the switch, which follow process.
      - serious
      - The DAC unit currents, the VGA hold currents and the buffer reference now follow absolute
-       temperature over an rppd resistance (two delta-VBE stages fed from IREF). A VGA with real
-       rsil emitter resistors was built but not taken into the macro (``doc/failures.rst``). Open:
-       the worst state is still under 0 dB at slow_1p08V_85C and the spread is over 6 dB.
+       temperature over an rppd resistance (two delta-VBE stages fed from IREF). The VGA's split
+       output devices have rsil emitter resistors, RF-bypassed to VSS, and the balun's emitter
+       resistors are rppd with rsil loads, so its gain rises at the slow corner and hot. Open: the
+       worst state is still under 0 dB at the slow corners and the spread is over 6 dB
+       (``gain_spread`` in ``signoff/pending``).
      - ``trim`` prints ``gain_worst_untrimmed_db`` at every corner (stretch row
        ``gain_worst_untrimmed``), and ``make crossed`` at the crossed corners.
    * - C2
@@ -243,8 +245,10 @@ last column are those of ``signoff/vecmod.toml`` unless a make target is named.
        DAC units are 0.18 um2.
      - serious
      - The balun's devices are split into two degenerated Nx=2 instances each (0.16 dB and 1.1 deg
-       sigma of imbalance over eight samples, was 1.26 dB). The VGA and DAC redesign that took the
-       sign-pair ratio to 0.26 dB RMS is not yet in the macro (``doc/failures.rst``).
+       sigma of imbalance over eight samples, was 1.26 dB). Each VGA output transistor is six Nx=1
+       devices on their own 77 ohm rsil, with a reference of the same unit device, which gives
+       0.26 dB RMS between the signs at code 15 and 0.37 dB at code 2 (``vga_match``, eight
+       samples). The DAC has fifteen 8/1 um units, one a LSB, and a reference of four units.
      - ``trim`` prints the bisected figures on every sample (stretch rows ``*_bisect_mismatch``).
    * - C4
      - Wake of 21.3 ns at typical: the buffer's base network, with 3.6 pF on it, sits at VSS in
@@ -266,10 +270,11 @@ last column are those of ``signoff/vecmod.toml`` unless a make target is named.
    * - C6
      - A 1 Tohm shunt on every node stands in for keep-alives on the switched emitters.
      - moderate
-     - The buffer and the balun's switched emitters have keep-alives. The VGA's are in the redesign
-       that is not yet in the macro, and the macro's operating point still needs the shunt at
-       slow_1p08V_m40C (``doc/failures.rst``).
-     - ``op`` at slow_1p08V_m40C without the shunt, still to pass.
+     - Every switched emitter (buffer, balun, VGA) has a keep-alive. Without the shunt the states
+       and stability testbenches converge at slow_1p08V_m40C on the drawn cells. The other
+       testbenches have not run without it, so it stays (``shunt_removal`` in
+       ``signoff/pending``).
+     - ``states`` and ``stability`` at slow_1p08V_m40C without the shunt, run once outside CI.
    * - C7
      - The compression testbench ramps the input at 3.2 dB/ns, faster than bias and self-heating
        follow.

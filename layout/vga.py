@@ -87,8 +87,8 @@ COUPLING = 20.0                     # cmim side
 REFERENCE_SPLIT = 1
 REFERENCE_R = (2.0, 22.0)
 LOOP_RESISTORS = [
-    (0.6, 4.5, "line", "refb"), (1.0, 12.0, "idac", "mil"), (1.0, 60.0, "line", "vss"),
-    (1.0, 59.0, "line", "lpx"), (0.5, 15.0, "idac", "rep"),
+    (0.6, 4.5, "line", "refb"), (1.0, 12.0, "idac", "mil"), (1.0, 120.0, "line", "vss"),
+    (1.0, 28.0, "line", "lpx"), (0.5, 15.0, "idac", "rep"),
 ]
 LOOP_CAPACITORS = [(10.0, "line", "refb"), (30.0, "line", "mil"), (10.0, "line", "vss"), (3.0, "end", "vss"), (3.0, "enf", "vss")]
 
@@ -119,7 +119,7 @@ NMOS = [
     ("MSR", 80.0, 0.13, 8, "refs", "vdd", "vss"),
     ("MN", 4.0, 1.0, 4, "drive", "idac", "vss"),
     ("MRP", 4.0, 1.0, 4, "rep", "rep", "vss"),
-    ("MPX", 2.0, 0.13, 1, "lpx", "stbyb", "vss"),
+    ("MPX", 4.0, 0.13, 2, "lpx", "stbyb", "vss"),
     ("MCL", 0.15, 1.5, 1, "vdd", "drive", "idac"),
     ("MEN1", 0.5, 0.13, 1, "enb", "en", "vss"),
     ("MEN2", 1.0, 0.13, 1, "end", "enb", "vss"),

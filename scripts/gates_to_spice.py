@@ -24,6 +24,8 @@ def bit_names(module):
     for name, port in module["ports"].items():
         bits = port["bits"]
         for index, bit in enumerate(bits):
+            if bit in names:
+                raise ValueError(f"ports {names[bit]} and {name} share one net; buffer the output in synthesis")
             names[bit] = name if len(bits) == 1 else f"{name}{index}"
     for name, net in sorted(module["netnames"].items(), key=lambda item: item[1].get("hide_name", 0)):
         for index, bit in enumerate(net["bits"]):

@@ -42,3 +42,10 @@ def test_constant_pin_fails():
     cells = {"u1": {"type": "sg13g2_nand2_1", "connections": {"A": [2], "B": ["1"], "Y": [4]}}}
     with pytest.raises(ValueError):
         convert(netlist(cells), "top", kit_pin_orders(KIT))
+
+
+def test_output_sharing_an_input_net_fails():
+    shared = netlist({"u1": {"type": "sg13g2_inv_1", "connections": {"A": [2], "Y": [3]}}})
+    shared["modules"]["top"]["ports"]["y"]["bits"] = [3]
+    with pytest.raises(ValueError):
+        convert(shared, "top", kit_pin_orders(KIT))

@@ -395,9 +395,23 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 2240 2420 0 0 {name=MP_dmq l=1u w=32u ng=8 m=1 mo
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=10.88p ad=10.88p ps=69.44u pd=69.44u}
 C {lab_pin.sym} 2260 2450 0 0 {name=l219 lab=dump_q}
 C {lab_pin.sym} 2220 2420 0 0 {name=l220 lab=dump_q}
-C {lab_pin.sym} 2260 2390 0 0 {name=l221 lab=vdd}
+C {lab_pin.sym} 2260 2390 0 0 {name=l221 lab=dmq_s}
 C {lab_pin.sym} 2260 2420 0 0 {name=l222 lab=vdd}
 T {dump, four DAC units, at the DAC diode voltage} 2180 2470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2560 2420 0 0 {name=MS_dmq l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=18.72u pd=18.72u}
+C {lab_pin.sym} 2580 2450 0 0 {name=l900 lab=dmq_s}
+C {lab_pin.sym} 2540 2420 0 0 {name=l901 lab=stby}
+C {lab_pin.sym} 2580 2390 0 0 {name=l902 lab=vdd}
+C {lab_pin.sym} 2580 2420 0 0 {name=l903 lab=vdd}
+T {opens the dump, and the unused balance slices with it, in standby} 2500 2470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2880 2420 0 0 {name=MK_dmq l=8u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 2900 2450 0 0 {name=l904 lab=dmq_s}
+C {lab_pin.sym} 2860 2420 0 0 {name=l905 lab=vss}
+C {lab_pin.sym} 2900 2390 0 0 {name=l906 lab=vdd}
+C {lab_pin.sym} 2900 2420 0 0 {name=l907 lab=vdd}
+T {keep-alive, holds the dump nodes in standby} 2820 2470 0 0 0.2 0.2 {}
 T {BALANCE FINE STEPS} -100 2770 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2880 0 0 {name=MP_fn0 l=4u w=9u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.314p ad=1.314p ps=12.54u pd=12.54u}

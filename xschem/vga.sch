@@ -499,16 +499,16 @@ C {sg13g2_pr/cap_cmim.sym} 1240 2400 0 0 {name=CL model=cap_cmim w=10e-6 l=10e-6
 C {lab_pin.sym} 1240 2370 0 0 {name=l163 lab=line}
 C {lab_pin.sym} 1240 2430 0 0 {name=l164 lab=vss}
 T {line decoupling} 1200 2460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1660 2400 0 0 {name=RPD w=1e-6 l=60e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1660 2400 0 0 {name=RPD w=1e-6 l=120e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1660 2370 0 0 {name=l165 lab=line}
 C {lab_pin.sym} 1660 2430 0 0 {name=l166 lab=vss}
-T {line load, 55 uA} 1620 2460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2080 2400 0 0 {name=RPX w=1e-6 l=59e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {line load, 22 uA left on in standby} 1620 2460 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2080 2400 0 0 {name=RPX w=1e-6 l=28e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2080 2370 0 0 {name=l167 lab=line}
 C {lab_pin.sym} 2080 2430 0 0 {name=l168 lab=lpx}
-T {another 55 uA when active, keeps the loop upright} 2040 2460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 2400 0 0 {name=MPX model=sg13_lv_nmos spiceprefix=X w=2e-6 l=0.13e-6 ng=1 m=1
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06}
+T {another 88 uA when active, keeps the loop upright} 2040 2460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 2400 0 0 {name=MPX model=sg13_lv_nmos spiceprefix=X w=4e-6 l=0.13e-6 ng=2 m=1
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36e-12 ad=1.36e-12 ps=9.36e-06 pd=9.36e-06}
 C {lab_pin.sym} 2520 2370 0 0 {name=l169 lab=lpx}
 C {lab_pin.sym} 2480 2400 0 0 {name=l170 lab=stbyb}
 C {lab_pin.sym} 2520 2430 0 1 {name=l171 lab=vss}
