@@ -71,9 +71,9 @@ clean:
 
 # the README's test command
 check: test layout
-	signoff run $(CONFIG)
 	signoff run signoff/dac4.toml
 	signoff run signoff/vga.toml
+	signoff run $(CONFIG)
 
 # crossed corners, outside CI; the table goes to build/crossed/table.txt
 # CROSSED_BENCHES picks some of the testbenches, all by default

@@ -14,9 +14,23 @@ their base networks stay biased, so the macro wakes well inside its 20 ns (see t
 
 The DAC unit currents, the VGA hold currents and the buffer's reference follow absolute temperature
 over an rppd resistance, from two delta-VBE stages fed by IREF, so the gm-limited stages keep their
-gain over temperature. The balun's currents stay flat, because its common-base current sets the
-input match and the standby current. The balance word scales the Q unit current from about -4 dB to
-+3.7 dB.
+gain over temperature. The balun's reference currents stay flat, because its common-base current
+sets the input match and the standby current, and its rppd emitter resistors against rsil loads let
+its gain rise at the slow corner and hot. The balance word scales the Q unit current from about
+-4 dB to +3.7 dB.
+
+Each VGA output transistor is six Nx=1 devices, each on its own rsil emitter resistor bypassed to
+VSS, and each DAC has fifteen 8/1 um units (one a LSB) mirrored from a four-unit reference. These
+two cells are drawn by short KLayout scripts (`layout/vga.py`, `layout/dac4.py`): the DAC's units
+common-centroid with dummies, the VGA's sign pairs as images about the output axis. Every macro
+testbench simulates their extracted netlists.
+
+| Drawn cell | Area | Own row (configuration) |
+|---|---|---|
+| `dac4` | 2331 um2 | worst step error over the 16 codes, 30 samples (`signoff/dac4.toml`) |
+| `vga` | 116720 um2 | gain at code 15 at 28 GHz between its neighbours (`signoff/vga.toml`) |
+
+![dac4 layout](doc/dac4_layout.png) ![vga layout](doc/vga_layout.png)
 
 ```
             choke                   +--------+ load  +---------+      +--------+
@@ -111,13 +125,15 @@ The project needs these on the PATH, with the IHP SG13G2 kit under `$PDK_ROOT`:
 - `signoff`, the sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. A
   last line of `SIGNOFF OPEN` means that every failing item is on the list in `signoff/pending`.
 - ngspice 45 with the kit's OSDI models, xschem, Yosys with read_slang, Icarus Verilog, GNU make.
+- KLayout with the kit's technology (the drawn cells), Magic and Netgen (signoff's extraction and LVS).
 - Python 3 with NumPy and pytest.
 
 ## Use
 
 ```
 make typ      # netlists, decoder gates, then the states testbench at typ_1p20V_27C
-make check    # the scripts' tests, then signoff run on signoff/vecmod.toml (what CI runs)
+make layout   # the drawn cells' GDS in build/gds
+make check    # the scripts' tests, the drawn cells' own configurations, then signoff/vecmod.toml (what CI runs)
 make crossed  # block and macro testbenches at the crossed corners, outside CI
 ```
 
@@ -134,10 +150,11 @@ testbenches there, and prints a table. Its results are in `doc/crossed_corners.r
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells: balun, vga, dac4, hybrid, buffer, bias, detector, comparator, and the coil symbol |
+| `layout/` | KLayout scripts of the drawn cells, and the snapshot writer |
 | `spice/` | the `coil` subcircuit and the two SPICE levels above the leaf cells |
 | `rtl/`, `syn/` | phase decoder, its generated table and gain law, and its Yosys script |
 | `benches/` | testbenches of the specification's figures, their shared fixtures, and block testbenches |
 | `scripts/` | measurement code that the testbenches call, the table generator and the gate-netlist writer |
-| `tests/` | tests of the scripts and of the decoder, test cases and the planted fault |
+| `tests/` | tests of the scripts and of the decoder, test cases and the planted faults |
 | `signoff/` | configuration, the locked limits and the list of open items |
 | `doc/` | design reviews, design failures and the crossed-corner runs |
