@@ -297,6 +297,20 @@ Drawn core
   the VGA's input impedance from about 72 to about 45 ohm at 28 GHz. With its wiring capacitance
   taken out, the extracted VGA gives the schematic's figures again. The balun's output loads must
   be sized with the drawn input, or the input buses and base wiring made smaller.
+- **Balun outputs retuned for the drawn input.** The balun's load coils were halved (139 and
+  136 pH), so they resonate with the drawn VGAs' input wiring at 28 GHz again. A sweep of the coil
+  on the extracted macro (state 0 to 24, typ_1p20V_27C) gave the flattest band at half the former
+  value, and the states testbench's worst state rose from 0.90 to 5.93 dB there.
+- **Loop margin lost to the drawn drive node.** The extracted VGA put about 85 fF of wiring on the
+  node between the sense NMOS and the driver's diode, 17 times the schematic's estimate, and the
+  loop testbench fell from 62.7 to 33.7 deg at fast_1p32V_m40C (balance word 31, code 15). With that
+  wiring taken out of the extracted netlist the margin came back to 61 deg, and a Miller capacitor
+  twice as large gave only 34.8 deg. The sense NMOS, the driver diode and their replicas now have
+  four fingers each, so the diode's conductance and the drive pole are four times higher at the
+  same voltages. The loop testbench gives 49.8 deg there and 63.0 deg at typ_1p20V_27C.
+- **Emitter probes lost in extraction.** The operating-point testbench reads the VGA's emitter
+  nodes by their schematic names, which the extracted netlist did not keep. The script labels the
+  first split device's emitter of each half with that name on Metal3.
 
 Bias cell
 ---------
@@ -344,6 +358,13 @@ Bias cell
   slices split 12 to 8 fingers.
 - **iu_i 7 % high after a bal4 change** (``bias_balance``). Switching the bal4 slice at its drain
   kicked the unit line, which recovers in tens of ns. The slice is steered to the dump instead.
+- **Standby current over 1 mA after the eight-times unit outputs.** The ``standby`` testbench read
+  1.284 mA at fast_1p32V_m40C and 85 C. The unit outputs were steered to dump diodes in standby,
+  and the unused balance slices dumped through another, about 330 uA together there. The unit
+  outputs now simply open in standby (the 5 % trickle still holds the DAC's gate line), a switch
+  opens the balance dump with a keep-alive on its nodes, and the VGA leaves only 22 uA of its line
+  load on in standby. The testbench gives 0.937 mA there and 0.795 mA at slow_1p08V_m40C and 85 C.
+  A first try without the keep-alive lost the standby operating point.
 
 Detector and comparator
 -----------------------
@@ -423,3 +444,8 @@ Macro and testbenches
   bench reads a loop gain of about -7400 at 1 Hz at typ_1p20V_27C (``loop``, clean CI run of commit
   ad6b8e1), so no margin can be read there or at the two slow corners. The first circuit's VGA and
   DAC were not sized for that current.
+- **Decoder output left unconnected.** The table made from the drawn VGA's gain law gave Yosys a
+  decoder whose sign_q equals phase4, so both ports were one net in its JSON, and the gate-netlist
+  writer named that net sign_q and left phase4 open. sign_q floated near 0.58 V and the states
+  testbench counted 6 steps in order. Synthesis now buffers such outputs, and the writer refuses two
+  ports on one net.
