@@ -58,9 +58,24 @@ fast_1p32V_85C, because the run was stopped to leave the machine to a whole CI r
 
 What failed:
 
-- **The comparator decides wrongly with ss MOS and bcs passives.** ``comparator_decide`` counts 3
+- **The comparator decided wrongly with ss MOS and bcs passives.** ``comparator_decide`` counted 3
   decision errors at ssbcs_1p08V_85C and at ssbcs_1p08V_m40C, and none at the other crossings or the
-  locked corners. It is not mended yet and stands in ``signoff/pending``.
+  locked corners. Its latch loaded the decision nodes by an amount that depended on the decision it
+  held. After the mend (``doc/failures.rst``) the same testbench counts no error at the four locked
+  corners and at all seven crossings, with the input common mode up to 0.6 V. At 0.7 V (ssbcs_1p08V_m40C)
+  and 0.8 V (ssbcs_1p08V_85C) it still decides wrongly at 1 mV, which the testbench does not cover.
+
+Runs after that session:
+
+- The macro's ``standby`` testbench at ffwcs_1p32V_85C and fast_1p32V_85C read 0.921 and 0.918 mA
+  on the schematic before the VGA and DAC redesign. The redesign's standby current was then mended
+  at the locked corners (0.937 mA at fast_1p32V_m40C and 85 C), and the crossings were not rerun.
+- The balun's standby hold step (``balun_hold``) spans -28.4 to +17.2 mV over the seven crossings
+  after its hold resistor moved to rsil (-56 to +43 mV before), from operating-point decks outside
+  ``make crossed``.
+- The block figures below were taken on the first circuit's VGA and DAC. The redrawn VGA and DAC,
+  the balun's new resistors and the macro testbenches have not run at the crossings, which stays in
+  ``signoff/pending`` (``crossed_corners``).
 
 What held at every crossing that ran:
 
