@@ -263,9 +263,11 @@ last column are those of ``signoff/vecmod.toml`` unless a make target is named.
      - The least mu lies at 0.1 GHz, only two sweep points fall in band, and the VGA base-line loop
        was shown at two corners.
      - serious
-     - 250 points a decade (0.46 GHz or finer up to 50 GHz), with the in-band least mu printed. The
-       loop of each VGA is broken at its driver's drain by a two-injection probe at every code the
-       decoder uses and at balance words 0 and 31.
+     - ngspice's S-parameter analysis on 250 points a decade (0.46 GHz or finer up to 50 GHz),
+       with the in-band least mu printed. The loop of each VGA is broken at its driver's drain by a
+       two-injection probe at every code the decoder uses and at balance words 0 and 31. On the drawn
+       VGA the driver's diode and sense NMOS have four fingers each, because the drawn drive node
+       took the margin under 45 deg at fast_1p32V_m40C.
      - ``stability`` and ``loop`` (row ``loop_stability``) at every corner.
    * - C6
      - A 1 Tohm shunt on every node stands in for keep-alives on the switched emitters.
