@@ -22,7 +22,9 @@ foreach path i q
     let code = 0
     let vsign = vsup*$sign
     alter vs$path dc = $&vsign
+    * each analysis keeps its plot, so the last one goes before the next
     while code < 16
+      destroy all
       let enable = code > 0
       let venable = vsup*enable
       let level0 = vsup*(code - 2*floor(code/2))

@@ -8,7 +8,9 @@
 .control
 let worst_active = -1000
 let state = 0
+* each analysis keeps its plot, so the last one goes before the next
 while state < 32
+  destroy all
   .include common/set_state.ctl
   ac lin 7 26.5e9 29.5e9
   let s11 = db(v(rfin) - 1)

@@ -9,7 +9,9 @@
 let vce_min = 10
 let term_max = 0
 let state = 0
+* each analysis keeps its plot, so the last one goes before the next
 while state < 32
+  destroy all
   .include common/set_state.ctl
   op
   * the selected transistor by sign: pair A's in+ device or pair B's in- device

@@ -13,7 +13,9 @@ Vport2 rfout 0 dc 0 ac 1 portnum 2 z0 50
 shell rm -f forward.txt reverse.txt
 set appendwrite
 let state = 0
+* each analysis keeps its plot, so the last one goes before the next
 while state < 33
+  destroy all
   if state = 32
     alterparam stby_from = 1
     alterparam stby_to = 1

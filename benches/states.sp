@@ -8,7 +8,9 @@
 .control
 shell rm -f states.txt
 let state = 0
+* each analysis keeps its plot, so the last one goes before the next
 while state < 32
+  destroy all
   .include common/set_state.ctl
   ac lin 1 28e9 28e9
   let s21_re = real(v(rfout))

@@ -16,9 +16,12 @@ let trial = 0
 let gain_i = 0
 let gain_q = 0
 
+* Each analysis keeps its plot, so the last one goes before the next.
+
 * UNTRIMMED, MID WORD
 .include common/set_word.ctl
 while state < 32
+  destroy all
   .include common/set_state.ctl
   ac lin 1 28e9 28e9
   let s21_re = real(v(rfout))
@@ -32,6 +35,7 @@ foreach reach 0 16 31
   let balance = $reach
   .include common/set_word.ctl
   foreach only 0 8
+    destroy all
     let state = $only
     .include common/set_state.ctl
     ac lin 1 28e9 28e9
@@ -44,6 +48,7 @@ end
 * BISECTION ON THE I-ONLY AND Q-ONLY GAINS
 * A bit stays set while the Q-only gain is still under the I-only gain.
 while weight >= 1
+  destroy all
   let trial = word + weight
   let balance = trial
   .include common/set_word.ctl
@@ -67,6 +72,7 @@ let balance = word
 .include common/set_word.ctl
 let state = 0
 while state < 32
+  destroy all
   .include common/set_state.ctl
   ac lin 1 28e9 28e9
   let s21_re = real(v(rfout))

@@ -449,3 +449,8 @@ Macro and testbenches
   writer named that net sign_q and left phase4 open. sign_q floated near 0.58 V and the states
   testbench counted 6 steps in order. Synthesis now buffers such outputs, and the writer refuses two
   ports on one net.
+- **Testbenches killed for memory.** With the drawn cells' extracted netlists every AC analysis kept
+  a plot of about 85 MB, so a trim run held 3.5 GB after 42 of its 80 analyses, and the eight trim
+  runs of a CI run exhausted the machine's 23 GB. The kernel killed ngspice in the nominal trim run,
+  which left its rows without a value. Every loop of analyses now destroys the previous plot
+  first, which holds a trim run near 190 MB.

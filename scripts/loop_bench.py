@@ -39,6 +39,7 @@ def control(settings=SETTINGS):
             for run, (voltage, current) in (("v", (1, 0)), ("i", (0, 1))):
                 lines += [f"alter @v.{probe}.vprobe[acmag] = {voltage}",
                           f"alter @i.{probe}.iprobe[acmag] = {current}",
+                          "destroy all",
                           SWEEP,
                           f"wrdata {name(path, code, word, run)} v({probe}.line) i(v.{probe}.vprobe)"]
             lines += [f"alter @v.{probe}.vprobe[acmag] = 0", f"alter @i.{probe}.iprobe[acmag] = 0"]
