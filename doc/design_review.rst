@@ -227,16 +227,19 @@ last column are those of ``signoff/vecmod.toml`` unless a make target is named.
      - The DAC unit currents, the VGA hold currents and the buffer reference now follow absolute
        temperature over an rppd resistance (two delta-VBE stages fed from IREF). The VGA's split
        output devices have rsil emitter resistors, RF-bypassed to VSS, and the balun's emitter
-       resistors are rppd with rsil loads, so its gain rises at the slow corner and hot. Open: the
-       worst state is still under 0 dB at the slow corners and the spread is over 6 dB
-       (``gain_spread`` in ``signoff/pending``).
+       resistors are rppd with rsil loads, so its gain rises at the slow corner and hot. The untrimmed
+       worst state is now 5.93, 1.25, 0.37 and 10.01 dB at the four locked corners (CI run of commit
+       8cabf54). Open: 9.6 dB of spread against the aim of 6 dB (``gain_spread`` in
+       ``signoff/pending``).
      - ``trim`` prints ``gain_worst_untrimmed_db`` at every corner (stretch row
        ``gain_worst_untrimmed``), and ``make crossed`` at the crossed corners.
    * - C2
      - Mismatch samples 5 and 6 need -2.1 dB of balance, and the word reaches -1.1 dB of gain.
      - serious
      - The balance DAC spans about -4 to +3.7 dB of Q unit current in two segments, monotonic at
-       every corner. Open: the present VGA turns that into only -2.2/+1.6 dB of gain at typical.
+       every corner, and moves the gain by -2.78/+2.17 dB at typical on the drawn VGA. With the
+       split VGA and balun devices the eight samples need at most 0.94 dB, and the least reach over
+       need is 2.76 (CI run of commit 8cabf54).
      - ``balance_reach`` at every corner and ``balance_reach_mismatch`` on eight samples, each
        against its own imbalance.
    * - C3
