@@ -46,60 +46,61 @@ testbench simulates their extracted netlists.
 
 ## Results
 
-The figures come from the schematic (every leaf cell as netlisted from xschem, no cell drawn yet),
-from one `bash .ci/run` of commit ad6b8e1 in a clean clone on 2026-12-21. Its `signoff run
-signoff/vecmod.toml` ended in `SIGNOFF FAIL` only because the operating point of one state failed
-at slow_1p08V_m40C twice: in the stability testbench, which then gave no value there, and in the
-planted fault's copy, whose row then read as an error rather than a failure. Both items are now on
-the list in `signoff/pending` with every other item that failed. A dash is a row that the run does
-not measure at that corner.
+The figures come from one `bash .ci/run` of commit 8cabf54 in a clean clone with an empty HOME on
+2026-12-21, with `vga` and `dac4` simulated from their extracted netlists and every other cell from
+its schematic. That run had not ended when this table was written, so its figures were read from the
+testbench logs it had written by then, and the rows it had not reached are marked as such. Its
+`signoff run signoff/dac4.toml` and `signoff run signoff/vga.toml` ended in `SIGNOFF PASS`. The run
+before it (commit 0b615cf) was stopped after ngspice ran out of memory in its trim runs
+(`doc/failures.rst`).
 
 | Row | Limit | typ_1p20V_27C | slow_1p08V_m40C | slow_1p08V_85C | fast_1p32V_m40C | Status |
 |---|---|---|---|---|---|---|
 | states_in_order | 32 or more | 32 | 32 | 32 | 32 | met |
-| tone_in_order (31 to 0 made) | 32 or more | 32 | – | – | – | met (typical only) |
-| s11_active (dB) | -8 or less | -20.8 | -20.6 | -15.5 | -17.5 | met |
-| s11_standby (dB) | -8 or less | -24.1 | -23.1 | -15.3 | -20.1 | met |
-| wake (ns) | 20 or less | 9.3 | 11.9 | 12.2 | 7.5 | met |
-| standby_current at 85 C (mA) | 1 or less | 0.83 | 0.73 | 0.73 | 0.92 | met |
-| active_power (mW) | 24 or less | 13.2 | – | – | – | met (typical only) |
-| stability, least mu | 1 or more | 1.0009 | no value | 1.0010 | 1.0007 | open (operating point failed at slow_1p08V_m40C) |
-| loop_stability (deg) | 45 or more | no margin | no margin | no margin | 50.1 | missed, open |
-| op1db (dBm), stretch | -8 or more | -12.4 | – | – | – | missed (stretch), open |
-| gain_worst_untrimmed (dB), reported | none | 4.10 | -0.66 | -2.83 | 10.53 | reported |
-| phase_rms_untrimmed (deg), reported | none | 1.89 | 2.06 | 2.35 | 3.08 | reported |
-| phase_rms_bisect (deg), reported | none | 1.89 | 1.77 | 2.12 | 2.56 | reported |
-| gain_worst_bisect (dB), reported | none | 4.10 | -0.73 | -2.89 | 10.47 | reported |
+| s11_active (dB) | -8 or less | -22.0 | -19.6 | not reached | -25.4 | met where read |
+| s11_standby (dB) | -8 or less | -25.0 | -20.5 | not reached | -28.1 | met where read |
+| gain_worst_untrimmed (dB), reported | none | 5.93 | 1.25 | 0.37 | 10.01 | reported |
+| phase_rms_untrimmed (deg), reported | none | 3.13 | 3.26 | 3.31 | 3.82 | reported |
+| balance_word_bisect, reported | none | 15 | 15 | 15 | 14 | reported |
+| phase_rms_bisect (deg), reported | none | 2.69 | 2.84 | 2.90 | 3.14 | reported |
+| gain_rms_bisect (dB), reported | none | 0.26 | 0.44 | 0.47 | 0.33 | reported |
+| gain_worst_bisect (dB), reported | none | 5.89 | 1.21 | 0.33 | 9.98 | reported |
+| balance_reach | 1.5 or more | 393 | 16.9 | 17.3 | 11.6 | met |
 | phase_rms, gain_rms, gain_worst, model_agreement | see the specification | – | – | – | – | open, need the model and its search |
 | logic and flow rows | see the specification | – | – | – | – | open, need the trim logic |
 
-"No margin" is a loop whose gain at 1 Hz has the wrong sign: with the balance word at 31 and the Q
-code at 15 the Q VGA's base-line loop turns to positive feedback, because the first circuit's VGA and
-DAC were not sized for the 1.58 times Q unit current of the wider balance DAC. At every other code and
-word the least margin is 63.5 deg at typical.
+The eight mismatch samples at typical give, before trim, 3.44 to 5.79 deg of RMS phase error and
+I/Q imbalance from -0.18 to +0.94 dB, and the least balance reach over the imbalance it must cancel
+is 2.76 (sample 5), so `balance_reach_mismatch` is met. At the word of a five-step bisection on the
+I-only and Q-only gains they give 2.69 to 4.36 deg and 0.28 to 0.60 dB of RMS gain error.
 
-The project adds rows of its own from the design reviews:
+The rows that this run had not reached when the table was written (wake, standby current, active
+power, stability, loop margin, compression, the decoder table's quantisation, the VGA's headroom and
+the planted DAC fault) were run outside CI on this session's commits, one corner at a time, some of
+them before the last changes to the standby current and the decoder's outputs. Those runs gave: wake
+15.8 ns at slow_1p08V_85C; standby 0.937 mA at fast_1p32V_m40C and 0.795 mA at slow_1p08V_m40C,
+both at 85 C; least mu 1.001 at slow_1p08V_m40C; loop margin 48.6, 67.6 and 70.3 deg at
+fast_1p32V_m40C, slow_1p08V_m40C and slow_1p08V_85C, and 63.0 deg at typical before the line load
+was split; table quantisation 1.21 deg at typical (missed, 0.8 or less); VGA headroom 1.05 V at
+typical and 0.97 V at slow_1p08V_m40C. They are not CI figures.
 
-| Row | Limit | typ_1p20V_27C | slow_1p08V_m40C | slow_1p08V_85C | fast_1p32V_m40C | Status |
-|---|---|---|---|---|---|---|
-| balance_reach | 1.5 or more | 30.4 | 35.4 | 34.6 | 12.5 | met |
-| balance_reach_mismatch | 1.5 or more | 0.92 to 50.9 over 8 samples | – | – | – | missed, open |
-| table_quantisation (deg) | 0.8 or less | 1.06 | 1.40 | 1.98 | 1.79 | missed, open |
-| vga_headroom, least VCE (V) | 0.4 or more | 0.93 | – | – | – | met (typical only) |
-| hybrid_dc_isolation (uA) | 1 or less | 0 | – | – | – | met (typical only) |
+The drawn cells against their schematics, at typ_1p20V_27C on commit 8cabf54 (`signoff sim` with and
+without `--schematic`, outside CI):
 
-The eight mismatch samples at typical give, before trim, 1.81 to 5.13 deg of RMS phase error and I/Q
-imbalance from -1.81 to +0.96 dB. At the word of a five-step bisection on the I-only and Q-only gains
-they give 1.80 to 3.86 deg and 0.25 to 0.55 dB of RMS gain error. Sample 1 needs the Q path raised
-by 1.81 dB and the balance word reaches 1.67 dB.
+| Figure | Schematic (no wiring) | Drawn `vga` and `dac4`, extracted |
+|---|---|---|
+| states_in_order | 32 | 32 |
+| phase_rms_untrimmed (deg) | 4.17 | 3.13 |
+| gain_rms_untrimmed (dB) | 0.51 | 0.29 |
+| gain_worst_untrimmed (dB) | 3.41 | 5.93 |
+
+The balun's output coils resonate with the drawn VGAs' input wiring, so the schematic without that
+wiring now sits off tune. Before the coils were halved, the drawn cells cost 4.7 dB against the
+schematic (`doc/failures.rst`).
 
 The buffer runs at 4.5 mA. The tone and wake records use trapezoidal steps of up to 4 ps, which warp
 a 28 GHz tone by about 4 %, so their figures are relative (step order, settling to the final value),
 and absolute gains and phases come from the AC testbenches. The compression testbench uses 2 ps steps.
-
-The CI log prints every run's wall time. In this run the trim testbench took about 9 minutes for each
-of its 12 runs (80 AC operating points each), and the whole `.ci/run` took 63 minutes on 8 cores
-(341 CPU-minutes), over the 30-minute aim.
 
 ## Ports
 
