@@ -59,7 +59,7 @@ before it (commit 0b615cf) was stopped after ngspice ran out of memory in its tr
 | states_in_order | 32 or more | 32 | 32 | 32 | 32 | met |
 | s11_active (dB) | -8 or less | -22.0 | -19.6 | -17.5 | -25.4 | met |
 | s11_standby (dB) | -8 or less | -25.0 | -20.5 | -17.7 | -28.1 | met |
-| standby_current at 85 C (mA) | 1 or less | 0.879 | not reached | not reached | not reached | met where read |
+| standby_current at 85 C (mA) | 1 or less | 0.879 | 0.795 | not reached | not reached | met where read |
 | gain_worst_untrimmed (dB), reported | none | 5.93 | 1.25 | 0.37 | 10.01 | reported |
 | phase_rms_untrimmed (deg), reported | none | 3.13 | 3.26 | 3.31 | 3.82 | reported |
 | balance_word_bisect, reported | none | 15 | 15 | 15 | 14 | reported |
