@@ -59,6 +59,7 @@ before it (commit 0b615cf) was stopped after ngspice ran out of memory in its tr
 | states_in_order | 32 or more | 32 | 32 | 32 | 32 | met |
 | s11_active (dB) | -8 or less | -22.0 | -19.6 | -17.5 | -25.4 | met |
 | s11_standby (dB) | -8 or less | -25.0 | -20.5 | -17.7 | -28.1 | met |
+| wake (ns) | 20 or less | 12.3 | 18.3 | 15.8 | not reached | met where read |
 | standby_current at 85 C (mA) | 1 or less | 0.879 | 0.795 | not reached | not reached | met where read |
 | gain_worst_untrimmed (dB), reported | none | 5.93 | 1.25 | 0.37 | 10.01 | reported |
 | phase_rms_untrimmed (deg), reported | none | 3.13 | 3.26 | 3.31 | 3.82 | reported |
@@ -75,11 +76,10 @@ I/Q imbalance from -0.18 to +0.94 dB, and the least balance reach over the imbal
 is 2.76 (sample 5), so `balance_reach_mismatch` is met. At the word of a five-step bisection on the
 I-only and Q-only gains they give 2.69 to 4.36 deg and 0.28 to 0.60 dB of RMS gain error.
 
-The rows that this run had not reached when the table was written (wake, the rest of the standby
-current, active power, stability, loop margin, compression, the decoder table's quantisation, the VGA's headroom and
+The rows that this run had not reached when the table was written (the rest of the wake and
+standby current, active power, stability, loop margin, compression, the decoder table's quantisation, the VGA's headroom and
 the planted DAC fault) were run outside CI on this session's commits, one corner at a time, some of
-them before the last changes to the standby current and the decoder's outputs. Those runs gave: wake
-15.8 ns at slow_1p08V_85C; standby 0.937 mA at fast_1p32V_m40C and 0.795 mA at slow_1p08V_m40C,
+them before the last changes to the standby current and the decoder's outputs. Those runs gave: standby 0.937 mA at fast_1p32V_m40C and 0.795 mA at slow_1p08V_m40C,
 both at 85 C; least mu 1.001 at slow_1p08V_m40C; loop margin 48.6, 67.6 and 70.3 deg at
 fast_1p32V_m40C, slow_1p08V_m40C and slow_1p08V_85C, and 63.0 deg at typical before the line load
 was split; table quantisation 1.21 deg at typical (missed, 0.8 or less); VGA headroom 1.05 V at
