@@ -12,23 +12,23 @@ C {ipin.sym} -700 -250 0 0 {name=p5 lab=bal2}
 C {ipin.sym} -700 -280 0 0 {name=p6 lab=bal3}
 C {ipin.sym} -700 -310 0 0 {name=p7 lab=bal4}
 C {ipin.sym} -700 -340 0 0 {name=p8 lab=det_en}
-C {opin.sym} 5800 1120 0 0 {name=p9 lab=ib_cb}
-C {opin.sym} 5800 1080 0 0 {name=p10 lab=ib_ce}
-C {opin.sym} 5800 5020 0 0 {name=p11 lab=ib_buf}
-C {opin.sym} 5800 2320 0 0 {name=p12 lab=iu_i}
-C {opin.sym} 5800 2370 0 0 {name=p13 lab=iu_q}
-C {opin.sym} 5800 3920 0 0 {name=p14 lab=ibf_i}
-C {opin.sym} 5800 3970 0 0 {name=p15 lab=ibf_q}
-C {opin.sym} 5800 1040 0 0 {name=p16 lab=ib_det}
-C {opin.sym} 5800 1000 0 0 {name=p17 lab=ib_cmp}
+C {opin.sym} 4600 1120 0 0 {name=p9 lab=ib_cb}
+C {opin.sym} 4600 1080 0 0 {name=p10 lab=ib_ce}
+C {opin.sym} 4600 5020 0 0 {name=p11 lab=ib_buf}
+C {opin.sym} 4600 2320 0 0 {name=p12 lab=iu_i}
+C {opin.sym} 4600 2370 0 0 {name=p13 lab=iu_q}
+C {opin.sym} 4600 3920 0 0 {name=p14 lab=ibf_i}
+C {opin.sym} 4600 3970 0 0 {name=p15 lab=ibf_q}
+C {opin.sym} 4600 1040 0 0 {name=p16 lab=ib_det}
+C {opin.sym} 4600 1000 0 0 {name=p17 lab=ib_cmp}
 C {iopin.sym} -700 -640 0 0 {name=p18 lab=vdd}
 C {iopin.sym} -700 -600 0 0 {name=p19 lab=vss}
-T {Figures are for typ_1p20V_27C.} -700 -900 0 0 0.25 0.25 {}
-T {iu_i, iu_q, ibf_i, ibf_q and ib_buf follow T/R_rppd from two delta-VBE stages fed from IREF.} -700 -865 0 0 0.25 0.25 {}
-T {ib_cb, ib_ce, ib_det and ib_cmp are flat mirrors of IREF.} -700 -830 0 0 0.25 0.25 {}
-T {iu_q is 0.6 of the unit below word 16 and 1.0 from word 16, plus bal[3:0] fine steps} -700 -795 0 0 0.25 0.25 {}
-T {from a fine line that bal4 scales by the same ratio.} -700 -760 0 0 0.25 0.25 {}
-T {In standby iu_i and iu_q are steered to dump diodes, the others are cut at their main slices.} -700 -725 0 0 0.25 0.25 {}
+T {Figures are for typ_1p20V_27C.} -700 -960 0 0 0.25 0.25 {}
+T {iu_i, iu_q, ibf_i, ibf_q and ib_buf follow T/R_rppd from two delta-VBE stages fed from IREF.} -700 -920 0 0 0.25 0.25 {}
+T {ib_cb, ib_ce, ib_det and ib_cmp are flat mirrors of IREF.} -700 -880 0 0 0.25 0.25 {}
+T {iu_q is 0.6 of the unit below word 16 and 1.0 from word 16, plus bal[3:0] fine steps
+from a fine line that bal4 scales by the same ratio.} -700 -840 0 0 0.25 0.25 {}
+T {In standby iu_i and iu_q are steered to dump diodes, the others are cut at their main slices.} -700 -790 0 0 0.25 0.25 {}
 T {STANDBY AND BALANCE LOGIC} -200 -460 0 0 0.4 0.4 {}
 T {standby complement,
 pmos twice the nmos} 110 -90 0 0 0.2 0.2 {}
@@ -54,32 +54,32 @@ T {REFERENCE AND STAGE BIAS MIRRORS} -200 480 0 0 0.4 0.4 {}
 T {50 uA master, 1.25
 um fingers as in
 MN_pref} 110 1080 0 0 0.2 0.2 {}
-T {nmos gate line} 220 1200 0 0 0.2 0.2 {}
+T {nmos gate line} 170 1220 0 0 0.2 0.2 {}
 T {12.5 uA into the
 pmos diode, one
 master finger} 550 1080 0 0 0.2 0.2 {}
 T {12.5 uA diode, low
 VDSAT for the npn
-loads} 550 730 0 0 0.2 0.2 {}
-T {pmos gate line} 620 740 0 0 0.2 0.2 {}
+loads} 550 785 0 0 0.2 0.2 {}
+T {pmos gate line} 590 560 0 0 0.2 0.2 {}
 T {cancels the pg kick of
-the main slices} 780 580 0 0 0.2 0.2 {}
+the main slices} 810 520 0 0 0.2 0.2 {}
 T {25 uA, twice the
-diode, always on} 1070 720 0 0 0.2 0.2 {}
-T {5 % trickle} 1470 720 0 0 0.2 0.2 {}
-T {95 % main slice} 1870 720 0 0 0.2 0.2 {}
+diode, always on} 1190 720 0 0 0.2 0.2 {}
+T {5 % trickle} 1590 720 0 0 0.2 0.2 {}
+T {95 % main slice} 1990 720 0 0 0.2 0.2 {}
 T {20 uA, off unless
-det_en} 2270 720 0 0 0.2 0.2 {}
+det_en} 2390 720 0 0 0.2 0.2 {}
 T {20 uA, off unless
-det_en} 2670 720 0 0 0.2 0.2 {}
+det_en} 2790 720 0 0 0.2 0.2 {}
 T {standby switch, 15 mV
-drop} 1870 850 0 0 0.2 0.2 {}
-T {enable switch} 2270 850 0 0 0.2 0.2 {}
-T {enable switch} 2670 850 0 0 0.2 0.2 {}
-T {output wire} 1200 1020 0 0 0.2 0.2 {}
-T {output wire} 2000 980 0 0 0.2 0.2 {}
-T {output wire} 2400 940 0 0 0.2 0.2 {}
-T {output wire} 2800 900 0 0 0.2 0.2 {}
+drop} 1990 850 0 0 0.2 0.2 {}
+T {enable switch} 2390 850 0 0 0.2 0.2 {}
+T {enable switch} 2790 850 0 0 0.2 0.2 {}
+T {output wire} 1270 1010 0 0 0.2 0.2 {}
+T {output wire} 2070 970 0 0 0.2 0.2 {}
+T {output wire} 2470 930 0 0 0.2 0.2 {}
+T {output wire} 2870 890 0 0 0.2 0.2 {}
 T {PTAT CORE} -200 1320 0 0 0.4 0.4 {}
 T {2.5 uA from IREF into
 the first stage} 110 1560 0 0 0.2 0.2 {}
@@ -104,14 +104,14 @@ T {area 16 with
 QB2a} 1910 1920 0 0 0.2 0.2 {}
 T {same as RA} 1640 2080 0 0 0.2 0.2 {}
 T {1.2 uA PTAT diode} 1910 1560 0 0 0.2 0.2 {}
-T {ptat gate line} 2020 1580 0 0 0.2 0.2 {}
+T {ptat gate line} 1970 1400 0 0 0.2 0.2 {}
 T {UNIT CURRENTS FOR I AND Q} -200 2180 0 0 0.4 0.4 {}
 T {twice the PTAT diode
 into the unit diode} 110 2330 0 0 0.2 0.2 {}
 T {unit diode, five
 fingers as in the
 outputs} 110 2640 0 0 0.2 0.2 {}
-T {unit gate line} 220 2760 0 0 0.2 0.2 {}
+T {unit gate line} 170 2780 0 0 0.2 0.2 {}
 T {iu_i, 80 uA for a
 four-unit DAC diode} 510 2640 0 0 0.2 0.2 {}
 T {5 % trickle, eight
@@ -128,14 +128,14 @@ trickle holds the DAC} 510 2480 0 0 0.2 0.2 {}
 T {steers iu_q out, open in
 standby while the
 trickle holds the DAC} 1270 2480 0 0 0.2 0.2 {}
-T {output wire} 980 2390 0 0 0.2 0.2 {}
-T {output wire} 1740 2440 0 0 0.2 0.2 {}
+T {output wire} 930 2410 0 0 0.2 0.2 {}
+T {output wire} 1690 2460 0 0 0.2 0.2 {}
 T {Q BALANCE DAC, DUMP AND KEEP-ALIVE} -200 2880 0 0 0.4 0.4 {}
 T {fine line, 5/8 below
 word 16} 110 3180 0 0 0.2 0.2 {}
 T {fine diode, four
 units} 110 3540 0 0 0.2 0.2 {}
-T {fine gate line} 220 3660 0 0 0.2 0.2 {}
+T {fine gate line} 170 3680 0 0 0.2 0.2 {}
 T {other 3/8 of the
 fine line, bal4} 510 3180 0 0 0.2 0.2 {}
 T {steers it into the
@@ -144,43 +144,44 @@ T {or away} 910 3320 0 0 0.2 0.2 {}
 T {8 fine units} 1310 3540 0 0 0.2 0.2 {}
 T {steers to iu_q
 on bal0} 1310 3390 0 0 0.2 0.2 {}
-T {or to the dump} 1690 3390 0 0 0.2 0.2 {}
-T {16 fine units} 2070 3540 0 0 0.2 0.2 {}
+T {or to the dump} 1630 3390 0 0 0.2 0.2 {}
+T {16 fine units} 1950 3540 0 0 0.2 0.2 {}
 T {steers to iu_q
-on bal1} 2070 3390 0 0 0.2 0.2 {}
-T {or to the dump} 2450 3390 0 0 0.2 0.2 {}
-T {32 fine units} 2830 3540 0 0 0.2 0.2 {}
+on bal1} 1950 3390 0 0 0.2 0.2 {}
+T {or to the dump} 2270 3390 0 0 0.2 0.2 {}
+T {32 fine units} 2590 3540 0 0 0.2 0.2 {}
 T {steers to iu_q
-on bal2} 2830 3390 0 0 0.2 0.2 {}
-T {or to the dump} 3210 3390 0 0 0.2 0.2 {}
-T {64 fine units} 3590 3540 0 0 0.2 0.2 {}
+on bal2} 2590 3390 0 0 0.2 0.2 {}
+T {or to the dump} 2910 3390 0 0 0.2 0.2 {}
+T {64 fine units} 3230 3540 0 0 0.2 0.2 {}
 T {steers to iu_q
-on bal3} 3590 3390 0 0 0.2 0.2 {}
-T {or to the dump} 3970 3390 0 0 0.2 0.2 {}
+on bal3} 3230 3390 0 0 0.2 0.2 {}
+T {or to the dump} 3550 3390 0 0 0.2 0.2 {}
 T {0.4 of iu_q, added
-by bal4} 4350 3540 0 0 0.2 0.2 {}
+by bal4} 3870 3540 0 0 0.2 0.2 {}
 T {steers it to
-iu_q on bal4} 4350 3390 0 0 0.2 0.2 {}
+iu_q on bal4} 3870 3390 0 0 0.2 0.2 {}
 T {or to the dump,
 so nu is not
-kicked} 4730 3390 0 0 0.2 0.2 {}
+kicked} 4190 3390 0 0 0.2 0.2 {}
 T {dump, four DAC
 units, at the DAC
-diode voltage} 5150 3150 0 0 0.2 0.2 {}
+diode voltage} 4190 3150 0 0 0.2 0.2 {}
 T {opens the dump, and
 the unused balance
 slices with it, in
-standby} 5150 3000 0 0 0.2 0.2 {}
-T {keep-alive, holds the
-dump nodes in standby} 5550 3000 0 0 0.2 0.2 {}
+standby} 4190 3000 0 0 0.2 0.2 {}
+T {keep-alive, holds
+the dump nodes in
+standby} 3790 3000 0 0 0.2 0.2 {}
 T {HOLD CURRENTS} -200 3780 0 0 0.4 0.4 {}
 T {10 uA into the hold
 diode} 110 3930 0 0 0.2 0.2 {}
 T {10 uA hold diode, L
 1 um for the wake} 110 4240 0 0 0.2 0.2 {}
-T {fast gate line} 220 4360 0 0 0.2 0.2 {}
+T {fast gate line} 170 4380 0 0 0.2 0.2 {}
 T {cancels the nbl kick
-of the hold slices} 420 4360 0 0 0.2 0.2 {}
+of the hold slices} 450 4380 0 0 0.2 0.2 {}
 T {5 % trickle} 910 4240 0 0 0.2 0.2 {}
 T {24 uA, same fingers as
 the diode} 1270 4240 0 0 0.2 0.2 {}
@@ -191,23 +192,24 @@ T {standby switch, 15 mV
 drop} 1270 4080 0 0 0.2 0.2 {}
 T {standby switch, 15 mV
 drop} 2030 4080 0 0 0.2 0.2 {}
-T {output wire} 1380 3990 0 0 0.2 0.2 {}
-T {output wire} 2140 4040 0 0 0.2 0.2 {}
+T {output wire} 1330 4010 0 0 0.2 0.2 {}
+T {output wire} 2090 4060 0 0 0.2 0.2 {}
 T {BUFFER CURRENT} -200 4480 0 0 0.4 0.4 {}
-T {ten emitters, four instances average Is} 0 5350 0 0 0.2 0.2 {}
+T {ten emitters, four
+instances average Is} 40 5190 0 0 0.2 0.2 {}
 T {16 uA PTAT into the
 buffer diode} 480 5280 0 0 0.2 0.2 {}
 T {16 uA buffer line
 diode, 1.5 um fingers} 1010 4760 0 0 0.2 0.2 {}
-T {buffer gate line} 1120 4780 0 0 0.2 0.2 {}
+T {buffer gate line} 1070 4600 0 0 0.2 0.2 {}
 T {cancels the pb kick of
-the main slice} 1280 4620 0 0 0.2 0.2 {}
+the main slice} 1270 4560 0 0 0.2 0.2 {}
 T {5 % trickle} 1670 4760 0 0 0.2 0.2 {}
 T {95 uA, same fingers as
 the diode} 2070 4760 0 0 0.2 0.2 {}
 T {standby switch, 15 mV
 drop} 2070 4890 0 0 0.2 0.2 {}
-T {output wire} 2200 4920 0 0 0.2 0.2 {}
+T {output wire} 2150 4910 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=MP_stby l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.29p ad=0.29p ps=2.58u pd=2.58u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=MN_stby l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
@@ -247,23 +249,23 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 440 1060 0 0 {name=MN_pref l=1u w=1.25u ng=1 m=1 
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.3625p ad=0.3625p ps=3.08u pd=3.08u}
 C {sg13g2_pr/sg13_lv_pmos.sym} 440 740 0 0 {name=MP_ref l=0.3u w=3.833u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.6996p ad=0.6996p ps=8.827u pd=8.827u}
-C {sg13g2_pr/cap_cpara.sym} 600 700 0 0 {name=CW_pg model=cparasitic C=20f spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 760 640 0 0 {name=CK_p model=cap_cmim w=1.6e-6 l=1.6e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 740 0 0 {name=MP_cb l=0.3u w=7.576u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/cap_cpara.sym} 620 640 2 0 {name=CW_pg model=cparasitic C=20f spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 840 640 0 0 {name=CK_p model=cap_cmim w=1.6e-6 l=1.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 740 0 0 {name=MP_cb l=0.3u w=7.576u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.108p ad=1.108p ps=13.1u pd=13.1u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 740 0 0 {name=MP_cet l=0.3u w=0.3788u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 740 0 0 {name=MP_cet l=0.3u w=0.3788u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.1099p ad=0.1099p ps=1.338u pd=1.338u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1760 740 0 0 {name=MP_cem l=0.3u w=7.197u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1880 740 0 0 {name=MP_cem l=0.3u w=7.197u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.053p ad=1.053p ps=12.54u pd=12.54u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1760 850 0 0 {name=MS_ce l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1880 850 0 0 {name=MS_ce l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.73p ad=0.73p ps=9.16u pd=9.16u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2160 740 0 0 {name=MP_det l=0.3u w=6.061u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 2280 740 0 0 {name=MP_det l=0.3u w=6.061u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.03p ad=1.03p ps=9.241u pd=9.241u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2160 850 0 0 {name=MS_det l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 2280 850 0 0 {name=MS_det l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.73p ad=0.73p ps=9.16u pd=9.16u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2560 740 0 0 {name=MP_cmp l=0.3u w=6.061u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 2680 740 0 0 {name=MP_cmp l=0.3u w=6.061u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.03p ad=1.03p ps=9.241u pd=9.241u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2560 850 0 0 {name=MS_cmp l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 2680 850 0 0 {name=MS_cmp l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.73p ad=0.73p ps=9.16u pd=9.16u}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1580 0 0 {name=MP_a0 l=0.3u w=1.515u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.4394p ad=0.4394p ps=3.61u pd=3.61u}
@@ -281,7 +283,7 @@ C {sg13g2_pr/npn13G2.sym} 1800 1900 0 0 {name=QB2b model=npn13G2 spiceprefix=X N
 C {sg13g2_pr/rppd.sym} 1620 2030 0 0 {name=RB w=0.5e-6 l=164.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1580 0 0 {name=MP_pt l=4u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.61p ad=1.61p ps=18.32u pd=18.32u}
-C {sg13g2_pr/cap_cpara.sym} 2000 1540 0 0 {name=CW_pt model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2000 1480 2 0 {name=CW_pt model=cparasitic C=10f spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2350 0 0 {name=MP_fu l=4u w=24u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.93p ad=2.93p ps=32.06u pd=32.06u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2620 0 0 {name=MN_u l=10u w=2u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
@@ -295,21 +297,21 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 760 2620 0 0 {name=MN_tii l=40u w=12.8u ng=8 m=1 
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=4.352p ad=4.352p ps=31.04u pd=31.04u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 2620 0 0 {name=MN_oq0 l=10u w=38.4u ng=96 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=13.06p ad=13.06p ps=142.1u pd=142.1u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4240 3520 0 0 {name=MN_oq4 l=10u w=25.6u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 3760 3520 0 0 {name=MN_oq4 l=10u w=25.6u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=8.704p ad=8.704p ps=94.72u pd=94.72u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4240 3380 0 0 {name=MS_q4 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 3760 3380 0 0 {name=MS_q4 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=18.72u pd=18.72u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4620 3380 0 0 {name=MD_q4 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 4080 3380 0 0 {name=MD_q4 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=18.72u pd=18.72u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1520 2620 0 0 {name=MN_tiq l=40u w=12.8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=4.352p ad=4.352p ps=31.04u pd=31.04u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 2500 0 0 {name=MS_qd l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=18.72u pd=18.72u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5040 3160 0 0 {name=MP_dmq l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 4080 3160 0 0 {name=MP_dmq l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=10.88p ad=10.88p ps=69.44u pd=69.44u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5040 3020 0 0 {name=MS_dmq l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 4080 3020 0 0 {name=MS_dmq l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=18.72u pd=18.72u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5440 3020 0 0 {name=MK_dmq l=8u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 3680 3020 0 0 {name=MK_dmq l=8u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 3200 0 0 {name=MP_fn0 l=4u w=9u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.314p ad=1.314p ps=12.54u pd=12.54u}
@@ -326,32 +328,32 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3520 0 0 {name=MN_f0 l=8u w=4u ng=8 m=1 mode
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=13.44u pd=13.44u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3380 0 0 {name=MS_f0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1580 3380 0 0 {name=MD_f0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1520 3380 0 0 {name=MD_f0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1960 3520 0 0 {name=MN_f1 l=8u w=8u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1840 3520 0 0 {name=MN_f1 l=8u w=8u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=26.88u pd=26.88u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1960 3380 0 0 {name=MS_f1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1840 3380 0 0 {name=MS_f1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=9.36u pd=9.36u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2340 3380 0 0 {name=MD_f1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 3380 0 0 {name=MD_f1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=9.36u pd=9.36u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2720 3520 0 0 {name=MN_f2 l=8u w=16u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2480 3520 0 0 {name=MN_f2 l=8u w=16u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.44p ad=5.44p ps=53.76u pd=53.76u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2720 3380 0 0 {name=MS_f2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2480 3380 0 0 {name=MS_f2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=9.36u pd=9.36u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3100 3380 0 0 {name=MD_f2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 3380 0 0 {name=MD_f2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=9.36u pd=9.36u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3480 3520 0 0 {name=MN_f3 l=8u w=32u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 3120 3520 0 0 {name=MN_f3 l=8u w=32u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=10.88p ad=10.88p ps=107.5u pd=107.5u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3480 3380 0 0 {name=MS_f3 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 3120 3380 0 0 {name=MS_f3 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=18.72u pd=18.72u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3860 3380 0 0 {name=MD_f3 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 3440 3380 0 0 {name=MD_f3 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=18.72u pd=18.72u}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 3950 0 0 {name=MP_fb l=4u w=93.4u ng=46 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=10.57p ad=10.57p ps=111.4u pd=111.4u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 4220 0 0 {name=MN_nb l=1u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.1825p ad=0.1825p ps=3.16u pd=3.16u}
 C {sg13g2_pr/cap_cpara.sym} 200 4320 0 0 {name=CW_nbl model=cparasitic C=15f spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 400 4320 2 0 {name=CK_n model=cap_cmim w=1e-6 l=1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 480 4320 2 0 {name=CK_n model=cap_cmim w=1e-6 l=1e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 4220 0 0 {name=MN_bfit l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.145p ad=0.145p ps=1.58u pd=1.58u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 4220 0 0 {name=MN_bfim l=1u w=2.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
@@ -371,19 +373,19 @@ C {sg13g2_pr/npn13G2.sym} 900 5100 0 0 {name=QB3d model=npn13G2 spiceprefix=X Nx
 C {sg13g2_pr/rppd.sym} 460 5230 0 0 {name=RC w=1e-6 l=12.06e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 4780 0 0 {name=MP_pb l=0.4u w=14.4u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.872p ad=1.872p ps=18.9u pd=18.9u}
-C {sg13g2_pr/cap_cpara.sym} 1100 4740 0 0 {name=CW_pb model=cparasitic C=15f spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1260 4680 0 0 {name=CK_b model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1100 4680 2 0 {name=CW_pb model=cparasitic C=15f spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 4680 0 0 {name=CK_b model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 4780 0 0 {name=MP_buft l=0.4u w=4.5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.765p ad=0.765p ps=7.16u pd=7.16u}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1960 4780 0 0 {name=MP_bufm l=0.4u w=85.5u ng=57 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=9.675p ad=9.675p ps=103.8u pd=103.8u}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1960 4890 0 0 {name=MS_buf l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.05p ad=2.05p ps=22.9u pd=22.9u}
-C {sg13g2_pr/cap_cpara.sym} 1180 1090 2 0 {name=CW_ib_cb model=cparasitic C=15f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1980 1050 2 0 {name=CW_ib_ce model=cparasitic C=15f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1300 1090 2 0 {name=CW_ib_cb model=cparasitic C=15f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2100 1050 2 0 {name=CW_ib_ce model=cparasitic C=15f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 2180 4990 2 0 {name=CW_ib_buf model=cparasitic C=15f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 2380 1010 2 0 {name=CW_ib_det model=cparasitic C=15f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 2780 970 2 0 {name=CW_ib_cmp model=cparasitic C=15f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2500 1010 2 0 {name=CW_ib_det model=cparasitic C=15f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2900 970 2 0 {name=CW_ib_cmp model=cparasitic C=15f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 960 2350 0 0 {name=CW_iu_i model=cparasitic C=15f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 1720 2400 0 0 {name=CW_iu_q model=cparasitic C=15f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 1360 3950 0 0 {name=CW_ibf_i model=cparasitic C=15f spiceprefix=X}
@@ -457,7 +459,7 @@ N 180 1840 320 1840 {}
 N 200 1130 400 1130 {}
 N 200 2690 360 2690 {}
 N 200 3590 1160 3590 {}
-N 200 4290 400 4290 {}
+N 200 4290 480 4290 {}
 N 220 3400 420 3400 {}
 N 260 5040 260 5100 {}
 N 260 5040 560 5040 {}
@@ -483,13 +485,12 @@ N 380 1780 540 1780 {}
 N 380 1930 380 1960 {}
 N 380 1960 440 1960 {}
 N 400 670 400 740 {}
-N 400 670 600 670 {}
+N 400 670 620 670 {}
 N 400 740 400 800 {}
 N 400 740 420 740 {}
 N 400 800 460 800 {}
 N 400 1060 400 1130 {}
 N 400 1060 420 1060 {}
-N 400 4290 560 4290 {}
 N 420 -30 420 0 {}
 N 420 0 420 30 {}
 N 420 0 500 0 {}
@@ -507,6 +508,7 @@ N 460 800 460 1030 {}
 N 460 5160 460 5200 {}
 N 460 5160 620 5160 {}
 N 470 4980 620 4980 {}
+N 480 4290 560 4290 {}
 N 540 1780 740 1780 {}
 N 540 1960 540 2000 {}
 N 540 1960 740 1960 {}
@@ -514,7 +516,7 @@ N 560 4290 760 4290 {}
 N 560 5040 560 5100 {}
 N 560 5040 860 5040 {}
 N 560 5100 580 5100 {}
-N 600 670 760 670 {}
+N 620 670 840 670 {}
 N 620 3255 820 3255 {}
 N 620 4980 620 5070 {}
 N 620 4980 920 4980 {}
@@ -538,7 +540,6 @@ N 760 -220 760 -60 {}
 N 760 -60 760 60 {}
 N 760 -60 780 -60 {}
 N 760 60 780 60 {}
-N 760 670 920 670 {}
 N 760 4220 760 4290 {}
 N 760 4220 780 4220 {}
 N 760 4290 1120 4290 {}
@@ -550,6 +551,8 @@ N 820 0 900 0 {}
 N 820 3255 820 3290 {}
 N 820 3920 820 4190 {}
 N 820 3920 1180 3920 {}
+N 840 570 840 610 {}
+N 840 670 1040 670 {}
 N 860 1510 1040 1510 {}
 N 860 4710 860 4780 {}
 N 860 4710 1100 4710 {}
@@ -558,26 +561,26 @@ N 860 4780 880 4780 {}
 N 860 4840 920 4840 {}
 N 860 5040 860 5100 {}
 N 860 5100 880 5100 {}
-N 920 670 920 740 {}
-N 920 670 1320 670 {}
-N 920 740 940 740 {}
 N 920 4810 920 4840 {}
 N 920 4840 920 4980 {}
 N 920 4980 920 5070 {}
 N 920 5130 920 5160 {}
-N 960 2320 5800 2320 {}
-N 980 770 980 1120 {}
-N 980 1120 1180 1120 {}
+N 960 2320 4600 2320 {}
+N 1040 670 1040 740 {}
+N 1040 670 1440 670 {}
+N 1040 740 1060 740 {}
 N 1040 1510 1040 1580 {}
 N 1040 1580 1060 1580 {}
 N 1040 1840 1040 1900 {}
 N 1040 1840 1100 1840 {}
 N 1040 1900 1060 1900 {}
+N 1100 770 1100 1120 {}
+N 1100 1120 1300 1120 {}
 N 1100 1610 1100 1840 {}
 N 1100 1840 1100 1870 {}
 N 1100 1840 1260 1840 {}
 N 1100 3310 1220 3310 {}
-N 1100 4710 1260 4710 {}
+N 1100 4710 1300 4710 {}
 N 1120 2620 1120 2690 {}
 N 1120 2620 1140 2620 {}
 N 1120 2690 1480 2690 {}
@@ -590,8 +593,7 @@ N 1160 -60 1180 -60 {}
 N 1160 60 1180 60 {}
 N 1160 3520 1160 3590 {}
 N 1160 3520 1180 3520 {}
-N 1160 3590 1920 3590 {}
-N 1180 1120 5800 1120 {}
+N 1160 3590 1800 3590 {}
 N 1180 2370 1180 2470 {}
 N 1180 2370 1540 2370 {}
 N 1180 2530 1180 2560 {}
@@ -604,22 +606,22 @@ N 1220 -30 1220 0 {}
 N 1220 0 1220 30 {}
 N 1220 0 1300 0 {}
 N 1220 3310 1220 3350 {}
-N 1220 3310 1980 3310 {}
+N 1220 3310 1860 3310 {}
 N 1220 3410 1220 3440 {}
 N 1220 3440 1220 3490 {}
-N 1220 3440 1400 3440 {}
+N 1220 3440 1370 3440 {}
 N 1260 1840 1400 1840 {}
-N 1260 4710 1520 4710 {}
-N 1320 670 1320 740 {}
-N 1320 670 1720 670 {}
-N 1320 740 1340 740 {}
-N 1360 3920 5800 3920 {}
-N 1380 770 1380 1080 {}
-N 1380 1080 1780 1080 {}
+N 1300 1120 4600 1120 {}
+N 1300 4610 1300 4650 {}
+N 1300 4710 1520 4710 {}
+N 1360 3920 4600 3920 {}
+N 1370 3440 1540 3440 {}
 N 1400 1840 1400 1900 {}
 N 1400 1840 1760 1840 {}
 N 1400 1900 1420 1900 {}
-N 1400 3440 1600 3440 {}
+N 1440 670 1440 740 {}
+N 1440 670 1840 670 {}
+N 1440 740 1460 740 {}
 N 1460 1780 1460 1870 {}
 N 1460 1780 1620 1780 {}
 N 1460 1930 1460 1960 {}
@@ -627,6 +629,8 @@ N 1460 1960 1520 1960 {}
 N 1480 2620 1480 2690 {}
 N 1480 2620 1500 2620 {}
 N 1480 2690 1700 2690 {}
+N 1500 770 1500 1080 {}
+N 1500 1080 1900 1080 {}
 N 1520 1960 1620 1960 {}
 N 1520 4220 1520 4290 {}
 N 1520 4220 1540 4220 {}
@@ -636,6 +640,9 @@ N 1520 4710 1920 4710 {}
 N 1520 4780 1540 4780 {}
 N 1540 2370 1540 2590 {}
 N 1540 2370 1720 2370 {}
+N 1540 3270 1540 3350 {}
+N 1540 3270 2180 3270 {}
+N 1540 3410 1540 3440 {}
 N 1560 -280 1560 -60 {}
 N 1560 -60 1560 60 {}
 N 1560 -60 1580 -60 {}
@@ -644,19 +651,13 @@ N 1580 3970 1580 4190 {}
 N 1580 3970 1940 3970 {}
 N 1580 4810 1580 5020 {}
 N 1580 5020 1980 5020 {}
-N 1600 3270 1600 3350 {}
-N 1600 3270 2360 3270 {}
-N 1600 3410 1600 3440 {}
 N 1620 -30 1620 0 {}
 N 1620 0 1620 30 {}
 N 1620 0 1700 0 {}
 N 1620 1780 1820 1780 {}
 N 1620 1960 1620 2000 {}
 N 1620 1960 1820 1960 {}
-N 1720 670 1720 740 {}
-N 1720 670 2120 670 {}
-N 1720 740 1740 740 {}
-N 1720 2370 5800 2370 {}
+N 1720 2370 4600 2370 {}
 N 1760 1510 1760 1580 {}
 N 1760 1510 2000 1510 {}
 N 1760 1580 1760 1640 {}
@@ -664,19 +665,27 @@ N 1760 1580 1780 1580 {}
 N 1760 1640 1820 1640 {}
 N 1760 1840 1760 1900 {}
 N 1760 1900 1780 1900 {}
-N 1780 770 1780 795 {}
-N 1780 795 1780 820 {}
-N 1780 880 1780 1080 {}
-N 1780 1080 1980 1080 {}
+N 1800 3520 1800 3590 {}
+N 1800 3520 1820 3520 {}
+N 1800 3590 2440 3590 {}
 N 1820 1610 1820 1640 {}
 N 1820 1640 1820 1780 {}
 N 1820 1780 1820 1870 {}
 N 1820 1930 1820 1960 {}
+N 1840 670 1840 740 {}
+N 1840 670 2240 670 {}
+N 1840 740 1860 740 {}
+N 1860 3310 1860 3350 {}
+N 1860 3310 2500 3310 {}
+N 1860 3410 1860 3440 {}
+N 1860 3440 1860 3490 {}
+N 1860 3440 2010 3440 {}
 N 1880 4220 1880 4290 {}
 N 1880 4220 1900 4220 {}
-N 1920 3520 1920 3590 {}
-N 1920 3520 1940 3520 {}
-N 1920 3590 2680 3590 {}
+N 1900 770 1900 795 {}
+N 1900 795 1900 820 {}
+N 1900 880 1900 1080 {}
+N 1900 1080 2100 1080 {}
 N 1920 4710 1920 4780 {}
 N 1920 4780 1940 4780 {}
 N 1940 3970 1940 4070 {}
@@ -687,97 +696,91 @@ N 1960 -310 1960 -60 {}
 N 1960 -60 1960 60 {}
 N 1960 -60 1980 -60 {}
 N 1960 60 1980 60 {}
-N 1980 1080 5800 1080 {}
-N 1980 3310 1980 3350 {}
-N 1980 3310 2740 3310 {}
-N 1980 3410 1980 3440 {}
-N 1980 3440 1980 3490 {}
-N 1980 3440 2160 3440 {}
 N 1980 4810 1980 4835 {}
 N 1980 4835 1980 4860 {}
 N 1980 4920 1980 5020 {}
 N 1980 5020 2180 5020 {}
 N 2000 1510 2200 1510 {}
+N 2010 3440 2180 3440 {}
 N 2020 -30 2020 0 {}
 N 2020 0 2020 30 {}
 N 2020 0 2100 0 {}
-N 2120 670 2120 740 {}
-N 2120 670 2520 670 {}
-N 2120 740 2140 740 {}
-N 2120 3970 5800 3970 {}
-N 2160 3440 2360 3440 {}
-N 2180 770 2180 795 {}
-N 2180 795 2180 820 {}
-N 2180 880 2180 1040 {}
-N 2180 1040 2380 1040 {}
-N 2180 5020 5800 5020 {}
-N 2360 3270 2360 3350 {}
-N 2360 3270 3120 3270 {}
-N 2360 3410 2360 3440 {}
-N 2380 1040 5800 1040 {}
+N 2100 1080 4600 1080 {}
+N 2120 3970 4600 3970 {}
+N 2180 3270 2180 3350 {}
+N 2180 3270 2820 3270 {}
+N 2180 3410 2180 3440 {}
+N 2180 5020 4600 5020 {}
+N 2240 670 2240 740 {}
+N 2240 670 2640 670 {}
+N 2240 740 2260 740 {}
+N 2300 770 2300 795 {}
+N 2300 795 2300 820 {}
+N 2300 880 2300 1040 {}
+N 2300 1040 2500 1040 {}
 N 2400 -340 2400 -60 {}
 N 2400 -60 2400 60 {}
 N 2400 -60 2420 -60 {}
 N 2400 60 2420 60 {}
+N 2440 3520 2440 3590 {}
+N 2440 3520 2460 3520 {}
+N 2440 3590 3080 3590 {}
 N 2460 -30 2460 0 {}
 N 2460 0 2460 30 {}
 N 2460 0 2860 0 {}
 N 2460 90 2460 110 {}
 N 2460 110 2460 140 {}
-N 2520 670 2520 740 {}
-N 2520 740 2540 740 {}
-N 2580 770 2580 795 {}
-N 2580 795 2580 820 {}
-N 2580 880 2580 1000 {}
-N 2580 1000 2780 1000 {}
-N 2680 3520 2680 3590 {}
-N 2680 3520 2700 3520 {}
-N 2680 3590 3440 3590 {}
-N 2740 3310 2740 3350 {}
-N 2740 3310 3500 3310 {}
-N 2740 3410 2740 3440 {}
-N 2740 3440 2740 3490 {}
-N 2740 3440 2920 3440 {}
-N 2780 1000 5800 1000 {}
+N 2500 1040 4600 1040 {}
+N 2500 3310 2500 3350 {}
+N 2500 3310 3140 3310 {}
+N 2500 3410 2500 3440 {}
+N 2500 3440 2500 3490 {}
+N 2500 3440 2650 3440 {}
+N 2640 670 2640 740 {}
+N 2640 740 2660 740 {}
+N 2650 3440 2820 3440 {}
+N 2700 770 2700 795 {}
+N 2700 795 2700 820 {}
+N 2700 880 2700 1000 {}
+N 2700 1000 2900 1000 {}
 N 2800 -130 2800 -60 {}
 N 2800 -60 2820 -60 {}
+N 2820 3270 2820 3350 {}
+N 2820 3270 3460 3270 {}
+N 2820 3410 2820 3440 {}
 N 2860 -30 2860 0 {}
 N 2860 0 2940 0 {}
-N 2920 3440 3120 3440 {}
-N 3120 3270 3120 3350 {}
-N 3120 3270 3880 3270 {}
-N 3120 3410 3120 3440 {}
-N 3440 3520 3440 3590 {}
-N 3440 3520 3460 3520 {}
-N 3500 3310 3500 3350 {}
-N 3500 3310 4260 3310 {}
-N 3500 3410 3500 3440 {}
-N 3500 3440 3500 3490 {}
-N 3500 3440 3680 3440 {}
-N 3680 3440 3880 3440 {}
-N 3880 3270 3880 3350 {}
-N 3880 3270 4640 3270 {}
-N 3880 3410 3880 3440 {}
-N 4180 3520 4220 3520 {}
-N 4260 3310 4260 3350 {}
-N 4260 3410 4260 3440 {}
-N 4260 3440 4260 3490 {}
-N 4260 3440 4440 3440 {}
-N 4440 3440 4640 3440 {}
-N 4640 3270 4640 3350 {}
-N 4640 3270 4840 3270 {}
-N 4640 3410 4640 3440 {}
-N 4840 3270 5060 3270 {}
-N 5000 3160 5000 3230 {}
-N 5000 3160 5020 3160 {}
-N 5000 3230 5060 3230 {}
-N 5060 3050 5060 3090 {}
-N 5060 3090 5060 3130 {}
-N 5060 3090 5260 3090 {}
-N 5060 3190 5060 3230 {}
-N 5060 3230 5060 3270 {}
-N 5260 3090 5460 3090 {}
-N 5460 3050 5460 3090 {}
+N 2900 1000 4600 1000 {}
+N 3080 3520 3080 3590 {}
+N 3080 3520 3100 3520 {}
+N 3140 3310 3140 3350 {}
+N 3140 3310 3780 3310 {}
+N 3140 3410 3140 3440 {}
+N 3140 3440 3140 3490 {}
+N 3140 3440 3290 3440 {}
+N 3290 3440 3460 3440 {}
+N 3460 3270 3460 3350 {}
+N 3460 3270 3940 3270 {}
+N 3460 3410 3460 3440 {}
+N 3700 3050 3700 3090 {}
+N 3700 3090 3900 3090 {}
+N 3700 3520 3740 3520 {}
+N 3780 3310 3780 3350 {}
+N 3780 3410 3780 3440 {}
+N 3780 3440 3780 3490 {}
+N 3780 3440 3930 3440 {}
+N 3900 3090 4100 3090 {}
+N 3930 3440 4100 3440 {}
+N 3940 3270 4100 3270 {}
+N 4040 3160 4040 3230 {}
+N 4040 3160 4060 3160 {}
+N 4040 3230 4100 3230 {}
+N 4100 3050 4100 3090 {}
+N 4100 3090 4100 3130 {}
+N 4100 3190 4100 3230 {}
+N 4100 3230 4100 3270 {}
+N 4100 3270 4100 3350 {}
+N 4100 3410 4100 3440 {}
 C {lab_pin.sym} 20 -90 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 20 -60 0 1 {name=l2 lab=vdd}
 C {lab_pin.sym} 20 90 0 1 {name=l3 lab=vss}
@@ -827,31 +830,31 @@ C {lab_pin.sym} 460 710 0 1 {name=l46 lab=vdd}
 C {lab_pin.sym} 460 740 0 1 {name=l47 lab=vdd}
 C {lab_pin.sym} 200 1190 0 1 {name=l48 lab=vss}
 C {lab_wire.sym} 400 670 0 0 {name=l49 lab=pg}
-C {lab_pin.sym} 600 730 0 1 {name=l50 lab=vss}
-C {lab_pin.sym} 760 610 0 1 {name=l51 lab=stby_n}
-C {lab_pin.sym} 980 710 0 1 {name=l52 lab=vdd}
-C {lab_pin.sym} 980 740 0 1 {name=l53 lab=vdd}
-C {lab_pin.sym} 1380 710 0 1 {name=l54 lab=vdd}
-C {lab_pin.sym} 1380 740 0 1 {name=l55 lab=vdd}
-C {lab_pin.sym} 1780 710 0 1 {name=l56 lab=vdd}
-C {lab_pin.sym} 1780 740 0 1 {name=l57 lab=vdd}
-C {lab_pin.sym} 2180 710 0 1 {name=l58 lab=vdd}
-C {lab_pin.sym} 2180 740 0 1 {name=l59 lab=vdd}
-C {lab_pin.sym} 2580 710 0 1 {name=l60 lab=vdd}
-C {lab_pin.sym} 2580 740 0 1 {name=l61 lab=vdd}
-C {lab_pin.sym} 1780 850 0 1 {name=l62 lab=vdd}
-C {lab_pin.sym} 1740 850 0 0 {name=l63 lab=stby}
-C {lab_wire.sym} 1780 795 0 1 {name=l64 lab=ce_m}
-C {lab_pin.sym} 2180 850 0 1 {name=l65 lab=vdd}
-C {lab_pin.sym} 2140 850 0 0 {name=l66 lab=det_off}
-C {lab_wire.sym} 2180 795 0 1 {name=l67 lab=det_m}
-C {lab_pin.sym} 2580 850 0 1 {name=l68 lab=vdd}
-C {lab_pin.sym} 2540 850 0 0 {name=l69 lab=det_off}
-C {lab_wire.sym} 2580 795 0 1 {name=l70 lab=cmp_m}
-C {lab_pin.sym} 1180 1060 0 1 {name=l71 lab=vss}
-C {lab_pin.sym} 1980 1020 0 1 {name=l72 lab=vss}
-C {lab_pin.sym} 2380 980 0 1 {name=l73 lab=vss}
-C {lab_pin.sym} 2780 940 0 1 {name=l74 lab=vss}
+C {lab_pin.sym} 620 610 0 1 {name=l50 lab=vss}
+C {lab_pin.sym} 840 570 0 1 {name=l51 lab=stby_n}
+C {lab_pin.sym} 1100 710 0 1 {name=l52 lab=vdd}
+C {lab_pin.sym} 1100 740 0 1 {name=l53 lab=vdd}
+C {lab_pin.sym} 1500 710 0 1 {name=l54 lab=vdd}
+C {lab_pin.sym} 1500 740 0 1 {name=l55 lab=vdd}
+C {lab_pin.sym} 1900 710 0 1 {name=l56 lab=vdd}
+C {lab_pin.sym} 1900 740 0 1 {name=l57 lab=vdd}
+C {lab_pin.sym} 2300 710 0 1 {name=l58 lab=vdd}
+C {lab_pin.sym} 2300 740 0 1 {name=l59 lab=vdd}
+C {lab_pin.sym} 2700 710 0 1 {name=l60 lab=vdd}
+C {lab_pin.sym} 2700 740 0 1 {name=l61 lab=vdd}
+C {lab_pin.sym} 1900 850 0 1 {name=l62 lab=vdd}
+C {lab_pin.sym} 1860 850 0 0 {name=l63 lab=stby}
+C {lab_wire.sym} 1900 795 0 1 {name=l64 lab=ce_m}
+C {lab_pin.sym} 2300 850 0 1 {name=l65 lab=vdd}
+C {lab_pin.sym} 2260 850 0 0 {name=l66 lab=det_off}
+C {lab_wire.sym} 2300 795 0 1 {name=l67 lab=det_m}
+C {lab_pin.sym} 2700 850 0 1 {name=l68 lab=vdd}
+C {lab_pin.sym} 2660 850 0 0 {name=l69 lab=det_off}
+C {lab_wire.sym} 2700 795 0 1 {name=l70 lab=cmp_m}
+C {lab_pin.sym} 1300 1060 0 1 {name=l71 lab=vss}
+C {lab_pin.sym} 2100 1020 0 1 {name=l72 lab=vss}
+C {lab_pin.sym} 2500 980 0 1 {name=l73 lab=vss}
+C {lab_pin.sym} 2900 940 0 1 {name=l74 lab=vss}
 C {lab_pin.sym} 20 1550 0 1 {name=l75 lab=vdd}
 C {lab_pin.sym} 20 1580 0 1 {name=l76 lab=vdd}
 C {lab_pin.sym} 740 1550 0 1 {name=l77 lab=vdd}
@@ -878,7 +881,7 @@ C {lab_wire.sym} 1260 1840 0 0 {name=l97 lab=nb}
 C {lab_wire.sym} 1620 1780 0 0 {name=l98 lab=pt}
 C {lab_wire.sym} 1520 1960 0 0 {name=l99 lab=eb}
 C {lab_wire.sym} 860 1510 0 0 {name=l100 lab=pa}
-C {lab_pin.sym} 2000 1570 0 1 {name=l101 lab=vss}
+C {lab_pin.sym} 2000 1450 0 1 {name=l101 lab=vss}
 C {lab_pin.sym} 2200 1510 0 1 {name=l102 lab=pt}
 C {lab_pin.sym} 20 2320 0 1 {name=l103 lab=vdd}
 C {lab_pin.sym} 20 2350 0 1 {name=l104 lab=vdd}
@@ -921,56 +924,56 @@ C {lab_pin.sym} 780 3320 0 0 {name=l140 lab=bal4}
 C {lab_pin.sym} 1220 3550 0 1 {name=l141 lab=vss}
 C {lab_pin.sym} 1220 3520 0 1 {name=l142 lab=vss}
 C {lab_pin.sym} 1220 3380 0 1 {name=l143 lab=vss}
-C {lab_pin.sym} 1600 3380 0 1 {name=l144 lab=vss}
+C {lab_pin.sym} 1540 3380 0 1 {name=l144 lab=vss}
 C {lab_pin.sym} 1180 3380 0 0 {name=l145 lab=bal0}
-C {lab_pin.sym} 1560 3380 0 0 {name=l146 lab=bal0_n}
-C {lab_wire.sym} 1400 3440 0 0 {name=l147 lab=f0_m}
-C {lab_pin.sym} 1980 3550 0 1 {name=l148 lab=vss}
-C {lab_pin.sym} 1980 3520 0 1 {name=l149 lab=vss}
-C {lab_pin.sym} 1980 3380 0 1 {name=l150 lab=vss}
-C {lab_pin.sym} 2360 3380 0 1 {name=l151 lab=vss}
-C {lab_pin.sym} 1940 3380 0 0 {name=l152 lab=bal1}
-C {lab_pin.sym} 2320 3380 0 0 {name=l153 lab=bal1_n}
-C {lab_wire.sym} 2160 3440 0 0 {name=l154 lab=f1_m}
-C {lab_pin.sym} 2740 3550 0 1 {name=l155 lab=vss}
-C {lab_pin.sym} 2740 3520 0 1 {name=l156 lab=vss}
-C {lab_pin.sym} 2740 3380 0 1 {name=l157 lab=vss}
-C {lab_pin.sym} 3120 3380 0 1 {name=l158 lab=vss}
-C {lab_pin.sym} 2700 3380 0 0 {name=l159 lab=bal2}
-C {lab_pin.sym} 3080 3380 0 0 {name=l160 lab=bal2_n}
-C {lab_wire.sym} 2920 3440 0 0 {name=l161 lab=f2_m}
-C {lab_pin.sym} 3500 3550 0 1 {name=l162 lab=vss}
-C {lab_pin.sym} 3500 3520 0 1 {name=l163 lab=vss}
-C {lab_pin.sym} 3500 3380 0 1 {name=l164 lab=vss}
-C {lab_pin.sym} 3880 3380 0 1 {name=l165 lab=vss}
-C {lab_pin.sym} 3460 3380 0 0 {name=l166 lab=bal3}
-C {lab_pin.sym} 3840 3380 0 0 {name=l167 lab=bal3_n}
-C {lab_wire.sym} 3680 3440 0 0 {name=l168 lab=f3_m}
-C {lab_pin.sym} 4260 3550 0 1 {name=l169 lab=vss}
-C {lab_pin.sym} 4260 3520 0 1 {name=l170 lab=vss}
-C {lab_pin.sym} 4260 3380 0 1 {name=l171 lab=vss}
-C {lab_pin.sym} 4640 3380 0 1 {name=l172 lab=vss}
-C {lab_pin.sym} 4220 3380 0 0 {name=l173 lab=bal4}
-C {lab_pin.sym} 4600 3380 0 0 {name=l174 lab=bal4_n}
-C {lab_pin.sym} 4180 3520 0 0 {name=l175 lab=nu}
-C {lab_wire.sym} 4440 3440 0 0 {name=l176 lab=q4_m}
+C {lab_pin.sym} 1500 3380 0 0 {name=l146 lab=bal0_n}
+C {lab_wire.sym} 1370 3440 0 0 {name=l147 lab=f0_m}
+C {lab_pin.sym} 1860 3550 0 1 {name=l148 lab=vss}
+C {lab_pin.sym} 1860 3520 0 1 {name=l149 lab=vss}
+C {lab_pin.sym} 1860 3380 0 1 {name=l150 lab=vss}
+C {lab_pin.sym} 2180 3380 0 1 {name=l151 lab=vss}
+C {lab_pin.sym} 1820 3380 0 0 {name=l152 lab=bal1}
+C {lab_pin.sym} 2140 3380 0 0 {name=l153 lab=bal1_n}
+C {lab_wire.sym} 2010 3440 0 0 {name=l154 lab=f1_m}
+C {lab_pin.sym} 2500 3550 0 1 {name=l155 lab=vss}
+C {lab_pin.sym} 2500 3520 0 1 {name=l156 lab=vss}
+C {lab_pin.sym} 2500 3380 0 1 {name=l157 lab=vss}
+C {lab_pin.sym} 2820 3380 0 1 {name=l158 lab=vss}
+C {lab_pin.sym} 2460 3380 0 0 {name=l159 lab=bal2}
+C {lab_pin.sym} 2780 3380 0 0 {name=l160 lab=bal2_n}
+C {lab_wire.sym} 2650 3440 0 0 {name=l161 lab=f2_m}
+C {lab_pin.sym} 3140 3550 0 1 {name=l162 lab=vss}
+C {lab_pin.sym} 3140 3520 0 1 {name=l163 lab=vss}
+C {lab_pin.sym} 3140 3380 0 1 {name=l164 lab=vss}
+C {lab_pin.sym} 3460 3380 0 1 {name=l165 lab=vss}
+C {lab_pin.sym} 3100 3380 0 0 {name=l166 lab=bal3}
+C {lab_pin.sym} 3420 3380 0 0 {name=l167 lab=bal3_n}
+C {lab_wire.sym} 3290 3440 0 0 {name=l168 lab=f3_m}
+C {lab_pin.sym} 3780 3550 0 1 {name=l169 lab=vss}
+C {lab_pin.sym} 3780 3520 0 1 {name=l170 lab=vss}
+C {lab_pin.sym} 3780 3380 0 1 {name=l171 lab=vss}
+C {lab_pin.sym} 4100 3380 0 1 {name=l172 lab=vss}
+C {lab_pin.sym} 3740 3380 0 0 {name=l173 lab=bal4}
+C {lab_pin.sym} 4060 3380 0 0 {name=l174 lab=bal4_n}
+C {lab_pin.sym} 3700 3520 0 0 {name=l175 lab=nu}
+C {lab_wire.sym} 3930 3440 0 0 {name=l176 lab=q4_m}
 C {lab_wire.sym} 120 3590 0 0 {name=l177 lab=nfn}
 C {lab_pin.sym} 1100 3310 0 0 {name=l178 lab=q_dac}
-C {lab_wire.sym} 4840 3270 0 0 {name=l179 lab=dump_q}
-C {lab_pin.sym} 5060 3160 0 1 {name=l180 lab=vdd}
-C {lab_pin.sym} 5060 2990 0 1 {name=l181 lab=vdd}
-C {lab_pin.sym} 5060 3020 0 1 {name=l182 lab=vdd}
-C {lab_pin.sym} 5460 2990 0 1 {name=l183 lab=vdd}
-C {lab_pin.sym} 5460 3020 0 1 {name=l184 lab=vdd}
-C {lab_pin.sym} 5020 3020 0 0 {name=l185 lab=stby}
-C {lab_pin.sym} 5420 3020 0 0 {name=l186 lab=vss}
-C {lab_wire.sym} 5260 3090 0 0 {name=l187 lab=dmq_s}
+C {lab_wire.sym} 3940 3270 0 0 {name=l179 lab=dump_q}
+C {lab_pin.sym} 4100 3160 0 1 {name=l180 lab=vdd}
+C {lab_pin.sym} 4100 2990 0 1 {name=l181 lab=vdd}
+C {lab_pin.sym} 4100 3020 0 1 {name=l182 lab=vdd}
+C {lab_pin.sym} 3700 2990 0 1 {name=l183 lab=vdd}
+C {lab_pin.sym} 3700 3020 0 1 {name=l184 lab=vdd}
+C {lab_pin.sym} 4060 3020 0 0 {name=l185 lab=stby}
+C {lab_pin.sym} 3660 3020 0 0 {name=l186 lab=vss}
+C {lab_wire.sym} 3900 3090 0 0 {name=l187 lab=dmq_s}
 C {lab_pin.sym} 20 3920 0 1 {name=l188 lab=vdd}
 C {lab_pin.sym} 20 3950 0 1 {name=l189 lab=vdd}
 C {lab_pin.sym} 20 4250 0 1 {name=l190 lab=vss}
 C {lab_pin.sym} 20 4220 0 1 {name=l191 lab=vss}
 C {lab_pin.sym} 200 4350 0 1 {name=l192 lab=vss}
-C {lab_pin.sym} 400 4350 0 1 {name=l193 lab=stby}
+C {lab_pin.sym} 480 4350 0 1 {name=l193 lab=stby}
 C {lab_pin.sym} -20 3950 0 0 {name=l194 lab=pt}
 C {lab_pin.sym} 820 4250 0 1 {name=l195 lab=vss}
 C {lab_pin.sym} 820 4220 0 1 {name=l196 lab=vss}
@@ -999,8 +1002,8 @@ C {lab_pin.sym} 920 4780 0 1 {name=l218 lab=vdd}
 C {lab_pin.sym} -100 5040 0 0 {name=l219 lab=nb}
 C {lab_wire.sym} 470 4980 0 0 {name=l220 lab=pb}
 C {lab_wire.sym} 170 5160 0 0 {name=l221 lab=ec}
-C {lab_pin.sym} 1100 4770 0 1 {name=l222 lab=vss}
-C {lab_pin.sym} 1260 4650 0 1 {name=l223 lab=stby_n}
+C {lab_pin.sym} 1100 4650 0 1 {name=l222 lab=vss}
+C {lab_pin.sym} 1300 4610 0 1 {name=l223 lab=stby_n}
 C {lab_pin.sym} 1580 4750 0 1 {name=l224 lab=vdd}
 C {lab_pin.sym} 1580 4780 0 1 {name=l225 lab=vdd}
 C {lab_pin.sym} 1980 4750 0 1 {name=l226 lab=vdd}
