@@ -21,14 +21,14 @@ C {opin.sym} 4600 3920 0 0 {name=p14 lab=ibf_i}
 C {opin.sym} 4600 3970 0 0 {name=p15 lab=ibf_q}
 C {opin.sym} 4600 1040 0 0 {name=p16 lab=ib_det}
 C {opin.sym} 4600 1000 0 0 {name=p17 lab=ib_cmp}
-C {iopin.sym} -700 -640 0 0 {name=p18 lab=vdd}
-C {iopin.sym} -700 -600 0 0 {name=p19 lab=vss}
-T {Figures are for typ_1p20V_27C.} -700 -960 0 0 0.25 0.25 {}
-T {iu_i, iu_q, ibf_i, ibf_q and ib_buf follow T/R_rppd from two delta-VBE stages fed from IREF.} -700 -920 0 0 0.25 0.25 {}
-T {ib_cb, ib_ce, ib_det and ib_cmp are flat mirrors of IREF.} -700 -880 0 0 0.25 0.25 {}
+C {iopin.sym} -700 -1000 0 0 {name=p18 lab=vdd}
+C {iopin.sym} -700 -960 0 0 {name=p19 lab=vss}
+T {Figures are for typ_1p20V_27C.} -700 -880 0 0 0.25 0.25 {}
+T {iu_i, iu_q, ibf_i, ibf_q and ib_buf follow T/R_rppd from two delta-VBE stages fed from IREF.} -700 -840 0 0 0.25 0.25 {}
+T {ib_cb, ib_ce, ib_det and ib_cmp are flat mirrors of IREF.} -700 -800 0 0 0.25 0.25 {}
 T {iu_q is 0.6 of the unit below word 16 and 1.0 from word 16, plus bal[3:0] fine steps
-from a fine line that bal4 scales by the same ratio.} -700 -840 0 0 0.25 0.25 {}
-T {In standby iu_i and iu_q are steered to dump diodes, the others are cut at their main slices.} -700 -790 0 0 0.25 0.25 {}
+from a fine line that bal4 scales by the same ratio.} -700 -760 0 0 0.25 0.25 {}
+T {In standby iu_i and iu_q are steered to dump diodes, the others are cut at their main slices.} -700 -710 0 0 0.25 0.25 {}
 T {STANDBY AND BALANCE LOGIC} -200 -460 0 0 0.4 0.4 {}
 T {standby complement,
 pmos twice the nmos} 110 -90 0 0 0.2 0.2 {}
