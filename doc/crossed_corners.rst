@@ -2,12 +2,12 @@ Crossed corners
 ===============
 
 The locked corners move process, supply, temperature and the passives and bipolars together. The
-specification's ranges also allow them to cross, so every block's shortest testbench was run once at
-the crossings below with ``make crossed CROSSED_JOBS=1 CROSSED_BENCHES="balun_ac vga_gainlaw
-dac4_headroom hybrid_ac buffer_ac bias_dc detector_slope comparator_decide"`` on commit ad6b8e1
-(2026-12-21), on the schematic. The macro's states, match, standby and trim testbenches at the
-crossings were not run in that session, and neither were the block testbenches at ffwcs_1p32V_85C and
-fast_1p32V_85C, because the run was stopped to leave the machine to a whole CI run.
+specification's ranges also allow them to cross, so every block's shortest testbench and the macro's
+``states`` testbench were run once at the seven crossings below with ``make crossed`` on commit
+0fe4fe2 (2026-12-21), with the drawn ``vga`` and ``dac4`` from their extracted netlists and every
+other cell from its schematic. The bias cell was redrawn after that run with its netlist unchanged.
+The macro's ``standby`` testbench ran at the two hot crossings with fast MOS. The macro's ``match``
+and ``trim`` testbenches were not run at the crossings.
 
 .. list-table::
    :header-rows: 1
@@ -18,72 +18,109 @@ fast_1p32V_85C, because the run was stopped to leave the machine to a whole CI r
      - Supply
      - Temp
      - res, cap, hbt
-     - Block testbenches run
+     - Testbenches run
    * - slow_1p32V_m40C
      - ss
      - 1.32 V
      - -40 C
      - wcs
-     - all eight
+     - eight block, states
    * - fast_1p08V_85C
      - ff
      - 1.08 V
      - 85 C
      - bcs
-     - all eight
+     - eight block, states
    * - ssbcs_1p08V_85C
      - ss
      - 1.08 V
      - 85 C
      - bcs
-     - all eight
+     - eight block, states
    * - ssbcs_1p08V_m40C
      - ss
      - 1.08 V
      - -40 C
      - bcs
-     - all eight
+     - eight block, states
    * - ffwcs_1p08V_m40C
      - ff
      - 1.08 V
      - -40 C
      - wcs
-     - all but the detector's, which was stopped
-   * - ffwcs_1p32V_85C, fast_1p32V_85C
+     - eight block, states
+   * - ffwcs_1p32V_85C
      - ff
      - 1.32 V
      - 85 C
-     - wcs, bcs
-     - none
+     - wcs
+     - eight block, states, standby
+   * - fast_1p32V_85C
+     - ff
+     - 1.32 V
+     - 85 C
+     - bcs
+     - eight block, states, standby
 
-What failed:
+The block testbenches are ``balun_ac``, ``vga_gainlaw``, ``dac4_steps``, ``hybrid_ac``,
+``buffer_ac``, ``bias_dc``, ``detector_slope`` and ``comparator_decide``. ``dac4_steps`` stands in
+for ``dac4_headroom``, which probes the schematic's device names and cannot run on the extracted
+DAC, so the slice headroom was not read at the crossings.
 
-- **The comparator decided wrongly with ss MOS and bcs passives.** ``comparator_decide`` counted 3
-  decision errors at ssbcs_1p08V_85C and at ssbcs_1p08V_m40C, and none at the other crossings or the
-  locked corners. Its latch loaded the decision nodes by an amount that depended on the decision it
-  held. After the mend (``doc/failures.rst``) the same testbench counts no error at the four locked
-  corners and at all seven crossings, with the input common mode up to 0.6 V. At 0.7 V (ssbcs_1p08V_m40C)
-  and 0.8 V (ssbcs_1p08V_85C) it still decides wrongly at 1 mV, which the testbench does not cover.
+Results
+-------
 
-Runs after that session:
+Nothing failed at the crossings on this run.
 
-- The macro's ``standby`` testbench at ffwcs_1p32V_85C and fast_1p32V_85C read 0.921 and 0.918 mA
-  on the schematic before the VGA and DAC redesign. The redesign's standby current was then mended
-  at the locked corners (0.937 mA at fast_1p32V_m40C and 85 C), and the crossings were not rerun.
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Range over the seven crossings
+     - Worst crossing
+   * - states_in_order (macro)
+     - 32 at every crossing
+     -
+   * - Untrimmed worst-state gain (macro, dB)
+     - 2.32 to 8.92
+     - ffwcs_1p08V_m40C
+   * - Untrimmed RMS phase error (macro, deg)
+     - 3.33 to 3.91
+     - fast_1p32V_85C
+   * - Balun S11 active, standby (dB)
+     - -17.9 to -22.3, -18.9 to -31.2
+     - ssbcs_1p08V_85C
+   * - Balun output imbalance
+     - 0.27 dB, 1.05 deg or less
+     - fast_1p32V_85C, ffwcs_1p32V_85C
+   * - VGA gain at code 15, both signs (dB)
+     - -1.33 to +2.45
+     - ffwcs_1p32V_85C
+   * - VGA phase spread over codes (deg)
+     - 5.73 or less
+     - ssbcs_1p08V_m40C
+   * - Hybrid imbalance, quadrature
+     - 0.03 dB, -86.8 to -91.7 deg
+     -
+   * - Buffer gain, S11 (dB)
+     - 8.8 to 11.6, -12.4 or better
+     - ffwcs_1p32V_85C (gain), ssbcs_1p08V_m40C (S11)
+   * - Comparator decision errors
+     - 0 at every crossing
+     -
+
+The hybrid's I port reads -8.6 dB of return loss at the crossings with wcs capacitors, as at the
+locked slow corners, because its capacitors move with the cap corner and its coils do not.
+
+Earlier runs
+------------
+
+- On the first circuit (commit ad6b8e1) the comparator made 3 wrong decisions with ss MOS and bcs
+  passives (ssbcs_1p08V_85C and ssbcs_1p08V_m40C). Its latch loaded the decision nodes by an amount
+  that depended on the decision it held. It was mended (``doc/failures.rst``), and ``comparator_decide``
+  has counted no error at the locked corners and the crossings since. With an input common mode of
+  0.7 V (ssbcs_1p08V_m40C) or 0.8 V (ssbcs_1p08V_85C) it still decides wrongly at 1 mV, which the
+  testbench does not cover.
 - The balun's standby hold step (``balun_hold``) spans -28.4 to +17.2 mV over the seven crossings
-  after its hold resistor moved to rsil (-56 to +43 mV before), from operating-point decks outside
-  ``make crossed``.
-- The block figures below were taken on the first circuit's VGA and DAC. The redrawn VGA and DAC,
-  the balun's new resistors and the macro testbenches have not run at the crossings, which stays in
-  ``signoff/pending`` (``crossed_corners``).
-
-What held at every crossing that ran:
-
-- The balun keeps S11 at -16.1 dB or better active and -17.8 dB or better in standby, and its
-  outputs within 0.19 dB and 1.4 deg of opposite.
-- The DAC keeps 0.29 V or more of slice headroom, with a current-ratio error of 0.08 % or less.
-- The VGA's gain at code 15 ranges from -2.6 to +0.6 dB over the two signs, with the phase spread
-  over codes at 6.2 deg or less.
-- The buffer gives 9.2 to 11.4 dB with its input at -12.4 dB or better.
-- The hybrid's I and Q outputs stay within 0.03 dB and 3.2 deg of quadrature. Its I port's return
-  loss is -8.6 dB at the crossings with wcs capacitors, as at the locked slow corners.
+  with its hold resistor in rsil, from operating-point decks outside ``make crossed``.

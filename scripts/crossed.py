@@ -26,7 +26,7 @@ CROSSINGS = [
 ]
 
 # the shortest testbench of each block, then the macro's
-BLOCK_BENCHES = ["balun_ac", "vga_gainlaw", "dac4_headroom", "hybrid_ac", "buffer_ac", "bias_dc",
+BLOCK_BENCHES = ["balun_ac", "vga_gainlaw", "dac4_steps", "hybrid_ac", "buffer_ac", "bias_dc",
                  "detector_slope", "comparator_decide"]
 MACRO_BENCHES = ["states", "match", "standby", "trim"]
 
