@@ -109,8 +109,12 @@ Nothing failed at the crossings on this run.
    * - Comparator decision errors
      - 0 at every crossing
      -
+   * - Standby current at 85 C (macro, mA)
+     - 0.937 and 0.976, at the two crossings run
+     - ffwcs_1p32V_85C
 
-The hybrid's I port reads -8.6 dB of return loss at the crossings with wcs capacitors, as at the
+The standby current at ffwcs_1p32V_85C leaves 24 uA to the 1 mA limit, less than at any locked
+corner. The hybrid's I port reads -8.6 dB of return loss at the crossings with wcs capacitors, as at the
 locked slow corners, because its capacitors move with the cap corner and its coils do not.
 
 Earlier runs
@@ -119,7 +123,9 @@ Earlier runs
 - On the first circuit (commit ad6b8e1) the comparator made 3 wrong decisions with ss MOS and bcs
   passives (ssbcs_1p08V_85C and ssbcs_1p08V_m40C). Its latch loaded the decision nodes by an amount
   that depended on the decision it held. It was mended (``doc/failures.rst``), and ``comparator_decide``
-  has counted no error at the locked corners and the crossings since. With an input common mode of
+  has counted no error at the locked corners and the crossings since. The case is kept in
+  ``make crossed`` outside CI, because a row at a crossing would run every row of the macro there,
+  and it is listed in ``signoff/pending``. With an input common mode of
   0.7 V (ssbcs_1p08V_m40C) or 0.8 V (ssbcs_1p08V_85C) it still decides wrongly at 1 mV, which the
   testbench does not cover.
 - The balun's standby hold step (``balun_hold``) spans -28.4 to +17.2 mV over the seven crossings
