@@ -46,44 +46,55 @@ testbench simulates their extracted netlists.
 
 ## Results
 
-The figures come from one `bash .ci/run` of commit 8cabf54 in a clean clone with an empty HOME on
+The figures come from one `bash .ci/run` of commit 0b2680e in a clean clone with an empty HOME on
 2026-12-21, with `vga` and `dac4` simulated from their extracted netlists and every other cell from
-its schematic. That run had not ended when this table was written, so its figures were read from the
-testbench logs it had written by then, and the rows it had not reached are marked as such. Its
-`signoff run signoff/dac4.toml` and `signoff run signoff/vga.toml` ended in `SIGNOFF PASS`. The run
-before it (commit 0b615cf) was stopped after ngspice ran out of memory in its trim runs
-(`doc/failures.rst`).
+its schematic. It ended in `SIGNOFF OPEN` (exit 0), with `signoff/dac4.toml` and `signoff/vga.toml`
+at `SIGNOFF PASS`. The commits after it change only documents and the reasons in `signoff/pending`.
+The run took 7060 s because other simulations shared the machine with it, and its compression
+testbench was stopped at its time limit, so the stretch row `op1db` has no figure from it.
 
 | Row | Limit | typ_1p20V_27C | slow_1p08V_m40C | slow_1p08V_85C | fast_1p32V_m40C | Status |
 |---|---|---|---|---|---|---|
 | states_in_order | 32 or more | 32 | 32 | 32 | 32 | met |
+| tone_in_order | 32 or more | 31 | – | – | – | missed, open |
 | s11_active (dB) | -8 or less | -22.0 | -19.6 | -17.5 | -25.4 | met |
 | s11_standby (dB) | -8 or less | -25.0 | -20.5 | -17.7 | -28.1 | met |
-| wake (ns) | 20 or less | 12.3 | 18.3 | 15.8 | not reached | met where read |
-| standby_current at 85 C (mA) | 1 or less | 0.879 | 0.795 | not reached | not reached | met where read |
+| wake (ns) | 20 or less | 12.3 | 18.3 | 15.8 | 10.1 | met |
+| standby_current at 85 C (mA) | 1 or less | 0.879 | 0.795 | 0.795 | 0.937 | met |
+| active_power (mW) | 24 or less | 14.9 | – | – | – | met |
+| stability (least mu) | 1 or more | 1.0009 | 1.0010 | 1.0010 | 1.0007 | met |
+| loop_stability (deg) | 45 or more | 61.2 | 67.6 | 70.3 | 48.6 | met |
+| balance_reach | 1.5 or more | 393 | 16.9 | 17.3 | 11.6 | met |
+| table_quantisation (deg) | 0.8 or less | 1.21 | 1.81 | 1.97 | 1.44 | missed, open |
+| vga_headroom (V) | 0.4 or more | 1.05 | – | – | – | met |
+| hybrid_dc_isolation (uA) | 1 or less | 0 | – | – | – | met |
 | gain_worst_untrimmed (dB), reported | none | 5.93 | 1.25 | 0.37 | 10.01 | reported |
 | phase_rms_untrimmed (deg), reported | none | 3.13 | 3.26 | 3.31 | 3.82 | reported |
+| gain_rms_untrimmed (dB), reported | none | 0.29 | 0.47 | 0.50 | 0.38 | reported |
 | balance_word_bisect, reported | none | 15 | 15 | 15 | 14 | reported |
 | phase_rms_bisect (deg), reported | none | 2.69 | 2.84 | 2.90 | 3.14 | reported |
 | gain_rms_bisect (dB), reported | none | 0.26 | 0.44 | 0.47 | 0.33 | reported |
 | gain_worst_bisect (dB), reported | none | 5.89 | 1.21 | 0.33 | 9.98 | reported |
-| balance_reach | 1.5 or more | 393 | 16.9 | 17.3 | 11.6 | met |
 | phase_rms, gain_rms, gain_worst, model_agreement | see the specification | – | – | – | – | open, need the model and its search |
 | logic and flow rows | see the specification | – | – | – | – | open, need the trim logic |
 
-The eight mismatch samples at typical give, before trim, 3.44 to 5.79 deg of RMS phase error and
-I/Q imbalance from -0.18 to +0.94 dB, and the least balance reach over the imbalance it must cancel
-is 2.76 (sample 5), so `balance_reach_mismatch` is met. At the word of a five-step bisection on the
-I-only and Q-only gains they give 2.69 to 4.36 deg and 0.28 to 0.60 dB of RMS gain error.
+A dash marks a corner at which the row is not run. The planted DAC fault was caught in the same run.
 
-The rows that this run had not reached when the table was written (the rest of the wake and
-standby current, active power, stability, loop margin, compression, the decoder table's quantisation, the VGA's headroom and
-the planted DAC fault) were run outside CI on this session's commits, one corner at a time, some of
-them before the last changes to the standby current and the decoder's outputs. Those runs gave: standby 0.937 mA at fast_1p32V_m40C and 0.795 mA at slow_1p08V_m40C,
-both at 85 C; least mu 1.001 at slow_1p08V_m40C; loop margin 48.6, 67.6 and 70.3 deg at
-fast_1p32V_m40C, slow_1p08V_m40C and slow_1p08V_85C, and 63.0 deg at typical before the line load
-was split; table quantisation 1.21 deg at typical (missed, 0.8 or less); VGA headroom 1.05 V at
-typical and 0.97 V at slow_1p08V_m40C. They are not CI figures.
+The eight mismatch samples at typical, from the same run:
+
+| Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| phase_rms_untrimmed (deg) | 4.26 | 4.52 | 3.44 | 5.11 | 5.79 | 4.36 | 3.93 | 5.25 |
+| iq_imbalance (dB) | 0.08 | 0.10 | 0.22 | 0.60 | 0.94 | -0.10 | -0.18 | 0.26 |
+| balance_reach_mismatch | 32.7 | 25.9 | 12.4 | 4.41 | 2.76 | 22.0 | 11.5 | 9.97 |
+| balance_word_bisect | 15 | 15 | 14 | 11 | 9 | 16 | 16 | 13 |
+| phase_rms_bisect (deg) | 3.86 | 3.99 | 2.69 | 3.16 | 3.13 | 4.36 | 3.93 | 4.30 |
+| gain_rms_bisect (dB) | 0.46 | 0.40 | 0.28 | 0.29 | 0.30 | 0.58 | 0.41 | 0.60 |
+| gain_worst_bisect (dB) | 5.59 | 6.88 | 5.71 | 5.39 | 5.39 | 5.17 | 5.41 | 6.49 |
+
+The tone testbench counts 31 steps in order because a state takes 8 to 10 ns to settle through the
+VGA's base-line regulator, against a dwell of 5 ns (`doc/failures.rst`). The crossed corners are in
+`doc/crossed_corners.rst`.
 
 The drawn cells against their schematics, at typ_1p20V_27C on commit 8cabf54 (`signoff sim` with and
 without `--schematic`, outside CI):
