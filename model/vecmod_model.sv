@@ -45,7 +45,6 @@ module vecmod_model (
 
   bit    tone_on = 1'b1;          // the testbench removes the tone here
   int    violations = 0;          // strobes or samples the blocks could not serve
-  int    decisions = 0;
 
   // GAIN LAW AT THE MACRO OUTPUT
   real law_db [2][2][CODES];      // path (0 I, 1 Q), sign, code
@@ -374,7 +373,6 @@ module vecmod_model (
   // COMPARATOR
   always @(posedge strobe) begin
     real difference, noise;
-    decisions++;
     if (det_en !== 1'b1 || sample !== 1'b0) begin
       violations++;
       cmp_out <= #(comparator_delay_s / NS) 1'bx;
@@ -389,6 +387,7 @@ module vecmod_model (
 
   initial begin
     string path;
+    int    word;
     cmp_out = 1'bx;
     if (!$value$plusargs("params=%s", path))
       path = "model/params_typ.txt";
@@ -396,6 +395,8 @@ module vecmod_model (
     read_gainlaw(gainlaw);
     loaded = 1'b1;
     retarget();
+    if ($value$plusargs("report_word=%d", word))
+      report(word[4:0], 1'b1);
   end
 
 endmodule

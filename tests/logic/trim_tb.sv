@@ -17,6 +17,13 @@ module trim_tb;
 
   vecmod_logic dut (.*);
 
+  logic [11:0] decoded;
+
+  phase_decoder reference (
+    .phase(PHASE), .sign_i(decoded[11]), .en_i(decoded[10]), .code_i(decoded[9:6]),
+    .sign_q(decoded[5]), .en_q(decoded[4]), .code_q(decoded[3:0])
+  );
+
   vecmod_model model (
     .stby(STBY), .sign_i, .en_i, .code_i, .sign_q, .en_q, .code_q, .bal(BAL),
     .det_en, .sample, .strobe, .cmp_out
@@ -56,6 +63,42 @@ module trim_tb;
     if ($realtime - state_changed < 200.0 || $realtime - sample_fell < 200.0)
       early_strobes++;
 
+  // THE SEARCHES AS SEEN AT THE PORTS
+  // Each decision is rebuilt from the forced state, the trial word and cmp_out, so that the
+  // testbench needs nothing inside the logic and runs on the gate netlist as well.
+  logic held_i = 1'b0, held_q = 1'b0;
+  int   steps [2], codes [2];
+  int   sequence_errors = 0;
+
+  always @(negedge sample)
+    {held_i, held_q} = {en_i, en_q};
+
+  always @(posedge TRIM_START) begin
+    steps = '{0, 0};
+    codes = '{0, 0};
+  end
+
+  always @(posedge strobe) begin
+    int   search, mask, trial;
+    logic judged_i, judged_q;
+    {judged_i, judged_q} = {en_i, en_q};
+    trial = BAL;
+    @(negedge strobe);
+    if ({held_i, held_q, judged_i, judged_q} == 4'b1001)
+      search = 0;
+    else if ({held_i, held_q, judged_i, judged_q} == 4'b0110)
+      search = 1;
+    else
+      search = -1;
+    if (search >= 0) begin
+      mask = 16 >> steps[search];
+      if (steps[search] >= 5 || trial != (codes[search] | mask))
+        sequence_errors++;
+      codes[search] = (search == 0 ? !cmp_out : cmp_out) ? trial : trial & ~mask;
+      steps[search]++;
+    end
+  end
+
   // STEPS OF A CASE
   task automatic restart();
     RST_N = 1'b0;
@@ -90,12 +133,13 @@ module trim_tb;
   task automatic summary(input string name, input int ideal, input int cycles);
     int  first, second;
     bit  rules_ok;
-    first = dut.sar.first_code;
-    second = dut.sar.code;
+    first = codes[0];
+    second = codes[1];
     rules_ok = first != 0 && first != 31 && second != 0 && second != 31 && distance(first, second) <= 8;
     $display("case %s: codes %0d %0d word %0d ideal %0d trim_ok %b cycles %0d", name, first, second, BAL, ideal,
              TRIM_OK, cycles);
     if (cycles == SEARCH_CYCLES) begin
+      check(steps[0] == 5 && steps[1] == 5, {name, ": a search did not make five decisions"});
       check(TRIM_OK === rules_ok, {name, ": TRIM_OK against the rail and split rules"});
       check(BAL == (first + second + 1) / 2, {name, ": word is not the mean of the two codes"});
     end
@@ -174,7 +218,7 @@ module trim_tb;
     BAL_WR = 1'b0;
     kept = BAL;
     start();
-    for (cycles = 0; cycles < TRIM_LIMIT && dut.sar.search != dut.sar.SECOND; cycles++)
+    for (cycles = 0; cycles < TRIM_LIMIT && steps[1] == 0; cycles++)
       @(negedge CLK);
     repeat (20) @(negedge CLK);
     STBY = 1'b1;
@@ -185,7 +229,8 @@ module trim_tb;
     check(TRIM_DONE === 1'b1 && cycles <= 4, "stby: search not aborted within 4 cycles");
     check(TRIM_OK === 1'b0, "stby: TRIM_OK high after an abort");
     check(BAL == kept, "stby: word changed by an aborted search");
-    check({det_en, sample, strobe, dut.sar.force_state} === 4'b0000, "stby: controls left on after the abort");
+    check({det_en, sample, strobe} === 3'b000 && {sign_i, en_i, code_i, sign_q, en_q, code_q} == decoded,
+          "stby: controls left on after the abort");
     STBY = 1'b0;
 
     // TRIM_START in standby does nothing but report
@@ -235,10 +280,12 @@ module trim_tb;
     model.report(balanced[4:0], 1'b0);
     $display("unknown_output_cycles = %0d", unknown_cycles);
     $display("early_strobes = %0d", early_strobes);
+    $display("sequence_errors = %0d", sequence_errors);
     $display("model_violations = %0d", model.violations);
     check(unknown_cycles == 0, "an output was unknown out of reset");
     check(early_strobes == 0, "a strobe came less than 200 ns after a state change or a sample");
     check(model.violations == 0, "the model saw a strobe with the detector off or sampling");
+    check(sequence_errors == 0, "a trial word did not follow from the decisions before it");
     $display("bench_failures = %0d", failures);
     $finish;
   end
