@@ -44,7 +44,7 @@ module vecmod_model (
   real   wake_tau_s;
 
   bit    tone_on = 1'b1;          // the testbench removes the tone here
-  int    violations = 0;          // strobes or samples the blocks could not serve
+  int    violations = 0;          // strobes with the detector off or sampling
 
   // GAIN LAW AT THE MACRO OUTPUT
   real law_db [2][2][CODES];      // path (0 I, 1 Q), sign, code

@@ -35,6 +35,8 @@ module trim_sar #(
   typedef enum logic [1:0] {CHECK, FIRST, SECOND} search_t;
 
   // RESET RELEASE AND INPUT SYNCHRONISERS
+  // RST_N asserts at once and is released through two flops, so that every flop leaves reset on
+  // the same edge.
   logic [1:0] reset_pipe;
   logic       reset_n;
 
@@ -143,7 +145,7 @@ module trim_sar #(
           step_next  = TRACK;
           count_next = COUNT_BITS'(TRACK_CYCLES - 1);
           if (search == CHECK) begin
-            // no tone: the I-only state must read above both paths off every time
+            // the I-only state must read above both paths off at every check, else there is no tone
             checks_next = checks + 1'b1;
             if (!cmp_out) begin
               step_next = IDLE;
@@ -174,7 +176,9 @@ module trim_sar #(
     end
   end
 
-  // CONTROLS FROM THE NEXT STATE, SO EVERY CONTROL LEAVES A FLOP
+  // REGISTERED CONTROLS
+  // The controls are decoded from the next state and registered, so that sample and strobe never
+  // glitch into the detector and the comparator.
   logic held_i, held_q, live_i, live_q, judged;
 
   always_comb begin
