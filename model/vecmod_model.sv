@@ -144,7 +144,7 @@ module vecmod_model (
 
   // words between the given ones are interpolated in dB
   task automatic fill_balance();
-    int below, above;
+    int below;
     below = 0;
     for (int word = 1; word < WORDS; word++) begin
       if (!balance_given[word])

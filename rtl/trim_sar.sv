@@ -107,6 +107,7 @@ module trim_sar #(
     done_next       = TRIM_DONE;
     ok_next         = TRIM_OK;
 
+    // BAL_WR and TRIM_START are ignored while a search runs
     if (step == IDLE) begin
       if (write)
         word_next = stored;

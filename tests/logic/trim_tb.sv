@@ -6,6 +6,7 @@ module trim_tb;
   localparam int TRIM_LIMIT = 5000;    // cycles
   localparam int EDGE_LIMIT = 2000000;
   localparam int SEARCH_CYCLES = 262; // tone check and both searches at the default counts
+  localparam real SETTLED_NS = 200.0; // detector settling, the longer end
 
   logic       CLK = 1'b0, RST_N;
   logic [4:0] PHASE = '0, BAL_IN = '0;
@@ -60,7 +61,7 @@ module trim_tb;
     sample_fell = $realtime;
 
   always @(posedge strobe)
-    if ($realtime - state_changed < 200.0 || $realtime - sample_fell < 200.0)
+    if ($realtime - state_changed < SETTLED_NS || $realtime - sample_fell < SETTLED_NS)
       early_strobes++;
 
   // THE SEARCHES AS SEEN AT THE PORTS
@@ -138,6 +139,7 @@ module trim_tb;
     rules_ok = first != 0 && first != 31 && second != 0 && second != 31 && distance(first, second) <= 8;
     $display("case %s: codes %0d %0d word %0d ideal %0d trim_ok %b cycles %0d", name, first, second, BAL, ideal,
              TRIM_OK, cycles);
+    check({det_en, sample, strobe} === 3'b000, {name, ": detector left on after the search"});
     if (cycles == SEARCH_CYCLES) begin
       check(steps[0] == 5 && steps[1] == 5, {name, ": a search did not make five decisions"});
       check(TRIM_OK === rules_ok, {name, ": TRIM_OK against the rail and split rules"});
@@ -283,7 +285,7 @@ module trim_tb;
     $display("sequence_errors = %0d", sequence_errors);
     $display("model_violations = %0d", model.violations);
     check(unknown_cycles == 0, "an output was unknown out of reset");
-    check(early_strobes == 0, "a strobe came less than 200 ns after a state change or a sample");
+    check(early_strobes == 0, "a strobe came before the detector or the hold had settled");
     check(model.violations == 0, "the model saw a strobe with the detector off or sampling");
     check(sequence_errors == 0, "a trial word did not follow from the decisions before it");
     $display("bench_failures = %0d", failures);
