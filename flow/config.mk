@@ -29,9 +29,10 @@ export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
 # CLOCK TREE
-# Liberty allows a fanout of 8 on the clock nets too.
+# Liberty allows a fanout of 8 on the clock nets too. The tree's segments on this small core are
+# about 19 um, so a buffer every 40 um is needed to keep the root within that limit.
 export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+export CTS_BUF_DISTANCE = 40
 
 # ROUTE AND FILL
 # Decap cells placed after detailed routing break its result, so only plain fill is used.
