@@ -16,7 +16,7 @@ export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 export ABC_CLOCK_PERIOD_IN_PS = 50000
 
 # CORNERS
-# The flow repairs every corner it is given, so both the kit's slow and fast views are loaded.
+# The flow repairs only the corners it is given, so the kit's slow and fast views are both loaded.
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib

@@ -129,6 +129,7 @@ def run_flow(orfs, log):
     env = dict(os.environ, FLOW_HOME=str(orfs), WORK_HOME=str(orfs), NUM_CORES=str(THREADS),
                OMP_NUM_THREADS=str(THREADS), TMPDIR="/tmp", OPENROAD_EXE=tool("openroad"),
                OPENSTA_EXE=tool("sta"), YOSYS_EXE=tool("yosys"))
+    # a caller's make -j would reach the flow's own make and run steps side by side
     env.pop("MAKEFLAGS", None)
     command = ["make", "-C", str(orfs), f"DESIGN_CONFIG={CONFIG}", "finish"]
     with open(log, "w") as output:
