@@ -12,7 +12,7 @@ PYTHON ?= python3
 CONFIG := signoff/vecmod.toml
 CORNER ?= typ_1p20V_27C
 
-.PHONY: all netlist logic layout gainlaw table test check signoff typ clean crossed
+.PHONY: all netlist logic layout gainlaw table test check signoff typ clean crossed logic-bench flow
 
 all: netlist logic
 
@@ -68,6 +68,13 @@ typ: all
 
 clean:
 	rm -rf build
+
+# trim logic around the model in Icarus, and through the OpenROAD flow
+logic-bench:
+	$(PYTHON) scripts/logic_bench.py
+
+flow:
+	$(PYTHON) scripts/flow_bench.py
 
 # the README's test command
 check: test layout

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+"""Trim logic through the stock OpenROAD flow, timed at the slow and fast corners with a 5 % derate."""
 
 import argparse
 import os

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+"""Trim logic around the real-number model, and its reset test, in Icarus."""
 
 import argparse
 import os

@@ -128,8 +128,18 @@ and absolute gains and phases come from the AC testbenches. The compression test
 | DET_EN, SAMPLE, STROBE, CMP_OUT | trim sensing | detector and comparator controls and decision, for the trim logic |
 
 The transistor level is `vecmod_core` in `spice/vecmod_core.spice`: the phase decoder as kit cells
-and `vecmod_analog`, which holds every analog block. CLK, RST_N, TRIM_START, TRIM_DONE, TRIM_OK,
-BAL_IN and BAL_WR come with the trim logic.
+and `vecmod_analog`, which holds every analog block. The trim logic (`rtl/vecmod_logic.sv`: the
+decoder, the balance register and the search in `rtl/trim_sar.sv`) adds the pins below. It runs
+against the real-number model (`model/vecmod_model.sv`), so on transistors the balance word is
+driven by kit buffer cells. `doc/tester_procedure.rst` gives the trim's sequence on the tester.
+
+| Pin | Direction | Function |
+|---|---|---|
+| CLK, RST_N | input | trim clock (20 MHz) and asynchronous reset, active low |
+| TRIM_START | input | a rising edge starts the search |
+| TRIM_DONE, TRIM_OK | output | search finished, and its result usable |
+| BAL[4:0] | output | balance word in use, to the bias cell |
+| BAL_IN[4:0], BAL_WR | input | loads a stored balance word without a search |
 
 ## Tools
 
@@ -148,6 +158,8 @@ make typ      # netlists, decoder gates, then the states testbench at typ_1p20V_
 make layout   # the drawn cells' GDS in build/gds
 make check    # the scripts' tests, the drawn cells' own configurations, then signoff/vecmod.toml (what CI runs)
 make crossed  # block and macro testbenches at the crossed corners, outside CI
+make logic-bench  # trim logic around the model and its reset test, in Icarus
+make flow     # trim logic through the OpenROAD flow, with its timing at slow and fast
 ```
 
 Other targets: `make gainlaw` reruns the gain-law testbench at typical and copies its result to
@@ -165,9 +177,11 @@ testbenches there, and prints a table. Its results are in `doc/crossed_corners.r
 | `xschem/` | leaf cells: balun, vga, dac4, hybrid, buffer, bias, detector, comparator, and the coil symbol |
 | `layout/` | KLayout scripts of the drawn cells, and the snapshot writer |
 | `spice/` | the `coil` subcircuit and the two SPICE levels above the leaf cells |
-| `rtl/`, `syn/` | phase decoder, its generated table and gain law, and its Yosys script |
+| `rtl/`, `syn/` | phase decoder, its generated table and gain law, the trim logic, and the decoder's Yosys script |
+| `model/` | real-number SystemVerilog model of the macro and its typical parameters |
+| `flow/` | OpenROAD flow settings and constraints of the trim logic |
 | `benches/` | testbenches of the specification's figures, their shared fixtures, and block testbenches |
 | `scripts/` | measurement code that the testbenches call, the table generator and the gate-netlist writer |
-| `tests/` | tests of the scripts and of the decoder, test cases and the planted faults |
+| `tests/` | tests of the scripts and of the decoder, the logic testbenches, test cases and the planted faults |
 | `signoff/` | configuration, the locked limits and the list of open items |
-| `doc/` | design reviews, design failures and the crossed-corner runs |
+| `doc/` | design reviews, design failures, the crossed-corner runs and the tester procedure |
