@@ -86,21 +86,15 @@ BASE_R = (3.0, 4.5)                 # rppd w, l from the line
 COUPLING = 20.0                     # cmim side
 REFERENCE_SPLIT = 1
 REFERENCE_R = (2.0, 22.0)
+# The idac devices sit last, next to the reference and the columns, to keep idac short.
 LOOP_RESISTORS = [
-    (0.6, 4.5, "line", "refb"), (1.0, 12.0, "idac", "mil"), (1.0, 120.0, "line", "vss"),
-    (1.0, 28.0, "line", "lpx"), (0.5, 15.0, "idac", "rep"),
+    (0.6, 4.5, "line", "refb"), (1.0, 120.0, "line", "vss"), (1.0, 28.0, "line", "lpx"),
+    (1.0, 12.0, "idac", "mil"), (0.5, 15.0, "idac", "rep"),
 ]
-LOOP_CAPACITORS = [(10.0, "line", "refb"), (30.0, "line", "mil"), (10.0, "line", "vss"), (3.0, "end", "vss"), (3.0, "enf", "vss")]
+LOOP_CAPACITORS = [(10.0, "line", "refb"), (10.0, "line", "vss"), (3.0, "end", "vss"), (3.0, "enf", "vss"), (30.0, "line", "mil")]
 
 # name, w, l, fingers, drain, gate, source
 PMOS = [
-    ("MHD", 2.5, 1.0, 1, "ibf", "ibf", "vdd"),
-    ("MHS", 4.5, 1.0, 1, "hold", "ibf", "vdd"),
-    ("MHE", 2.0, 0.13, 1, "idac", "end", "hold"),
-    ("MHF", 2.0, 0.13, 1, "vss", "enf", "hold"),
-    ("MY", 4.0, 0.13, 4, "drive", "drive", "vdd"),
-    ("MYR", 4.0, 0.13, 4, "rep", "drive", "vdd"),
-    ("MP", 8.0, 0.13, 8, "line", "drive", "vdd"),
     ("MEP1", 1.0, 0.13, 1, "enb", "en", "vdd"),
     ("MEP2", 0.3, 1.0, 1, "end", "enb", "vdd"),
     ("MEP3", 0.3, 1.0, 1, "enf", "en", "vdd"),
@@ -114,13 +108,15 @@ PMOS = [
     ("MNPB1", 3.0, 0.13, 1, "cutb", "stbyb", "vdd"),
     ("MNPB2", 3.0, 0.13, 1, "cutb", "sign", "vdd"),
     ("MDPB", 48.0, 0.13, 12, "gb", "cutb", "vdd"),
+    ("MHD", 2.5, 1.0, 1, "ibf", "ibf", "vdd"),
+    ("MHS", 4.5, 1.0, 1, "hold", "ibf", "vdd"),
+    ("MHF", 2.0, 0.13, 1, "vss", "enf", "hold"),
+    ("MHE", 2.0, 0.13, 1, "idac", "end", "hold"),
+    ("MYR", 4.0, 0.13, 4, "rep", "drive", "vdd"),
+    ("MY", 4.0, 0.13, 4, "drive", "drive", "vdd"),
+    ("MP", 8.0, 0.13, 8, "line", "drive", "vdd"),
 ]
 NMOS = [
-    ("MSR", 80.0, 0.13, 8, "refs", "vdd", "vss"),
-    ("MN", 4.0, 1.0, 4, "drive", "idac", "vss"),
-    ("MRP", 4.0, 1.0, 4, "rep", "rep", "vss"),
-    ("MPX", 4.0, 0.13, 2, "lpx", "stbyb", "vss"),
-    ("MCL", 0.15, 1.5, 1, "vdd", "drive", "idac"),
     ("MEN1", 0.5, 0.13, 1, "enb", "en", "vss"),
     ("MEN2", 1.0, 0.13, 1, "end", "enb", "vss"),
     ("MEN3", 1.0, 0.13, 1, "enf", "en", "vss"),
@@ -134,6 +130,11 @@ NMOS = [
     ("MNNB1", 4.5, 0.13, 1, "nb1", "stbyb", "nb2"),
     ("MNNB2", 4.5, 0.13, 1, "nb2", "sign", "vss"),
     ("MDNB", 24.0, 0.13, 6, "gb", "cutb", "vss"),
+    ("MSR", 80.0, 0.13, 8, "refs", "vdd", "vss"),
+    ("MPX", 4.0, 0.13, 2, "lpx", "stbyb", "vss"),
+    ("MRP", 4.0, 1.0, 4, "rep", "rep", "vss"),
+    ("MCL", 0.15, 1.5, 1, "vdd", "drive", "idac"),
+    ("MN", 4.0, 1.0, 4, "drive", "idac", "vss"),
 ]
 
 
@@ -374,14 +375,28 @@ def ordered(nets):
 PMOS_NETS = ordered(net for row in PMOS for net in (row[4], row[6]))
 GATE_NETS = ordered(row[5] for row in PMOS + NMOS)
 NMOS_NETS = ordered(net for row in NMOS for net in (row[4], row[6]))
-PMOS_TRACK_Y = {net: CONTROL_TOP - TRACK * index for index, net in enumerate(PMOS_NETS)}
+# The loop's high-impedance nets keep a wide gap to their neighbours, because coupling on
+# the drive and idac nodes sets the loop's second pole.
+QUIET = {"drive": 1.2, "idac": 1.2}
+
+
+def stack(nets, top):
+    """Track heights from top down, and the height below the last track."""
+    heights = {}
+    for net in nets:
+        top -= QUIET.get(net, 0.0)
+        heights[net] = top
+        top -= TRACK + QUIET.get(net, 0.0)
+    return heights, top
+
+
+PMOS_TRACK_Y, PMOS_TRACKS_END = stack(PMOS_NETS, CONTROL_TOP)
 PMOS_FINGER = max(row[1] / row[3] for row in PMOS)
 NMOS_FINGER = max(row[1] / row[3] for row in NMOS)
-PMOS_Y = CONTROL_TOP - TRACK * len(PMOS_NETS) - PMOS_FINGER - 0.5       # PMOS activ bottom
-GATE_TRACK_Y = {net: PMOS_Y - 1.4 - TRACK * index for index, net in enumerate(GATE_NETS)}
-NMOS_TOP = PMOS_Y - 1.4 - TRACK * len(GATE_NETS) - 1.0    # NMOS activ top
-NMOS_TRACK_Y = {net: NMOS_TOP - NMOS_FINGER - 1.0 - TRACK * index for index, net in enumerate(NMOS_NETS)}
-CONTROL_BOTTOM = NMOS_TOP - NMOS_FINGER - 1.0 - TRACK * len(NMOS_NETS)
+PMOS_Y = PMOS_TRACKS_END - PMOS_FINGER - 0.5       # PMOS activ bottom
+GATE_TRACK_Y, GATE_TRACKS_END = stack(GATE_NETS, PMOS_Y - 1.4)
+NMOS_TOP = GATE_TRACKS_END - 1.0    # NMOS activ top
+NMOS_TRACK_Y, CONTROL_BOTTOM = stack(NMOS_NETS, NMOS_TOP - NMOS_FINGER - 1.0)
 
 reach = {}                          # net: [lowest y, highest y, leftmost x] of its tracks
 
@@ -467,8 +482,8 @@ rect("NWell", CONTROL_X - 0.24, PMOS_Y - 0.31, right[False] - 1.2 + 0.24, PMOS_Y
 # The reference npn13G2 with its emitter resistor over the always-on switch, the line's loop
 # network and the enable delay capacitors, under a group of their own tracks.
 REFERENCE_NETS = ["idac", "refb", "refs", "line", "mil", "rep", "lpx", "vss", "end", "enf"]
-REFERENCE_TRACK_Y = {net: CONTROL_BOTTOM - 1.5 - TRACK * index for index, net in enumerate(REFERENCE_NETS)}
-REFERENCE_TOP = CONTROL_BOTTOM - 1.5 - TRACK * len(REFERENCE_NETS) - 1.0
+REFERENCE_TRACK_Y, REFERENCE_TRACKS_END = stack(REFERENCE_NETS, CONTROL_BOTTOM - 1.5)
+REFERENCE_TOP = REFERENCE_TRACKS_END - 1.0
 
 
 def riser(net, x, y):
@@ -478,8 +493,32 @@ def riser(net, x, y):
     touch(net, x, REFERENCE_TRACK_Y[net])
 
 
+x = CONTROL_X + 3.0
+# capacitors: top plate on TopMetal1 at the left, bottom plate on Metal5 at the right
+for size, upper, lower_net in LOOP_CAPACITORS:
+    cap = device("cmim", w=f"{size}u", l=f"{size}u")
+    y = REFERENCE_TOP - 3.0 - size
+    place(cap, x, y)
+    rect("TopMetal1", x + 0.55, y + size - 2.2, x + 2.55, REFERENCE_TOP - 0.5)
+    via("Metal1", "TopMetal1", x + 1.55, REFERENCE_TOP - 1.5, columns=2, rows=2)
+    riser(upper, x + 1.55, REFERENCE_TOP - 1.5)
+    rect("Metal5", x + size - 0.4, y + size - 1.0, x + size + 1.6, REFERENCE_TOP - 0.5)
+    via("Metal1", "Metal5", x + size + 0.6, REFERENCE_TOP - 1.5, columns=2, rows=2)
+    riser(lower_net, x + size + 0.6, REFERENCE_TOP - 1.5)
+    x += size + 4.0
+
+# resistors: top terminal straight up, bottom terminal beside the body
+for width, length, upper, lower_net in LOOP_RESISTORS:
+    resistor = device("rppd", w=f"{width}u", l=f"{length}u", b="0")
+    y = REFERENCE_TOP - length - 0.5
+    place(resistor, x, y)
+    riser(upper, x + width / 2, y + length + 0.28)
+    rect("Metal1", x + 0.02, y - 0.43, x + width + 1.0, y - 0.13)
+    riser(lower_net, x + width + 0.85, y - 0.43)
+    x += width + 3.0
+
 # replica npn13G2 with emitter resistors below
-reference_x = CONTROL_X + 3.0
+reference_x = x + 3.0
 reference_npn_y = REFERENCE_TOP - 4.0
 resistor_top = reference_npn_y - 5.0
 reference_resistor = device("rsil", w=f"{REFERENCE_R[0]}u", l=f"{REFERENCE_R[1]}u", b="0")
@@ -501,36 +540,18 @@ rect("Metal3", reference_x - 3.7, sum_y, reference_x - 3.3, REFERENCE_TRACK_Y["r
 via("Metal2", "Metal3", reference_x - 3.5, REFERENCE_TRACK_Y["refs"])
 touch("refs", reference_x - 3.5, REFERENCE_TRACK_Y["refs"])
 
-# resistors: top terminal straight up, bottom terminal beside the body
-x = reference_x + 9.0 * (REFERENCE_SPLIT - 1) + 6.0
-for width, length, upper, lower_net in LOOP_RESISTORS:
-    resistor = device("rppd", w=f"{width}u", l=f"{length}u", b="0")
-    y = REFERENCE_TOP - length - 0.5
-    place(resistor, x, y)
-    riser(upper, x + width / 2, y + length + 0.28)
-    rect("Metal1", x + 0.02, y - 0.43, x + width + 1.0, y - 0.13)
-    riser(lower_net, x + width + 0.85, y - 0.43)
-    x += width + 3.0
-
-# capacitors: top plate on TopMetal1 at the left, bottom plate on Metal5 at the right
-for size, upper, lower_net in LOOP_CAPACITORS:
-    cap = device("cmim", w=f"{size}u", l=f"{size}u")
-    y = REFERENCE_TOP - 3.0 - size
-    place(cap, x, y)
-    rect("TopMetal1", x + 0.55, y + size - 2.2, x + 2.55, REFERENCE_TOP - 0.5)
-    via("Metal1", "TopMetal1", x + 1.55, REFERENCE_TOP - 1.5, columns=2, rows=2)
-    riser(upper, x + 1.55, REFERENCE_TOP - 1.5)
-    rect("Metal5", x + size - 0.4, y + size - 1.0, x + size + 1.6, REFERENCE_TOP - 0.5)
-    via("Metal1", "Metal5", x + size + 0.6, REFERENCE_TOP - 1.5, columns=2, rows=2)
-    riser(lower_net, x + size + 0.6, REFERENCE_TOP - 1.5)
-    x += size + 4.0
+x = reference_x + 9.0 * (REFERENCE_SPLIT - 1) + 3.0
 
 # net columns
 COLUMN_X0 = max(max(right.values()), x) + 3.0
 COLUMN_X = {}
+column_x = COLUMN_X0
 for group in (PMOS_TRACK_Y, GATE_TRACK_Y, NMOS_TRACK_Y, REFERENCE_TRACK_Y):
     for net in group:
-        COLUMN_X.setdefault(net, COLUMN_X0 + 0.8 * len(COLUMN_X))
+        if net not in COLUMN_X:
+            gap = 2 * QUIET.get(net, 0.0)
+            COLUMN_X[net] = column_x + gap
+            column_x += 0.8 + 2 * gap
 for group in (PMOS_TRACK_Y, GATE_TRACK_Y, NMOS_TRACK_Y, REFERENCE_TRACK_Y):
     for net, y in group.items():
         rect("Metal2", reach[net][2] - 0.2, y - 0.2, COLUMN_X[net] + 0.2, y + 0.2)
