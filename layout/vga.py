@@ -114,7 +114,7 @@ PMOS = [
     ("MHE", 2.0, 0.13, 1, "idac", "end", "hold"),
     ("MYR", 4.0, 0.13, 4, "rep", "drive", "vdd"),
     ("MY", 4.0, 0.13, 4, "drive", "drive", "vdd"),
-    ("MP", 8.0, 0.13, 8, "line", "drive", "vdd"),
+    ("MP", 12.0, 0.13, 12, "line", "drive", "vdd"),
 ]
 NMOS = [
     ("MEN1", 0.5, 0.13, 1, "enb", "en", "vss"),

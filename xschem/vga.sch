@@ -473,13 +473,13 @@ C {lab_pin.sym} 2900 2000 0 0 {name=l148 lab=drive}
 C {lab_pin.sym} 2940 1970 0 1 {name=l149 lab=vdd}
 C {lab_pin.sym} 2940 2000 0 1 {name=l150 lab=vdd}
 T {driver diode, four fingers hold the drive pole over the wiring} 2880 2060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3340 2000 0 0 {name=MP model=sg13_lv_pmos spiceprefix=X w=8e-6 l=0.13e-6 ng=8 m=1
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72e-12 ad=2.72e-12 ps=2.144e-05 pd=2.144e-05}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3340 2000 0 0 {name=MP model=sg13_lv_pmos spiceprefix=X w=12e-6 l=0.13e-6 ng=12 m=1
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=4.08e-12 ad=4.08e-12 ps=3.216e-05 pd=3.216e-05}
 C {lab_pin.sym} 3360 2030 0 0 {name=l151 lab=line}
 C {lab_pin.sym} 3320 2000 0 0 {name=l152 lab=drive}
 C {lab_pin.sym} 3360 1970 0 1 {name=l153 lab=vdd}
 C {lab_pin.sym} 3360 2000 0 1 {name=l154 lab=vdd}
-T {line driver} 3300 2060 0 0 0.2 0.2 {}
+T {line driver, 1.5 times MY for loop bandwidth at low codes} 3300 2060 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3760 2000 0 0 {name=MCL model=sg13_lv_nmos spiceprefix=X w=0.15e-6 l=1.5e-6 ng=1 m=1
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07}
 C {lab_pin.sym} 3780 1970 0 0 {name=l155 lab=vdd}
