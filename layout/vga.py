@@ -377,7 +377,7 @@ GATE_NETS = ordered(row[5] for row in PMOS + NMOS)
 NMOS_NETS = ordered(net for row in NMOS for net in (row[4], row[6]))
 # The loop's high-impedance nets keep a wide gap to their neighbours, because coupling on
 # the drive and idac nodes sets the loop's second pole.
-QUIET = {"drive": 1.2, "idac": 1.2}
+QUIET = {"drive": 1.2, "idac": 1.2, "end": 1.2, "enf": 1.2}
 
 
 def stack(nets, top):
