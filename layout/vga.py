@@ -96,7 +96,7 @@ LOOP_CAPACITORS = [(10.0, "line", "refb"), (10.0, "line", "vss"), (3.0, "end", "
 # name, w, l, fingers, drain, gate, source
 PMOS = [
     ("MEP1", 1.0, 0.13, 1, "enb", "en", "vdd"),
-    ("MEP2", 0.3, 1.0, 1, "end", "enb", "vdd"),
+    ("MEP2", 1.2, 1.0, 1, "end", "enb", "vdd"),
     ("MEP3", 0.3, 1.0, 1, "enf", "en", "vdd"),
     ("MIP1", 1.0, 0.13, 1, "stbyb", "stby", "vdd"),
     ("MIP2", 1.0, 0.13, 1, "signb", "sign", "vdd"),

@@ -675,8 +675,8 @@ C {lab_pin.sym} -200 3570 0 0 {name=l273 lab=enb}
 C {lab_pin.sym} -240 3600 0 0 {name=l274 lab=en}
 C {lab_pin.sym} -200 3630 0 1 {name=l275 lab=vss}
 C {lab_pin.sym} -200 3600 0 1 {name=l276 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 3600 0 0 {name=MEP2 model=sg13_lv_pmos spiceprefix=X w=0.3e-6 l=1e-6 ng=1 m=1
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 3600 0 0 {name=MEP2 model=sg13_lv_pmos spiceprefix=X w=1.2e-6 l=1e-6 ng=1 m=1
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06}
 C {lab_pin.sym} 180 3630 0 0 {name=l277 lab=end}
 C {lab_pin.sym} 140 3600 0 0 {name=l278 lab=enb}
 C {lab_pin.sym} 180 3570 0 1 {name=l279 lab=vdd}
@@ -706,3 +706,4 @@ C {sg13g2_pr/cap_cmim.sym} 2060 3600 0 0 {name=CD3 model=cap_cmim w=3e-6 l=3e-6 
 C {lab_pin.sym} 2060 3570 0 0 {name=l295 lab=enf}
 C {lab_pin.sym} 2060 3630 0 0 {name=l296 lab=vss}
 T {emitter switch drivers 48/24 um after a NAND3 of en, stbyb and the sign} -600 3700 0 0 0.2 0.2 {}
+T {MEP2 1.2/1 um, hold leaves idac about 0.5 ns after the DAC turns on} 120 3660 0 0 0.2 0.2 {}
