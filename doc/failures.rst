@@ -240,6 +240,26 @@ Weighting VGA and DAC
 - **Double injection disagreed with the probe.** Middlebrook's two-copy injection at the driver
   gave 13 to 24 deg at code 15 where the Tian probe gives 75 deg, and it cannot see the inverted
   loop, so it is not used.
+- **Base line kicked at every enable, and a slow loop at low codes.** The tone testbench at
+  typ_1p20V_27C read 0.7 deg for the step from state 8 to 9, because the output phase still moved
+  2 to 15 deg over the second half of each dwell. A run of the tone deck over states 8 to 10 with
+  10 ns dwells and internal nodes saved (same corner) showed the I path's base line rising by 21 mV
+  and taking 8 ns to come back, although its settled level moves by only 1 mV between code 0 with
+  the hold and code 2. The hold kept flowing into the reference for about 3 ns after the DAC came
+  on. When en rose, enf fell and pulled the drawn end net 0.2 V below VSS through the 54 fF of
+  wiring between the two, and the 0.3/1 um pull-up then needed 3 ns to turn MHE off. The loop was
+  also slow at low codes, crossing at 73 MHz at code 2 (``loop``, typ_1p20V_27C). The end and enf
+  wiring now keeps its distance (7.5 fF between them), MEP2 is 1.2/1 um, and the line driver has
+  twelve fingers, 1.5 times the diode, which takes the code-2 crossing at fast_1p32V_m40C from 124
+  to 167 MHz, and the ``loop`` testbench gives 47.8 deg there (code 15, 343 MHz). In the same run of states 8 to 10 the line now rises by 6 mV at that step, and 3 ns
+  after it the output is within 0.1 deg and 0.09 dB of its final value. The step from 9 to 10 is
+  still 2.1 deg off 3 ns after the change and within 1 deg after 5 ns, because the line overshoots
+  a 24 mV step by 7 mV and the Miller zero leaves a tail of about 3 ns.
+- **Smaller Miller network does not speed the loop.** At code 2 the loop's second pole sits near
+  the Miller zero (38 MHz), so the zero is needed where it is. A Miller capacitor 0.49 times the
+  area raised the code-2 crossing at typ_1p20V_27C only from 73 to 83 MHz and cut its margin from 73
+  to 51 deg, and without the Miller network the margin was 10 deg at fast_1p32V_m40C (runs of the
+  loop testbench's script on the Q path at codes 2 and 15).
 
 Drawn core
 ----------
@@ -316,6 +336,15 @@ Drawn core
   failed at every crossing in ``make crossed``. The crossings now run ``dac4_steps``, which needs
   only the cell's ports. The slice headroom is read on the schematic DAC only (``signoff sim
   --schematic``).
+- **Loop nodes loaded by long tracks.** The loop devices sat at the start of the control rows and
+  the reference at the start of its group, so the drive and idac tracks ran the width of the
+  control block to the net columns, on the 0.8 um pitch of their neighbours. The extracted drive
+  node carried 95 fF and idac 111 fF, and end and enf 54 fF to each other. The loop devices now sit
+  at the column end of their rows, the reference and the idac resistors at the column end of their
+  group, and drive, idac, end and enf keep 1.2 um more to the neighbouring tracks and 2.4 um more to
+  the neighbouring columns. drive now carries 43 fF and idac 44 fF. Before the line driver was
+  widened, the code-15 margin at fast_1p32V_m40C rose from 48.7 to 56.0 deg (a run of the loop
+  testbench's script on the Q path).
 
 Bias cell
 ---------
