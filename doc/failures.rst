@@ -251,8 +251,9 @@ Weighting VGA and DAC
   also slow at low codes, crossing at 73 MHz at code 2 (``loop``, typ_1p20V_27C). The end and enf
   wiring now keeps its distance (7.5 fF between them), MEP2 is 1.2/1 um, and the line driver has
   twelve fingers, 1.5 times the diode, which takes the code-2 crossing at fast_1p32V_m40C from 124
-  to 167 MHz, and the ``loop`` testbench gives 47.8 deg there (code 15, 343 MHz). In the same run of states 8 to 10 the line now rises by 6 mV at that step, and 3 ns
-  after it the output is within 0.1 deg and 0.09 dB of its final value. The step from 9 to 10 is
+  to 167 MHz, and the ``loop`` testbench gives 47.8 deg there (code 15, 343 MHz). In the same run
+  of states 8 to 10 the line now rises by 6 mV at that step, and 3 ns after it the output is within
+  0.1 deg and 0.09 dB of its final value. The step from 9 to 10 is
   still 2.1 deg off 3 ns after the change and within 1 deg after 5 ns, because the line overshoots
   a 24 mV step by 7 mV and the Miller zero leaves a tail of about 3 ns.
 - **Smaller Miller network does not speed the loop.** At code 2 the loop's second pole sits near
