@@ -93,7 +93,7 @@ LOOP_RESISTORS = [
 ]
 LOOP_CAPACITORS = [(10.0, "line", "refb"), (10.0, "line", "vss"), (3.0, "end", "vss"), (3.0, "enf", "vss"), (30.0, "line", "mil")]
 
-# name, w, l, fingers, drain, gate, source
+# name, w, l, fingers, drain, gate, source; the loop devices come last, nearest the net columns
 PMOS = [
     ("MEP1", 1.0, 0.13, 1, "enb", "en", "vdd"),
     ("MEP2", 1.2, 1.0, 1, "end", "enb", "vdd"),
@@ -375,8 +375,8 @@ def ordered(nets):
 PMOS_NETS = ordered(net for row in PMOS for net in (row[4], row[6]))
 GATE_NETS = ordered(row[5] for row in PMOS + NMOS)
 NMOS_NETS = ordered(net for row in NMOS for net in (row[4], row[6]))
-# The loop's high-impedance nets keep a wide gap to their neighbours, because coupling on
-# the drive and idac nodes sets the loop's second pole.
+# Loop and hold-delay nets keep a wide gap to their neighbours. Coupling on drive and idac
+# lowers the loop's second pole, and enf falling pulled end below VSS and stretched the hold.
 QUIET = {"drive": 1.2, "idac": 1.2, "end": 1.2, "enf": 1.2}
 
 
