@@ -256,7 +256,8 @@ Weighting VGA and DAC
   0.1 deg and 0.09 dB of its final value. The step from 9 to 10 is
   still 2.1 deg off 3 ns after the change and within 1 deg after 5 ns, because the line overshoots
   a 24 mV step by 7 mV and the Miller zero leaves a tail of about 3 ns. The tone testbench now
-  counts 32 of 32 steps in order at typ_1p20V_27C, with 3.49 deg RMS phase error (4.38 before).
+  counts 32 of 32 steps in order at typ_1p20V_27C, the steps reading 5.2 to 18.2 deg (0.7 to
+  27.0 before), with 3.49 deg RMS phase error (4.38 before).
 - **Smaller Miller network does not speed the loop.** At code 2 the loop's second pole sits near
   the Miller zero (38 MHz), so the zero is needed where it is. A Miller capacitor 0.49 times the
   area raised the code-2 crossing at typ_1p20V_27C only from 73 to 83 MHz and cut its margin from 73
