@@ -251,7 +251,9 @@ Weighting VGA and DAC
   also slow at low codes, crossing at 73 MHz at code 2 (``loop``, typ_1p20V_27C). The end and enf
   wiring now keeps its distance (7.5 fF between them), MEP2 is 1.2/1 um, and the line driver has
   twelve fingers, 1.5 times the diode, which takes the code-2 crossing at fast_1p32V_m40C from 124
-  to 167 MHz, and the ``loop`` testbench gives 47.8 deg there (code 15, 343 MHz). In the same run
+  to 167 MHz. The ``loop`` testbench gives 47.8 deg at fast_1p32V_m40C (code 15, 343 MHz), 58.1
+  deg at typ_1p20V_27C (code 13, 227 MHz), 64.1 deg at slow_1p08V_m40C and 72.8 deg at
+  slow_1p08V_85C. In the same run
   of states 8 to 10 the line now rises by 6 mV at that step, and 3 ns after it the output is within
   0.1 deg and 0.09 dB of its final value. The step from 9 to 10 is
   still 2.1 deg off 3 ns after the change and within 1 deg after 5 ns, because the line overshoots
@@ -347,7 +349,8 @@ Drawn core
   group, and drive, idac, end and enf keep 1.2 um more to the neighbouring tracks and 2.4 um more to
   the neighbouring columns. drive now carries 43 fF and idac 44 fF. Before the line driver was
   widened, the code-15 margin at fast_1p32V_m40C rose from 48.7 to 56.0 deg (a run of the loop
-  testbench's script on the Q path).
+  testbench's script on the Q path). The gaps lower the reference group, and the cell's bounding
+  box grew to 136,600 um2.
 
 Bias cell
 ---------
