@@ -252,8 +252,8 @@ Weighting VGA and DAC
   typ_1p20V_27C). The end and enf wiring now keeps its distance (7.5 fF between them), MEP2 is
   1.2/1 um, and the line driver has twelve fingers, 1.5 times the diode, which takes the code-2
   crossing at fast_1p32V_m40C from 124 to 167 MHz.
-- In the same run of states 8 to 10 the line now rises by 6 mV at the step from 8 to 9, and 3 ns
-  after it the output is within 0.1 deg and 0.09 dB of its final value. The step from 9 to 10 is
+- **Base-line steps after the fix, 9 to 10 open.** In the same run of states 8 to 10 the line now
+  rises by 6 mV at the step from 8 to 9, and 3 ns after it the output is within 0.1 deg and 0.09 dB of its final value. The step from 9 to 10 is
   still 2.1 deg off 3 ns after the change and within 1 deg after 5 ns, because the line overshoots
   a 24 mV step by 7 mV and the Miller zero leaves a tail of about 3 ns. The tone testbench now
   counts 32 of 32 steps in order at typ_1p20V_27C, the steps reading 5.2 to 18.2 deg (0.7 to 27.0
