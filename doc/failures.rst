@@ -253,13 +253,13 @@ Weighting VGA and DAC
   1.2/1 um, and the line driver has twelve fingers, 1.5 times the diode, which takes the code-2
   crossing at fast_1p32V_m40C from 124 to 167 MHz.
 - **Base-line steps after the fix, 9 to 10 open.** In the same run of states 8 to 10 the line now
-  rises by 6 mV at the step from 8 to 9, and 3 ns after it the output is within 0.1 deg and 0.09 dB of its final value. The step from 9 to 10 is
-  still 2.1 deg off 3 ns after the change and within 1 deg after 5 ns, because the line overshoots
-  a 24 mV step by 7 mV and the Miller zero leaves a tail of about 3 ns. The tone testbench now
-  counts 32 of 32 steps in order at typ_1p20V_27C, the steps reading 5.2 to 18.2 deg (0.7 to 27.0
-  before), with 3.49 deg RMS phase error (4.38 before). The ``loop`` testbench gives 47.8 deg at
-  fast_1p32V_m40C (code 15, 343 MHz), 58.1 deg at typ_1p20V_27C (code 13, 227 MHz), 64.1 deg at
-  slow_1p08V_m40C and 72.8 deg at slow_1p08V_85C.
+  rises by 6 mV at the step from 8 to 9, and 3 ns after it the output is within 0.1 deg and 0.09 dB
+  of its final value. The step from 9 to 10 is still 2.1 deg off 3 ns after the change and within 1
+  deg after 5 ns, because the line overshoots a 24 mV step by 7 mV and the Miller zero leaves a tail
+  of about 3 ns. The tone testbench now counts 32 of 32 steps in order at typ_1p20V_27C, the steps
+  reading 5.2 to 18.2 deg (0.7 to 27.0 before), with 3.49 deg RMS phase error (4.38 before). The
+  ``loop`` testbench gives 47.8 deg at fast_1p32V_m40C (code 15, 343 MHz), 58.1 deg at typ_1p20V_27C
+  (code 13, 227 MHz), 64.1 deg at slow_1p08V_m40C and 72.8 deg at slow_1p08V_85C.
 - **Smaller Miller network does not speed the loop.** At code 2 the loop's second pole sits near
   the Miller zero (38 MHz), so the zero is needed where it is. A Miller capacitor 0.49 times the
   area raised the code-2 crossing at typ_1p20V_27C only from 73 to 83 MHz and cut its margin from 73
