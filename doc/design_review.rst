@@ -292,9 +292,9 @@ last column are those of ``signoff/vecmod.toml`` unless a make target is named.
      - moderate
      - The word steps 0 to 16 in one transient and 16 to 31 and back to 0 in a second, run side by
        side.
-     - ``tone`` (``steps_made`` = 32, ``step_31_to_0_deg``). On the drawn cells the same testbench
-       counts 31 steps in order, because a code change takes 8 to 10 ns to settle through the VGA's
-       base-line regulator (``tone_in_order`` in ``signoff/pending``).
+     - ``tone`` (``steps_made`` = 32, ``step_31_to_0_deg``). On the first drawn cells the same testbench
+       counted 31 steps in order, because a code change took 8 to 10 ns to settle through the VGA's
+       base-line regulator. The hold handoff and the loop were mended (``doc/failures.rst``).
    * - C9
      - The README's table mixes two runs and leaves out the mismatch samples.
      - moderate

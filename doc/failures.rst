@@ -494,16 +494,13 @@ Macro and testbenches
   runs of a CI run exhausted the machine's 23 GB. The kernel killed ngspice in the nominal trim run,
   which left its rows without a value. Every loop of analyses now destroys the previous plot
   first, which holds a trim run near 190 MB.
-- **Tone steps out of order on the drawn cells, open.** With the redesigned VGA and the drawn cells
-  the tone testbench counts 31 steps in order at typ_1p20V_27C (CI run of commit 8cabf54, and again
-  on commit 0fe4fe2 outside CI): the step from state 8 to 9 reads 0.7 deg and the next one 27.0 deg.
-  A 30 ns rerun of states 8, 9 and 10 with the VGA's internal nodes saved shows each code change
-  ringing through the base-line regulator. The DAC node moves by 40 mV against a 4 mV change of its
-  settled value, and the output phase still moves by 2 to 15 deg between the middle and the end of
-  the 5 ns dwell, settling in 8 to 10 ns. The unit-current gate lines hold within 1 mV. The loop
-  crosses over at 125 to 250 MHz. Halving the Miller capacitor on the line gave no faster crossing at
-  fast_1p32V_m40C and took its margin from 48.7 to 41.8 deg, so it was not taken. The regulator
-  needs a second pole well above 1 GHz before the dwell is met.
+- **Tone steps out of order on the drawn cells.** With the redesigned VGA and the drawn cells the
+  tone testbench counted 31 steps in order at typ_1p20V_27C (CI run of commit 0b2680e): the step
+  from state 8 to 9 read 0.7 deg and the next one 27.0 deg. A 30 ns rerun of states 8, 9 and 10 with
+  the VGA's internal nodes saved showed each code change ringing through the base-line regulator,
+  with the output phase still moving by 2 to 15 deg between the middle and the end of the 5 ns
+  dwell. The unit-current gate lines held within 1 mV. The cause and the mend are under "Weighting
+  VGA and DAC" (the hold handoff slowed by drawn coupling, and a slow loop at low codes).
 - **Decoder table quantisation, missed after three attempts.** The table chosen from the typical
   gain law of the drawn VGA gives 1.21, 1.44, 1.97 and 1.81 deg at typ_1p20V_27C, fast_1p32V_m40C,
   slow_1p08V_85C and slow_1p08V_m40C against the corners' own laws (``gainlaw``, commit 0fe4fe2,
