@@ -9,8 +9,8 @@ C {ipin.sym} -560 900 0 0 {name=p2 lab=sample}
 C {opin.sym} 3000 220 0 0 {name=p3 lab=live}
 C {opin.sym} 3000 460 0 0 {name=p4 lab=held}
 C {ipin.sym} -560 40 0 0 {name=p5 lab=ib}
-C {iopin.sym} -560 -980 0 0 {name=p6 lab=vdd}
-C {iopin.sym} -560 -940 0 0 {name=p7 lab=vss}
+C {iopin.sym} -560 -900 0 0 {name=p6 lab=vdd}
+C {iopin.sym} -560 -860 0 0 {name=p7 lab=vss}
 T {REPLICA FOLLOWER} -300 -860 0 0 0.4 0.4 {}
 C {sg13g2_pr/npn13G2.sym} 300 -560 0 0 {name=Q_ref model=npn13G2 spiceprefix=X Nx=1}
 T {replica follower} 400 -620 0 0 0.2 0.2 {}
