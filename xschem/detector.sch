@@ -131,7 +131,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1160 300 0 0 {name=MN_mirout l=1u w=12.8u ng=6 m=
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.165p ad=2.165p ps=16.96u pd=16.96u}
 T {0.8 of the input, gain
 0.9 gm RL, live near
-0.17 V without RF} 1120 360 0 0 0.2 0.2 {}
+0.23 V without RF} 1120 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1320 250 0 0 {name=CW_live model=cparasitic C=10f spiceprefix=X}
 T {route to the
 comparator} 1300 325 0 0 0.2 0.2 {}
