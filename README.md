@@ -46,55 +46,56 @@ testbench simulates their extracted netlists.
 
 ## Results
 
-The figures come from one `bash .ci/run` of commit 0b2680e in a clean clone with an empty HOME on
+The figures come from one `bash .ci/run` of commit 7d53ba1 in a clean clone with an empty HOME on
 2026-12-21, with `vga` and `dac4` simulated from their extracted netlists and every other cell from
 its schematic. It ended in `SIGNOFF OPEN` (exit 0), with `signoff/dac4.toml` and `signoff/vga.toml`
-at `SIGNOFF PASS`. The commits after it change only documents and the reasons in `signoff/pending`.
-The run took 7060 s because other simulations shared the machine with it, and its compression
-testbench was stopped at its time limit, so the stretch row `op1db` has no figure from it.
+at `SIGNOFF PASS`, and took 5676 s. Its compression testbench was stopped at its time limit, so
+the stretch row `op1db` has no figure from it. Both planted faults (the DAC's crossed bits and the
+trim logic's uninverted second search) were caught. The commits after it change only documents, the
+open items and the detector's drawing, whose netlist is unchanged.
 
 | Row | Limit | typ_1p20V_27C | slow_1p08V_m40C | slow_1p08V_85C | fast_1p32V_m40C | Status |
 |---|---|---|---|---|---|---|
 | states_in_order | 32 or more | 32 | 32 | 32 | 32 | met |
-| tone_in_order | 32 or more | 31 | – | – | – | missed, open |
+| tone_in_order | 32 or more | 32 | – | – | – | met |
 | s11_active (dB) | -8 or less | -22.0 | -19.6 | -17.5 | -25.4 | met |
 | s11_standby (dB) | -8 or less | -25.0 | -20.5 | -17.7 | -28.1 | met |
-| wake (ns) | 20 or less | 12.3 | 18.3 | 15.8 | 10.1 | met |
-| standby_current at 85 C (mA) | 1 or less | 0.879 | 0.795 | 0.795 | 0.937 | met |
+| wake (ns) | 20 or less | 9.6 | 13.5 | 12.4 | 7.7 | met |
+| standby_current at 85 C (mA) | 1 or less | 0.865 | 0.781 | 0.781 | 0.923 | met |
 | active_power (mW) | 24 or less | 14.9 | – | – | – | met |
 | stability (least mu) | 1 or more | 1.0009 | 1.0010 | 1.0010 | 1.0007 | met |
-| loop_stability (deg) | 45 or more | 61.2 | 67.6 | 70.3 | 48.6 | met |
-| balance_reach | 1.5 or more | 393 | 16.9 | 17.3 | 11.6 | met |
-| table_quantisation (deg) | 0.8 or less | 1.21 | 1.81 | 1.97 | 1.44 | missed, open |
+| loop_stability (deg) | 45 or more | 58.1 | 64.1 | 72.8 | 47.8 | met |
+| balance_reach | 1.5 or more | 464 | 16.6 | 17.2 | 11.6 | met |
+| table_quantisation (deg) | 0.8 or less | 1.21 | 1.76 | 2.00 | 1.43 | missed, open |
 | vga_headroom (V) | 0.4 or more | 1.05 | – | – | – | met |
 | hybrid_dc_isolation (uA) | 1 or less | 0 | – | – | – | met |
-| gain_worst_untrimmed (dB), reported | none | 5.93 | 1.25 | 0.37 | 10.01 | reported |
-| phase_rms_untrimmed (deg), reported | none | 3.13 | 3.26 | 3.31 | 3.82 | reported |
-| gain_rms_untrimmed (dB), reported | none | 0.29 | 0.47 | 0.50 | 0.38 | reported |
-| balance_word_bisect, reported | none | 15 | 15 | 15 | 14 | reported |
-| phase_rms_bisect (deg), reported | none | 2.69 | 2.84 | 2.90 | 3.14 | reported |
-| gain_rms_bisect (dB), reported | none | 0.26 | 0.44 | 0.47 | 0.33 | reported |
-| gain_worst_bisect (dB), reported | none | 5.89 | 1.21 | 0.33 | 9.98 | reported |
-| phase_rms, gain_rms, gain_worst, model_agreement | see the specification | – | – | – | – | open, need the model and its search |
-| logic and flow rows | see the specification | – | – | – | – | open, need the trim logic |
+| gain_worst_untrimmed (dB), reported | none | 6.01 | 1.39 | 0.50 | 10.07 | reported |
+| phase_rms_untrimmed (deg), reported | none | 3.17 | 3.28 | 3.35 | 3.87 | reported |
+| gain_rms_untrimmed (dB), reported | none | 0.29 | 0.48 | 0.50 | 0.38 | reported |
+| phase_rms_bisect (deg), reported | none | 2.73 | 2.84 | 2.94 | 3.18 | reported |
+| gain_rms_bisect (dB), reported | none | 0.27 | 0.45 | 0.48 | 0.33 | reported |
+| gain_worst_bisect (dB), reported | none | 5.97 | 1.35 | 0.46 | 10.06 | reported |
+| logic_bench, logic_reset | 0 | 0, 0 | – | – | – | met |
+| setup and hold slack, slow (ns) | 0 or more | 27.51, 0.511 | – | – | – | met |
+| setup and hold slack, fast (ns) | 0 or more | 28.84, 0.182 | – | – | – | met |
+| route_violations | 0 | 0 | – | – | – | met |
+| phase_rms, gain_rms, gain_worst, model_agreement | see the specification | – | – | – | – | open, the trim bench does not run the search yet |
 
-A dash marks a corner at which the row is not run. The planted DAC fault was caught in the same run.
+A dash marks a corner at which the row is not run.
 
 The eight mismatch samples at typical, from the same run:
 
 | Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
-| phase_rms_untrimmed (deg) | 4.26 | 4.52 | 3.44 | 5.11 | 5.79 | 4.36 | 3.93 | 5.25 |
-| iq_imbalance (dB) | 0.08 | 0.10 | 0.22 | 0.60 | 0.94 | -0.10 | -0.18 | 0.26 |
-| balance_reach_mismatch | 32.7 | 25.9 | 12.4 | 4.41 | 2.76 | 22.0 | 11.5 | 9.97 |
-| balance_word_bisect | 15 | 15 | 14 | 11 | 9 | 16 | 16 | 13 |
-| phase_rms_bisect (deg) | 3.86 | 3.99 | 2.69 | 3.16 | 3.13 | 4.36 | 3.93 | 4.30 |
-| gain_rms_bisect (dB) | 0.46 | 0.40 | 0.28 | 0.29 | 0.30 | 0.58 | 0.41 | 0.60 |
-| gain_worst_bisect (dB) | 5.59 | 6.88 | 5.71 | 5.39 | 5.39 | 5.17 | 5.41 | 6.49 |
+| phase_rms_untrimmed (deg) | 3.96 | 2.42 | 3.38 | 3.24 | 2.38 | 2.29 | 5.55 | 3.67 |
+| iq_imbalance (dB) | 0.10 | -0.47 | -0.31 | -0.35 | -0.54 | -0.49 | 0.73 | -0.03 |
+| balance_word_bisect | 15 | 18 | 17 | 17 | 18 | 18 | 11 | 16 |
+| balance_reach_mismatch | 29.6 | 4.7 | 6.96 | 5.92 | 4 | 4.58 | 3.71 | 87.1 |
+| phase_rms_bisect (deg) | 3.56 | 3.43 | 3.85 | 3.77 | 3.07 | 3.15 | 3.53 | 3.67 |
+| gain_rms_bisect (dB) | 0.44 | 0.35 | 0.41 | 0.38 | 0.26 | 0.42 | 0.37 | 0.54 |
+| gain_worst_bisect (dB) | 5.29 | 6.66 | 6.11 | 6.28 | 6.34 | 4.90 | 5.24 | 6.04 |
 
-The tone testbench counts 31 steps in order because a state takes 8 to 10 ns to settle through the
-VGA's base-line regulator, against a dwell of 5 ns (`doc/failures.rst`). The crossed corners are in
-`doc/crossed_corners.rst`.
+The crossed corners are in `doc/crossed_corners.rst`.
 
 The drawn cells against their schematics, at typ_1p20V_27C on commit 8cabf54 (`signoff sim` with and
 without `--schematic`, outside CI):
