@@ -51,8 +51,8 @@ The figures come from one `bash .ci/run` of commit 7d53ba1 in a clean clone with
 its schematic. It ended in `SIGNOFF OPEN` (exit 0), with `signoff/dac4.toml` and `signoff/vga.toml`
 at `SIGNOFF PASS`, and took 5676 s. Its compression testbench was stopped at its time limit, so
 the stretch row `op1db` has no figure from it. Both planted faults (the DAC's crossed bits and the
-trim logic's uninverted second search) were caught. The commits after it change only documents, the
-open items and the detector's drawing, whose netlist is unchanged.
+trim logic's uninverted second search) were caught. The commits after it change only documents and the
+open items.
 
 | Row | Limit | typ_1p20V_27C | slow_1p08V_m40C | slow_1p08V_85C | fast_1p32V_m40C | Status |
 |---|---|---|---|---|---|---|
