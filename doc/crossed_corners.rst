@@ -7,7 +7,9 @@ specification's ranges also allow them to cross, so every block's shortest testb
 0fe4fe2 (2026-12-21), with the drawn ``vga`` and ``dac4`` from their extracted netlists and every
 other cell from its schematic. The bias cell was redrawn after that run with its netlist unchanged.
 The macro's ``standby`` testbench ran at the two hot crossings with fast MOS. The macro's ``match``
-and ``trim`` testbenches were not run at the crossings.
+and ``trim`` testbenches were not run at the crossings. The VGA's base-line loop was mended after
+this run (commit 7d53ba1: wider line driver, faster hold handoff, new wiring gaps), and the
+crossings have not been rerun with it.
 
 .. list-table::
    :header-rows: 1

@@ -507,3 +507,29 @@ Macro and testbenches
   outside CI). Tables chosen against all four laws at once, weighing 1 dB of gain error as 1 to 6.6
   deg of phase error, reach 0.92 to 1.48 deg at best, at the cost of 1 dB of RMS gain error. The VGA's
   insertion phase against code moves with the corner, and one table cannot follow it.
+- **Compression testbench past its time limit.** In the CI runs of commits 0b2680e and 7d53ba1 the
+  compression testbench (two 20-minute transients of one core each) had not finished when signoff's
+  time limit ran out, the first with other simulations sharing the machine, so the stretch row
+  ``op1db`` has no figure from either run. It is open in ``signoff/pending`` under
+  ``compression_drop``.
+
+Trim logic and flow
+-------------------
+
+- **Stored word taken late.** BAL took a change of BAL_IN made after BAL_WR had fallen, because
+  only BAL_WR passed through the synchroniser. BAL_IN is now delayed by the same two flops.
+- **Flops never reset in Icarus.** With RST_N given 0 in its declaration the flops saw no falling
+  edge. The logic testbenches start RST_N unknown and then drive it low.
+- **Trim tone under the detector's floor.** With -20.6 dBm at RFIN the I-only level at
+  slow_1p08V_85C (1.2 dB of gain) was -19.4 dBm at RFOUT, under the typical detector law's floor
+  in the model, and the search's tone check ended with TRIM_OK low (a trim testbench joined to the
+  model on a development branch, outside CI). The tester's tone is now -18 dBm.
+- **Clock root over its fanout limit.** With CTS_BUF_DISTANCE at 100 the clock tree's root buffer
+  drove 16 buffers against the Liberty limit of 8, because the tree's segments on this small core
+  are about 19 um. A buffer every 40 um gives a tree three buffers deep with a fanout of 4 to 5.
+- **Drivers without parasitics.** The routed parasitics left 12 drivers unannotated, the clock-tree
+  builder's dummy loads, whose outputs drive no net. The flow script ignores only output pins with
+  no net and fails on any other unannotated driver.
+- **Detector drawing changed the netlist's order.** The detector drawn with wires kept every device
+  and net but listed the devices in another order, which can move the mismatch draws among its devices.
+  It was held back from main until a CI run takes it.

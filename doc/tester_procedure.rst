@@ -23,8 +23,9 @@ Conditions
      - 50 uA into the pin
      - the same source as in the system
    * - RFIN
-     - 28 GHz tone, -20.6 dBm
-     - 50 ohm source; the level puts about -14 dBm on RFOUT in the I-only state
+     - 28 GHz tone, -18 dBm
+     - 50 ohm source; in the model the level puts -11.4 dBm on RFOUT in the I-only state at
+       typical and -16.8 dBm at slow_1p08V_85C
    * - RFOUT
      - 50 ohm load
      - the detector reads the output node, so the load must be present
@@ -38,8 +39,10 @@ Conditions
      - any
      - ignored while the search runs
 
-The tone level is the one the logic testbench runs the model at (``model/params_typ.txt``). The
-detector's range around it is not yet covered by a transistor run.
+The tone level is the one the logic testbench runs the model at (``model/params_typ.txt``). At
+-20.6 dBm the I-only level at slow_1p08V_85C fell under the detector's floor and the search ended
+with TRIM_OK low (a trim testbench run on a development branch, outside CI). The detector's range
+around -18 dBm is not yet covered by a transistor run.
 
 Sequence
 --------
@@ -50,7 +53,7 @@ Sequence
 #. Raise TRIM_START for at least two CLK cycles. The logic synchronises it and starts on its rising
    edge. TRIM_DONE falls.
 #. Wait for TRIM_DONE to rise. The search takes 262 CLK cycles (13.1 us at 20 MHz) in the logic
-   testbench, so a wait of 300 cycles is enough. A part whose
+   testbench (CI run of commit 7d53ba1), so a wait of 300 cycles is enough. A part whose
    TRIM_DONE has not risen by then fails.
 #. Read TRIM_OK and BAL[4:0]. If TRIM_OK is 1, store BAL in the system's non-volatile memory.
 #. Remove the tone.
