@@ -1,4 +1,4 @@
-* vecmod trim, transistor part: 32 states at mid word, reach at words 0 and 31, bisected word and its 32 states
+* vecmod trim, transistor part: 32 states at mid word and at word 0, I-only and Q-only at words 8, 24 and 31
 .include common/supply.spice
 .include common/rf_ports.spice
 .include common/controls.spice
@@ -6,15 +6,10 @@
 .include common/dut.spice
 
 .control
-shell rm -f states.txt balance.txt bisect.txt states_bisect.txt
+shell rm -f states.txt states_word0.txt balance.txt
 * vectors made after an analysis live in its plot and vanish with the next one
 let state = 0
 let balance = 16
-let word = 0
-let weight = 16
-let trial = 0
-let gain_i = 0
-let gain_q = 0
 
 * Each analysis keeps its plot, so the last one goes before the next.
 
@@ -30,8 +25,22 @@ while state < 32
   let state = state + 1
 end
 
-* BALANCE REACH
-foreach reach 0 16 31
+* WORD 0, FOR THE I AND Q PARTS OF EACH STATE
+let balance = 0
+.include common/set_word.ctl
+let state = 0
+while state < 32
+  destroy all
+  .include common/set_state.ctl
+  ac lin 1 28e9 28e9
+  let s21_re = real(v(rfout))
+  let s21_im = imag(v(rfout))
+  echo "$&state $&s21_re $&s21_im" >> states_word0.txt
+  let state = state + 1
+end
+
+* BALANCE LAW, THE OTHER WORDS
+foreach reach 8 24 31
   let balance = $reach
   .include common/set_word.ctl
   foreach only 0 8
@@ -44,42 +53,5 @@ foreach reach 0 16 31
     echo "$&balance $&state $&s21_re $&s21_im" >> balance.txt
   end
 end
-
-* BISECTION ON THE I-ONLY AND Q-ONLY GAINS
-* A bit stays set while the Q-only gain is still under the I-only gain.
-while weight >= 1
-  destroy all
-  let trial = word + weight
-  let balance = trial
-  .include common/set_word.ctl
-  let state = 0
-  .include common/set_state.ctl
-  ac lin 1 28e9 28e9
-  let gain_i = abs(v(rfout))
-  let state = 8
-  .include common/set_state.ctl
-  ac lin 1 28e9 28e9
-  let gain_q = abs(v(rfout))
-  echo "$&trial $&gain_i $&gain_q" >> bisect.txt
-  if gain_q < gain_i
-    let word = trial
-  end
-  let weight = floor(weight/2)
-end
-
-* STATES AT THE BISECTED WORD
-let balance = word
-.include common/set_word.ctl
-let state = 0
-while state < 32
-  destroy all
-  .include common/set_state.ctl
-  ac lin 1 28e9 28e9
-  let s21_re = real(v(rfout))
-  let s21_im = imag(v(rfout))
-  echo "$&state $&s21_re $&s21_im" >> states_bisect.txt
-  let state = state + 1
-end
-echo "balance_word_bisect = $&word"
 .endc
 .end

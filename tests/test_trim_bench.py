@@ -1,0 +1,212 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import trim_bench
+from vecmeas import phase, table, trimfit
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests/cases"
+TYPICAL = ROOT / "model/params_typ.txt"
+
+
+def typical_law():
+    return trimfit.raw_law(*table.read_laws(ROOT / "rtl/gainlaw_typ.csv"))
+
+
+def table_rows():
+    return table.parse_svh((ROOT / "rtl/phase_table.svh").read_text())
+
+
+def typical_balance():
+    values = {}
+    for line in TYPICAL.read_text().splitlines():
+        match = re.match(r"balance_db_(\d+) = (\S+)", line)
+        if match:
+            values[int(match[1])] = float(match[2])
+    return values
+
+
+# I AND Q PARTS
+def test_parts_are_recovered_from_two_words():
+    rng = np.random.default_rng(7)
+    part_i = rng.normal(size=32) + 1j * rng.normal(size=32)
+    part_q = rng.normal(size=32) + 1j * rng.normal(size=32)
+    found_i, found_q = trimfit.split_parts(part_i + part_q, part_i + 0.7 * part_q, 0.7)
+    assert np.allclose(found_i, part_i, atol=1e-12)
+    assert np.allclose(found_q, part_q, atol=1e-12)
+
+
+def test_parts_of_one_state_by_hand():
+    mid = np.full(32, 1.0 + 1.0j)
+    other = np.full(32, 1.0 + 0.5j)
+    found_i, found_q = trimfit.split_parts(mid, other, 0.5)
+    # Q part j, I part 1: a swapped sign or a factor of 2 would move either
+    assert found_q[0] == pytest.approx(1j)
+    assert found_i[0] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("change", ["scale_one", "short", "nan", "negative"])
+def test_parts_refuse_bad_input(change):
+    mid = np.ones(32, dtype=complex)
+    other = 0.8 * mid
+    scale = 0.8
+    if change == "scale_one":
+        scale = 1.0
+    elif change == "short":
+        other = other[:31]
+    elif change == "nan":
+        other[3] = np.nan
+    else:
+        scale = -0.8
+    with pytest.raises(ValueError):
+        trimfit.split_parts(mid, other, scale)
+
+
+# BALANCE LAW
+def test_balance_file_read():
+    gains = trimfit.read_balance(CASES / "trim_balance.txt", (8, 24, 31))
+    assert gains[24, 8] == pytest.approx(-1.6 + 0.4j)
+    assert gains[31, 0] == pytest.approx(0.5 - 1.5j)
+
+
+@pytest.mark.parametrize("name", ["trim_balance_short.txt", "trim_balance_repeated.txt"])
+def test_balance_file_garbled(name):
+    with pytest.raises(ValueError):
+        trimfit.read_balance(CASES / name, (8, 24, 31))
+
+
+def test_balance_file_missing(tmp_path):
+    with pytest.raises(OSError):
+        trimfit.read_balance(tmp_path / "balance.txt", (8, 24, 31))
+
+
+def test_balance_law_is_q_over_i_from_mid_word():
+    i_only = {0: 2.0, 16: 1.0, 31: 1.0}
+    q_only = {0: 1.0, 16: 1.0, 31: 4.0}
+    law = trimfit.balance_law(i_only, q_only)
+    assert law[16] == 0
+    assert law[0] == pytest.approx(-6.0206, abs=1e-3)
+    assert law[31] == pytest.approx(12.041, abs=1e-3)
+
+
+@pytest.mark.parametrize("i_only, q_only", [
+    ({0: 1.0, 16: 1.0, 31: 1.0}, {0: 2.0, 16: 1.0, 31: 4.0}),  # falls from 0 to 16
+    ({0: 1.0, 31: 1.0}, {0: 0.5, 31: 2.0}),                     # no mid word
+    ({0: 1.0, 16: 1.0}, {0: 0.5, 16: 1.0}),                     # no word 31
+    ({0: 1.0, 16: 1.0, 31: 1.0}, {0: 0.5, 16: 1.0}),            # words differ
+])
+def test_balance_law_refused(i_only, q_only):
+    with pytest.raises(ValueError):
+        trimfit.balance_law(i_only, q_only)
+
+
+# GAIN LAW AND PARAMETER FILE
+def test_pair_law_takes_the_mean_of_the_states():
+    rows = table_rows()
+    law = typical_law()
+    part_i = np.array([law["i", si, ci] for si, ci, _, _ in rows])
+    part_q = np.array([law["q", sq, cq] for _, _, sq, cq in rows])
+    # states 0 and 31 share I at sign 0 code 15: their mean goes in
+    part_i[31] = part_i[0] * 1.2
+    found, measured = trimfit.pair_law(rows, part_i, part_q, law)
+    assert found["i", 0, 15] == pytest.approx(law["i", 0, 15] * 1.1)
+    assert found["q", 1, 13] == pytest.approx(law["q", 1, 13])
+    assert ("i", 0, 15) in measured and ("q", 0, 0) in measured and ("i", 1, 0) not in measured
+
+
+def test_pair_law_refuses_a_short_table():
+    law = typical_law()
+    with pytest.raises(ValueError):
+        trimfit.pair_law(table_rows()[:31], np.ones(32), np.ones(32), law)
+
+
+def test_gain_law_written_reads_back(tmp_path):
+    law = typical_law()
+    law["q", 0, 15] *= 1j
+    path = trimfit.write_gainlaw(tmp_path / "law.csv", law, {("q", 0, 15)}, "test")
+    law_i, law_q = table.read_laws(path)
+    assert law_i[0, 15] == pytest.approx(law["i", 0, 15], rel=1e-4)
+    # read_laws turns Q by +90 deg
+    assert law_q[0, 15] == pytest.approx(1j * law["q", 0, 15], rel=1e-4)
+
+
+def test_gain_law_refuses_a_missing_row(tmp_path):
+    law = typical_law()
+    del law["q", 1, 3]
+    with pytest.raises(KeyError):
+        trimfit.write_gainlaw(tmp_path / "law.csv", law, set(), "test")
+
+
+def test_parameters_keep_the_typical_values(tmp_path):
+    path = trimfit.write_parameters(tmp_path / "params.txt", TYPICAL, tmp_path / "law.csv", {0: -3.0, 16: 0.0, 31: 2.0},
+                                    "test")
+    text = path.read_text()
+    assert re.search(r"^balance_db_0 = -3.0000$", text, re.M)
+    assert re.search(rf"^gainlaw = {re.escape(str(tmp_path / 'law.csv'))}$", text, re.M)
+    assert re.search(r"^detector_slope_v_per_db = 0.0207$", text, re.M)
+    assert len(re.findall(r"^iq_imbalance_db = ", text, re.M)) == 1
+    assert "balance_db_16 = 0.0000" in text and "-2.78" not in text
+
+
+def test_parameters_refuse_an_empty_typical_file(tmp_path):
+    (tmp_path / "empty.txt").write_text("# nothing\n")
+    with pytest.raises(ValueError):
+        trimfit.write_parameters(tmp_path / "params.txt", tmp_path / "empty.txt", "law.csv", {0: -3.0, 16: 0, 31: 2}, "")
+
+
+# SEARCH READ BACK
+def test_search_log_read():
+    result = trimfit.read_search((CASES / "trim_search.log").read_text())
+    assert result["trim_ok"] == 1
+    assert result["balance_word"] == 15
+    assert result["model_ideal_word"] == 16
+    assert result["errors"][16]["phase_rms_deg"] == pytest.approx(1.2082)
+    assert result["errors"][15]["phase_error_deg"][0] == pytest.approx(0.221)
+    assert np.sqrt(np.mean(result["errors"][15]["phase_error_deg"] ** 2)) == pytest.approx(1.3169, abs=2e-3)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("trim_ok = 1", ""), ("trim_ok = 1", "trim_ok = x"), ("trim_ok = 1", "trim_ok = 1\ntrim_ok = 1"),
+    ("trim_done = 1", "trim_done = 0"), ("balance_word = 15", "balance_word = 40"), ("balance_word = 15", "balance_word = 1f"),
+    ("model word 15 state 7 ", "model word 15 state 8 "), ("model_phase_rms_deg_word15 = 1.3169", ""),
+    ("phase_error_deg 0.221", "phase_error_deg nan"),
+])
+def test_search_log_garbled(old, new):
+    text = (CASES / "trim_search.log").read_text()
+    assert old in text
+    with pytest.raises(ValueError):
+        trimfit.read_search(text.replace(old, new, 1))
+
+
+def test_search_log_low_trim_ok():
+    text = (CASES / "trim_search.log").read_text().replace("trim_ok = 1", "trim_ok = 0")
+    assert trimfit.read_search(text)["trim_ok"] == 0
+
+
+# MODEL ON A WRITTEN FILE
+@pytest.mark.skipif(not shutil.which("iverilog") or not shutil.which("vvp"), reason="needs Icarus")
+def test_written_typical_file_searches_as_the_typical_file(tmp_path):
+    law = typical_law()
+    gainlaw = trimfit.write_gainlaw(tmp_path / "law.csv", law, set(), "test")
+    params = trimfit.write_parameters(tmp_path / "params.txt", TYPICAL, gainlaw, typical_balance(), "test")
+    result = trim_bench.run_search(params, tmp_path)
+    expected = trimfit.read_search((CASES / "trim_search.log").read_text())
+    assert result["balance_word"] == expected["balance_word"]
+    assert result["trim_ok"] == 1
+    assert result["errors"][16]["phase_rms_deg"] == pytest.approx(expected["errors"][16]["phase_rms_deg"], abs=1e-3)
+    rows = table_rows()
+    law_i, law_q = table.read_laws(gainlaw)
+    gains = [table.combine(law_i, law_q, *row) for row in rows]
+    assert result["errors"][16]["phase_error_deg"] == pytest.approx(phase.phase_errors(gains), abs=2e-3)
+
+
+@pytest.mark.skipif(not shutil.which("iverilog") or not shutil.which("vvp"), reason="needs Icarus")
+def test_search_stops_on_a_bad_file(tmp_path):
+    params = trimfit.write_parameters(tmp_path / "params.txt", TYPICAL, tmp_path / "no_law.csv", typical_balance(), "")
+    with pytest.raises(SystemExit):
+        trim_bench.run_search(params, tmp_path)
