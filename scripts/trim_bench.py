@@ -96,11 +96,10 @@ def main():
     i_only = {trimfit.MID_WORD: mid[0], OTHER_WORD: other[0], **{word: balance[word, 0] for word in LAW_WORDS}}
     q_only = {trimfit.MID_WORD: mid[8], OTHER_WORD: other[8], **{word: balance[word, 8] for word in LAW_WORDS}}
     law_db = trimfit.balance_law(i_only, q_only)
-    i_parts, q_parts = trimfit.split_parts(mid, other, 10 ** (law_db[OTHER_WORD] / 20))
 
     rows = table.parse_svh((ROOT / "rtl/phase_table.svh").read_text())
     typical = trimfit.raw_law(*table.read_laws(ROOT / "rtl/gainlaw_typ.csv"))
-    law, measured = trimfit.pair_law(rows, i_parts, q_parts, typical)
+    law, measured, residual = trimfit.fit_law(rows, mid, other, 10 ** (law_db[OTHER_WORD] / 20), typical)
     corner = os.environ.get("SIGNOFF_CORNER", "unknown corner")
     sample = os.environ.get("SIGNOFF_SEED") or "none"
     note = f"trim bench at {corner}, mismatch sample {sample}, states at words {trimfit.MID_WORD} and {OTHER_WORD}"
@@ -121,6 +120,7 @@ def main():
     print(f"reach_ratio = {reach_ratio(*reach_db):.4f}")
     law_i, law_q = table.read_laws(gainlaw)
     quantisation_phase, quantisation_gain = table.quantisation(rows, law_i, law_q)
+    print(f"law_fit_residual = {residual:.4f}")
     print(f"quantisation_phase_rms_deg = {quantisation_phase:.4f}")
     print(f"quantisation_gain_rms_db = {quantisation_gain:.4f}")
 

@@ -31,40 +31,65 @@ def typical_balance():
     return values
 
 
-# I AND Q PARTS
-def test_parts_are_recovered_from_two_words():
-    rng = np.random.default_rng(7)
-    part_i = rng.normal(size=32) + 1j * rng.normal(size=32)
-    part_q = rng.normal(size=32) + 1j * rng.normal(size=32)
-    found_i, found_q = trimfit.split_parts(part_i + part_q, part_i + 0.7 * part_q, 0.7)
-    assert np.allclose(found_i, part_i, atol=1e-12)
-    assert np.allclose(found_q, part_q, atol=1e-12)
+# GAIN LAW FITTED TO THE STATES
+def states_of(law, scale):
+    rows = table_rows()
+    mid = np.array([law["i", si, ci] + law["q", sq, cq] for si, ci, sq, cq in rows])
+    other = np.array([law["i", si, ci] + scale * law["q", sq, cq] for si, ci, sq, cq in rows])
+    return mid, other
 
 
-def test_parts_of_one_state_by_hand():
-    mid = np.full(32, 1.0 + 1.0j)
-    other = np.full(32, 1.0 + 0.5j)
-    found_i, found_q = trimfit.split_parts(mid, other, 0.5)
-    # Q part j, I part 1: a swapped sign or a factor of 2 would move either
-    assert found_q[0] == pytest.approx(1j)
-    assert found_i[0] == pytest.approx(1.0)
+def test_law_is_recovered_from_two_words():
+    law = typical_law()
+    law["q", 1, 13] *= -2
+    mid, other = states_of(law, 0.7)
+    found, fitted, residual = trimfit.fit_law(table_rows(), mid, other, 0.7, typical_law())
+    assert residual < 1e-9
+    for pair in fitted:
+        assert found[pair] == pytest.approx(law[pair], abs=1e-9)
+    assert ("i", 0, 15) in fitted and ("q", 0, 0) in fitted and ("i", 1, 0) not in fitted
 
 
-@pytest.mark.parametrize("change", ["scale_one", "short", "nan", "negative"])
-def test_parts_refuse_bad_input(change):
-    mid = np.ones(32, dtype=complex)
-    other = 0.8 * mid
-    scale = 0.8
+def test_law_of_the_paths_by_hand():
+    law = {key: 1.0 + 0j for key in typical_law()}
+    law["i", 0, 15] = 2.0
+    law["q", 0, 15] = -1j
+    mid, other = states_of(law, 0.5)
+    # state 0 is I at sign 0 code 15 with the Q path off
+    assert mid[0] == pytest.approx(3.0) and other[0] == pytest.approx(2.5)
+    found, _, _ = trimfit.fit_law(table_rows(), mid, other, 0.5, typical_law())
+    assert found["i", 0, 15] == pytest.approx(2.0)
+    assert found["q", 0, 15] == pytest.approx(-1j)
+
+
+def test_law_puts_an_off_path_at_the_floor():
+    law = typical_law()
+    law["q", 0, 0] = 0
+    mid, other = states_of(law, 0.7)
+    found, _, _ = trimfit.fit_law(table_rows(), mid, other, 0.7, typical_law())
+    assert found["q", 0, 0] == trimfit.FLOOR
+
+
+@pytest.mark.parametrize("change", ["scale_one", "short", "nan", "negative", "short_table", "no_fallback"])
+def test_law_fit_refuses_bad_input(change):
+    rows = table_rows()
+    fallback = typical_law()
+    mid, other = states_of(fallback, 0.7)
+    scale = 0.7
     if change == "scale_one":
         scale = 1.0
     elif change == "short":
         other = other[:31]
     elif change == "nan":
         other[3] = np.nan
+    elif change == "negative":
+        scale = -0.7
+    elif change == "short_table":
+        rows = rows[:31]
     else:
-        scale = -0.8
+        del fallback["q", 0, 15]
     with pytest.raises(ValueError):
-        trimfit.split_parts(mid, other, scale)
+        trimfit.fit_law(rows, mid, other, scale, fallback)
 
 
 # BALANCE LAW
@@ -106,25 +131,6 @@ def test_balance_law_refused(i_only, q_only):
 
 
 # GAIN LAW AND PARAMETER FILE
-def test_pair_law_takes_the_mean_of_the_states():
-    rows = table_rows()
-    law = typical_law()
-    part_i = np.array([law["i", si, ci] for si, ci, _, _ in rows])
-    part_q = np.array([law["q", sq, cq] for _, _, sq, cq in rows])
-    # states 0 and 31 share I at sign 0 code 15: their mean goes in
-    part_i[31] = part_i[0] * 1.2
-    found, measured = trimfit.pair_law(rows, part_i, part_q, law)
-    assert found["i", 0, 15] == pytest.approx(law["i", 0, 15] * 1.1)
-    assert found["q", 1, 13] == pytest.approx(law["q", 1, 13])
-    assert ("i", 0, 15) in measured and ("q", 0, 0) in measured and ("i", 1, 0) not in measured
-
-
-def test_pair_law_refuses_a_short_table():
-    law = typical_law()
-    with pytest.raises(ValueError):
-        trimfit.pair_law(table_rows()[:31], np.ones(32), np.ones(32), law)
-
-
 def test_gain_law_written_reads_back(tmp_path):
     law = typical_law()
     law["q", 0, 15] *= 1j

@@ -11,6 +11,7 @@ from .table import CODES
 MID_WORD = 16
 WORDS = 32
 ONLY_STATES = (0, 8)  # I-only and Q-only, both at code 15
+FLOOR = 1e-10         # -200 dB
 
 
 def read_balance(path, words):
@@ -39,40 +40,47 @@ def balance_law(i_only, q_only):
     return law
 
 
-def split_parts(mid, other, scale):
-    """I and Q parts of each state from its gains at mid word and at a word whose Q gain is scale times as large.
+def fit_law(rows, mid, other, scale, fallback):
+    """Gain law {(path, sign, code): gain} at mid word, fitted to the states at mid word and at a second word.
 
-    The I part is taken as independent of the word and the Q part as scaled by a real factor, as in
-    the model.
+    rows are the decoder table's (sign_i, code_i, sign_q, code_q), an off path at code 0. Each state
+    is taken as its I pair's gain plus its Q pair's gain, the latter times scale at the second word,
+    as in the model. The pairs are fitted to all 64 gains at once in least squares, because a pair
+    shared by several states sees a slightly different gain in each. A pair that no state selects
+    keeps its value in fallback. Returns the law, the pairs fitted and the largest residual relative
+    to a state's gain.
     """
     mid = np.asarray(mid, dtype=complex)
     other = np.asarray(other, dtype=complex)
-    if mid.shape != (STATES,) or other.shape != (STATES,) or not np.all(np.isfinite(mid)) or not np.all(np.isfinite(other)):
-        raise ValueError(f"expected {STATES} finite gains at each word")
+    if len(rows) != STATES or mid.shape != (STATES,) or other.shape != (STATES,):
+        raise ValueError(f"expected {STATES} table rows and {STATES} gains at each word")
+    if not np.all(np.isfinite(mid)) or not np.all(np.isfinite(other)) or np.any(mid == 0):
+        raise ValueError("a state gain is zero or not finite")
     if not np.isfinite(scale) or scale <= 0 or abs(scale - 1) < 0.02:
-        raise ValueError(f"Q scale {scale} between the two words is too near 1 to split the parts")
-    q_parts = (mid - other) / (1 - scale)
-    return mid - q_parts, q_parts
+        raise ValueError(f"Q scale {scale} between the two words is too near 1 to tell the paths apart")
+    pairs = sorted({("i", row[0], row[1]) for row in rows} | {("q", row[2], row[3]) for row in rows})
+    column = {pair: index for index, pair in enumerate(pairs)}
+    missing = [pair for pair in pairs if pair not in fallback]
+    if missing:
+        raise ValueError(f"the table selects {missing}, which the gain law has no rows for")
 
+    matrix = np.zeros((2 * STATES, len(pairs)), dtype=complex)
+    for state, (sign_i, code_i, sign_q, code_q) in enumerate(rows):
+        for line, q_scale in ((2 * state, 1.0), (2 * state + 1, scale)):
+            matrix[line, column["i", sign_i, code_i]] = 1.0
+            matrix[line, column["q", sign_q, code_q]] = q_scale
+    gains = np.ravel(np.column_stack([mid, other]))
+    solution, _, rank, _ = np.linalg.lstsq(matrix, gains, rcond=None)
+    if rank != len(pairs):
+        raise ValueError(f"the states fix {rank} of {len(pairs)} pair gains")
+    residual = float(np.max(np.abs(matrix @ solution - gains) / np.abs(gains)))
 
-def pair_law(rows, i_parts, q_parts, fallback):
-    """Gain law {(path, sign, code): gain} at mid word, each pair the mean of the states that select it.
-
-    rows are the decoder table's (sign_i, code_i, sign_q, code_q), an off path at code 0. A pair
-    that no state selects keeps its value in fallback. Returns the law and the pairs measured.
-    """
-    if len(rows) != STATES or len(i_parts) != STATES or len(q_parts) != STATES:
-        raise ValueError(f"expected {STATES} table rows and parts")
-    parts = {}
-    for (sign_i, code_i, sign_q, code_q), part_i, part_q in zip(rows, i_parts, q_parts):
-        parts.setdefault(("i", sign_i, code_i), []).append(part_i)
-        parts.setdefault(("q", sign_q, code_q), []).append(part_q)
     law = dict(fallback)
-    for key, values in parts.items():
-        if key not in fallback:
-            raise ValueError(f"table row selects {key}, which the gain law has no row for")
-        law[key] = complex(np.mean(values))
-    return law, set(parts)
+    for pair, value in zip(pairs, solution):
+        # An off Q path does not move with the word, so its gain can come out as nothing. The
+        # model reads the law in dB, so the row goes at the floor instead.
+        law[pair] = complex(value) if abs(value) >= FLOOR else complex(FLOOR)
+    return law, set(pairs), residual
 
 
 def raw_law(law_i, law_q):
