@@ -123,7 +123,7 @@ def write_parameters(path, typical, gainlaw, law_db, note):
              "iq_imbalance_db = 0", "",
              "# BALANCE LAW",
              *(f"balance_db_{word} = {value:.4f}" for word, value in sorted(law_db.items())), "",
-             "# Detector, sample, comparator and wake are the typical file's values, not yet this run's.",
+             "# The tester's tone and the detector, sample, comparator and wake values are the typical file's, not this run's.",
              *kept]
     Path(path).write_text("\n".join(lines) + "\n")
     return Path(path)
