@@ -1,4 +1,7 @@
 * vecmod gain law: S21 at 28 GHz of the I path and the Q path alone, every code and sign
+* The first Newton pass of an operating point does not converge on this macro, so every
+* operating point goes straight to gmin stepping.
+.option noopiter
 .include common/supply.spice
 .include common/rf_ports.spice
 .include common/controls.spice

@@ -1,4 +1,7 @@
 * vecmod match: S11 from 26.5 to 29.5 GHz in every phase state and in standby
+* The first Newton pass of an operating point does not converge on this macro, so every
+* operating point goes straight to gmin stepping.
+.option noopiter
 .include common/supply.spice
 .include common/rf_ports.spice
 .include common/controls.spice
@@ -6,6 +9,7 @@
 .include common/dut.spice
 
 .control
+shell rm -f s21.txt
 let worst_active = -1000
 let state = 0
 * each analysis keeps its plot, so the last one goes before the next
@@ -17,6 +21,16 @@ while state < 32
   let here = vecmax(s11)
   if here > worst_active
     let worst_active = here
+  end
+  let s21_re = real(v(rfout))
+  let s21_im = imag(v(rfout))
+  let point = 0
+  while point < length(s21_re)
+    let hertz = real(frequency[point])
+    let re = s21_re[point]
+    let im = s21_im[point]
+    echo "$&state $&hertz $&re $&im" >> s21.txt
+    let point = point + 1
   end
   let state = state + 1
 end

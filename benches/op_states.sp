@@ -1,4 +1,7 @@
 * vecmod operating point in the 32 states: VGA headroom, buffer bias and hybrid termination
+* The first Newton pass of an operating point does not converge on this macro, so every
+* operating point goes straight to gmin stepping.
+.option noopiter
 .include common/supply.spice
 .include common/rf_ports.spice
 .include common/controls.spice

@@ -1,4 +1,7 @@
 * vecmod stability: two-port S-parameters from 0.1 to 100 GHz, every state and standby
+* The first Newton pass of an operating point does not converge on this macro, so every
+* operating point goes straight to gmin stepping.
+.option noopiter
 * 250 points a decade keep the grid under 0.5 GHz up to 50 GHz
 .include common/supply.spice
 .include common/controls.spice

@@ -1,4 +1,7 @@
 * vecmod states: S21 at 28 GHz in each of the 32 phase states, mid balance word
+* The first Newton pass of an operating point does not converge on this macro, so every
+* operating point goes straight to gmin stepping.
+.option noopiter
 .include common/supply.spice
 .include common/rf_ports.spice
 .include common/controls.spice

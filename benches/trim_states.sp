@@ -1,4 +1,7 @@
 * vecmod trim, transistor part: 32 states at mid word and at word 0, I-only and Q-only at words 8, 24 and 31
+* The first Newton pass of an operating point does not converge on this macro, so every
+* operating point goes straight to gmin stepping.
+.option noopiter
 .include common/supply.spice
 .include common/rf_ports.spice
 .include common/controls.spice

@@ -1,4 +1,7 @@
 * vecmod trim, transistor part: 32 states at the word of the model's search
+* The first Newton pass of an operating point does not converge on this macro, so every
+* operating point goes straight to gmin stepping.
+.option noopiter
 .include common/supply.spice
 .include common/rf_ports.spice
 .include common/controls.spice
