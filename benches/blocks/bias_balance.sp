@@ -63,6 +63,15 @@ while word < 32
   let step[word-1] = 20*log10(ratio[word]/ratio[word-1])
   let word = word+1
 end
+let in_order = 0
+let word = 0
+while word < 31
+  if step[word] > 0
+    let in_order = in_order + 1
+  end
+  let word = word + 1
+end
+echo "steps_in_order = $&in_order"
 let smin = minimum(step)
 let smax = maximum(step)
 let smean = mean(step)
