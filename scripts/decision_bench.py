@@ -1,0 +1,120 @@
+#!/usr/bin/env python3
+
+import argparse
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from vecmeas import deck, decision  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+MODEL = "model/vecmod_model.sv"
+LOGIC = "rtl/trim_sar.sv"
+FIXTURE = ROOT / "benches/decision.sp"
+# 7 ps is five points a period of the tone. Held and live go through the same detector at the same
+# step, so the error this leaves is common to both, under 0.1 mV in their difference against 3 ps.
+STEP = 7e-12
+BRACKET_DB = (-0.5, 0.5)
+TIMEOUT_S = 300
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def model_decisions(timing, params, folder):
+    for tool in ("iverilog", "vvp"):
+        if not shutil.which(tool):
+            raise BenchError(f"{tool} is not on PATH, so the model's decisions cannot be made")
+    source = folder / "decision_tb.sv"
+    source.write_text(decision.model_bench(timing))
+    binary = folder / "decision_tb"
+    binary.unlink(missing_ok=True)
+    result = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "rtl"), "-o", str(binary), str(ROOT / MODEL),
+                             str(source)], capture_output=True, text=True, timeout=TIMEOUT_S)
+    if result.returncode != 0 or not binary.exists():
+        raise BenchError(f"the model's testbench does not compile:\n{result.stdout}{result.stderr}")
+
+    # the parameter path is read from the project root, as the logic bench does
+    result = subprocess.run(["vvp", "-n", str(binary), f"+params={params}"], cwd=ROOT, capture_output=True,
+                            text=True, timeout=TIMEOUT_S)
+    text = result.stdout + result.stderr
+    (folder / "decision_tb.log").write_text(text)
+    if result.returncode != 0 or "$finish called" not in text or "model error" in text:
+        raise BenchError(f"the model's testbench stopped (exit {result.returncode}), see {folder / 'decision_tb.log'}")
+    try:
+        return decision.read_model(text)
+    except ValueError as error:
+        raise BenchError(f"model: {error}") from None
+
+
+def simulate(name, pairs, timing, folder):
+    tail = ["* LOGIC SEQUENCE", *decision.sources(pairs, timing), *decision.control(len(pairs), timing, STEP)]
+    path = deck.write(FIXTURE, folder / f"{name}.sp", tail)
+    deck.run([path])
+    return decision.read_cycles(path.with_suffix(".log").read_text(), len(pairs))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Trim decisions on transistors against the model")
+    parser.add_argument("--params", default="model/params_typ.txt", help="model parameters, from the project root")
+    parser.add_argument("--bisect-steps", type=int, default=4,
+                        help="logic cycles in the search for the trip point; 0 leaves decision_error_mv out")
+    args = parser.parse_args(argv)
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    try:
+        timing = decision.logic_timing((ROOT / LOGIC).read_text())
+        model = model_decisions(timing, args.params, folder)
+        levels = decision.model_levels(model)
+    except (BenchError, ValueError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"decision bench: {error}", file=sys.stderr)
+        return 1
+
+    for key, value in sorted(levels.items()):
+        print(f"level_{key}_dbm = {value:.3f}")
+
+    # FOUR DECISIONS IN ONE TRANSIENT
+    pairs = [tuple(decision.peak_volts(level) for level in decision.levels_of(case, levels)) for case in decision.CASES]
+    cycles = simulate("decision", pairs, timing, folder)
+    bits = {}
+    for case, cycle in zip(decision.CASES, cycles):
+        bits[case] = decision.decision(cycle.out, vdd)
+        print(f"decision_{case.name} = {bits[case]}")
+        print(f"model_decision_{case.name} = {model[case].bit}")
+        print(f"live_minus_held_{case.name}_mv = {(cycle.live - cycle.held) * 1e3:.3f}")
+        print(f"hold_error_{case.name}_mv = {cycle.hold_error * 1e3:.3f}")
+    print(f"hold_error_worst_mv = {max(abs(cycle.hold_error) for cycle in cycles) * 1e3:.3f}")
+    count = decision.mismatches(bits, model)
+    print(f"decision_mismatches = {count}")
+
+    # TRIP POINT, I-ONLY HELD AT WORD 0
+    if args.bisect_steps > 0:
+        held = decision.peak_volts(levels["i0"])
+        runs = []
+
+        def decide(offset_db):
+            cycle = simulate(f"trip{len(runs)}", [(held, held * 10 ** (offset_db / 20))], timing, folder)[0]
+            runs.append((offset_db, cycle))
+            return decision.decision(cycle.out, vdd), cycle
+
+        below, above = decision.bisect(decide, *BRACKET_DB, args.bisect_steps)
+        error = decision.trip_error(below, above)
+        trip = 0.5 * (below.live - below.held + above.live - above.held)
+        print(f"decision_error_mv = {error * 1e3:.3f}")
+        print(f"decision_error_bracket_mv = {(above.excess - below.excess) * 1e3:.3f}")
+        print(f"comparator_trip_mv = {trip * 1e3:.3f}")
+        print(f"hold_error_trip_mv = {0.5 * (below.hold_error + above.hold_error) * 1e3:.3f}")
+
+    if count:
+        print(f"decision bench: {count} decisions differ from the model's", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
