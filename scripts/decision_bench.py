@@ -17,7 +17,8 @@ FIXTURE = ROOT / "benches/decision.sp"
 # 7 ps is five points a period of the tone. Held and live go through the same detector at the same
 # step, so the error this leaves is common to both, under 0.1 mV in their difference against 3 ps.
 STEP = 7e-12
-BRACKET_DB = (-0.5, 0.5)
+# about 9 mV either way at typical, three times the budget of offset and hold error
+BRACKET_DB = (-0.25, 0.25)
 TIMEOUT_S = 300
 
 
@@ -102,8 +103,12 @@ def main(argv=None):
             runs.append((offset_db, cycle))
             return decision.decision(cycle.out, vdd), cycle
 
-        below, above = decision.bisect(decide, *BRACKET_DB, args.bisect_steps)
-        error = decision.trip_error(below, above)
+        try:
+            below, above = decision.bisect(decide, *BRACKET_DB, args.bisect_steps)
+            error = decision.trip_error(below, above)
+        except ValueError as failure:
+            print(f"decision bench: {failure}", file=sys.stderr)
+            return 1
         trip = 0.5 * (below.live - below.held + above.live - above.held)
         print(f"decision_error_mv = {error * 1e3:.3f}")
         print(f"decision_error_bracket_mv = {(above.excess - below.excess) * 1e3:.3f}")
