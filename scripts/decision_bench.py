@@ -90,6 +90,10 @@ def main(argv=None):
         print(f"live_minus_held_{case.name}_mv = {(cycle.live - cycle.held) * 1e3:.3f}")
         print(f"hold_error_{case.name}_mv = {cycle.hold_error * 1e3:.3f}")
     print(f"hold_error_worst_mv = {max(abs(cycle.hold_error) for cycle in cycles) * 1e3:.3f}")
+    judged = {case: cycle.live for case, cycle in zip(decision.CASES, cycles)}
+    low, high = (decision.Case(word, False) for word in decision.WORDS)
+    print(f"live_i_only_v = {cycles[0].track:.4f}")
+    print(f"detector_slope_mv_per_db = {decision.slope(judged[low], judged[high], levels['q0'], levels['q31']) * 1e3:.2f}")
     count = decision.mismatches(bits, model)
     print(f"decision_mismatches = {count}")
 

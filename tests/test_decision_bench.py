@@ -158,3 +158,9 @@ def test_the_bench_fails_without_the_model_parameters(tmp_path, monkeypatch):
     assert decision_bench.main(["--params", str(garbled)]) == 1
     assert decision_bench.main(["--params", str(tmp_path / "missing.txt")]) == 1
     assert not list(tmp_path.glob("*.sp"))
+
+
+def test_slope_between_the_q_only_levels():
+    assert decision.slope(0.30, 0.46, -16.8, -11.8) == pytest.approx(0.032)
+    with pytest.raises(ValueError):
+        decision.slope(0.46, 0.30, -11.8, -16.8)

@@ -70,6 +70,13 @@ def levels_of(case, levels):
     return (q_only, i_only) if case.held_q else (i_only, q_only)
 
 
+def slope(live_low, live_high, low_dbm, high_dbm):
+    """Detector slope in V/dB between two judged levels."""
+    if not high_dbm > low_dbm:
+        raise ValueError("the levels of a slope must differ and rise")
+    return (live_high - live_low) / (high_dbm - low_dbm)
+
+
 # SOURCES AND MEASURES OF A TRANSIENT
 def cycle_length(timing):
     return timing["track"] + timing["hold"] + timing["settle"] + timing["strobe"]
