@@ -14,8 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 MODEL = "model/vecmod_model.sv"
 LOGIC = "rtl/trim_sar.sv"
 FIXTURE = ROOT / "benches/decision.sp"
-# 7 ps is five points a period of the tone. Held and live go through the same detector at the same
-# step, so the error this leaves is common to both, under 0.1 mV in their difference against 3 ps.
+# 7 ps is five points a period of the tone. Gear at this step reads the detector about 13 mV low at
+# -14 dBm against 3 ps, as a loss of slope common to held and live, so decisions and the trip keep it out.
 STEP = 7e-12
 # about 9 mV either way at typical, three times the budget of offset and hold error
 BRACKET_DB = (-0.25, 0.25)

@@ -164,3 +164,15 @@ def test_slope_between_the_q_only_levels():
     assert decision.slope(0.30, 0.46, -16.8, -11.8) == pytest.approx(0.032)
     with pytest.raises(ValueError):
         decision.slope(0.46, 0.30, -11.8, -16.8)
+
+
+@needs_icarus
+def test_a_transistor_run_at_typical_agrees_with_the_model(tmp_path):
+    cycles = decision.read_cycles((ROOT / "tests/cases/decision_typ.log").read_text(), len(CASES))
+    bits = {case: decision.decision(cycle.out, 1.2) for case, cycle in zip(CASES, cycles)}
+    model = decision_bench.model_decisions(TIMING, "model/params_typ.txt", tmp_path)
+    assert decision.mismatches(bits, model) == 0
+    # the same readings with the comparator's inputs swapped, or the two orders run the other way round
+    assert decision.mismatches({case: 1 - bit for case, bit in bits.items()}, model) == 4
+    reordered = {case: bits[Case(case.word, not case.held_q)] for case in CASES}
+    assert decision.mismatches(reordered, model) == 4
