@@ -59,27 +59,8 @@ def simulate(name, pairs, timing, folder):
     return decision.read_cycles(path.with_suffix(".log").read_text(), len(pairs))
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Trim decisions on transistors against the model")
-    parser.add_argument("--params", default="model/params_typ.txt", help="model parameters, from the project root")
-    parser.add_argument("--bisect-steps", type=int, default=4,
-                        help="logic cycles in the search for the trip point; 0 leaves decision_error_mv out")
-    args = parser.parse_args(argv)
-    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    vdd = float(os.environ["SIGNOFF_VDD"])
-
-    try:
-        timing = decision.logic_timing((ROOT / LOGIC).read_text())
-        model = model_decisions(timing, args.params, folder)
-        levels = decision.model_levels(model)
-    except (BenchError, ValueError, OSError, subprocess.TimeoutExpired) as error:
-        print(f"decision bench: {error}", file=sys.stderr)
-        return 1
-
-    for key, value in sorted(levels.items()):
-        print(f"level_{key}_dbm = {value:.3f}")
-
-    # FOUR DECISIONS IN ONE TRANSIENT
+def decide_words(model, levels, timing, vdd, folder):
+    """Four decisions in one transient, printed beside the model's; returns the count that differ."""
     pairs = [tuple(decision.peak_volts(level) for level in decision.levels_of(case, levels)) for case in decision.CASES]
     cycles = simulate("decision", pairs, timing, folder)
     bits = {}
@@ -96,28 +77,58 @@ def main(argv=None):
     print(f"detector_slope_mv_per_db = {decision.slope(judged[low], judged[high], levels['q0'], levels['q31']) * 1e3:.2f}")
     count = decision.mismatches(bits, model)
     print(f"decision_mismatches = {count}")
+    return count
 
-    # TRIP POINT, I-ONLY HELD AT WORD 0
-    if args.bisect_steps > 0:
-        held = decision.peak_volts(levels["i0"])
-        runs = []
 
-        def decide(offset_db):
-            cycle = simulate(f"trip{len(runs)}", [(held, held * 10 ** (offset_db / 20))], timing, folder)[0]
-            runs.append((offset_db, cycle))
-            return decision.decision(cycle.out, vdd), cycle
+def trip_point(levels, timing, vdd, folder, steps):
+    """Live level against the I-only level held at word 0, bisected to the comparator's trip."""
+    held = decision.peak_volts(levels["i0"])
+    runs = []
 
-        try:
-            below, above = decision.bisect(decide, *BRACKET_DB, args.bisect_steps)
-            error = decision.trip_error(below, above)
-        except ValueError as failure:
-            print(f"decision bench: {failure}", file=sys.stderr)
-            return 1
-        trip = 0.5 * (below.live - below.held + above.live - above.held)
-        print(f"decision_error_mv = {error * 1e3:.3f}")
-        print(f"decision_error_bracket_mv = {(above.excess - below.excess) * 1e3:.3f}")
-        print(f"comparator_trip_mv = {trip * 1e3:.3f}")
-        print(f"hold_error_trip_mv = {0.5 * (below.hold_error + above.hold_error) * 1e3:.3f}")
+    def decide(offset_db):
+        cycle = simulate(f"trip{len(runs)}", [(held, held * 10 ** (offset_db / 20))], timing, folder)[0]
+        runs.append(cycle)
+        return decision.decision(cycle.out, vdd), cycle
+
+    try:
+        below, above = decision.bisect(decide, *BRACKET_DB, steps)
+        error = decision.trip_error(below, above)
+    except ValueError as failure:
+        print(f"decision bench: {failure}", file=sys.stderr)
+        return False
+    trip = 0.5 * (below.live - below.held + above.live - above.held)
+    print(f"decision_error_mv = {error * 1e3:.3f}")
+    print(f"decision_error_bracket_mv = {(above.excess - below.excess) * 1e3:.3f}")
+    print(f"comparator_trip_mv = {trip * 1e3:.3f}")
+    print(f"hold_error_trip_mv = {0.5 * (below.hold_error + above.hold_error) * 1e3:.3f}")
+    return True
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Trim decisions on transistors against the model")
+    parser.add_argument("--params", default="model/params_typ.txt", help="model parameters, from the project root")
+    parser.add_argument("--bisect-steps", type=int, default=4,
+                        help="logic cycles in the search for the trip point; 0 leaves decision_error_mv out")
+    parser.add_argument("--trip-only", action="store_true",
+                        help="the trip point alone, for mismatch samples; the words' decisions have tens of mV to spare")
+    args = parser.parse_args(argv)
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    try:
+        timing = decision.logic_timing((ROOT / LOGIC).read_text())
+        model = model_decisions(timing, args.params, folder)
+        levels = decision.model_levels(model)
+    except (BenchError, ValueError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"decision bench: {error}", file=sys.stderr)
+        return 1
+
+    for key, value in sorted(levels.items()):
+        print(f"level_{key}_dbm = {value:.3f}")
+
+    count = 0 if args.trip_only else decide_words(model, levels, timing, vdd, folder)
+    if args.bisect_steps > 0 and not trip_point(levels, timing, vdd, folder, args.bisect_steps):
+        return 1
 
     if count:
         print(f"decision bench: {count} decisions differ from the model's", file=sys.stderr)

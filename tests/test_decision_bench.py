@@ -1,3 +1,5 @@
+import math
+import re
 import shutil
 
 import pytest
@@ -176,3 +178,30 @@ def test_a_transistor_run_at_typical_agrees_with_the_model(tmp_path):
     assert decision.mismatches({case: 1 - bit for case, bit in bits.items()}, model) == 4
     reordered = {case: bits[Case(case.word, not case.held_q)] for case in CASES}
     assert decision.mismatches(reordered, model) == 4
+
+
+def fake_circuit(trip_mv=1.0, swapped=False):
+    def detector(peak):
+        return 0.3 + 0.035 * 20 * math.log10(peak / 0.05)
+
+    def simulate(name, pairs, timing, folder):
+        cycles = []
+        for held, live in pairs:
+            above = detector(live) - detector(held) > trip_mv * 1e-3
+            cycles.append(Cycle(detector(held), detector(held), detector(live), 1.2 if above != swapped else 0.0))
+        return cycles
+    return simulate
+
+
+@needs_icarus
+@pytest.mark.parametrize("swapped, code", [(False, 0), (True, 1)])
+def test_the_bench_fails_on_a_decision_unlike_the_model(tmp_path, monkeypatch, capsys, swapped, code):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setattr(decision_bench, "simulate", fake_circuit(swapped=swapped))
+    assert decision_bench.main([]) == code
+    printed = capsys.readouterr().out
+    assert f"decision_mismatches = {4 if swapped else 0}" in printed
+    if not swapped:
+        error = float(re.search(r"^decision_error_mv = (\S+)$", printed, re.M)[1])
+        assert error == pytest.approx(1.0, abs=0.6)
