@@ -1,6 +1,7 @@
 import math
 import re
 import shutil
+from pathlib import Path
 
 import pytest
 
@@ -8,7 +9,7 @@ import decision_bench
 from vecmeas import decision
 from vecmeas.decision import CASES, Case, Cycle
 
-from conftest import ROOT
+ROOT = Path(__file__).resolve().parent.parent
 
 TIMING = decision.logic_timing((ROOT / "rtl/trim_sar.sv").read_text())
 needs_icarus = pytest.mark.skipif(not shutil.which("iverilog"), reason="Icarus is not on PATH")
