@@ -12,7 +12,7 @@ PYTHON ?= python3
 CONFIG := signoff/vecmod.toml
 CORNER ?= typ_1p20V_27C
 
-.PHONY: all netlist logic layout gainlaw table test check signoff typ clean crossed logic-bench flow
+.PHONY: all netlist logic layout gainlaw table test check signoff typ clean crossed logic-bench flow sar-timing
 
 all: netlist logic
 
@@ -34,6 +34,21 @@ build/logic/phase_decoder.json: rtl/phase_decoder.sv rtl/phase_table.svh syn/dec
 
 build/logic/phase_decoder.spice: build/logic/phase_decoder.json scripts/gates_to_spice.py
 	$(PYTHON) scripts/gates_to_spice.py $< --top phase_decoder --kit-spice $(KIT_SPICE) --out $@
+
+# trim search on transistors, only to time it against the decks that leave it out
+build/logic/trim_sar.json: rtl/trim_sar.sv syn/sar.tcl
+	@mkdir -p $(@D)
+	yosys -q -l build/logic/trim_sar.log -c syn/sar.tcl
+
+build/logic/trim_sar.spice: build/logic/trim_sar.json scripts/gates_to_spice.py
+	$(PYTHON) scripts/gates_to_spice.py $< --top trim_sar --kit-spice $(KIT_SPICE) --out $@
+
+SAR_CONFIG := build/sar/config.toml
+
+sar-timing: all build/logic/trim_sar.spice
+	@mkdir -p $(dir $(SAR_CONFIG))
+	printf 'include = "$(CONFIG)"\nname = "vecmod-sar"\n\n[[bench]]\nname = "sar_timing"\ncommand = "$(PYTHON) scripts/sar_timing.py"\ncell = [$(foreach c,$(CELLS),"$(c)",)]\n' > $(SAR_CONFIG)
+	signoff sim $(SAR_CONFIG) sar_timing --corner $(CORNER) --samples 0 --out build/sar/run -j 1
 
 # drawn cells, from the kit's PCells
 DRAWN := vga dac4

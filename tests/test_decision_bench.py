@@ -157,7 +157,9 @@ def test_the_bench_fails_without_the_model_parameters(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     garbled = tmp_path / "params.txt"
-    garbled.write_text((ROOT / "model/params_typ.txt").read_text().replace("tone_dbm = -20.6", "tone_dbm = loud"))
+    text = (ROOT / "model/params_typ.txt").read_text()
+    garbled.write_text(re.sub(r"^tone_dbm = .*$", "tone_dbm = loud", text, count=1, flags=re.M))
+    assert garbled.read_text() != text
     assert decision_bench.main(["--params", str(garbled)]) == 1
     assert decision_bench.main(["--params", str(tmp_path / "missing.txt")]) == 1
     assert not list(tmp_path.glob("*.sp"))
