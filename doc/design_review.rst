@@ -33,8 +33,8 @@ First review
      - serious
      - Each VGA output is loaded by a coil and an rppd to VDD that present about 50 ohm, so the hybrid
        sees equal ports. Degeneration keeps gm·RE at 0.5 or less.
-     - The trim bench prints the I-only to Q-only ratio and quadrature at mid word and the reach at
-       words 0 and 31. The search codes at fast_1p32V_m40C are *to come* with the trim logic.
+     - The trim bench prints the I-only to Q-only ratio and quadrature at mid word, the reach at
+       words 0 and 31, and the word that the search returns at every corner and mismatch sample.
    * - R3
      - State 1 after state 0 lags by 11.25 deg, so a count of leads would be 0 of 32.
      - serious
@@ -47,8 +47,8 @@ First review
        alone gives 1.1 to 1.6 deg RMS.
      - moderate
      - gm·RE of 0.5 or less, and the decoder table is picked from the simulated gain law.
-     - ``scripts/phase_table.py`` prints the quantisation RMS of the table against the law. The
-       model's print at every corner is *to come*.
+     - ``scripts/phase_table.py`` prints the quantisation RMS of the table against the law, and the
+       trim bench prints it against the law it fits at every corner (row ``trim_quantisation``).
    * - R5
      - At 0.75 mA per signal transistor in the 45 deg state the VGA cannot give its gain and output
        compression falls to -12 to -16 dBm.
@@ -61,8 +61,9 @@ First review
      - serious
      - Decks load only the decoder's cells, the SAR runs against the model, and the balance word is
        driven from the testbench.
-     - The CI log records each bench's CPU time. The timing with and without the SAR cells is *to
-       come* with the SAR.
+     - The CI log records each bench's CPU time. ``make sar-timing`` runs 3 ns of the tone deck in
+       state 0 with and without the search's 332 cells on transistors. At typ_1p20V_27C (commit
+       fb4f7a2, schematic cells) the analysis took 61.7 s without them and 248.1 s with them.
    * - R7
      - After a long standby, cut bias nodes and DAC gate lines recharge from a rail and the thermal
        tail adds more, so wake-up has no margin.
@@ -82,8 +83,9 @@ First review
        valid.
      - moderate
      - TRIM_OK is cleared on a rail, on codes more than 8 apart, or on a STBY abort.
-     - *To come* with the trim logic: the logic bench runs with no tone, with STBY during the second
-       search and with ±2.5 dB of imbalance.
+     - The logic bench runs with no tone, with STBY during the second search, with ±2.5 dB of
+       imbalance, with a comparator offset of each sign and with BAL_WR during and after a search,
+       and prints ``bench_failures`` (row ``logic_bench``).
 
 Second review
 -------------
@@ -103,7 +105,8 @@ Second review
      - serious
      - A transistor transient holds one amplitude and strobes against the other, at words 0 and 31
        and in both orders, and its decisions must match the model's.
-     - *To come* with the model and the SAR (listed in ``signoff/pending``).
+     - ``scripts/decision_bench.py`` at every corner: the four decisions at words 0 and 31 in both
+       orders against the model's (row ``decision_agreement``).
    * - S2
      - Waking into a state whose code is the smallest nonzero one, the base line is fed by a small
        DAC current and recharges in about 13 ns.
@@ -111,15 +114,16 @@ Second review
      - The bases of both pairs now stay on the base line and the pairs are switched at their
        emitters (see the changes below), and a code-0 path holds its line from ibf.
      - The wake bench includes states 1 and 17 (smallest Q code, both signs) and 7 and 9 (smallest
-       I code, both signs). They wake like every other state, but the wake row is still open for a
-       cause common to all states (listed in ``signoff/pending``).
+       I code, both signs). They wake like every other state, within the wake row at every corner.
    * - S3
      - A comparator offset of 4 mV moves the two searches 9 codes apart, so TRIM_OK rejects a good
        part, and the trim bench ignores TRIM_OK.
      - moderate
      - Total offset and hold error are budgeted at 3 mV over corners and mismatch, and the trim bench
        fails whenever the search returns TRIM_OK = 0.
-     - *To come* with the SAR and the model (listed in ``signoff/pending``).
+     - The decision bench prints offset and hold error together at every corner and mismatch sample
+       (rows ``decision_error`` and ``decision_error_mismatch``), and the trim bench fails whenever
+       the search returns TRIM_OK = 0.
 
 Changes to the plan since the reviews
 -------------------------------------

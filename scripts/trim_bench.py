@@ -89,7 +89,9 @@ def main():
     started = time.monotonic()
 
     # MODEL PARAMETERS FROM TRANSISTORS
-    deck.run([deck.write(ROOT / "benches/trim_states.sp", folder / "trim_states.sp")])
+    # the detector's staircase runs beside the states, on its own core
+    detector_deck = deck.write(ROOT / "benches/blocks/detector_slope.sp", folder / "detector_slope.sp")
+    deck.run([deck.write(ROOT / "benches/trim_states.sp", folder / "trim_states.sp"), detector_deck])
     mid = read_states(folder / "states.txt")
     other = read_states(folder / "states_word0.txt")
     balance = trimfit.read_balance(folder / "balance.txt", LAW_WORDS)
@@ -104,8 +106,11 @@ def main():
     sample = os.environ.get("SIGNOFF_SEED") or "none"
     note = f"trim bench at {corner}, mismatch sample {sample}, states at words {trimfit.MID_WORD} and {OTHER_WORD}"
     gainlaw = trimfit.write_gainlaw(folder / "gainlaw_trim.csv", law, measured, note)
+    tone_dbm = trimfit.figure((ROOT / "model/params_typ.txt").read_text(), "tone_dbm")
+    level_dbm = tone_dbm + 20 * np.log10(abs(mid[0]))
+    detector = trimfit.detector_law(detector_deck.with_suffix(".log").read_text(), level_dbm)
     params = trimfit.write_parameters(folder / "params_trim.txt", ROOT / "model/params_typ.txt", gainlaw.resolve(),
-                                      law_db, note)
+                                      law_db, note, detector)
 
     # UNTRIMMED AND BALANCE REACH
     ratio = {word: q_only[word] / i_only[word] for word in i_only}
@@ -118,6 +123,10 @@ def main():
     print(f"reach_word0_db = {reach_db[0]:.4f}")
     print(f"reach_word31_db = {reach_db[2]:.4f}")
     print(f"reach_ratio = {reach_ratio(*reach_db):.4f}")
+    print(f"trim_level_i_only_dbm = {level_dbm:.3f}")
+    print(f"detector_slope_mv_per_db = {detector['detector_slope_v_per_db'] * 1e3:.3f}")
+    print(f"detector_ref_v = {detector['detector_ref_v']:.4f}")
+    print(f"detector_no_rf_v = {detector['detector_no_rf_v']:.4f}")
     law_i, law_q = table.read_laws(gainlaw)
     quantisation_phase, quantisation_gain = table.quantisation(rows, law_i, law_q)
     print(f"law_fit_residual = {residual:.4f}")

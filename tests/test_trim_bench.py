@@ -216,3 +216,59 @@ def test_search_stops_on_a_bad_file(tmp_path):
     params = trimfit.write_parameters(tmp_path / "params.txt", TYPICAL, tmp_path / "no_law.csv", typical_balance(), "")
     with pytest.raises(SystemExit):
         trim_bench.run_search(params, tmp_path)
+
+
+# DETECTOR LAW
+def staircase(level, no_rf=0.2):
+    lines = [f"live_no_rf_v = {no_rf}"] + [f"live_at_{dbm} = {level(dbm):.6f}" for dbm in range(-24, -1)]
+    return "\n".join(lines) + "\n"
+
+
+def test_detector_law_of_a_straight_staircase():
+    law = trimfit.detector_law(staircase(lambda dbm: 0.4 + 0.03 * (dbm + 14)), -14.2)
+    assert law["detector_ref_dbm"] == -14
+    assert law["detector_slope_v_per_db"] == pytest.approx(0.03, rel=1e-4)
+    assert law["detector_ref_v"] == pytest.approx(0.4, abs=1e-6)
+    assert law["detector_no_rf_v"] == pytest.approx(0.2)
+
+
+def test_detector_law_follows_the_trim_level():
+    square = staircase(lambda dbm: 0.2 + 10 ** (dbm / 10))
+    low = trimfit.detector_law(square, -17.0)
+    high = trimfit.detector_law(square, -11.0)
+    assert (low["detector_ref_dbm"], high["detector_ref_dbm"]) == (-17, -11)
+    assert high["detector_slope_v_per_db"] > 3 * low["detector_slope_v_per_db"]
+    assert high["detector_ref_v"] == pytest.approx(0.2 + 10 ** -1.1, abs=1e-6)
+
+
+def test_detector_law_clamps_the_centre_inside_the_staircase():
+    law = trimfit.detector_law(staircase(lambda dbm: 0.4 + 0.03 * (dbm + 14)), -4.7)
+    assert law["detector_ref_dbm"] == -5
+
+
+@pytest.mark.parametrize("change", ["garbled", "no_floor", "short", "falling", "outside"])
+def test_detector_law_refused(change):
+    text = staircase(lambda dbm: 0.4 + 0.03 * (dbm + 14))
+    level = -14.0
+    if change == "garbled":
+        text = text.replace("live_at_-13 = ", "live_at_-13 = x")
+    elif change == "no_floor":
+        text = text.replace("live_no_rf_v", "live_no_tone_v")
+    elif change == "short":
+        text = "\n".join(text.splitlines()[:5])
+    elif change == "falling":
+        text = staircase(lambda dbm: 0.4 - 0.03 * (dbm + 14))
+    else:
+        level = -40.0
+    with pytest.raises(ValueError):
+        trimfit.detector_law(text, level)
+
+
+def test_parameters_take_the_detector_law(tmp_path):
+    law = {"detector_slope_v_per_db": 0.05, "detector_ref_dbm": -12, "detector_ref_v": 0.48, "detector_no_rf_v": 0.23}
+    path = trimfit.write_parameters(tmp_path / "params.txt", TYPICAL, tmp_path / "law.csv", {0: -3.0, 16: 0.0, 31: 2.0},
+                                    "test", law)
+    text = path.read_text()
+    for key, value in law.items():
+        assert re.findall(rf"^{key} = (\S+)$", text, re.M) == [f"{value:.6g}"]
+    assert re.findall(r"^tone_dbm = (\S+)$", text, re.M) == ["-18"]

@@ -107,14 +107,45 @@ def write_gainlaw(path, law, measured, note):
 
 KEY = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 MEASURED_KEYS = ("gainlaw", "iq_imbalance_db")
+DETECTOR_KEYS = ("detector_slope_v_per_db", "detector_ref_dbm", "detector_ref_v", "detector_no_rf_v")
+DETECTOR_SPAN_DB = 3
+STAIR = re.compile(r"^live_at_(-?\d+) = (\S+)$", re.M)
 
 
-def write_parameters(path, typical, gainlaw, law_db, note):
-    """A model parameter file: the gain law, imbalance and balance law measured, the rest kept from typical."""
+def detector_law(text, level_dbm):
+    """The model's straight detector law, fitted to the staircase over 3 dB either side of the trim level.
+
+    The detector is close to square law, so its slope in mV/dB triples over -20 to -8 dBm. The
+    model's law is straight in dB, and only its slope near the levels that the search compares
+    bears on the decisions, so the fit is centred on the I-only level at RFOUT.
+    """
+    stair = {}
+    for match in STAIR.finditer(text):
+        stair[int(match[1])] = float(match[2])
+    if len(stair) < 2 * DETECTOR_SPAN_DB + 1:
+        raise ValueError(f"the detector staircase has {len(stair)} steps")
+    low, high = min(stair) + DETECTOR_SPAN_DB, max(stair) - DETECTOR_SPAN_DB
+    if not np.isfinite(level_dbm) or not low - 0.5 <= level_dbm <= high + 0.5:
+        raise ValueError(f"trim level {level_dbm} dBm is outside the staircase's {low} to {high} dBm")
+    centre = int(round(min(max(level_dbm, low), high)))
+    points = np.arange(centre - DETECTOR_SPAN_DB, centre + DETECTOR_SPAN_DB + 1)
+    if any(int(point) not in stair for point in points):
+        raise ValueError(f"the staircase lacks a step between {points[0]} and {points[-1]} dBm")
+    levels = np.array([stair[int(point)] for point in points])
+    slope = np.polyfit(points - centre, levels, 1)[0]
+    if not np.all(np.isfinite(levels)) or slope <= 0:
+        raise ValueError(f"the detector's level does not rise from {points[0]} to {points[-1]} dBm")
+    return {"detector_slope_v_per_db": float(slope), "detector_ref_dbm": centre,
+            "detector_ref_v": stair[centre], "detector_no_rf_v": figure(text, "live_no_rf_v")}
+
+
+def write_parameters(path, typical, gainlaw, law_db, note, detector=None):
+    """A model parameter file: the gain law, imbalance, balance law and detector law measured, the rest kept from typical."""
+    detector = detector or {}
     kept = []
     for line in Path(typical).read_text().splitlines():
         match = KEY.match(line)
-        if match and match[1] not in MEASURED_KEYS and not match[1].startswith("balance_db_"):
+        if match and match[1] not in MEASURED_KEYS and match[1] not in detector and not match[1].startswith("balance_db_"):
             kept.append(f"{match[1]} = {match[2]}")
     if not kept:
         raise ValueError(f"{typical} holds no parameters")
@@ -123,7 +154,8 @@ def write_parameters(path, typical, gainlaw, law_db, note):
              "iq_imbalance_db = 0", "",
              "# BALANCE LAW",
              *(f"balance_db_{word} = {value:.4f}" for word, value in sorted(law_db.items())), "",
-             "# The tester's tone and the detector, sample, comparator and wake values are the typical file's, not this run's.",
+             *(["# DETECTOR LAW", *(f"{key} = {detector[key]:.6g}" for key in DETECTOR_KEYS), ""] if detector else []),
+             "# The other values are the typical file's, not this run's.",
              *kept]
     Path(path).write_text("\n".join(lines) + "\n")
     return Path(path)
