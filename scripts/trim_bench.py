@@ -89,9 +89,10 @@ def main():
     started = time.monotonic()
 
     # MODEL PARAMETERS FROM TRANSISTORS
-    # the detector's staircase runs beside the states, on its own core
+    # the detector's staircase and the comparator's noise run beside the states, on their own core
     detector_deck = deck.write(ROOT / "benches/blocks/detector_slope.sp", folder / "detector_slope.sp")
-    deck.run([deck.write(ROOT / "benches/trim_states.sp", folder / "trim_states.sp"), detector_deck])
+    noise_deck = deck.write(ROOT / "benches/blocks/comparator_noise.sp", folder / "comparator_noise.sp")
+    deck.run([deck.write(ROOT / "benches/trim_states.sp", folder / "trim_states.sp"), detector_deck, noise_deck])
     mid = read_states(folder / "states.txt")
     other = read_states(folder / "states_word0.txt")
     balance = trimfit.read_balance(folder / "balance.txt", LAW_WORDS)
@@ -109,6 +110,11 @@ def main():
     tone_dbm = trimfit.figure((ROOT / "model/params_typ.txt").read_text(), "tone_dbm")
     level_dbm = tone_dbm + 20 * np.log10(abs(mid[0]))
     detector = trimfit.detector_law(detector_deck.with_suffix(".log").read_text(), level_dbm)
+    # .noise with the latch in reset; ngspice has no periodic noise analysis, so this is an estimate
+    noise_v = trimfit.figure(noise_deck.with_suffix(".log").read_text(), "noise_input_rms_uv") * 1e-6
+    if not 0 < noise_v < 0.1:
+        raise SystemExit(f"comparator noise of {noise_v} V is not a noise figure")
+    detector["comparator_noise_v"] = noise_v
     params = trimfit.write_parameters(folder / "params_trim.txt", ROOT / "model/params_typ.txt", gainlaw.resolve(),
                                       law_db, note, detector)
 
@@ -127,6 +133,7 @@ def main():
     print(f"detector_slope_mv_per_db = {detector['detector_slope_v_per_db'] * 1e3:.3f}")
     print(f"detector_ref_v = {detector['detector_ref_v']:.4f}")
     print(f"detector_no_rf_v = {detector['detector_no_rf_v']:.4f}")
+    print(f"comparator_noise_uv = {noise_v * 1e6:.1f}")
     law_i, law_q = table.read_laws(gainlaw)
     quantisation_phase, quantisation_gain = table.quantisation(rows, law_i, law_q)
     print(f"law_fit_residual = {residual:.4f}")

@@ -140,7 +140,8 @@ def detector_law(text, level_dbm):
 
 
 def write_parameters(path, typical, gainlaw, law_db, note, detector=None):
-    """A model parameter file: the gain law, imbalance, balance law and detector law measured, the rest kept from typical."""
+    """A model parameter file: the gain law, imbalance and balance law measured, and the measured values
+    in `detector` in place of the typical ones; the rest kept from typical."""
     detector = detector or {}
     kept = []
     for line in Path(typical).read_text().splitlines():
@@ -154,7 +155,8 @@ def write_parameters(path, typical, gainlaw, law_db, note, detector=None):
              "iq_imbalance_db = 0", "",
              "# BALANCE LAW",
              *(f"balance_db_{word} = {value:.4f}" for word, value in sorted(law_db.items())), "",
-             *(["# DETECTOR LAW", *(f"{key} = {detector[key]:.6g}" for key in DETECTOR_KEYS), ""] if detector else []),
+             *(["# DETECTOR AND COMPARATOR", *(f"{key} = {value:.6g}" for key, value in detector.items()), ""]
+               if detector else []),
              "# The other values are the typical file's, not this run's.",
              *kept]
     Path(path).write_text("\n".join(lines) + "\n")
