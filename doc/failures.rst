@@ -532,4 +532,10 @@ Trim logic and flow
   no net and fails on any other unannotated driver.
 - **Detector drawing changed the netlist's order.** The detector drawn with wires kept every device
   and net but listed the devices in another order, which can move the mismatch draws among its devices.
-  It was held back from main until a CI run takes it.
+  It was held back from main for one CI run and then merged, so the mismatch samples after it are
+  new draws for the detector.
+- **Offset cases tied to the detector's slope.** With the typical parameter file moved to the
+  staircase's 56 mV/dB at typ_1p20V_27C, three cases of the logic testbench failed (20 mV of offset,
+  and +2.5 dB with 3 mV either way, all expecting TRIM_OK low), because an offset in volts is a third
+  as many dB on the steeper slope. The typical file keeps the least slope of the crossings (20.7
+  mV/dB), at which an offset weighs most, and the trim bench fits the slope at each corner.
