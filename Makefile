@@ -12,7 +12,7 @@ PYTHON ?= python3
 CONFIG := signoff/vecmod.toml
 CORNER ?= typ_1p20V_27C
 
-.PHONY: all netlist logic layout gainlaw table test check signoff typ clean crossed logic-bench flow
+.PHONY: all netlist logic layout gainlaw table test check signoff typ clean crossed logic-bench flow datasheet
 
 all: netlist logic
 
@@ -75,6 +75,12 @@ logic-bench:
 
 flow:
 	$(PYTHON) scripts/flow_bench.py
+
+# datasheet from the last sign-off run, named for example RUN_NAME="clean-clone .ci/run of commit abc1234"
+RUN_NAME ?=
+
+datasheet:
+	$(PYTHON) scripts/datasheet.py build/signoff/vecmod --run-name "$(RUN_NAME)"
 
 # the README's test command
 check: test layout
