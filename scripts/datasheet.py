@@ -36,6 +36,7 @@ PLOT_WIDTH_IN = 8.0  # 800 px
 PLOT_MAX_BYTES = 100_000
 NO_CORNER_BENCHES = {"logic": "model", "flow": "flow"}
 STATUS_WORDS = (("not measured", "no figure"), ("met", "met"), ("missed", "missed"), ("measured", "reported"))
+STATUS_RANK = ("missed", "met", "reported", "no figure")  # worst first
 
 
 class InputError(Exception):
@@ -477,7 +478,9 @@ def spec_rows(runs, config_rows, pending):
     """Every row of the runs' tables with its figures, merging each mismatch row into its base row."""
     by_about = {spec["about"]: name for name, spec in config_rows.items()}
     rows = {}
-    for mark, run in enumerate(runs):
+    names = list(dict.fromkeys(run.name for run in runs))
+    for run in runs:
+        mark = names.index(run.name)
         for about, cells in run.table.items():
             name = by_about.get(about)
             if name is None:
@@ -486,18 +489,30 @@ def spec_rows(runs, config_rows, pending):
             if cells["Worst"] and figures and not any(math.isclose(float(cells["Worst"]), value, rel_tol=1e-3,
                                                                    abs_tol=1e-3) for value in figures.values()):
                 raise InputError(f"{run.folder / 'spec'}: {name} worst {cells['Worst']} is not in values.csv")
-            row = rows.setdefault(name, {"name": name, "spec": config_rows[name], "figures": {}, "marks": {}})
-            if figures or "status" not in row:
-                row.update(cells=cells, status=status(cells["Status"], run.folder / "spec/table.md"))
+            row = rows.setdefault(name, {"name": name, "spec": config_rows[name], "figures": {}, "marks": {},
+                                         "statuses": {}})
+            if figures or "cells" not in row:
+                row["cells"] = cells
+            row["statuses"][mark] = status(cells["Status"], run.folder / "spec/table.md")
             row["figures"].update(figures)
             row["marks"].update({where: mark for where in figures})
             if figures or "extracted" not in row:
                 row["extracted"] = runs[0].extracted if run.extracted is None else run.extracted
-            row.setdefault("reason", None)
-            if not row["figures"]:
-                row["reason"] = pending.get(name) or run.pending(name)
-                if not row["reason"]:
-                    raise InputError(f"row {name} has no figure and no open item in signoff/pending")
+            if not figures:
+                row["reason"] = row.get("reason") or pending.get(name) or run.pending(name)
+    # a run whose figures were all replaced no longer sets the status
+    for row in rows.values():
+        marks = set(row["marks"].values()) or set(row["statuses"])
+        words = [word for mark, word in row["statuses"].items() if mark in marks]
+        row["status"] = min(words, key=lambda word: STATUS_RANK.index(word.split(",")[0]))
+        corners = row["spec"].get("corners", CORNERS)
+        measured = {where.split()[0] for where in row["figures"] if "sample" not in where}
+        row["missing"] = [] if row["spec"].get("samples") else [corner for corner in corners if corner not in measured]
+        if row["figures"] and row["missing"]:
+            row["status"] += f", {len(corners) - len(row['missing'])} of {len(corners)} corners"
+        if (row["missing"] or not row["figures"]) and not row.get("reason"):
+            row["reason"] = "the runs gave no figure there, and no open item names a reason"
+            print(f"datasheet: row {row['name']} lacks a figure and has no open item", file=sys.stderr)
     for name in list(rows):
         base = name.removesuffix("_mismatch")
         if name != base and base in rows:
@@ -564,11 +579,13 @@ def write_document(path, runs, rows, corners, plots, layouts):
              "once in production.", "",
              f"The figures come from one sign-off run, the {main.name}, which ended in "
              f"``SIGNOFF {main.report['verdict']}``."]
-    for mark, run in enumerate(runs[1:], 1):
-        benches = english(f"``{folder.name}``" for folder in sorted((run.folder / "spec").iterdir())
-                          if folder.is_dir())
-        lines[-1] += (f" Figures marked ({mark}) and the plots of the {benches} testbench come instead from the "
-                      f"{run.name}, at the corners it ran.")
+    names = list(dict.fromkeys(run.name for run in runs))
+    for mark, name in enumerate(names[1:], 1):
+        benches = sorted({folder.name for run in runs if run.name == name
+                          for folder in (run.folder / "spec").iterdir() if folder.is_dir()})
+        lines[-1] += (f" Figures marked ({mark}) and the plots of the {english(f'``{bench}``' for bench in benches)} "
+                      f"{'testbenches' if len(benches) > 1 else 'testbench'} come instead from the {name}, "
+                      "at the corners it ran.")
     lines += ["", "Ports", "-----", "",
               "The macro's pins are those of the transistor level, ``vecmod_core``.", ""]
     lines += rst_table(["Pin", "Direction", "Level", "Function"], PORTS, [20, 10, 18, 52])
@@ -612,23 +629,28 @@ def write_document(path, runs, rows, corners, plots, layouts):
         table.append([title, row["cells"]["Limit"], *values, samples_cell(samples), state,
                       source(spec, row["extracted"])])
         for part in (row, samples):
-            if part and not part["figures"]:
-                missing.append((part["name"], part["reason"]))
+            if part and part["figures"] and part["missing"]:
+                missing.append((f"``{part['name']}`` at {english(f'``{corner}``' for corner in part['missing'])}",
+                                part["reason"]))
+            elif part and not part["figures"]:
+                missing.append((f"``{part['name']}``", part["reason"]))
     lines += rst_table(header, table, [30, 8, 8, 8, 8, 8, 10, 10, 10])
     lines += ["A dash marks a corner at which the row is not run.", ""]
     if any("temp=" in where for row in rows for where in row["figures"]):
         lines += ["The standby current is measured at 85 C at every corner's process and supply.", ""]
     if missing:
         lines += ["These rows have no figure in the run:", ""]
-        lines += [f"- ``{name}``: {reason}" for name, reason in missing] + [""]
+        lines += [f"- {name}: {reason}" for name, reason in missing] + [""]
 
     lines += ["Plots", "-----", ""]
     for title, text, name in plots:
         lines += [title, "~" * len(title), "", text, ""] + ([f".. image:: plots/{name}", ""] if name else [])
-    for cell, (width, height), name in layouts:
-        lines += [f"Layout of ``{cell}``", "~" * (len(cell) + 14), "",
-                  f"The drawn ``{cell}`` measures {width:.1f} um by {height:.1f} um.", "",
-                  f".. image:: plots/{name}", ""]
+    if layouts:
+        sizes = english(f"``{cell}`` {width:.1f} um by {height:.1f} um" for cell, (width, height), _ in layouts)
+        lines += ["Layout", "~~~~~~", "",
+                  f"The drawn cells of the run measure {sizes}. Activ is shown green, GatPoly red, Metal1 blue, "
+                  "Metal2 orange, Metal3 cyan and MIM brown, with NWell and pSD hatched.", ""]
+        lines += [line for _, _, name in layouts for line in (f".. image:: plots/{name}", "")]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines).rstrip() + "\n")
 
@@ -678,8 +700,9 @@ def make_plots(runs, plots_folder):
             sweeps[corner] = s11_sweeps(folder / "forward.txt")
     if sweeps:
         plot_s11(sweeps, plots_folder / "s11.png")
-        text = ("S11 from the S-parameter sweeps of the stability testbench (50 ohm ports), the worst of the 32 "
-                "states and standby. The match testbench keeps only its worst figure in the band (grey).")
+        text = ("The match testbench keeps only the worst S11 in the band (grey), so the curves come from the "
+                "S-parameter sweeps of the stability testbench with 50 ohm ports, as the worst of the 32 states "
+                "and in standby.")
         plots.append(("Input match", text, "s11.png"))
 
     # WAKE-UP
