@@ -10,6 +10,7 @@ import os
 import re
 import subprocess
 import sys
+import textwrap
 import tomllib
 from pathlib import Path
 
@@ -577,15 +578,15 @@ def write_document(path, runs, rows, corners, plots, layouts):
              "them. A common-emitter buffer drives 50 ohm. The bias cell holds the standby switch and a 5-bit "
              "I/Q balance DAC on the Q unit current, which a detector, a comparator and the trim logic set "
              "once in production.", "",
-             f"The figures come from one sign-off run, the {main.name}, which ended in "
-             f"``SIGNOFF {main.report['verdict']}``."]
+             f"The figures come from {'one' if len(runs) == 1 else 'the'} sign-off run, the {main.name}, "
+             f"which ended in ``SIGNOFF {main.report['verdict']}``."]
     names = list(dict.fromkeys(run.name for run in runs))
     for mark, name in enumerate(names[1:], 1):
         benches = sorted({folder.name for run in runs if run.name == name
                           for folder in (run.folder / "spec").iterdir() if folder.is_dir()})
         lines[-1] += (f" Figures marked ({mark}) and the plots of the {english(f'``{bench}``' for bench in benches)} "
                       f"{'testbenches' if len(benches) > 1 else 'testbench'} come instead from the {name}, "
-                      "at the corners it ran.")
+                      "at the corners they ran.")
     lines += ["", "Ports", "-----", "",
               "The macro's pins are those of the transistor level, ``vecmod_core``.", ""]
     lines += rst_table(["Pin", "Direction", "Level", "Function"], PORTS, [20, 10, 18, 52])
@@ -639,7 +640,7 @@ def write_document(path, runs, rows, corners, plots, layouts):
     if any("temp=" in where for row in rows for where in row["figures"]):
         lines += ["The standby current is measured at 85 C at every corner's process and supply.", ""]
     if missing:
-        lines += ["These rows have no figure in the run:", ""]
+        lines += ["The rows below have no figure, for the reason that the open items give:", ""]
         lines += [f"- {name}: {reason}" for name, reason in missing] + [""]
 
     lines += ["Plots", "-----", ""]
@@ -651,8 +652,16 @@ def write_document(path, runs, rows, corners, plots, layouts):
                   f"The drawn cells of the run measure {sizes}. Activ is shown green, GatPoly red, Metal1 blue, "
                   "Metal2 orange, Metal3 cyan and MIM brown, with NWell and pSD hatched.", ""]
         lines += [line for _, _, name in layouts for line in (f".. image:: plots/{name}", "")]
+    wrapped = []
+    for line in lines:
+        if line.startswith("- "):
+            wrapped += textwrap.wrap(line, 100, subsequent_indent="  ", break_on_hyphens=False)
+        elif line and not line.startswith((" ", ".")):
+            wrapped += textwrap.wrap(line, 100, break_on_hyphens=False)
+        else:
+            wrapped.append(line)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines).rstrip() + "\n")
+    path.write_text("\n".join(wrapped).rstrip() + "\n")
 
 
 def make_plots(runs, plots_folder):

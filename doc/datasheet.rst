@@ -1,0 +1,505 @@
+vecmod datasheet
+================
+
+vecmod is a 28 GHz 5-bit vector-modulator phase shifter, a hard macro on IHP SG13G2 for one element
+of a TDD phased array. An active balun splits the input, two sign-select weighting VGAs with 4-bit
+PMOS current DACs weight the I and Q vectors, and a lumped quadrature hybrid adds them. A
+common-emitter buffer drives 50 ohm. The bias cell holds the standby switch and a 5-bit I/Q balance
+DAC on the Q unit current, which a detector, a comparator and the trim logic set once in production.
+
+The figures come from the sign-off run, the clean-clone .ci/run of commit 7d53ba1, which ended in
+``SIGNOFF OPEN``. Figures marked (1) and the plots of the ``match`` and ``trim`` testbenches come
+instead from the signoff sim runs of the trim testbench with the model's search and of the match
+testbench with S21 kept, on the work tree of commit 5ce131b (outside CI), at the corners they ran.
+
+Ports
+-----
+
+The macro's pins are those of the transistor level, ``vecmod_core``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 18 52
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - RFIN
+     - input
+     - RF, 0 V DC
+     - 50 ohm RF input, held at VSS in DC by the common-base emitter choke
+   * - RFOUT
+     - output
+     - RF, AC-coupled
+     - 50 ohm RF output
+   * - VDD
+     - supply
+     - 1.08 to 1.32 V
+     - supply of every block and of the logic
+   * - VSS
+     - supply
+     - 0 V
+     - ground
+   * - IREF
+     - input
+     - 50 uA into the pin
+     - reference current of the bias cell
+   * - STBY
+     - input
+     - CMOS, VDD
+     - asserted high for standby between TDD slots
+   * - PHASE[4:0]
+     - input
+     - CMOS, VDD
+     - phase word, state k lags state 0 by k x 11.25 deg
+   * - BAL[4:0]
+     - input
+     - CMOS, VDD
+     - I/Q balance word on the Q unit current, from the trim logic or the tester
+   * - DET_EN, SAMPLE, STROBE
+     - input
+     - CMOS, VDD
+     - detector enable, sample switch and comparator strobe
+   * - CMP_OUT
+     - output
+     - CMOS, VDD
+     - comparator decision of the trim
+
+The trim logic (``vecmod_logic``) adds these pins and drives BAL[4:0] itself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 18 52
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - CLK
+     - input
+     - CMOS, VDD
+     - trim clock, 20 MHz
+   * - RST_N
+     - input
+     - CMOS, VDD
+     - asynchronous reset, active low
+   * - TRIM_START
+     - input
+     - CMOS, VDD
+     - a rising edge starts the search
+   * - TRIM_DONE, TRIM_OK
+     - output
+     - CMOS, VDD
+     - search finished, and its word usable
+   * - BAL[4:0]
+     - output
+     - CMOS, VDD
+     - balance word in use, to the bias cell
+   * - BAL_IN[4:0], BAL_WR
+     - input
+     - CMOS, VDD
+     - loads a stored balance word without a search
+
+Operating conditions
+--------------------
+
+The macro runs from 1.08 V to 1.32 V and from -40 C to 85 C. It is signed off at four corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 15 15 30
+
+   * - Corner
+     - MOS
+     - Supply
+     - Temperature
+     - res, cap, hbt
+   * - ``typ_1p20V_27C``
+     - tt
+     - 1.2 V
+     - 27 C
+     - typical
+   * - ``slow_1p08V_m40C``
+     - ss
+     - 1.08 V
+     - -40 C
+     - wcs
+   * - ``slow_1p08V_85C``
+     - ss
+     - 1.08 V
+     - 85 C
+     - wcs
+   * - ``fast_1p32V_m40C``
+     - ff
+     - 1.32 V
+     - -40 C
+     - bcs
+
+Results
+-------
+
+The macro testbenches simulate ``dac4`` and ``vga`` from their extracted layout and every other cell
+from its schematic. The logic rows come from the real-number model in Icarus and the timing rows
+from the OpenROAD flow. The samples column gives the worst of the eight mismatch samples at
+``typ_1p20V_27C``, or their range for a row without a limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 8 8 8 8 10 10 10
+
+   * - Row
+     - Limit
+     - ``typ_1p20V_27C``
+     - ``slow_1p08V_m40C``
+     - ``slow_1p08V_85C``
+     - ``fast_1p32V_m40C``
+     - Samples
+     - Status
+     - Source
+   * - RMS phase error over 32 states, after trim (trim word from the model's search) (``phase_rms``, deg)
+     - at most 5
+     - 2.6888 (1)
+     - 2.8371 (1)
+     - 2.9042 (1)
+     - 3.1365 (1)
+     - no figure
+     - met, samples no figure
+     - extracted layout
+   * - RMS gain error over 32 states, after trim (``gain_rms``, dB)
+     - at most 1
+     - 0.2648 (1)
+     - 0.4412 (1)
+     - 0.4723 (1)
+     - 0.3343 (1)
+     - no figure
+     - met, samples no figure
+     - extracted layout
+   * - Gain in the worst of the 32 states, after trim (``gain_worst``, dB)
+     - at least -2
+     - 5.8876 (1)
+     - 1.2089 (1)
+     - 0.3328 (1)
+     - 9.9819 (1)
+     - 
+     - met
+     - extracted layout
+   * - RMS phase error over 32 states before trim (reported only) (``phase_rms_untrimmed``, deg)
+     - no limit
+     - 3.1347 (1)
+     - 3.2624 (1)
+     - 3.3076 (1)
+     - 3.8217 (1)
+     - 
+     - reported, stretch
+     - extracted layout
+   * - RMS gain error over 32 states before trim (reported only) (``gain_rms_untrimmed``, dB)
+     - no limit
+     - 0.2912 (1)
+     - 0.4677 (1)
+     - 0.4957 (1)
+     - 0.3835 (1)
+     - 
+     - reported, stretch
+     - extracted layout
+   * - Model against transistors, difference of RMS phase error after trim (``model_agreement``, deg)
+     - at most 1
+     - 0.1306 (1)
+     - 0.006 (1)
+     - 0.0535 (1)
+     - 0.1852 (1)
+     - 
+     - met
+     - extracted layout
+   * - Steps from each phase state to the next (31 to 0 included) whose phase lag grows by 0 to 22.5 deg, small signal (``states_in_order``)
+     - at least 32
+     - 32
+     - 32
+     - 32
+     - 32
+     - 
+     - met
+     - extracted layout
+   * - The same count from a 28 GHz tone in one transient, with the phase word applied through the logic (``tone_in_order``)
+     - at least 32
+     - 32
+     - –
+     - –
+     - –
+     - 
+     - met
+     - extracted layout
+   * - Input match from 26.5 to 29.5 GHz, active, worst state (``s11_active``, dB)
+     - at most -8
+     - -22.012 (1)
+     - -19.605
+     - -17.523
+     - -25.352
+     - 
+     - met
+     - extracted layout
+   * - Input match from 26.5 to 29.5 GHz, standby (``s11_standby``, dB)
+     - at most -8
+     - -24.965 (1)
+     - -20.466
+     - -17.693
+     - -28.119
+     - 
+     - met
+     - extracted layout
+   * - Standby to within 0.5 dB and 2 deg of final (``wake``, ns)
+     - at most 20
+     - 9.646
+     - 13.534
+     - 12.432
+     - 7.671
+     - 
+     - met
+     - extracted layout
+   * - Standby current at 85 C (``standby_current``, mA)
+     - at most 1
+     - 0.86463
+     - 0.78073
+     - 0.78073
+     - 0.92301
+     - 
+     - met
+     - extracted layout
+   * - Active power, worst of the 32 states (``active_power``, mW)
+     - at most 24
+     - 14.896
+     - –
+     - –
+     - –
+     - 
+     - met
+     - extracted layout
+   * - Least stability factor mu of the path from 0.1 to 100 GHz, every state and standby, on a grid of 0.5 GHz or finer from 10 to 50 GHz (``stability``)
+     - at least 1
+     - 1.0009
+     - 1.001
+     - 1.001
+     - 1.0007
+     - 
+     - met
+     - extracted layout
+   * - Least phase margin of the macro's feedback loops (each VGA's base-line regulator and any other), over the DAC codes that the decoder uses (``loop_stability``, deg)
+     - at least 45
+     - 58.058
+     - 64.107
+     - 72.789
+     - 47.769
+     - 
+     - met
+     - extracted layout
+   * - Output 1 dB compression point at 28 GHz (``op1db``, dBm)
+     - at least -8
+     - -11.978
+     - –
+     - –
+     - –
+     - 
+     - missed, stretch
+     - extracted layout
+   * - Self-checking bench of the trim logic around the model, failures (``logic_bench``)
+     - at most 0
+     - 0
+     - –
+     - –
+     - –
+     - 
+     - met
+     - model
+   * - Outputs unknown after reset, Icarus (``logic_reset``)
+     - at most 0
+     - 0
+     - –
+     - –
+     - –
+     - 
+     - met
+     - model
+   * - Setup slack at the slow corner, 5% derate (``setup_slack_slow``, ns)
+     - at least 0
+     - 27.508
+     - –
+     - –
+     - –
+     - 
+     - met
+     - flow
+   * - Hold slack at the slow corner, 5% derate (``hold_slack_slow``, ns)
+     - at least 0
+     - 0.511
+     - –
+     - –
+     - –
+     - 
+     - met
+     - flow
+   * - Setup slack at the fast corner, 5% derate (``setup_slack_fast``, ns)
+     - at least 0
+     - 28.841
+     - –
+     - –
+     - –
+     - 
+     - met
+     - flow
+   * - Hold slack at the fast corner, 5% derate (``hold_slack_fast``, ns)
+     - at least 0
+     - 0.182
+     - –
+     - –
+     - –
+     - 
+     - met
+     - flow
+   * - Detailed routing violations of the trim logic (``route_violations``)
+     - at most 0
+     - 0
+     - –
+     - –
+     - –
+     - 
+     - met
+     - flow
+   * - Reach of the balance word toward the side that cancels the untrimmed I/Q imbalance, over that imbalance (``balance_reach``)
+     - at least 1.5
+     - 393 (1)
+     - 16.927 (1)
+     - 17.343 (1)
+     - 11.618 (1)
+     - 3.7072 (sample 7)
+     - met
+     - extracted layout
+   * - RMS phase error of the decoder table against the corner's own gain law, with the VGA insertion phase against code and the law's shift over corners in it as well as the magnitude steps (``table_quantisation``, deg)
+     - at most 0.8
+     - 1.2104
+     - 1.7646
+     - 1.9965
+     - 1.4274
+     - 
+     - missed
+     - extracted layout
+   * - Least VCE of a selected VGA output transistor over the 32 states (``vga_headroom``, V)
+     - at least 0.4
+     - 1.0467
+     - –
+     - –
+     - –
+     - 
+     - met
+     - extracted layout
+   * - DC current in the hybrid's H4 termination, worst state (``hybrid_dc_isolation``, uA)
+     - at most 1
+     - 0
+     - –
+     - –
+     - –
+     - 
+     - met
+     - extracted layout
+   * - RMS phase error over 32 states at the word of a five-step bisection on the I-only and Q-only gains (``phase_rms_bisect``, deg)
+     - no limit
+     - 2.7266
+     - 2.8444
+     - 2.9396
+     - 3.1818
+     - 3.0716 to 3.8528
+     - reported, stretch
+     - extracted layout
+   * - RMS gain error over 32 states at the bisected word (``gain_rms_bisect``, dB)
+     - no limit
+     - 0.2674
+     - 0.4497
+     - 0.4803
+     - 0.3335
+     - 0.2605 to 0.5351
+     - reported, stretch
+     - extracted layout
+   * - Gain of the worst of the 32 states at the bisected word (``gain_worst_bisect``, dB)
+     - no limit
+     - 5.9689
+     - 1.3483
+     - 0.4622
+     - 10.062
+     - 4.8978 to 6.659
+     - reported, stretch
+     - extracted layout
+   * - Gain of the worst of the 32 states at mid word, before trim (``gain_worst_untrimmed``, dB)
+     - no limit
+     - 5.9274 (1)
+     - 1.2526 (1)
+     - 0.3704 (1)
+     - 10.008 (1)
+     - 
+     - reported, stretch
+     - extracted layout
+   * - RMS phase error of the decoder table against the gain law that the trim bench fits at the corner (reported only) (``trim_quantisation``, deg)
+     - no limit
+     - 2.9039 (1)
+     - 3.1127 (1)
+     - 3.1069 (1)
+     - 3.6379 (1)
+     - 
+     - reported, stretch
+     - extracted layout
+
+A dash marks a corner at which the row is not run.
+
+The standby current is measured at 85 C at every corner's process and supply.
+
+The rows below have no figure, for the reason that the open items give:
+
+- ``phase_rms_mismatch``: as phase_rms: no trimmed figure until the trim bench runs the search on
+  the model
+- ``gain_rms_mismatch``: as phase_rms: no trimmed gain_rms_db until the trim bench runs the search
+  on the model
+
+Plots
+-----
+
+States before and after trim
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 32 states at 28 GHz from the trim testbench, at the mid balance word and at the word that the
+trim logic's search returned.
+
+.. image:: plots/polar_states.png
+
+Error against frequency
+~~~~~~~~~~~~~~~~~~~~~~~
+
+RMS phase and gain error over the 32 states from 26.5 to 29.5 GHz in the match testbench, at the mid
+balance word (untrimmed), at ``typ_1p20V_27C``.
+
+.. image:: plots/error_frequency.png
+
+Input match
+~~~~~~~~~~~
+
+The match testbench keeps only the worst S11 in the band (grey), so the curves come from the
+S-parameter sweeps of the stability testbench with 50 ohm ports, as the worst of the 32 states and
+in standby.
+
+.. image:: plots/s11.png
+
+Wake-up
+~~~~~~~
+
+The 28 GHz output after STBY falls, demodulated over two periods and referred to its final value,
+for the state that woke last at each corner. The grey bands are 0.5 dB and 2 deg.
+
+.. image:: plots/wake.png
+
+Layout
+~~~~~~
+
+The drawn cells of the run measure ``vga`` 381.1 um by 358.5 um and ``dac4`` 45.4 um by 51.3 um.
+Activ is shown green, GatPoly red, Metal1 blue, Metal2 orange, Metal3 cyan and MIM brown, with NWell
+and pSD hatched.
+
+.. image:: plots/layout_vga.png
+
+.. image:: plots/layout_dac4.png
