@@ -70,3 +70,31 @@ def test_datasheet_of_a_small_run(tmp_path):
     assert "     - met\n     - model" in text
     polar = tmp_path / "plots/polar_states.png"
     assert 0 < polar.stat().st_size < datasheet.PLOT_MAX_BYTES
+
+
+def test_gds_other_than_the_run_fails(tmp_path):
+    run = datasheet.Run(RUN, "test run")
+    gds = tmp_path / "vga.gds"
+    gds.write_bytes(b"not the simulated cell")
+    run.report["inputs"]["build/gds/vga.gds"] = "0" * 64
+    with pytest.raises(datasheet.InputError, match="differs from the GDS"):
+        datasheet.check_gds(run, gds)
+
+
+def test_later_run_replaces_and_marks_its_figures(tmp_path):
+    later = tmp_path / "later"
+    (later / "spec").mkdir(parents=True)
+    (later / "spec/values.csv").write_text("row,where,value,unit,netlist\n"
+                                           "phase_rms,typ_1p20V_27C,2.5,deg,schematic\n")
+    (later / "spec/table.md").write_text(
+        "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+        "| RMS phase error over 32 states, after trim | at most 5 | 2.5 | deg | typ_1p20V_27C | 2.5 | 2.5 "
+        "| met on the schematic |\n")
+    runs = [datasheet.Run(RUN, "test run"), datasheet.Run(later, "later run", report=False)]
+    config, _ = datasheet.read_config([RUN / "signoff/vecmod.toml"])
+    rows = {row["name"]: row for row in datasheet.spec_rows(runs, config, {"phase_rms": "not built"})}
+    assert rows["phase_rms"]["figures"] == {"typ_1p20V_27C": 2.5}
+    assert rows["phase_rms"]["marks"] == {"typ_1p20V_27C": 1}
+    assert rows["phase_rms"]["status"] == "met, 1 of 4 corners"
+    assert rows["phase_rms"]["missing"] == ["slow_1p08V_m40C", "slow_1p08V_85C", "fast_1p32V_m40C"]
+    assert rows["states_in_order"]["status"] == "missed"
