@@ -17,20 +17,19 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from vecmeas import phase, tone, wave  # noqa: E402
+from vecmeas import phase, tone, trimfit, wave  # noqa: E402
+from trim_bench import OTHER_WORD  # noqa: E402
+from wake_bench import FINAL as WAKE_FINAL, FREQUENCY as WAKE_FREQUENCY, RELEASE as WAKE_RELEASE  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["typ_1p20V_27C", "slow_1p08V_m40C", "slow_1p08V_85C", "fast_1p32V_m40C"]
 COLOURS = {"typ_1p20V_27C": "#000000", "slow_1p08V_m40C": "#0050c0", "slow_1p08V_85C": "#c03000",
            "fast_1p32V_m40C": "#008040"}
-MID_WORD = 16
-OTHER_WORD = 0
+MID_WORD = trimfit.MID_WORD
 BAND_HZ = (26.5e9, 29.5e9)
 S11_PLOT_HZ = (20e9, 40e9)
 STABILITY_RUNS = 33  # 32 states, then standby
-WAKE_STATES = (20, 1, 17, 7, 9)
-WAKE_RELEASE = 1e-9
-WAKE_FREQUENCY = 28e9
+WAKE_FLOOR_DB = -20  # phase of a tone this far under its final value is noise
 DRAWN = ("vga", "dac4")
 PLOT_DPI = 100
 PLOT_WIDTH_IN = 8.0  # 800 px
@@ -273,21 +272,22 @@ def s11_sweeps(path):
 def wake_envelope(folder):
     """The slowest state's tone after STBY falls, relative to its final value, in dB and deg."""
     printed = read_printed(folder / "command.log")
-    times = {state: printed.get(f"wake_state{state}_ns") for state in WAKE_STATES}
-    if None in times.values():
-        raise InputError(f"{folder / 'command.log'}: no wake time of every state")
+    times = {int(name[10:-3]): value for name, value in printed.items() if re.fullmatch(r"wake_state\d+_ns", name)}
+    if not times or "wake_ns" not in printed or max(times.values()) != printed["wake_ns"]:
+        raise InputError(f"{folder / 'command.log'}: no wake time of each state, or none that sets wake_ns")
     state = max(times, key=times.get)
     try:
         data = wave.read_wrdata(need(folder / f"wake_{state}.txt"), ["out"])
         centres, phasor = tone.demodulate(data["x"], data["out"], WAKE_FREQUENCY)
     except ValueError as error:
         raise InputError(f"{folder / f'wake_{state}.txt'}: {error}") from None
-    tail = centres >= centres[-1] - 3e-9
+    tail = centres >= centres[-1] - WAKE_FINAL
     ratio = phasor / np.mean(phasor[tail])
     with np.errstate(divide="ignore"):
         amplitude_db = 20 * np.log10(np.abs(ratio))
+    phase_deg = np.where(amplitude_db > WAKE_FLOOR_DB, np.angle(ratio, deg=True), np.nan)
     keep = centres >= WAKE_RELEASE - 0.5e-9
-    return state, times[state], centres[keep] - WAKE_RELEASE, amplitude_db[keep], np.angle(ratio[keep], deg=True)
+    return state, times[state], centres[keep] - WAKE_RELEASE, amplitude_db[keep], phase_deg[keep]
 
 
 # PLOTS
