@@ -60,7 +60,7 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_datasheet_of_a_small_run(tmp_path):
-    pytest.importorskip("matplotlib")
+    import matplotlib  # noqa: F401  the plots need it, and a missing one must fail
     datasheet.main([str(RUN), *make(RUN, tmp_path)])
     text = (tmp_path / "datasheet.rst").read_text()
     assert "the test run, which ended in ``SIGNOFF OPEN``" in text

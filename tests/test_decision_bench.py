@@ -1,6 +1,5 @@
 import math
 import re
-import shutil
 from pathlib import Path
 
 import pytest
@@ -12,7 +11,6 @@ from vecmeas.decision import CASES, Case, Cycle
 ROOT = Path(__file__).resolve().parent.parent
 
 TIMING = decision.logic_timing((ROOT / "rtl/trim_sar.sv").read_text())
-needs_icarus = pytest.mark.skipif(not shutil.which("iverilog"), reason="Icarus is not on PATH")
 
 
 # TIMING AND LEVELS
@@ -143,7 +141,6 @@ def test_swapped_comparator_inputs_differ_in_every_case():
     assert decision.mismatches({case: model[case].bit for case in CASES}, model) == 0
 
 
-@needs_icarus
 def test_the_model_decides_by_the_balance_word(tmp_path):
     model = decision_bench.model_decisions(TIMING, "model/params_typ.txt", tmp_path)
     # Q-only under I-only at word 0 and over it at word 31, live above held when the larger is judged
@@ -152,7 +149,6 @@ def test_the_model_decides_by_the_balance_word(tmp_path):
     assert levels["q0"] < levels["i0"] < levels["q31"]
 
 
-@needs_icarus
 def test_the_bench_fails_without_the_model_parameters(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
@@ -171,7 +167,6 @@ def test_slope_between_the_q_only_levels():
         decision.slope(0.46, 0.30, -11.8, -16.8)
 
 
-@needs_icarus
 def test_a_transistor_run_at_typical_agrees_with_the_model(tmp_path):
     cycles = decision.read_cycles((ROOT / "tests/cases/decision_typ.log").read_text(), len(CASES))
     bits = {case: decision.decision(cycle.out, 1.2) for case, cycle in zip(CASES, cycles)}
@@ -196,7 +191,6 @@ def fake_circuit(trip_mv=1.0, swapped=False):
     return simulate
 
 
-@needs_icarus
 @pytest.mark.parametrize("swapped, code", [(False, 0), (True, 1)])
 def test_the_bench_fails_on_a_decision_unlike_the_model(tmp_path, monkeypatch, capsys, swapped, code):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))

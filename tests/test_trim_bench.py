@@ -1,5 +1,4 @@
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -195,7 +194,6 @@ def test_search_log_low_trim_ok():
 
 
 # MODEL ON A WRITTEN FILE
-@pytest.mark.skipif(not shutil.which("iverilog") or not shutil.which("vvp"), reason="needs Icarus")
 def test_written_typical_file_searches_as_the_typical_file(tmp_path):
     law = typical_law()
     gainlaw = trimfit.write_gainlaw(tmp_path / "law.csv", law, set(), "test")
@@ -211,7 +209,6 @@ def test_written_typical_file_searches_as_the_typical_file(tmp_path):
     assert result["errors"][16]["phase_error_deg"] == pytest.approx(phase.phase_errors(gains), abs=2e-3)
 
 
-@pytest.mark.skipif(not shutil.which("iverilog") or not shutil.which("vvp"), reason="needs Icarus")
 def test_search_stops_on_a_bad_file(tmp_path):
     params = trimfit.write_parameters(tmp_path / "params.txt", TYPICAL, tmp_path / "no_law.csv", typical_balance(), "")
     with pytest.raises(SystemExit):
