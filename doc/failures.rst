@@ -507,11 +507,11 @@ Macro and testbenches
   outside CI). Tables chosen against all four laws at once, weighing 1 dB of gain error as 1 to 6.6
   deg of phase error, reach 0.92 to 1.48 deg at best, at the cost of 1 dB of RMS gain error. The VGA's
   insertion phase against code moves with the corner, and one table cannot follow it.
-- **Compression testbench past its time limit.** In the CI runs of commits 0b2680e and 7d53ba1 the
-  compression testbench (two 20-minute transients of one core each) had not finished when signoff's
-  time limit ran out, the first with other simulations sharing the machine, so the stretch row
-  ``op1db`` has no figure from either run. It is open in ``signoff/pending`` under
-  ``compression_drop``.
+- **Compression testbench past its time limit.** In the CI run of commit 0b2680e the compression
+  testbench (two 20-minute transients of one core each) had not finished when signoff's time limit
+  ran out, with other simulations sharing the machine, so the stretch row ``op1db`` had no figure
+  from it. In the run of commit 7d53ba1 it finished in 1641 s and read -11.98 dBm. The low figure is
+  open in ``signoff/pending`` under ``compression_drop``.
 
 Trim logic and flow
 -------------------
