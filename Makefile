@@ -12,7 +12,8 @@ PYTHON ?= python3
 CONFIG := signoff/vecmod.toml
 CORNER ?= typ_1p20V_27C
 
-.PHONY: all netlist logic layout gainlaw table test check signoff typ clean crossed logic-bench flow
+.PHONY: all netlist logic layout gainlaw table test check signoff typ clean crossed logic-bench flow \
+  record-frequency record-mismatch record-offset
 
 all: netlist logic
 
@@ -91,3 +92,21 @@ crossed: all
 	$(PYTHON) scripts/crossed.py config build/crossed/crossed.toml
 	$(PYTHON) scripts/crossed.py run build/crossed/crossed.toml $(CROSSED_JOBS) $(CROSSED_BENCHES)
 	$(PYTHON) scripts/crossed.py table build/crossed | tee build/crossed/table.txt
+
+# long records on the model, outside CI; each writes build/records/NAME/results.txt
+RECORD_CONFIG := build/records/frequency.toml
+RECORD_SIM := build/records/frequency_sim
+RECORD_DRAWS ?= 1000
+RECORD_SEED ?= 1
+
+# the gain law from 26.5 to 29.5 GHz at typical, one ngspice run of about four minutes on one core
+record-frequency: all layout
+	$(PYTHON) scripts/records.py config $(RECORD_CONFIG)
+	signoff sim $(RECORD_CONFIG) gainlaw_frequency --corner typ_1p20V_27C -j 1 --out $(RECORD_SIM)
+	$(PYTHON) scripts/records.py frequency $(RECORD_SIM)/spec/gainlaw_frequency/typ_1p20V_27C
+
+record-mismatch:
+	$(PYTHON) scripts/records.py mismatch --draws $(RECORD_DRAWS) --seed $(RECORD_SEED)
+
+record-offset:
+	$(PYTHON) scripts/records.py offset

@@ -44,6 +44,8 @@ module trim_search_tb;
     $display("trim_done = %b", TRIM_DONE);
     $display("trim_ok = %b", TRIM_OK);
     $display("balance_word = %0d", BAL);
+    $display("first_code = %0d", dut.sar.first_code);
+    $display("last_code = %0d", dut.sar.code);
     $display("model_ideal_word = %0d", model.ideal_word());
     $display("model_violations = %0d", model.violations);
 
