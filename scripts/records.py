@@ -226,9 +226,21 @@ def label(hertz):
 
 def write_config(path):
     text = "\n".join(['include = "signoff/vecmod.toml"', 'name = "vecmod_records"', "",
-                      "[[bench]]", 'name = "gainlaw_frequency"', 'deck = "benches/gainlaw_frequency.sp"', ""])
+                      "[[bench]]", 'name = "gainlaw_frequency"', 'deck = "benches/gainlaw_frequency.sp"',
+                      'post = "python3 scripts/records.py sweep"', ""])
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text(text)
+
+
+def print_sweep(path):
+    """Figures of the sweep for the signoff run, which also checks that every row is there."""
+    sweep = read_sweep(path)
+    print(f"sweep_frequencies = {len(sweep)}")
+    print(f"sweep_rows = {sum(len(rows) for rows in sweep.values())}")
+    for hertz, rows in sweep.items():
+        print(f"gain_i_full_db_{label(hertz)} = {20 * np.log10(abs(rows['i', 0, 15])):.4f}")
+        print(f"gain_q_full_db_{label(hertz)} = {20 * np.log10(abs(rows['q', 0, 15])):.4f}")
+    return 0
 
 
 def record_frequency(run_folder, out):
@@ -240,8 +252,12 @@ def record_frequency(run_folder, out):
                             f"benches/gainlaw_frequency.sp at typ_1p20V_27C, {hertz / 1e9:.1f} GHz")
         params[hertz] = write_parameters(out / f"params_{label(hertz)}.txt", {"gainlaw": gainlaw.resolve()})
 
+    # the committed law comes from an older circuit, so its rows at code 0 and the rest are told apart
     typical = trimfit.raw_law(*table.read_laws(ROOT / "rtl/gainlaw_typ.csv"))
-    change_db, change_deg = law_difference(sweep[round(TRIM_HZ)], typical)
+    change = law_difference(sweep[round(TRIM_HZ)], typical)
+    coded = [key for key in typical if key[2] > 0]
+    change_coded = law_difference({key: sweep[round(TRIM_HZ)][key] for key in coded},
+                                  {key: typical[key] for key in coded})
 
     # TRIM AT 28 GHZ ONLY
     trim = search(params[round(TRIM_HZ)], out / "search_28p0GHz.log")
@@ -252,7 +268,9 @@ def record_frequency(run_folder, out):
     for hertz in sweep:
         law_i, law_q = table.read_laws(out / f"gainlaw_{label(hertz)}.csv")
         quantisation, _ = table.quantisation(rows, law_i, law_q)
-        row = {"ghz": hertz / 1e9, "quantisation_deg": quantisation}
+        ratio = sweep[hertz]["q", 0, 15] / sweep[hertz]["i", 0, 15]
+        row = {"ghz": hertz / 1e9, "iq_imbalance_db": 20 * np.log10(abs(ratio)),
+               "quadrature_error_deg": float(np.angle(ratio * 1j, deg=True)), "quantisation_deg": quantisation}
         for at in words:
             report = model_report(params[hertz], at, out / f"model_{label(hertz)}_word{at}.log")
             row[f"phase_rms_deg_word{at}"] = report["phase_rms_deg"]
@@ -269,8 +287,9 @@ def record_frequency(run_folder, out):
     write_table(out / "results.csv", results)
     write_table(out / "states.csv", state_rows)
     lines = [f"trim at 28 GHz: balance_word = {word}, trim_ok = {trim['trim_ok']}",
-             f"28 GHz law against rtl/gainlaw_typ.csv: {change_db:.4f} dB, {change_deg:.3f} deg at most"]
-    columns = ["ghz", "quantisation_deg"] + [f"{name}_word{at}" for at in words
+             f"28 GHz law against rtl/gainlaw_typ.csv: {change[0]:.4f} dB, {change[1]:.3f} deg at most, "
+             f"{change_coded[0]:.4f} dB, {change_coded[1]:.3f} deg at codes 1 to 15"]
+    columns = ["ghz", "iq_imbalance_db", "quadrature_error_deg", "quantisation_deg"] + [f"{name}_word{at}" for at in words
                                              for name in ("phase_rms_deg", "gain_rms_db", "phase_worst_deg",
                                                           "gain_worst_db")]
     lines += format_rows(results, columns)
@@ -378,6 +397,7 @@ def main(arguments=None):
     parser = argparse.ArgumentParser()
     commands = parser.add_subparsers(dest="record", required=True)
     commands.add_parser("config").add_argument("path", type=Path)
+    commands.add_parser("sweep")
     commands.add_parser("frequency").add_argument("run_folder", type=Path)
     mismatch = commands.add_parser("mismatch")
     mismatch.add_argument("--draws", type=int, default=1000)
@@ -389,6 +409,8 @@ def main(arguments=None):
     if options.record == "config":
         write_config(options.path)
         return 0
+    if options.record == "sweep":
+        return print_sweep(Path(os.environ.get("SIGNOFF_DIR", ".")) / SWEEP_FILE)
     out = (options.out or OUT / options.record).resolve()
     # old draws would mix with new ones, so a folder of our own is emptied first
     if out.is_relative_to(OUT.resolve()) and out.exists():
