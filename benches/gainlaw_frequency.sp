@@ -28,9 +28,10 @@ foreach path i q
     let vsign = vsup*$sign
     alter vs$path dc = $&vsign
     * each analysis keeps its plot, so the last one goes before the next
-    while code < 16
+    while code lt 16
       destroy all
-      let enable = code > 0
+      * gt and lt, because ngspice reads > in a let as a redirection and sets enable to the code
+      let enable = code gt 0
       let venable = vsup*enable
       let level0 = vsup*(code - 2*floor(code/2))
       let level1 = vsup*(floor(code/2) - 2*floor(code/4))
@@ -44,7 +45,7 @@ foreach path i q
       * seven points on the same operating point as the single one at 28 GHz
       ac lin 7 26.5e9 29.5e9
       let point = 0
-      while point < 7
+      while point lt 7
         let hertz = real(frequency[point])
         let s21_re = real(v(rfout)[point])
         let s21_im = imag(v(rfout)[point])
