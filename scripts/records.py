@@ -306,6 +306,7 @@ def trim_once(params, log):
     word = result["balance_word"]
     return {"balance_word": word, "trim_ok": result["trim_ok"], "failure": "",
             "first_code": result["first_code"], "last_code": result["last_code"],
+            "split": abs(result["first_code"] - result["last_code"]),
             "ideal_word": result["model_ideal_word"], "violations": result["model_violations"],
             "phase_rms_untrimmed_deg": result["errors"][trimfit.MID_WORD]["phase_rms_deg"],
             "phase_rms_deg": result["errors"][word]["phase_rms_deg"],
@@ -343,9 +344,18 @@ def record_mismatch(count, seed, out):
     offsets = [row["balance_word"] - row["ideal_word"] for row in ended]
     spread = [{"word_minus_ideal": value, "draws": offsets.count(value)} for value in sorted(set(offsets))]
     lines += format_rows(spread, ["word_minus_ideal", "draws"])
+    splits = [row["split"] for row in ended]
+    lines += format_rows([{"split": value, "draws": splits.count(value)} for value in sorted(set(splits))],
+                         ["split", "draws"])
+    lines.append(f"model_violations = {sum(row['violations'] for row in ended)}")
     if ended:
         index = worst_index([row["phase_rms_deg"] for row in ended])
-        lines.append(f"worst draw: {format_row(ended[index])}")
+        row = ended[index]
+        lines.append(f"worst draw {row['draw']}: imbalance {float(row['iq_imbalance_db']):.3f} dB, "
+                     f"offset {float(row['comparator_offset_v']) * 1e3:.2f} mV, "
+                     f"slope {float(row['detector_slope_v_per_db']) * 1e3:.1f} mV/dB, word {row['balance_word']} "
+                     f"against ideal {row['ideal_word']}, {row['phase_rms_deg']:.4f} deg trimmed, "
+                     f"{row['phase_rms_untrimmed_deg']:.4f} deg untrimmed")
     for row in [row for row in rows if row["failure"]][:10]:
         lines.append(f"failed draw {row['draw']}: {row['failure']}")
     write_table(out / "summary.csv", summary)
@@ -359,16 +369,12 @@ def record_offset(out):
                                   {"comparator_offset_v": f"{millivolts * 1e-3:.4f}"})
         rows.append({"offset_mv": millivolts, **trim_once(params, out / f"offset{millivolts:+d}mV/search.log")})
     write_table(out / "results.csv", rows)
-    lines = format_rows(rows, ["offset_mv", "first_code", "last_code", "balance_word", "trim_ok", "phase_rms_deg",
-                               "gain_rms_db", "failure"])
+    lines = format_rows(rows, ["offset_mv", "first_code", "last_code", "split", "balance_word", "trim_ok",
+                               "phase_rms_deg", "gain_rms_db", "failure"])
     return finish(out, lines, all(row["trim_ok"] == 1 for row in rows))
 
 
 # TABLES
-def format_row(row):
-    return ", ".join(f"{key} {value:.4g}" if isinstance(value, float) else f"{key} {value}" for key, value in row.items())
-
-
 def format_rows(rows, columns):
     cells = [[f"{row.get(column, ''):.4f}" if isinstance(row.get(column), float) else str(row.get(column, ''))
               for column in columns] for row in rows]
