@@ -99,7 +99,7 @@ RECORD_SIM := build/records/frequency_sim
 RECORD_DRAWS ?= 1000
 RECORD_SEED ?= 1
 
-# the gain law from 26.5 to 29.5 GHz at typical, one ngspice run of about four minutes on one core
+# the gain law from 26.5 to 29.5 GHz at typical, in one ngspice run on one core
 record-frequency: all layout
 	$(PYTHON) scripts/records.py config $(RECORD_CONFIG)
 	signoff sim $(RECORD_CONFIG) gainlaw_frequency --corner typ_1p20V_27C -j 1 --out $(RECORD_SIM)

@@ -252,7 +252,7 @@ def record_frequency(run_folder, out):
                             f"benches/gainlaw_frequency.sp at typ_1p20V_27C, {hertz / 1e9:.1f} GHz")
         params[hertz] = write_parameters(out / f"params_{label(hertz)}.txt", {"gainlaw": gainlaw.resolve()})
 
-    # the committed law comes from an older circuit, so its rows at code 0 and the rest are told apart
+    # rows at code 0 sit near -40 dB, so their phase is reported apart from the coded rows'
     typical = trimfit.raw_law(*table.read_laws(ROOT / "rtl/gainlaw_typ.csv"))
     change = law_difference(sweep[round(TRIM_HZ)], typical)
     coded = [key for key in typical if key[2] > 0]
@@ -323,34 +323,20 @@ def record_mismatch(count, seed, out):
         rows.append({"draw": draw, **values, **trim_once(params, out / f"draw{draw:04d}/search.log")})
     write_table(out / "draws.csv", rows)
 
-    limit = phase_limit_deg()
-    ended = [row for row in rows if not row["failure"]]
-    low = [row for row in rows if row["trim_ok"] != 1]
-    good = [row for row in ended if row["trim_ok"] == 1]
+    figures = summarise_draws(rows, phase_limit_deg())
     lines = [f"draws = {count}, seed = {seed}",
              f"imbalance sigma {rms_about_zero(IQ_SAMPLES_DB):.3f} dB, offset sigma {OFFSET_BUDGET_V / 3 * 1e3:.2f} mV, "
              f"detector slope {SLOPE_RANGE_V_PER_DB[0] * 1e3:.1f} to {SLOPE_RANGE_V_PER_DB[1] * 1e3:.1f} mV/dB",
-             f"trim_ok_low = {len(low)}",
-             f"search_failed = {count - len(ended)}",
-             f"phase_rms_over_limit = {sum(row['phase_rms_deg'] > limit for row in ended)} (limit {limit:g} deg)",
-             f"phase_rms_over_limit_trim_ok = {sum(row['phase_rms_deg'] > limit for row in good)}"]
-    summary = []
-    for name, group in (("all ended", ended), ("TRIM_OK high", good), ("TRIM_OK low", [r for r in ended if r["trim_ok"] != 1])):
-        for figure in ("phase_rms_untrimmed_deg", "phase_rms_deg"):
-            if group:
-                summary.append({"draws": name, "figure": figure, "count": len(group),
-                                **quantiles([row[figure] for row in group])})
-    lines += format_rows(summary, ["draws", "figure", "count", *(f"q{round(100 * q):d}" for q in QUANTILES), "mean"])
-    offsets = [row["balance_word"] - row["ideal_word"] for row in ended]
-    spread = [{"word_minus_ideal": value, "draws": offsets.count(value)} for value in sorted(set(offsets))]
-    lines += format_rows(spread, ["word_minus_ideal", "draws"])
-    splits = [row["split"] for row in ended]
-    lines += format_rows([{"split": value, "draws": splits.count(value)} for value in sorted(set(splits))],
-                         ["split", "draws"])
-    lines.append(f"model_violations = {sum(row['violations'] for row in ended)}")
-    if ended:
-        index = worst_index([row["phase_rms_deg"] for row in ended])
-        row = ended[index]
+             *(f"{name} = {figures[name]}" for name in ("trim_ok_low", "search_failed", "phase_rms_over_limit",
+                                                        "phase_rms_over_limit_trim_ok", "model_violations")),
+             f"phase limit {figures['limit']:g} deg"]
+    lines += format_rows(figures["quantiles"],
+                         ["draws", "figure", "count", *(f"q{round(100 * q):d}" for q in QUANTILES), "mean"])
+    lines += format_rows([{"word_minus_ideal": value, "draws": number} for value, number in figures["word_minus_ideal"]],
+                         ["word_minus_ideal", "draws"])
+    lines += format_rows([{"split": value, "draws": number} for value, number in figures["split"]], ["split", "draws"])
+    row = figures["worst"]
+    if row:
         lines.append(f"worst draw {row['draw']}: imbalance {float(row['iq_imbalance_db']):.3f} dB, "
                      f"offset {float(row['comparator_offset_v']) * 1e3:.2f} mV, "
                      f"slope {float(row['detector_slope_v_per_db']) * 1e3:.1f} mV/dB, word {row['balance_word']} "
@@ -358,8 +344,31 @@ def record_mismatch(count, seed, out):
                      f"{row['phase_rms_untrimmed_deg']:.4f} deg untrimmed")
     for row in [row for row in rows if row["failure"]][:10]:
         lines.append(f"failed draw {row['draw']}: {row['failure']}")
-    write_table(out / "summary.csv", summary)
-    return finish(out, lines, not low)
+    write_table(out / "summary.csv", figures["quantiles"])
+    return finish(out, lines, figures["trim_ok_low"] == 0)
+
+
+def counted(values):
+    return [(value, values.count(value)) for value in sorted(set(values))]
+
+
+def summarise_draws(rows, limit):
+    """Counts, quantiles and the worst draw of a mismatch record's rows."""
+    ended = [row for row in rows if not row["failure"]]
+    good = [row for row in ended if row["trim_ok"] == 1]
+    groups = (("all ended", ended), ("TRIM_OK high", good), ("TRIM_OK low", [row for row in ended if row["trim_ok"] != 1]))
+    table_rows = [{"draws": name, "figure": figure, "count": len(group), **quantiles([row[figure] for row in group])}
+                  for name, group in groups if group for figure in ("phase_rms_untrimmed_deg", "phase_rms_deg")]
+    return {"limit": limit,
+            "trim_ok_low": sum(row["trim_ok"] != 1 for row in rows),
+            "search_failed": len(rows) - len(ended),
+            "phase_rms_over_limit": sum(row["phase_rms_deg"] > limit for row in ended),
+            "phase_rms_over_limit_trim_ok": sum(row["phase_rms_deg"] > limit for row in good),
+            "model_violations": sum(row["violations"] for row in ended),
+            "quantiles": table_rows,
+            "word_minus_ideal": counted([row["balance_word"] - row["ideal_word"] for row in ended]),
+            "split": counted([row["split"] for row in ended]),
+            "worst": ended[worst_index([row["phase_rms_deg"] for row in ended])] if ended else None}
 
 
 def record_offset(out):

@@ -1,4 +1,5 @@
 import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -6,8 +7,7 @@ import pytest
 import records
 from vecmeas import table, trimfit
 
-from conftest import ROOT
-
+ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases"
 needs_icarus = pytest.mark.skipif(not (shutil.which("iverilog") and shutil.which("vvp")), reason="no Icarus Verilog")
 
@@ -82,6 +82,30 @@ def test_mismatch_draws_follow_their_spreads():
         records.draw_mismatch(0, 1)
 
 
+def draw_row(draw, phase, trim_ok=1, word=15, ideal=16, split=0):
+    return {"draw": draw, "failure": "", "trim_ok": trim_ok, "balance_word": word, "ideal_word": ideal,
+            "split": split, "violations": 0, "phase_rms_deg": phase, "phase_rms_untrimmed_deg": 2.0}
+
+
+def test_draw_summary_counts_and_worst_in_both_orders():
+    rows = [draw_row(0, 1.3), draw_row(1, 5.5, word=16, split=1), draw_row(2, 1.2, trim_ok=0, word=16),
+            {"draw": 3, "balance_word": -1, "trim_ok": 0, "failure": "search did not end cleanly"}]
+    for order in (rows, rows[1::-1] + rows[2:]):
+        figures = records.summarise_draws(order, 5.0)
+        assert figures["worst"]["draw"] == 1
+        assert (figures["trim_ok_low"], figures["search_failed"]) == (2, 1)
+        assert (figures["phase_rms_over_limit"], figures["phase_rms_over_limit_trim_ok"]) == (1, 1)
+        assert figures["word_minus_ideal"] == [(-1, 1), (0, 2)]
+        assert figures["split"] == [(0, 2), (1, 1)]
+        counts = {(row["draws"], row["figure"]): row["count"] for row in figures["quantiles"]}
+        assert counts["all ended", "phase_rms_deg"] == 3 and counts["TRIM_OK low", "phase_rms_deg"] == 1
+
+
+def test_draw_summary_with_every_search_failed():
+    figures = records.summarise_draws([{"draw": 0, "balance_word": -1, "trim_ok": 0, "failure": "x"}], 5.0)
+    assert figures["worst"] is None and figures["trim_ok_low"] == 1 and figures["quantiles"] == []
+
+
 def test_label():
     assert records.label(26.5e9) == "26p5GHz"
     assert records.label(29e9) == "29p0GHz"
@@ -149,7 +173,12 @@ def test_frequency_record_of_a_flat_law(tmp_path):
     assert records.record_frequency(tmp_path, tmp_path / "out") == 0
     rows = list(np.genfromtxt(tmp_path / "out/results.csv", delimiter=",", names=True))
     assert len(rows) == 7
+    typical = typical_law()
+    ratio = typical["q", 0, 15] / typical["i", 0, 15]
     for row in rows:
+        assert row["iq_imbalance_db"] == pytest.approx(20 * np.log10(abs(ratio)), abs=1e-4)
+        assert row["quadrature_error_deg"] == pytest.approx(np.angle(1j * ratio, deg=True), abs=1e-3)
+        assert row["quantisation_deg"] == pytest.approx(row["phase_rms_deg_word16"], abs=2e-4)
         assert row["phase_rms_deg_word16"] == pytest.approx(1.2082, abs=2e-4)
         assert row["phase_rms_deg_word15"] == pytest.approx(1.3169, abs=2e-4)
         assert row["gain_rms_db_word16"] == pytest.approx(0.1274, abs=2e-4)
