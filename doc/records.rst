@@ -3,7 +3,7 @@ Long records
 
 Three records run the macro's real-number model with the trim logic around it, for longer than CI
 can afford. Each writes its parameter files, logs and tables under ``build/records/NAME/``, and
-``results.txt`` there holds what is shown below. All three ran on commit 897d8c3 (2026-12-21).
+``results.txt`` there holds what is shown below. All three ran on commit 8231ee7 (2026-12-21).
 The model is the one the logic testbench uses, with the typical parameter file, and the trim is
 the search of the trim logic, both orders, with TRIM_OK as the logic decides it.
 
@@ -127,7 +127,7 @@ State  26.5    27.0    27.5    28.0    28.5    29.0    29.5
 
 The errors at mid word are in ``build/records/frequency/states.csv``.
 
-Two faults were found on the way:
+Two problems were found on the way:
 
 - The gain-law testbench sets each path's enable with ``let enable = code > 0``. ngspice takes the
   ``>`` as a redirection into a file named ``0``, so the enable source sat at the code times the
@@ -164,7 +164,7 @@ the comparator its own noise seed. The spreads come from the project's own figur
    * - Detector slope
      - uniform, 20.7 to 34 mV/dB
      - the least slope of the seven crossings (the model's typical value) to the transistors'
-       slope at typ_1p20V_27C in the decision testbench
+       slope at typ_1p20V_27C in the decision testbench, which runs outside CI
 
 Every draw ended its search with TRIM_OK high, and none of the RMS phase errors came near the 5 deg
 limit. The model counted no strobe with the detector off or sampling.
