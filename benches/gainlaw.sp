@@ -28,7 +28,7 @@ foreach path i q
     * each analysis keeps its plot, so the last one goes before the next
     while code < 16
       destroy all
-      let enable = code > 0
+      let enable = code gt 0
       let venable = vsup*enable
       let level0 = vsup*(code - 2*floor(code/2))
       let level1 = vsup*(floor(code/2) - 2*floor(code/4))

@@ -513,6 +513,11 @@ Macro and testbenches
   from it. In the run of commit 7d53ba1 it finished in 1641 s and read -11.98 dBm. The low figure is
   open in ``signoff/pending`` under ``compression_drop``.
 
+- **Enable written to a file.** In the gain-law testbench ``let enable = code > 0`` was read by
+  ngspice as a redirection to a file named ``0``, so the enable source sat at the code times the
+  supply, up to 18 V at code 15. It moved the law by at most 0.001 deg and 0.0001 dB, because the
+  enable only selects the pair. The comparison is now written ``gt``.
+
 Trim logic and flow
 -------------------
 
