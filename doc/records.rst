@@ -49,7 +49,8 @@ GHz   Q/I (dB)  Quad. (deg)  Phase 16  Gain 16  Phase 15  Gain 15  Worst phase 1
 
 Note that these laws are measured with one path on at a time. The 32 states of the whole macro
 read 3.13 deg RMS at mid word and 28 GHz (trim bench at typ_1p20V_27C, commit 841393b), against
-1.21 deg here, because the two paths load each other and the hybrid when both are on. The trim bench fits its law to the
+1.21 deg here. The one-path laws leave out whatever changes when both paths are on together,
+which this record does not separate. The trim bench fits its law to the
 32 states themselves and agrees with the transistors to 0.13 deg, so this record gives the shape of
 the error over the band, not its level.
 
