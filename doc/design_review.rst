@@ -123,7 +123,8 @@ Second review
        fails whenever the search returns TRIM_OK = 0.
      - The decision bench prints offset and hold error together at every corner and mismatch sample
        (rows ``decision_error`` and ``decision_error_mismatch``), and the trim bench fails whenever
-       the search returns TRIM_OK = 0.
+       the search returns TRIM_OK = 0. On the model with the typical parameters, ``make
+       record-offset`` ends the two searches 6 codes apart at ±10 mV of offset, with TRIM_OK high.
 
 Changes to the plan since the reviews
 -------------------------------------
