@@ -12,7 +12,7 @@ PYTHON ?= python3
 CONFIG := signoff/vecmod.toml
 CORNER ?= typ_1p20V_27C
 
-.PHONY: all netlist logic layout gainlaw table test check signoff typ clean crossed logic-bench flow sar-timing datasheet \
+.PHONY: all netlist logic layout gainlaw table test check signoff typ clean crossed logic-bench flow sar-timing wake-selft datasheet \
   record-frequency record-mismatch record-offset
 
 all: netlist logic
@@ -50,6 +50,13 @@ sar-timing: all build/logic/trim_sar.spice
 	@mkdir -p $(dir $(SAR_CONFIG))
 	printf 'include = "$(CONFIG)"\nname = "vecmod-sar"\n\n[[bench]]\nname = "sar_timing"\ncommand = "$(PYTHON) scripts/sar_timing.py"\ncell = [$(foreach c,$(CELLS),"$(c)",)]\n' > $(SAR_CONFIG)
 	signoff sim $(SAR_CONFIG) sar_timing --corner $(CORNER) --samples 0 --out build/sar/run -j 1
+
+WAKE_CONFIG := build/wake_selft/config.toml
+
+wake-selft: all layout
+	@mkdir -p $(dir $(WAKE_CONFIG))
+	printf 'include = "$(CONFIG)"\nname = "vecmod-wake-selft"\n\n[[bench]]\nname = "wake_selft"\ncommand = "$(PYTHON) scripts/wake_selft.py"\ncell = [$(foreach c,$(CELLS),"$(c)",)]\nminutes = 60\n' > $(WAKE_CONFIG)
+	signoff sim $(WAKE_CONFIG) wake_selft --corner $(CORNER) --samples 0 --out build/wake_selft/run -j 1
 
 # drawn cells, from the kit's PCells
 DRAWN := vga dac4

@@ -1,0 +1,48 @@
+#!/usr/bin/env python3
+"""Wake-up of the slowest state with and without the HBTs' self-heating, to size the thermal tail."""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import wake_bench  # noqa: E402
+from vecmeas import deck, wave  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+STATE = 9  # the slowest state at every corner in the CI runs
+HBT = re.compile(r"^(X\S*\s.*?\bnpn13g2\b)", re.I | re.M)
+
+
+def without_self_heating(text):
+    """The netlist with selft=0 on every npn13G2 instance."""
+    changed, count = HBT.subn(r"\1 selft=0", text)
+    if count == 0:
+        raise ValueError("the netlist holds no npn13G2 instance")
+    if count != len(re.findall(r"\bnpn13g2\b", text, re.I)):
+        raise ValueError("an npn13G2 is not on an instance's first line, so it would keep its self-heating")
+    return changed, count
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    text, count = without_self_heating(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    cold = folder / "cells_selft0.spice"
+    cold.write_text(text)
+    decks = {"selft1": deck.write(ROOT / "benches/wake.sp", folder / "wake_selft1.sp",
+                                  wake_bench.control(STATE, "wake_selft1")),
+             "selft0": deck.write(ROOT / "benches/wake.sp", folder / "wake_selft0.sp",
+                                  wake_bench.control(STATE, "wake_selft0"), netlist=cold)}
+    deck.run(decks.values())
+    print(f"hbt_instances_changed = {count}")
+    for name in decks:
+        data = wave.read_wrdata(folder / f"wake_{name}.txt", ["out"])
+        time, (drift_db, drift_deg) = wake_bench.wake(data["x"], data["out"])
+        print(f"wake_state{STATE}_{name}_ns = {1e9 * time:.3f}")
+        print(f"final_drift_{name}_db = {drift_db:.4f}")
+        print(f"final_drift_{name}_deg = {drift_deg:.4f}")
+
+
+if __name__ == "__main__":
+    main()
