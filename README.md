@@ -125,7 +125,7 @@ and absolute gains and phases come from the AC testbenches. The compression test
 | IREF | input | 50 uA reference current |
 | STBY | input | 1 puts the macro in standby |
 | PHASE[4:0] | input | phase word |
-| BAL[4:0] | input | balance word, driven by the tester until the trim logic is in |
+| BAL[4:0] | input | balance word, from the trim logic's BAL[4:0] |
 | DET_EN, SAMPLE, STROBE, CMP_OUT | trim sensing | detector and comparator controls and decision, for the trim logic |
 
 The transistor level is `vecmod_core` in `spice/vecmod_core.spice`: the phase decoder as kit cells
@@ -150,7 +150,7 @@ The project needs these on the PATH, with the IHP SG13G2 kit under `$PDK_ROOT`:
   last line of `SIGNOFF OPEN` means that every failing item is on the list in `signoff/pending`.
 - ngspice 45 with the kit's OSDI models, xschem, Yosys with read_slang, Icarus Verilog, GNU make.
 - KLayout with the kit's technology (the drawn cells), Magic and Netgen (signoff's extraction and LVS).
-- Python 3 with NumPy and pytest.
+- Python 3 with NumPy, pytest and Matplotlib (the datasheet's plots).
 
 ## Use
 
@@ -161,6 +161,7 @@ make check    # the scripts' tests, the drawn cells' own configurations, then si
 make crossed  # block and macro testbenches at the crossed corners, outside CI
 make logic-bench  # trim logic around the model and its reset test, in Icarus
 make flow     # trim logic through the OpenROAD flow, with its timing at slow and fast
+make datasheet RUN_NAME="..."  # doc/datasheet.rst and doc/plots/ from build/signoff/vecmod
 ```
 
 Other targets: `make gainlaw` reruns the gain-law testbench at typical and copies its result to
@@ -171,6 +172,12 @@ were run with `signoff sim` while the blocks were designed. `make crossed` write
 configuration, runs every block's shortest testbench and the states, match, standby and trim
 testbenches there, and prints a table. Its results are in `doc/crossed_corners.rst`.
 
+Runs too long for CI are make targets with their results written down. `make record-frequency`,
+`make record-mismatch` and `make record-offset` run the model over 26.5 to 29.5 GHz, over 1000
+mismatch draws and over a sweep of the comparator offset (`doc/records.rst`). `make sar-timing`
+times the tone deck with and without the trim search's cells on transistors, and `make wake-selft`
+wakes the slowest state with and without the HBTs' self-heating (both in `doc/design_review.rst`).
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -178,11 +185,11 @@ testbenches there, and prints a table. Its results are in `doc/crossed_corners.r
 | `xschem/` | leaf cells: balun, vga, dac4, hybrid, buffer, bias, detector, comparator, and the coil symbol |
 | `layout/` | KLayout scripts of the drawn cells, and the snapshot writer |
 | `spice/` | the `coil` subcircuit and the two SPICE levels above the leaf cells |
-| `rtl/`, `syn/` | phase decoder, its generated table and gain law, the trim logic, and the decoder's Yosys script |
+| `rtl/`, `syn/` | phase decoder, its generated table and gain law, the trim logic, and the Yosys scripts of the decoder and the search |
 | `model/` | real-number SystemVerilog model of the macro and its typical parameters |
 | `flow/` | OpenROAD flow settings and constraints of the trim logic |
 | `benches/` | testbenches of the specification's figures, their shared fixtures, and block testbenches |
 | `scripts/` | measurement code that the testbenches call, the table generator and the gate-netlist writer |
 | `tests/` | tests of the scripts and of the decoder, the logic testbenches, test cases and the planted faults |
 | `signoff/` | configuration, the locked limits and the list of open items |
-| `doc/` | design reviews, design failures, the crossed-corner runs and the tester procedure |
+| `doc/` | datasheet and its plots, design reviews, design failures, the crossed-corner runs, the long records and the tester procedure |
