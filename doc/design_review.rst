@@ -3,8 +3,7 @@ Design review
 
 The plan was read by reviewers who had no part in it, with only the requirements and the plan in
 hand. They worked concrete cases through it by hand. Each finding below is fixed in the plan and
-carried by a bench or a run. Runs marked *to come* belong to parts that are not built yet and stand
-in ``signoff/pending``.
+carried by a bench or a run.
 
 First review
 ------------
@@ -71,7 +70,9 @@ First review
      - Output devices are cut at their bases while references and gate lines keep a trickle of about
        5 %. The buffer is degenerated.
      - The wake bench at every corner in states 20 (third quadrant, 45 deg), 1, 17, 7 and 9, printing
-       the reference and gate-line voltages. The diagnostic rerun with selft = 0 is *to come*.
+       the reference and gate-line voltages. ``make wake-selft`` wakes state 9, the slowest, with and
+       without self-heating in all 48 HBTs: 13.53 ns and 13.70 ns at slow_1p08V_m40C (commit
+       986903b, schematic cells), so the thermal tail does not set the wake time.
    * - R8
      - At 1 mA per emitter stripe the PMOS slices of the Q DAC leave saturation at slow_1p08V_m40C
        with the balance word at 31.
