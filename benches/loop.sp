@@ -3,4 +3,6 @@
 .include common/rf_ports.spice
 .include common/controls.spice
 .include common/weights.spice
+* Most operating points go through gmin stepping anyway, so the first Newton pass is skipped.
+.option noopiter
 .end
