@@ -19,6 +19,9 @@ EDGE = 20e-12
 WINDOW = 0.6e-9
 # a small-signal level, then 1 dB steps through compression
 LEVELS_DBM = [-25.0] + [float(level) for level in range(-16, 4)]
+# Levels past the first one compressed by 1 dB feed no figure beyond the one after it, so the
+# transient ends this many levels after that one.
+MARGIN_LEVELS = 2
 
 
 def level_source(levels=LEVELS_DBM, dwell=DWELL, edge=EDGE):
@@ -29,10 +32,59 @@ def level_source(levels=LEVELS_DBM, dwell=DWELL, edge=EDGE):
 
 
 def control(state, name):
+    """The stepped transient, paused at the end of each level and ended two levels past 1 dB of compression."""
     bits = [f"alterparam p{bit} = {(state >> bit) & 1}" for bit in range(5)]
-    return [".control", *bits, "reset", f"shell rm -f {name}.txt", "save rfs rfout",
-            f"tran 1p {len(LEVELS_DBM) * DWELL:.4e} 0 2p", "let source = v(rfs)", "let out = v(rfout)",
-            f"wrdata {name}.txt source out", ".endc"]
+    periods = int(np.floor(WINDOW * FREQUENCY + 1e-9))
+    lines = [".control", *bits, "reset", f"shell rm -f {name}.txt", "save rfs rfout",
+             "let level = 0", f"let levels = {len(LEVELS_DBM)}", "let small = 0", "let found = 0", "let past = 0",
+             "let running = 1", f"let omega = {2 * np.pi * FREQUENCY!r}",
+             f"stop when time > {DWELL:.4e}",
+             f"tran 1p {len(LEVELS_DBM) * DWELL:.4e} 0 2p",
+             "while running",
+             f"  let finish = (level + 1)*{DWELL:.4e} - {WINDOW:.4e} + {periods / FREQUENCY!r}",
+             f"  let begin = (level + 1)*{DWELL:.4e} - {WINDOW:.4e}"]
+
+    # level gain from the same whole periods that level_powers reads
+    for node in ("rfs", "rfout"):
+        for part, function in (("c", "cos"), ("s", "sin")):
+            lines += [f"  let product = v({node})*{function}(omega*time)",
+                      f"  meas tran {node}_{part} integ product from=$&begin to=$&finish"]
+    lines += ["  let ratio = sqrt((rfout_c^2 + rfout_s^2)/(rfs_c^2 + rfs_s^2))",
+              "  if level = 0",
+              "    let small = ratio",
+              "  end",
+              "  if found",
+              "    let past = past + 1",
+              "  end",
+              f"  if ratio <= small*{10 ** (-1 / 20)!r}",
+              "    let found = 1",
+              "  end",
+              "  let level = level + 1",
+              "  delete all",
+              f"  if level >= levels | past >= {MARGIN_LEVELS}",
+              "    let running = 0",
+              "  else",
+              f"    let next = (level + 1)*{DWELL:.4e}",
+              "    stop when time > $&next",
+              "    resume",
+              "  end",
+              "end"]
+    return lines + ["let source = v(rfs)", "let out = v(rfout)", f"wrdata {name}.txt source out", ".endc"]
+
+
+def levels_run(time, levels=LEVELS_DBM, dwell=DWELL):
+    """The levels whose whole dwell is in the record."""
+    count = min(len(levels), int(np.floor(time[-1] / dwell + 1e-6)))
+    return levels[:count]
+
+
+def check_levels(pin, pout, levels=LEVELS_DBM):
+    """A sweep ended early must hold the level after the first one compressed by 1 dB."""
+    if pin.size == len(levels):
+        return
+    beyond = np.nonzero((pout[0] - pin[0]) - (pout - pin) >= 1.0)[0]
+    if beyond.size == 0 or beyond[0] + 1 >= pin.size:
+        raise SystemExit(f"the sweep ended after {pin.size} levels, before the level after 1 dB of compression")
 
 
 def level_powers(time, source, out, levels, dwell=DWELL, window=WINDOW):
@@ -66,7 +118,9 @@ def main():
     results = {}
     for state in STATES:
         data = wave.read_wrdata(folder / f"compression_{state}.txt", ["source", "out"])
-        pin, pout, drift = level_powers(data["x"], data["source"], data["out"], LEVELS_DBM)
+        levels = levels_run(data["x"])
+        pin, pout, drift = level_powers(data["x"], data["source"], data["out"], levels)
+        check_levels(pin, pout)
         results[state] = compression.op1db_dbm(pin, pout)
         print(f"op1db_state{state}_dbm = {results[state]:.3f}")
         print(f"gain_small_signal_state{state}_db = {pout[0] - pin[0]:.3f}")

@@ -52,3 +52,27 @@ def test_a_level_still_settling_shows_drift():
 def test_level_source_holds_each_level_a_dwell():
     line = bench.level_source([-25.0, -16.0, -15.0], dwell=1e-9, edge=1e-11)
     assert line == "Vlevel level 0 pwl(0.0000e+00 -25 1.0000e-09 -25 1.0100e-09 -16 2.0000e-09 -16 2.0100e-09 -15)"
+
+
+def test_levels_run_counts_whole_dwells():
+    dwell = bench.DWELL
+    assert bench.levels_run(np.array([0.0, 3.2 * dwell])) == bench.LEVELS_DBM[:3]
+    assert bench.levels_run(np.array([0.0, 21 * dwell])) == bench.LEVELS_DBM
+
+
+def test_a_sweep_ended_before_the_level_after_compression_fails():
+    levels = bench.LEVELS_DBM[:8]
+    time, source, out = stepped(levels, 10.0, squash_dbm=-6.0)
+    pin, pout, drift = bench.level_powers(time, source, out, levels)
+    compressed = np.nonzero((pout[0] - pin[0]) - (pout - pin) >= 1.0)[0][0]
+    bench.check_levels(pin[:compressed + 2], pout[:compressed + 2])
+    with pytest.raises(SystemExit):
+        bench.check_levels(pin[:compressed + 1], pout[:compressed + 1])
+
+
+def test_control_pauses_at_each_level():
+    lines = bench.control(4, "compression_4")
+    assert "alterparam p2 = 1" in lines
+    assert lines.count("    resume") == 1
+    assert f"stop when time > {bench.DWELL:.4e}" in lines
+    assert lines[-1] == ".endc"
