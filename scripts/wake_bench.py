@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Wake bench: STBY released with the tone on, in five states side by side, each against a settled final value."""
+"""Wake bench: STBY released with the tone on, in five states two at a time, each against a settled final value."""
 
 import os
 import re
@@ -16,6 +16,8 @@ RECORD = 32e-9
 FINAL = 3e-9
 DRIFT_DB = 0.05
 DRIFT_DEG = 0.2
+# Five runs a corner at once, at four corners, crowd the machine.
+AT_ONCE = 2
 # the 45 deg state of the third quadrant, and the smallest I and Q codes of both signs
 STATES = (20, 1, 17, 7, 9)
 PROBES = {
@@ -48,7 +50,8 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     decks = [deck.write(ROOT / "benches/wake.sp", folder / f"wake_{state}.sp", control(state, f"wake_{state}"))
              for state in STATES]
-    deck.run(decks)
+    for first in range(0, len(decks), AT_ONCE):
+        deck.run(decks[first:first + AT_ONCE])
 
     times, unsettled = {}, []
     for state in STATES:
