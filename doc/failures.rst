@@ -512,6 +512,27 @@ Macro and testbenches
   time limit ran out, the first with other simulations sharing the machine, so the stretch row
   ``op1db`` has no figure from either run. It is open in ``signoff/pending`` under
   ``compression_drop``.
+- **Standby and power testbenches stepped at 10 ps with no tone.** Their 10 ps print step also set
+  the largest time step, so at typ_1p20V_27C on one core the standby testbench took 209 s and the
+  power testbench 641 s. Standby now steps at up to 100 ps and reads the same 0.878554 mA in 45 s
+  (``standby``). The supply power still rings at a few hundred MHz in the half dwell that is
+  averaged, so power steps at up to 40 ps and reads 14.8631 mW against 14.8589 mW in its worst
+  state, state 29 both times, in 219 s (``power``). Both go straight to gmin stepping.
+- **Loop testbench spent a Newton pass on each operating point.** 48 of its 60 AC operating points
+  went through gmin stepping after the first Newton pass failed. With noopiter the testbench takes
+  203 s instead of 311 s at typ_1p20V_27C and prints the same 30 margins (``loop``).
+- **Compression testbench ran every level.** No figure reads a level past the one after the first
+  level compressed by 1 dB, yet each run simulated all 21 levels (42 ns at a 2 ps step) and the
+  testbench ran past signoff's limit. The transient now pauses at the end of each level, reads the
+  level's gain over the same whole periods as the script, and ends two levels past 1 dB of
+  compression. It gives -12.076 dBm of op1db in 254 s at typ_1p20V_27C (``compression``), and its
+  first 8 ns agree with an uninterrupted transient to 3 nV.
+- **Compression knee below the stepped levels, open.** The gain at -16 dBm is already 1.2 to 1.3 dB
+  under its -25 dBm value in states 0 and 4 (``compression`` at typ_1p20V_27C), so op1db is
+  interpolated across the 9 dB gap between the first two levels. The levels are left as they are,
+  because finer ones would move the figure.
+- **Wake testbench crowded the machine.** Its five ngspice runs a corner started at once, twenty on
+  8 cores when the four corners ran together. They now run two at a time.
 
 Trim logic and flow
 -------------------
