@@ -532,7 +532,8 @@ Macro and testbenches
   interpolated across the 9 dB gap between the first two levels. The levels are left as they are,
   because finer ones would move the figure.
 - **Wake testbench crowded the machine.** Its five ngspice runs a corner started at once, twenty on
-  8 cores when the four corners ran together. They now run two at a time.
+  8 cores when the four corners ran together. They now run two at a time, and typ_1p20V_27C takes
+  1392 s on two cores (``wake``).
 
 Trim logic and flow
 -------------------
