@@ -46,7 +46,7 @@ build/logic/trim_sar.spice: build/logic/trim_sar.json scripts/gates_to_spice.py
 
 SAR_CONFIG := build/sar/config.toml
 
-sar-timing: all build/logic/trim_sar.spice
+sar-timing: all layout build/logic/trim_sar.spice
 	@mkdir -p $(dir $(SAR_CONFIG))
 	printf 'include = "$(CONFIG)"\nname = "vecmod-sar"\n\n[[bench]]\nname = "sar_timing"\ncommand = "$(PYTHON) scripts/sar_timing.py"\ncell = [$(foreach c,$(CELLS),"$(c)",)]\n' > $(SAR_CONFIG)
 	signoff sim $(SAR_CONFIG) sar_timing --corner $(CORNER) --samples 0 --out build/sar/run -j 1
@@ -73,7 +73,7 @@ build/gds/%.gds: layout/%.py
 # decoder table from the macro's gain law at typical; both files are committed
 GAINLAW_RUN := build/signoff/vecmod.sim.gainlaw/spec/gainlaw/typ_1p20V_27C/gainlaw.csv
 
-gainlaw: all
+gainlaw: all layout
 	signoff sim $(CONFIG) gainlaw --corner typ_1p20V_27C
 	cp $(GAINLAW_RUN) rtl/gainlaw_typ.csv
 
@@ -83,10 +83,10 @@ table:
 test: all
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all layout
 	signoff run $(CONFIG)
 
-typ: all
+typ: all layout
 	signoff sim $(CONFIG) states --corner $(CORNER)
 
 clean:
@@ -116,7 +116,7 @@ check: test layout
 CROSSED_JOBS ?= 4
 CROSSED_BENCHES ?=
 
-crossed: all
+crossed: all layout
 	$(PYTHON) scripts/crossed.py config build/crossed/crossed.toml
 	$(PYTHON) scripts/crossed.py run build/crossed/crossed.toml $(CROSSED_JOBS) $(CROSSED_BENCHES)
 	$(PYTHON) scripts/crossed.py table build/crossed | tee build/crossed/table.txt

@@ -512,7 +512,35 @@ Macro and testbenches
   ran out, with other simulations sharing the machine, so the stretch row ``op1db`` had no figure
   from it. In the run of commit 7d53ba1 it finished in 1641 s and read -11.98 dBm. The low figure is
   open in ``signoff/pending`` under ``compression_drop``.
-
+- **Standby and power testbenches stepped at 10 ps with no tone.** Their 10 ps print step also set
+  the largest time step, so at typ_1p20V_27C on one core the standby testbench took 209 s and the
+  power testbench 641 s. Standby now steps at up to 100 ps and reads the same 0.878554 mA in 45 s
+  (``standby``). The supply power still rings at a few hundred MHz in the half dwell that is
+  averaged, so power steps at up to 40 ps and reads 14.8631 mW against 14.8589 mW in its worst
+  state, state 29 both times, in 219 s (``power``). Both go straight to gmin stepping. The
+  before and after runs of these speed notes shared one build whose VGA layout predated the fix of
+  its base-line loop, so their figures compare with each other, not with the CI runs.
+- **Loop testbench spent a Newton pass on each operating point.** 48 of its 60 AC operating points
+  went through gmin stepping after the first Newton pass failed. With noopiter the testbench takes
+  203 s instead of 311 s at typ_1p20V_27C and prints the same 30 margins (``loop``).
+- **Compression testbench ran every level.** No figure reads a level past the one after the first
+  level compressed by 1 dB, yet each run simulated all 21 levels (42 ns at a 2 ps step) and the
+  testbench took 1641 s in one CI run and ran past signoff's limit in another. The transient now pauses at the end of each level, reads the
+  level's gain over the same whole periods as the script, and ends two levels past 1 dB of
+  compression. It gives -12.076 dBm of op1db in 254 s at typ_1p20V_27C (``compression``), and its
+  first 8 ns agree with an uninterrupted transient to 3 nV.
+- **Compression knee below the stepped levels, open.** The gain at -16 dBm is already 1.2 to 1.3 dB
+  under its -25 dBm value in states 0 and 4 (``compression`` at typ_1p20V_27C), so op1db is
+  interpolated across the 9 dB gap between the first two levels. The levels are left as they are,
+  because finer ones would move the figure.
+- **Wake testbench crowded the machine.** Its five ngspice runs a corner started at once, twenty on
+  8 cores when the four corners ran together. They now run two at a time, and typ_1p20V_27C takes
+  1392 s on two cores (``wake``).
+- **Stale VGA layout in a working build.** ``make all`` builds netlists and gates but not the GDS,
+  so a build folder copied from before the VGA's loop fix kept the old ``vga.gds`` while the trim,
+  match, record and timing runs of this round read it, and the tone testbench on such a copy made
+  31 of 32 steps. Every make target that simulates the macro now depends on ``layout``, and the
+  figures quoted from those runs were run again on a fresh build.
 - **Enable written to a file.** In the gain-law testbench ``let enable = code > 0`` was read by
   ngspice as a redirection to a file named ``0``, so the enable source sat at the code times the
   supply, up to 18 V at code 15. It moved the law by at most 0.001 deg and 0.0001 dB, because the
