@@ -62,7 +62,7 @@ First review
        driven from the testbench.
      - The CI log records each bench's CPU time. ``make sar-timing`` runs 3 ns of the tone deck in
        state 0 with and without the search's 332 cells on transistors. At typ_1p20V_27C (commit
-       fb4f7a2, schematic cells) the analysis took 61.7 s without them and 248.1 s with them.
+       792c1bc) the analysis took 41.8 s without them and 215.9 s with them.
    * - R7
      - After a long standby, cut bias nodes and DAC gate lines recharge from a rail and the thermal
        tail adds more, so wake-up has no margin.

@@ -3,7 +3,9 @@ Long records
 
 Three records run the macro's real-number model with the trim logic around it, for longer than CI
 can afford. Each writes its parameter files, logs and tables under ``build/records/NAME/``, and
-``results.txt`` there holds what is shown below. All three ran on commit 8231ee7 (2026-12-21).
+``results.txt`` there holds what is shown below. All three ran on commit 8231ee7 (2026-12-21), and
+``make record-frequency`` ran again on commit 792c1bc with the layout built afresh and printed the
+same table.
 The model is the one the logic testbench uses, with the typical parameter file, and the trim is
 the search of the trim logic, both orders, with TRIM_OK as the logic decides it.
 
