@@ -72,7 +72,7 @@ First review
      - The wake bench at every corner in states 20 (third quadrant, 45 deg), 1, 17, 7 and 9, printing
        the reference and gate-line voltages. ``make wake-selft`` wakes state 9, the slowest, with and
        without self-heating in all 48 HBTs: 13.53 ns and 13.70 ns at slow_1p08V_m40C (commit
-       986903b, schematic cells), so the thermal tail does not set the wake time.
+       986903b), so the thermal tail does not set the wake time.
    * - R8
      - At 1 mA per emitter stripe the PMOS slices of the Q DAC leave saturation at slow_1p08V_m40C
        with the balance word at 31.
