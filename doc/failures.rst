@@ -433,6 +433,15 @@ Detector and comparator
   still runs out of tail headroom with ss MOS at 1.08 V. A common mode of 0.7 V at ssbcs_1p08V_m40C
   and 0.8 V at ssbcs_1p08V_85C gives wrong decisions at 1 mV, and the detector's live output there
   reaches 0.59 V at -7 dBm on RFOUT (``detector_slope``, ssbcs_1p08V_85C). That range is still open.
+- **Comparator offset over its budget under mismatch.** The decision testbench read 4.11, 4.29,
+  0.82, -2.52, 4.38, 2.46, -0.86 and -4.11 mV on the eight samples at typ_1p20V_27C (commit
+  149f2a8), against the 3 mV budget of offset and hold error, nearly all of it the comparator's own
+  trip. From the kit's threshold mismatch the 8/0.5 um input pair alone gives about 1.6 mV, and the
+  latch's offset is divided by a preamplifier gain of only 3.2. A first attempt widens the pair to
+  24/0.5 um and lengthens the loads to 37.5 kohm (gain 6.0). A comparator offset testbench then
+  reads 1.1 mV of sigma, and the decision testbench 0.84, 0.87, -0.83 and 0.89 mV on samples 1, 2, 4
+  and 5, but the held node now follows live by 18 % against 6 %. The attempt is not merged until a
+  CI run takes it, so the row stays open.
 
 Macro and testbenches
 ---------------------
