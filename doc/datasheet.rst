@@ -7,10 +7,8 @@ PMOS current DACs weight the I and Q vectors, and a lumped quadrature hybrid add
 common-emitter buffer drives 50 ohm. The bias cell holds the standby switch and a 5-bit I/Q balance
 DAC on the Q unit current, which a detector, a comparator and the trim logic set once in production.
 
-The figures come from the sign-off run, the clean-clone .ci/run of commit 7d53ba1, which ended in
-``SIGNOFF OPEN``. Figures marked (1) and the plots of the ``match`` and ``trim`` testbenches come
-instead from the signoff sim runs of the trim testbench with the model's search and of the match
-testbench with S21 kept, on the work tree of commit 5ce131b (outside CI), at the corners they ran.
+The figures come from one sign-off run, the clean-clone .ci/run of commit 1edc882 (6181 s), which
+ended in ``SIGNOFF FAIL``.
 
 Ports
 -----
@@ -159,56 +157,56 @@ from the OpenROAD flow. The samples column gives the worst of the eight mismatch
      - Source
    * - RMS phase error over 32 states, after trim (trim word from the model's search) (``phase_rms``, deg)
      - at most 5
-     - 2.6888 (1)
-     - 2.8371 (1)
-     - 2.9042 (1)
-     - 3.1365 (1)
-     - no figure
-     - met, samples no figure
+     - 2.7266
+     - 2.5892
+     - 2.9396
+     - 3.1819
+     - 4.2966 (sample 4)
+     - met
      - extracted layout
    * - RMS gain error over 32 states, after trim (``gain_rms``, dB)
      - at most 1
-     - 0.2648 (1)
-     - 0.4412 (1)
-     - 0.4723 (1)
-     - 0.3343 (1)
-     - no figure
-     - met, samples no figure
+     - 0.2674
+     - 0.4374
+     - 0.4803
+     - 0.3335
+     - 0.5352 (sample 8)
+     - met
      - extracted layout
    * - Gain in the worst of the 32 states, after trim (``gain_worst``, dB)
      - at least -2
-     - 5.8876 (1)
-     - 1.2089 (1)
-     - 0.3328 (1)
-     - 9.9819 (1)
+     - 5.9689
+     - 1.3214
+     - 0.4622
+     - 10.062
      - 
      - met
      - extracted layout
    * - RMS phase error over 32 states before trim (reported only) (``phase_rms_untrimmed``, deg)
      - no limit
-     - 3.1347 (1)
-     - 3.2624 (1)
-     - 3.3076 (1)
-     - 3.8217 (1)
+     - 3.1737
+     - 3.2826
+     - 3.349
+     - 3.8674
      - 
      - reported, stretch
      - extracted layout
    * - RMS gain error over 32 states before trim (reported only) (``gain_rms_untrimmed``, dB)
      - no limit
-     - 0.2912 (1)
-     - 0.4677 (1)
-     - 0.4957 (1)
-     - 0.3835 (1)
+     - 0.2939
+     - 0.4761
+     - 0.5037
+     - 0.3827
      - 
      - reported, stretch
      - extracted layout
    * - Model against transistors, difference of RMS phase error after trim (``model_agreement``, deg)
      - at most 1
-     - 0.1306 (1)
-     - 0.006 (1)
-     - 0.0535 (1)
-     - 0.1852 (1)
-     - 
+     - 0.134
+     - 0.0102
+     - 0.0614
+     - 0.1852
+     - 0.549 (sample 4)
      - met
      - extracted layout
    * - Steps from each phase state to the next (31 to 0 included) whose phase lag grows by 0 to 22.5 deg, small signal (``states_in_order``)
@@ -231,7 +229,7 @@ from the OpenROAD flow. The samples column gives the worst of the eight mismatch
      - extracted layout
    * - Input match from 26.5 to 29.5 GHz, active, worst state (``s11_active``, dB)
      - at most -8
-     - -22.012 (1)
+     - -22.011
      - -19.605
      - -17.523
      - -25.352
@@ -240,7 +238,7 @@ from the OpenROAD flow. The samples column gives the worst of the eight mismatch
      - extracted layout
    * - Input match from 26.5 to 29.5 GHz, standby (``s11_standby``, dB)
      - at most -8
-     - -24.965 (1)
+     - -24.959
      - -20.466
      - -17.693
      - -28.119
@@ -267,7 +265,7 @@ from the OpenROAD flow. The samples column gives the worst of the eight mismatch
      - extracted layout
    * - Active power, worst of the 32 states (``active_power``, mW)
      - at most 24
-     - 14.896
+     - 14.9
      - –
      - –
      - –
@@ -366,19 +364,19 @@ from the OpenROAD flow. The samples column gives the worst of the eight mismatch
      - flow
    * - Reach of the balance word toward the side that cancels the untrimmed I/Q imbalance, over that imbalance (``balance_reach``)
      - at least 1.5
-     - 393 (1)
-     - 16.927 (1)
-     - 17.343 (1)
-     - 11.618 (1)
-     - 3.7072 (sample 7)
+     - 463.66
+     - 16.643
+     - 17.247
+     - 11.649
+     - 3.7098 (sample 7)
      - met
      - extracted layout
    * - RMS phase error of the decoder table against the corner's own gain law, with the VGA insertion phase against code and the law's shift over corners in it as well as the magnitude steps (``table_quantisation``, deg)
      - at most 0.8
      - 1.2104
-     - 1.7646
+     - 1.7645
      - 1.9965
-     - 1.4274
+     - 1.4276
      - 
      - missed
      - extracted layout
@@ -400,48 +398,48 @@ from the OpenROAD flow. The samples column gives the worst of the eight mismatch
      - 
      - met
      - extracted layout
-   * - RMS phase error over 32 states at the word of a five-step bisection on the I-only and Q-only gains (``phase_rms_bisect``, deg)
+   * - Steps of the balance DAC's Q unit current over I unit current, words 0 to 31, that rise; the model's balance law is read at five of these words (``balance_in_order``)
+     - at least 31
+     - 31
+     - 31
+     - 31
+     - 31
+     - 
+     - met
+     - schematic
+   * - Decisions of detector, hold and comparator on transistors at balance words 0 and 31, both orders, that differ from the model's (``decision_agreement``)
+     - at most 0
+     - none
+     - none
+     - none
+     - none
+     - 
+     - no figure
+     - schematic
+   * - Comparator offset and hold error together, at the trip point held at the I-only level of word 0 (``decision_error``, mV)
+     - at least -3, at most 3
+     - none
+     - none
+     - none
+     - none
+     - 4.379 (sample 5)
+     - no figure, samples missed
+     - schematic
+   * - RMS phase error of the decoder table against the gain law that the trim bench fits at the corner (reported only) (``trim_quantisation``, deg)
      - no limit
-     - 2.7266
-     - 2.8444
-     - 2.9396
-     - 3.1818
-     - 3.0716 to 3.8528
-     - reported, stretch
-     - extracted layout
-   * - RMS gain error over 32 states at the bisected word (``gain_rms_bisect``, dB)
-     - no limit
-     - 0.2674
-     - 0.4497
-     - 0.4803
-     - 0.3335
-     - 0.2605 to 0.5351
-     - reported, stretch
-     - extracted layout
-   * - Gain of the worst of the 32 states at the bisected word (``gain_worst_bisect``, dB)
-     - no limit
-     - 5.9689
-     - 1.3483
-     - 0.4622
-     - 10.062
-     - 4.8978 to 6.659
+     - 2.9395
+     - 3.11
+     - 3.1386
+     - 3.6842
+     - 
      - reported, stretch
      - extracted layout
    * - Gain of the worst of the 32 states at mid word, before trim (``gain_worst_untrimmed``, dB)
      - no limit
-     - 5.9274 (1)
-     - 1.2526 (1)
-     - 0.3704 (1)
-     - 10.008 (1)
-     - 
-     - reported, stretch
-     - extracted layout
-   * - RMS phase error of the decoder table against the gain law that the trim bench fits at the corner (reported only) (``trim_quantisation``, deg)
-     - no limit
-     - 2.9039 (1)
-     - 3.1127 (1)
-     - 3.1069 (1)
-     - 3.6379 (1)
+     - 6.0086
+     - 1.3918
+     - 0.4996
+     - 10.072
      - 
      - reported, stretch
      - extracted layout
@@ -452,10 +450,16 @@ The standby current is measured at 85 C at every corner's process and supply.
 
 The rows below have no figure, for the reason that the open items give:
 
-- ``phase_rms_mismatch``: as phase_rms: no trimmed figure until the trim bench runs the search on
-  the model
-- ``gain_rms_mismatch``: as phase_rms: no trimmed gain_rms_db until the trim bench runs the search
-  on the model
+- ``decision_agreement``: no value at slow_1p08V_m40C in the CI run of commit 1edc882: the decision
+  testbench matched the model in all four decisions there, but then stopped because the comparator's
+  trip lay outside its bisection bracket of +/-0.25 dB. With the -18 dBm trim tone the live level at
+  that corner is 0.61 V, and the held node falls 19.6 mV short of it at the I-only level and 104 mV
+  short at the Q-only level of word 31, because the sample switch no longer passes those levels with
+  ss MOS at 1.08 V and -40 C; no attempt yet, the switch and the testbench's bracket both need work.
+  Met at the other three corners (0 decisions unlike the model)
+- ``decision_error``: no value at slow_1p08V_m40C for the same reason as decision_agreement (a hold
+  error of about 20 mV at the I-only level there, against the 3 mV budget); 0.83 mV at typ_1p20V_27C
+  and within the budget at the other two corners in the same run
 
 Plots
 -----
@@ -472,7 +476,8 @@ Error against frequency
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 RMS phase and gain error over the 32 states from 26.5 to 29.5 GHz in the match testbench, at the mid
-balance word (untrimmed), at ``typ_1p20V_27C``.
+balance word (untrimmed), at ``typ_1p20V_27C``, ``slow_1p08V_m40C``, ``slow_1p08V_85C``,
+``fast_1p32V_m40C``.
 
 .. image:: plots/error_frequency.png
 

@@ -107,7 +107,8 @@ Second review
      - A transistor transient holds one amplitude and strobes against the other, at words 0 and 31
        and in both orders, and its decisions must match the model's.
      - ``scripts/decision_bench.py`` at every corner: the four decisions at words 0 and 31 in both
-       orders against the model's (row ``decision_agreement``).
+       orders against the model's (row ``decision_agreement``). In the CI run of commit 1edc882 it
+       found this very case, a sample switch that falls short at 1.08 V and -40 C (open).
    * - S2
      - Waking into a state whose code is the smallest nonzero one, the base line is fed by a small
        DAC current and recharges in about 13 ns.

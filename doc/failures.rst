@@ -442,6 +442,14 @@ Detector and comparator
   reads 1.1 mV of sigma, and the decision testbench 0.84, 0.87, -0.83 and 0.89 mV on samples 1, 2, 4
   and 5, but the held node now follows live by 18 % against 6 %. The attempt is not merged until a
   CI run takes it, so the row stays open.
+- **Sample switch at slow_1p08V_m40C with the -18 dBm trim tone.** In the CI run of commit 1edc882
+  the decision testbench matched the model's four decisions at slow_1p08V_m40C, but the held node
+  fell 19.6 mV short of the live level (0.61 V) at the I-only level and 104 mV short at the Q-only
+  level of word 31, and the trip bisection stopped because the trip lay outside its +/-0.25 dB
+  bracket. The switch passed these levels in the earlier runs at -20.6 dBm, which put lower levels on
+  the detector, but that tone starved the detector at slow_1p08V_85C. Open: the switch needs more
+  drive at ss MOS, 1.08 V and -40 C, and the testbench's bracket should widen by count before it
+  gives up.
 
 Macro and testbenches
 ---------------------

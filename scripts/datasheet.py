@@ -466,11 +466,17 @@ def status(text, path):
     raise InputError(f"{path}: status {text!r} is not known")
 
 
+DRAWN_CELLS = {"vga", "dac4"}  # simulated from their extracted layout
+
+
 def source(spec, extracted):
     bench = spec["bench"]
     if bench["name"] in NO_CORNER_BENCHES:
         return NO_CORNER_BENCHES[bench["name"]]
+    cells = bench.get("cell")
     if "blocks/" in bench.get("deck", "") or not extracted:
+        return "schematic"
+    if isinstance(cells, list) and not set(cells) & DRAWN_CELLS:
         return "schematic"
     return "extracted layout"
 

@@ -28,7 +28,7 @@ testbench simulates their extracted netlists.
 | Drawn cell | Area | Own row (configuration) |
 |---|---|---|
 | `dac4` | 2331 um2 | worst step error over the 16 codes, 30 samples (`signoff/dac4.toml`) |
-| `vga` | 116720 um2 | gain at code 15 at 28 GHz between its neighbours (`signoff/vga.toml`) |
+| `vga` | 136628 um2 | gain at code 15 at 28 GHz between its neighbours (`signoff/vga.toml`) |
 
 ![dac4 layout](doc/dac4_layout.png) ![vga layout](doc/vga_layout.png)
 
@@ -41,59 +41,67 @@ testbench simulates their extracted netlists.
                                       ^    ^                                                           |
                                    dac4   dac4 <-- bias cell <-- IREF, STBY, BAL                        |
                                       ^    ^                                                           |
-                                   logic: phase decoder (balance register and trim SAR to come) <------+
+                                   logic: phase decoder, balance register and trim SAR <---------------+
 ```
 
 ## Results
 
-The figures come from one `bash .ci/run` of commit 7d53ba1 in a clean clone with an empty HOME on
+The figures come from one `bash .ci/run` of commit 1edc882 in a clean clone with an empty HOME on
 2026-12-21, with `vga` and `dac4` simulated from their extracted netlists and every other cell from
-its schematic. It ended in `SIGNOFF OPEN` (exit 0), with `signoff/dac4.toml` and `signoff/vga.toml`
-at `SIGNOFF PASS`, and took 5676 s. Its compression testbench was stopped at its time limit, so
-the stretch row `op1db` has no figure from it. Both planted faults (the DAC's crossed bits and the
-trim logic's uninverted second search) were caught. The commits after it change only documents and the
-open items.
+its schematic. `signoff/dac4.toml` and `signoff/vga.toml` ended at `SIGNOFF PASS`, and all three
+planted faults of the macro (the DAC's crossed bits, the balance DAC's crossed bits and the trim
+logic's uninverted second search) were caught. The macro's run ended in `SIGNOFF FAIL` after 6181 s,
+because the decision testbench stopped without figures at slow_1p08V_m40C, where the sample switch
+no longer passes the trim tone's levels (`doc/failures.rst`). Its two rows were put in
+`signoff/pending` after that run, and no CI run has judged them there yet. The other commits after
+it change only documents, the open items and the datasheet generator's source column.
+`doc/datasheet.rst` is made from the same run.
 
 | Row | Limit | typ_1p20V_27C | slow_1p08V_m40C | slow_1p08V_85C | fast_1p32V_m40C | Status |
 |---|---|---|---|---|---|---|
 | states_in_order | 32 or more | 32 | 32 | 32 | 32 | met |
 | tone_in_order | 32 or more | 32 | – | – | – | met |
-| s11_active (dB) | -8 or less | -22.0 | -19.6 | -17.5 | -25.4 | met |
-| s11_standby (dB) | -8 or less | -25.0 | -20.5 | -17.7 | -28.1 | met |
-| wake (ns) | 20 or less | 9.6 | 13.5 | 12.4 | 7.7 | met |
-| standby_current at 85 C (mA) | 1 or less | 0.865 | 0.781 | 0.781 | 0.923 | met |
-| active_power (mW) | 24 or less | 14.9 | – | – | – | met |
-| stability (least mu) | 1 or more | 1.0009 | 1.0010 | 1.0010 | 1.0007 | met |
-| loop_stability (deg) | 45 or more | 58.1 | 64.1 | 72.8 | 47.8 | met |
+| s11_active | -8 dB or less | -22.0 | -19.6 | -17.5 | -25.4 | met |
+| s11_standby | -8 dB or less | -25.0 | -20.5 | -17.7 | -28.1 | met |
+| wake | 20 ns or less | 9.6 | 13.5 | 12.4 | 7.7 | met |
+| standby_current | 1 mA or less at 85 C | 0.865 | 0.781 | 0.781 | 0.923 | met |
+| active_power | 24 mW or less | 14.9 | – | – | – | met |
+| stability | mu 1 or more | 1.0009 | 1.0010 | 1.0010 | 1.0007 | met |
+| loop_stability | 45 deg or more | 58.1 | 64.1 | 72.8 | 47.8 | met |
+| phase_rms | 5 deg or less | 2.73 | 2.59 | 2.94 | 3.18 | met |
+| gain_rms | 1 dB or less | 0.27 | 0.44 | 0.48 | 0.33 | met |
+| gain_worst | -2 dB or more | 5.97 | 1.32 | 0.46 | 10.06 | met |
+| model_agreement | 1 deg or less | 0.13 | 0.01 | 0.06 | 0.19 | met |
 | balance_reach | 1.5 or more | 464 | 16.6 | 17.2 | 11.6 | met |
-| table_quantisation (deg) | 0.8 or less | 1.21 | 1.76 | 2.00 | 1.43 | missed, open |
-| vga_headroom (V) | 0.4 or more | 1.05 | – | – | – | met |
-| hybrid_dc_isolation (uA) | 1 or less | 0 | – | – | – | met |
-| gain_worst_untrimmed (dB), reported | none | 6.01 | 1.39 | 0.50 | 10.07 | reported |
+| balance_in_order | 31 | 31 | 31 | 31 | 31 | met |
+| decision_agreement | 0 | 0 | none | 0 | 0 | open, no figure at slow_1p08V_m40C |
+| decision_error | -3 to 3 mV | 0.83 | none | 0.67 | -1.02 | open, no figure at slow_1p08V_m40C |
+| table_quantisation | 0.8 deg or less | 1.21 | 1.76 | 2.00 | 1.43 | missed after three attempts, open |
+| vga_headroom | 0.4 V or more | 1.05 | – | – | – | met |
+| hybrid_dc_isolation | 1 uA or less | 0 | – | – | – | met |
+| op1db (dBm), reported | none | -12.0 | – | – | – | reported |
+| trim_quantisation (deg), reported | none | 2.94 | 3.11 | 3.14 | 3.68 | reported |
 | phase_rms_untrimmed (deg), reported | none | 3.17 | 3.28 | 3.35 | 3.87 | reported |
 | gain_rms_untrimmed (dB), reported | none | 0.29 | 0.48 | 0.50 | 0.38 | reported |
-| phase_rms_bisect (deg), reported | none | 2.73 | 2.84 | 2.94 | 3.18 | reported |
-| gain_rms_bisect (dB), reported | none | 0.27 | 0.45 | 0.48 | 0.33 | reported |
-| gain_worst_bisect (dB), reported | none | 5.97 | 1.35 | 0.46 | 10.06 | reported |
+| gain_worst_untrimmed (dB), reported | none | 6.01 | 1.39 | 0.50 | 10.07 | reported |
 | logic_bench, logic_reset | 0 | 0, 0 | – | – | – | met |
 | setup and hold slack, slow (ns) | 0 or more | 27.51, 0.511 | – | – | – | met |
 | setup and hold slack, fast (ns) | 0 or more | 28.84, 0.182 | – | – | – | met |
 | route_violations | 0 | 0 | – | – | – | met |
-| phase_rms, gain_rms, gain_worst, model_agreement | see the specification | – | – | – | – | open, the trim bench does not run the search yet |
 
-A dash marks a corner at which the row is not run.
+A dash marks a corner at which the row is not run, and "none" a run that gave no figure.
 
 The eight mismatch samples at typical, from the same run:
 
 | Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
+| balance_word | 15 | 18 | 17 | 18 | 19 | 18 | 11 | 16 |
 | phase_rms_untrimmed (deg) | 3.96 | 2.42 | 3.38 | 3.24 | 2.38 | 2.29 | 5.55 | 3.67 |
-| iq_imbalance (dB) | 0.10 | -0.47 | -0.31 | -0.35 | -0.54 | -0.49 | 0.73 | -0.03 |
-| balance_word_bisect | 15 | 18 | 17 | 17 | 18 | 18 | 11 | 16 |
-| balance_reach_mismatch | 29.6 | 4.7 | 6.96 | 5.92 | 4 | 4.58 | 3.71 | 87.1 |
-| phase_rms_bisect (deg) | 3.56 | 3.43 | 3.85 | 3.77 | 3.07 | 3.15 | 3.53 | 3.67 |
-| gain_rms_bisect (dB) | 0.44 | 0.35 | 0.41 | 0.38 | 0.26 | 0.42 | 0.37 | 0.54 |
-| gain_worst_bisect (dB) | 5.29 | 6.66 | 6.11 | 6.28 | 6.34 | 4.90 | 5.24 | 6.04 |
+| phase_rms_mismatch (deg) | 3.56 | 3.43 | 3.85 | 4.30 | 3.48 | 3.15 | 3.53 | 3.67 |
+| gain_rms_mismatch (dB) | 0.44 | 0.35 | 0.41 | 0.42 | 0.28 | 0.42 | 0.37 | 0.54 |
+| model_agreement_mismatch (deg) | 0.19 | 0.44 | 0.31 | 0.55 | 0.41 | 0.34 | 0.04 | 0.18 |
+| balance_reach_mismatch | 29.4 | 4.7 | 6.95 | 5.93 | 4 | 4.59 | 3.71 | 88.9 |
+| decision_error_mismatch (mV) | 4.11 | 4.29 | 0.82 | -2.52 | 4.38 | 2.46 | -0.86 | -4.11 |
 
 The crossed corners are in `doc/crossed_corners.rst`.
 
