@@ -446,8 +446,9 @@ Detector and comparator
   the decision testbench matched the model's four decisions at slow_1p08V_m40C, but the held node
   fell 19.6 mV short of the live level (0.61 V) at the I-only level and 104 mV short at the Q-only
   level of word 31, and the trip bisection stopped because the trip lay outside its +/-0.25 dB
-  bracket. The switch passed these levels in the earlier runs at -20.6 dBm, which put lower levels on
-  the detector, but that tone starved the detector at slow_1p08V_85C. Open: the switch needs more
+  bracket. At -20.6 dBm, which puts lower levels on the detector, the same testbench ran clean at all
+  four corners (outside CI, before the tone was raised), but that tone starved the detector at
+  slow_1p08V_85C. Open: the switch needs more
   drive at ss MOS, 1.08 V and -40 C, and the testbench's bracket should widen by count before it
   gives up.
 
