@@ -399,34 +399,7 @@ def plot_wake(envelopes, path):
     save(figure, path)
 
 
-LAYOUT_SCRIPT = """
-import sys
-import klayout.lay as lay
-
-gds, png, width = sys.argv[1], sys.argv[2], int(sys.argv[3])
-shown = {(1, 0): 0x00c000, (5, 0): 0xd00000, (31, 0): 0xc0c0ff, (8, 0): 0x0060ff,
-         (10, 0): 0xff9000, (30, 0): 0x00b0b0, (36, 0): 0x806000, (14, 0): 0xffd0ff}
-view = lay.LayoutView()
-view.set_config("background-color", "#ffffff")
-view.set_config("grid-visible", "false")
-view.set_config("text-visible", "false")
-view.load_layout(gds, False)
-view.max_hier()
-view.clear_layers()
-for (layer, datatype), colour in shown.items():
-    props = lay.LayerPropertiesNode()
-    props.source = f"{layer}/{datatype}@1"
-    props.fill_color = colour
-    props.frame_color = colour
-    props.dither_pattern = 5 if layer in (31, 14) else 1
-    view.insert_layer(view.end_layers(), props)
-view.zoom_fit()
-cell = view.cellview(0).layout().top_cell()
-box = cell.dbbox()
-height = max(1, min(width, int(width * box.height() / box.width())))
-view.save_image(png, width, height)
-print(f"{box.width():.3f} {box.height():.3f}")
-"""
+SNAPSHOT = Path(__file__).resolve().parent.parent / "layout/snapshot.py"
 
 
 def plot_layout(gds, path):
@@ -434,8 +407,8 @@ def plot_layout(gds, path):
     if not python:
         raise InputError("PYTHON_EXE is not set: it names the Python with the klayout module")
     path.parent.mkdir(parents=True, exist_ok=True)
-    result = subprocess.run([python, "-c", LAYOUT_SCRIPT, str(gds), str(path), "800"],
-                            capture_output=True, text=True, timeout=300)
+    result = subprocess.run([python, str(SNAPSHOT)], capture_output=True, text=True, timeout=300,
+                            env={**os.environ, "GDS_IN": str(gds), "PNG_OUT": str(path), "PNG_WIDTH": "800"})
     if result.returncode != 0 or not path.is_file():
         raise InputError(f"{gds}: KLayout did not draw it\n{result.stderr}")
     if path.stat().st_size > PLOT_MAX_BYTES:
