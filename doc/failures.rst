@@ -437,10 +437,10 @@ Detector and comparator
   0.82, -2.52, 4.38, 2.46, -0.86 and -4.11 mV on the eight samples at typ_1p20V_27C (commit
   149f2a8), against the 3 mV budget of offset and hold error, nearly all of it the comparator's own
   trip. From the kit's threshold mismatch the 8/0.5 um input pair alone gives about 1.6 mV, and the
-  latch's offset is divided by a preamplifier gain of only 3.2. A first attempt widens the pair to
-  24/0.5 um and lengthens the loads to 37.5 kohm (gain 6.0). A comparator offset testbench then
-  reads 1.1 mV of sigma, and the decision testbench 0.84, 0.87, -0.83 and 0.89 mV on samples 1, 2, 4
-  and 5, but the held node now follows live by 18 % against 6 %. The attempt is not merged until a
+  latch's offset is divided by a preamplifier gain of only 3.2. A first attempt (commit baf473e, on
+  a branch outside CI) widens the pair to 24/0.5 um and lengthens the loads to 37.5 kohm (gain 6.0).
+  A comparator offset testbench then reads 1.1 mV of sigma, and the decision testbench 0.84, 0.87,
+  -0.83 and 0.89 mV on samples 1, 2, 4 and 5, but the held node now follows live by 18 % against 6 %. The attempt is not merged until a
   CI run takes it, so the row stays open.
 - **Sample switch at slow_1p08V_m40C with the -18 dBm trim tone.** In the CI run of commit 1edc882
   the decision testbench matched the model's four decisions at slow_1p08V_m40C, but the held node
@@ -536,8 +536,9 @@ Macro and testbenches
   (``standby``). The supply power still rings at a few hundred MHz in the half dwell that is
   averaged, so power steps at up to 40 ps and reads 14.8631 mW against 14.8589 mW in its worst
   state, state 29 both times, in 219 s (``power``). Both go straight to gmin stepping. The
-  before and after runs of these speed notes shared one build whose VGA layout predated the fix of
-  its base-line loop, so their figures compare with each other, not with the CI runs.
+  before and after runs of these speed notes (commit 841393b and the changes on it) shared one build
+  whose VGA layout predated the fix of its base-line loop, so their figures compare with each other,
+  not with the CI runs.
 - **Loop testbench spent a Newton pass on each operating point.** 48 of its 60 AC operating points
   went through gmin stepping after the first Newton pass failed. With noopiter the testbench takes
   203 s instead of 311 s at typ_1p20V_27C and prints the same 30 margins (``loop``).
@@ -586,7 +587,7 @@ Trim logic and flow
   It was held back from main for one CI run and then merged, so the mismatch samples after it are
   new draws for the detector.
 - **Offset cases tied to the detector's slope.** With the typical parameter file moved to the
-  staircase's 56 mV/dB at typ_1p20V_27C, three cases of the logic testbench failed (20 mV of offset,
+  staircase's 56 mV/dB at typ_1p20V_27C (``detector_slope``, commit fb4f7a2), three cases of the logic testbench failed (20 mV of offset,
   and +2.5 dB with 3 mV either way, all expecting TRIM_OK low), because an offset in volts is a third
   as many dB on the steeper slope. The typical file keeps the least slope of the crossings (20.7
   mV/dB), at which an offset weighs most, and the trim bench fits the slope at each corner.
