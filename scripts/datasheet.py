@@ -19,7 +19,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from vecmeas import phase, tone, trimfit, wave  # noqa: E402
 from trim_bench import OTHER_WORD  # noqa: E402
-from wake_bench import FINAL as WAKE_FINAL, FREQUENCY as WAKE_FREQUENCY, RELEASE as WAKE_RELEASE  # noqa: E402
+from wake_bench import FREQUENCY as WAKE_FREQUENCY, RELEASE as WAKE_RELEASE, settled as wake_settled  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["typ_1p20V_27C", "slow_1p08V_m40C", "slow_1p08V_85C", "fast_1p32V_m40C"]
@@ -270,19 +270,20 @@ def s11_sweeps(path):
 
 
 def wake_envelope(folder):
-    """The slowest state's tone after STBY falls, relative to its final value, in dB and deg."""
+    """The slowest state's tone after STBY falls, relative to its settled response, in dB and deg."""
     printed = read_printed(folder / "command.log")
     times = {int(name[10:-3]): value for name, value in printed.items() if re.fullmatch(r"wake_state\d+_ns", name)}
     if not times or "wake_ns" not in printed or max(times.values()) != printed["wake_ns"]:
         raise InputError(f"{folder / 'command.log'}: no wake time of each state, or none that sets wake_ns")
     state = max(times, key=times.get)
     try:
+        data = wave.read_wrdata(need(folder / f"wake_{state}_settled.txt"), ["out"])
+        final, _ = wake_settled(data["x"], data["out"])
         data = wave.read_wrdata(need(folder / f"wake_{state}.txt"), ["out"])
         centres, phasor = tone.demodulate(data["x"], data["out"], WAKE_FREQUENCY)
     except ValueError as error:
-        raise InputError(f"{folder / f'wake_{state}.txt'}: {error}") from None
-    tail = centres >= centres[-1] - WAKE_FINAL
-    ratio = phasor / np.mean(phasor[tail])
+        raise InputError(f"{folder}: wake records of state {state}: {error}") from None
+    ratio = phasor / final
     with np.errstate(divide="ignore"):
         amplitude_db = 20 * np.log10(np.abs(ratio))
     phase_deg = np.where(amplitude_db > WAKE_FLOOR_DB, np.angle(ratio, deg=True), np.nan)

@@ -1,10 +1,13 @@
 #!/usr/bin/env python3
-"""Wake bench: STBY released with the tone on, in five states two at a time, each against a settled final value."""
+"""Wake bench: STBY released after a long standby with the tone on, in five states, each against its settled response."""
 
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from vecmeas import deck, tone, wave  # noqa: E402
@@ -12,15 +15,21 @@ from vecmeas import deck, tone, wave  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 FREQUENCY = 28e9
 RELEASE = 1e-9
-RECORD = 32e-9
+RECORD = 27e-9
+AFTER = 20e-9
+# The settled response is a transient that starts from the active operating point, so it carries the
+# same trapezoidal warp of the tone as the wake record, which an AC result would not.
+SETTLED_RECORD = 6e-9
 FINAL = 3e-9
 DRIFT_DB = 0.05
 DRIFT_DEG = 0.2
-# Five runs a corner at once, at four corners, crowd the machine.
+# Ten runs a corner at four corners crowd the machine.
 AT_ONCE = 2
 # the 45 deg state of the third quadrant, and the smallest I and Q codes of both signs
 STATES = (20, 1, 17, 7, 9)
 PROBES = {
+    "unit_gate_line": "xdut.xanalog.xbias.nu",
+    "fine_gate_line": "xdut.xanalog.xbias.nfn",
     "gate_line_i": "xdut.xanalog.iu_i",
     "gate_line_q": "xdut.xanalog.iu_q",
     "base_line_i": "xdut.xanalog.xvgai.line",
@@ -30,48 +39,91 @@ PROBES = {
 }
 
 
-def control(state, name):
+def control(state, name, settled=False):
+    """Wake record from the standby operating point, or with settled=True the same state held active throughout."""
     bits = [f"alterparam p{bit} = {(state >> bit) & 1}" for bit in range(5)]
-    lines = [".control", *bits, "reset", f"shell rm -f {name}.txt", "save rfout " + " ".join(PROBES.values()),
-             f"tran 1p {RECORD:.4e} 0 4p", "let out = v(rfout)", f"wrdata {name}.txt out"]
+    active = ["alterparam stby_from = 0"] if settled else []
+    stop = SETTLED_RECORD if settled else RECORD
+    lines = [".control", *bits, *active, "reset", f"shell rm -f {name}.txt", "save rfout " + " ".join(PROBES.values()),
+             f"tran 1p {stop:.4e} 0 4p", "let out = v(rfout)", f"wrdata {name}.txt out"]
+    moments = {"final": stop - 0.1e-9} if settled else {"release": RELEASE - 10e-12, "after": RELEASE + AFTER,
+                                                         "final": stop - 0.1e-9}
     for label, node in PROBES.items():
-        lines += [f"meas tran {label}_release_v find v({node}) at={RELEASE - 10e-12:.4e}",
-                  f"meas tran {label}_final_v find v({node}) at={RECORD - 0.1e-9:.4e}"]
+        lines += [f"meas tran {label}_{when}_v find v({node}) at={moment:.4e}" for when, moment in moments.items()]
     return lines + [".endc"]
 
 
-def wake(time, value):
-    """Wake time after STBY falls, and the drift of the final window."""
+def settled(time, value):
+    """Phasor of the settled response over its last window, and that window's own drift (dB, deg)."""
     centres, phasor = tone.demodulate(time, value, FREQUENCY)
-    return tone.settling_time(centres, phasor, RELEASE, FINAL), tone.final_drift(centres, phasor, FINAL)
+    tail = centres >= centres[-1] - FINAL
+    if not np.any(tail):
+        raise ValueError("the settled record holds no final window")
+    return complex(np.mean(phasor[tail])), tone.final_drift(centres, phasor, FINAL)
+
+
+def wake(time, value, final):
+    """Wake time after STBY falls against the settled phasor, or None if the record ends outside the bounds,
+    and the gain (dB) and phase (deg) error AFTER the release."""
+    centres, phasor = tone.demodulate(time, value, FREQUENCY)
+    if centres[-1] < RELEASE + AFTER:
+        raise ValueError("the wake record ends before its error is read")
+    error = phasor[np.searchsorted(centres, RELEASE + AFTER)] / final
+    error_db, error_deg = 20.0 * np.log10(np.abs(error)), float(np.angle(error, deg=True))
+    return tone.settling_time(centres, phasor, RELEASE, final), (float(error_db), error_deg)
+
+
+def measured(log, label, when):
+    found = re.search(rf"^{label}_{when}_v\s*=\s*(\S+)", log, re.M)
+    if not found:
+        raise SystemExit(f"the log has no {label}_{when}_v")
+    return float(found[1])
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    decks = [deck.write(ROOT / "benches/wake.sp", folder / f"wake_{state}.sp", control(state, f"wake_{state}"))
-             for state in STATES]
-    for first in range(0, len(decks), AT_ONCE):
-        deck.run(decks[first:first + AT_ONCE])
+    records = [deck.write(ROOT / "benches/wake.sp", folder / f"wake_{state}.sp", control(state, f"wake_{state}"))
+               for state in STATES]
+    references = [deck.write(ROOT / "benches/wake.sp", folder / f"wake_{state}_settled.sp",
+                             control(state, f"wake_{state}_settled", settled=True)) for state in STATES]
+    with ThreadPoolExecutor(AT_ONCE) as pool:
+        list(pool.map(lambda path: deck.run([path]), records + references))
 
-    times, unsettled = {}, []
+    times, errors, unsteady = {}, {}, []
     for state in STATES:
         log = (folder / f"wake_{state}.log").read_text()
+        settled_log = (folder / f"wake_{state}_settled.log").read_text()
         for label in PROBES:
-            for when in ("release", "final"):
-                found = re.search(rf"^{label}_{when}_v\s*=\s*(\S+)", log, re.M)
-                if not found:
-                    raise SystemExit(f"wake_{state}.log has no {label}_{when}_v")
-                print(f"{label}_{when}_state{state}_v = {float(found[1]):.4f}")
-        data = wave.read_wrdata(folder / f"wake_{state}.txt", ["out"])
-        times[state], (drift_db, drift_deg) = wake(data["x"], data["out"])
-        print(f"wake_state{state}_ns = {1e9 * times[state]:.3f}")
-        print(f"final_drift_state{state}_db = {drift_db:.4f}")
-        print(f"final_drift_state{state}_deg = {drift_deg:.4f}")
+            for when in ("release", "after", "final"):
+                print(f"{label}_{when}_state{state}_v = {measured(log, label, when):.4f}")
+            print(f"{label}_settled_state{state}_v = {measured(settled_log, label, 'final'):.4f}")
+
+        data = wave.read_wrdata(folder / f"wake_{state}_settled.txt", ["out"])
+        final, (drift_db, drift_deg) = settled(data["x"], data["out"])
+        print(f"settled_drift_state{state}_db = {drift_db:.4f}")
+        print(f"settled_drift_state{state}_deg = {drift_deg:.4f}")
         if abs(drift_db) > DRIFT_DB or abs(drift_deg) > DRIFT_DEG:
-            unsettled.append(state)
-    if unsettled:
-        raise SystemExit(f"final value not settled in states {unsettled}: the wake time is not measured")
-    print(f"wake_ns = {1e9 * max(times.values()):.3f}")
+            unsteady.append(state)
+
+        data = wave.read_wrdata(folder / f"wake_{state}.txt", ["out"])
+        times[state], errors[state] = wake(data["x"], data["out"], final)
+        print(f"error_20ns_state{state}_db = {errors[state][0]:.3f}")
+        print(f"error_20ns_state{state}_deg = {errors[state][1]:.3f}")
+        if times[state] is None:
+            print(f"state {state} is still outside 0.5 dB or 2 deg of its settled response at the end of the record")
+        else:
+            print(f"wake_state{state}_ns = {1e9 * times[state]:.3f}")
+    if unsteady:
+        raise SystemExit(f"settled response drifts in states {unsteady}: the wake time is not measured")
+
+    print(f"error_20ns_db = {max((error[0] for error in errors.values()), key=abs):.3f}")
+    print(f"error_20ns_deg = {max((error[1] for error in errors.values()), key=abs):.3f}")
+    if None in times.values():
+        # a lower bound, so that the row fails with the record's length rather than with no figure
+        print(f"wake_ns = {1e9 * (RECORD - RELEASE):.3f}")
+        print("wake_ns is a lower bound: the record ended before every state woke")
+    else:
+        print(f"wake_ns = {1e9 * max(times.values()):.3f}")
 
 
 if __name__ == "__main__":

@@ -30,18 +30,28 @@ def main():
     text, count = without_self_heating(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
     cold = folder / "cells_selft0.spice"
     cold.write_text(text)
-    decks = {"selft1": deck.write(ROOT / "benches/wake.sp", folder / "wake_selft1.sp",
-                                  wake_bench.control(STATE, "wake_selft1")),
-             "selft0": deck.write(ROOT / "benches/wake.sp", folder / "wake_selft0.sp",
-                                  wake_bench.control(STATE, "wake_selft0"), netlist=cold)}
-    deck.run(decks.values())
+    netlists = {"selft1": None, "selft0": cold}
+    decks = []
+    for name, netlist in netlists.items():
+        decks += [deck.write(ROOT / "benches/wake.sp", folder / f"wake_{name}.sp",
+                             wake_bench.control(STATE, f"wake_{name}"), netlist=netlist),
+                  deck.write(ROOT / "benches/wake.sp", folder / f"wake_{name}_settled.sp",
+                             wake_bench.control(STATE, f"wake_{name}_settled", settled=True), netlist=netlist)]
+    deck.run(decks)
     print(f"hbt_instances_changed = {count}")
-    for name in decks:
+    for name in netlists:
+        data = wave.read_wrdata(folder / f"wake_{name}_settled.txt", ["out"])
+        final, (drift_db, drift_deg) = wake_bench.settled(data["x"], data["out"])
+        print(f"settled_drift_{name}_db = {drift_db:.4f}")
+        print(f"settled_drift_{name}_deg = {drift_deg:.4f}")
         data = wave.read_wrdata(folder / f"wake_{name}.txt", ["out"])
-        time, (drift_db, drift_deg) = wake_bench.wake(data["x"], data["out"])
-        print(f"wake_state{STATE}_{name}_ns = {1e9 * time:.3f}")
-        print(f"final_drift_{name}_db = {drift_db:.4f}")
-        print(f"final_drift_{name}_deg = {drift_deg:.4f}")
+        time, (error_db, error_deg) = wake_bench.wake(data["x"], data["out"], final)
+        print(f"error_20ns_{name}_db = {error_db:.3f}")
+        print(f"error_20ns_{name}_deg = {error_deg:.3f}")
+        if time is None:
+            print(f"{name}: still outside 0.5 dB or 2 deg of the settled response at the end of the record")
+        else:
+            print(f"wake_state{STATE}_{name}_ns = {1e9 * time:.3f}")
 
 
 if __name__ == "__main__":

@@ -7,12 +7,49 @@ from vecmeas import tone
 F = 28e9
 
 
+def tone_record(amplitude, phase_deg=0.0, stop=27e-9):
+    time = np.arange(0, stop, 1e-12)
+    return time, amplitude(time) * np.cos(2 * np.pi * F * time + np.radians(phase_deg))
+
+
 def test_wake_time_of_a_delayed_tone():
-    time = np.arange(0, 28e-9, 1e-12)
-    value = np.where(time > 9e-9, 1.0, 0.2) * np.cos(2 * np.pi * F * time)
-    settle, (drift_db, drift_deg) = wake_bench.wake(time, value)
+    time, value = tone_record(lambda t: np.where(t > 9e-9, 1.0, 0.2))
+    settle, (error_db, error_deg) = wake_bench.wake(time, value, 1.0)
     assert settle == pytest.approx(8e-9, abs=0.1e-9)
+    # linear interpolation of 1 ps samples costs the demodulated tone 0.02 dB
+    assert abs(error_db) < 0.05 and abs(error_deg) < 0.05
+
+
+def test_a_tail_above_the_settled_response_never_wakes():
+    # steady at 1.6 dB over the settled response from 3 ns on, as a slow bias tail looks in a short record
+    time, value = tone_record(lambda t: np.where(t > 3e-9, 10 ** (1.6 / 20), 0.2))
+    settle, (error_db, error_deg) = wake_bench.wake(time, value, 1.0)
+    assert settle is None
+    assert error_db == pytest.approx(1.6, abs=0.05)
+
+
+def test_error_after_release_keeps_its_sign():
+    for phase_deg in (-3.0, 3.0):
+        time, value = tone_record(lambda t: np.full_like(t, 0.5), phase_deg)
+        settle, (error_db, error_deg) = wake_bench.wake(time, value, 1.0)
+        assert error_db == pytest.approx(-6.02, abs=0.05)
+        assert error_deg == pytest.approx(phase_deg, abs=0.05)
+
+
+def test_settled_phasor_and_its_drift():
+    time, value = tone_record(lambda t: np.full_like(t, 0.3), -40.0, stop=6e-9)
+    final, (drift_db, drift_deg) = wake_bench.settled(time, value)
+    assert abs(final) == pytest.approx(0.3, rel=5e-3)
+    assert np.angle(final, deg=True) == pytest.approx(-40.0, abs=0.2)
     assert abs(drift_db) < 1e-3 and abs(drift_deg) < 1e-3
+
+
+def test_short_records_fail():
+    time, value = tone_record(lambda t: np.ones_like(t), stop=15e-9)
+    with pytest.raises(ValueError):
+        wake_bench.wake(time, value, 1.0)
+    with pytest.raises(ValueError):
+        wake_bench.settled(time[:50], value[:50])
 
 
 def test_final_drift_of_a_creeping_tone():

@@ -1,5 +1,5 @@
-* bias cell wake from standby, every branch to 1 % of final
-.param tfall=400n
+* bias cell wake from a long standby, every branch against its active operating point
+.param tfall=50n stby_before=1
 
 * SUPPLIES AND REFERENCE
 Vdd vdd 0 {vdd}
@@ -9,7 +9,7 @@ Iref 0 iref 50u
 Rref iref 0 1meg
 
 * CONTROL THROUGH KIT BUFFERS
-Vstby stby_d 0 pwl(0 {vdd} {tfall} {vdd} {tfall+0.05n} 0)
+Vstby stby_d 0 pwl(0 {stby_before*vdd} {tfall} {stby_before*vdd} {tfall+0.05n} 0)
 Xbs stby stby_d vddd 0 sg13g2_buf_2
 Xbd det_en vddd vddd 0 sg13g2_buf_2
 Xb4 bal4 vddd vddd 0 sg13g2_buf_2
@@ -42,19 +42,41 @@ Xpiq niq niq vddl vddl sg13_lv_pmos w=8u l=0.5u ng=4 as=1.45p ad=1.45p ps=11.5u 
 Xpfi nfi nfi vddl vddl sg13_lv_pmos w=20u l=0.5u ng=10 as=3.2p ad=3.2p ps=25u pd=25u
 Xpfq nfq nfq vddl vddl sg13_lv_pmos w=20u l=0.5u ng=10 as=3.2p ad=3.2p ps=25u pd=25u
 
+* The final value is the active operating point, not the end of the record: a gate line that relaxes
+* over microseconds looks settled in any short window.
 .control
-tran 0.02n 480n 0 0.02n
+save vmcb#branch vmce#branch vmbuf#branch vmdet#branch vmcmp#branch vmii#branch vmiq#branch vmfi#branch vmfq#branch
++ v(xdut.nu) v(xdut.nfn) v(stby)
+tran 0.05n 2.05u 0 1n
+alterparam stby_before=0
+reset
+op
+setplot tran1
 meas tran tstart when v(stby)=0.6 fall=1
+let at20 = tstart + 20n
 let worst = 0
 foreach branch vmcb vmce vmbuf vmdet vmcmp vmii vmiq vmfi vmfq
-  meas tran final avg i($branch) from=460n to=480n
-  let error = abs(i($branch)/final-1)
-  meas tran tlast when error=0.01 cross=last
-  let settle = (tlast-tstart)*1e9
+  let error = abs({$branch}#branch/op1.{$branch}#branch-1)
+  meas tran error20 find error at=$&at20
+  meas tran errend find error at=2.05u
+  if errend < 0.01
+    meas tran tlast when error=0.01 cross=last
+    let settle = (tlast-tstart)*1e9
+  else
+    let settle = 2000
+    echo "$branch is still 1 % or more off its active value at the end of the record"
+  end
+  let error20_pct = 100*error20
   echo "wake_{$branch}_ns = $&settle"
+  echo "error_20ns_{$branch}_pct = $&error20_pct"
   if settle > worst
     let worst = settle
   end
+end
+foreach line nu nfn
+  meas tran line20 find v(xdut.$line) at=$&at20
+  let shift = 1000*(line20 - op1.v(xdut.$line))
+  echo "line_{$line}_20ns_mv = $&shift"
 end
 echo "wake_worst_ns = $&worst"
 .endc

@@ -39,16 +39,15 @@ def phasor_at(time, value, frequency, start, stop):
     return complex(2.0 * np.mean(samples * np.exp(-2j * np.pi * frequency * grid)))
 
 
-def settling_time(centres, phasor, start, final_window, amplitude_db=0.5, phase_deg=2.0):
-    """Time after start until amplitude and phase stay within the bounds of their final value."""
+def settling_time(centres, phasor, start, final, amplitude_db=0.5, phase_deg=2.0):
+    """Time after start from which amplitude and phase stay within the bounds of a given final phasor to the
+    end of the record, or None if the record ends outside them."""
     centres = np.asarray(centres, dtype=float)
     phasor = np.asarray(phasor, dtype=complex)
-    tail = centres >= centres[-1] - final_window
-    if not np.any(tail) or not np.any(centres > start):
-        raise ValueError("no samples after start or in the final window")
-    final = np.mean(phasor[tail])
-    if abs(final) == 0:
-        raise ValueError("no tone at the end of the record")
+    if abs(final) == 0 or not np.isfinite(final):
+        raise ValueError("no settled tone to compare with")
+    if not np.any(centres > start):
+        raise ValueError("no samples after start")
     ratio = phasor / final
     with np.errstate(divide="ignore"):
         off_db = np.abs(20.0 * np.log10(np.abs(ratio)))
@@ -57,8 +56,8 @@ def settling_time(centres, phasor, start, final_window, amplitude_db=0.5, phase_
     if not np.any(outside):
         return 0.0
     last = np.max(np.nonzero(outside)[0])
-    if last + 1 >= centres.size or centres[last + 1] >= centres[-1] - final_window:
-        raise ValueError("not settled before the final window")
+    if last + 1 >= centres.size:
+        return None
     return float(centres[last + 1] - start)
 
 
