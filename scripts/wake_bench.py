@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from vecmeas import deck, tone, wave  # noqa: E402
+from vecmeas import deck, table, tone, wave  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 FREQUENCY = 28e9
@@ -23,10 +23,25 @@ SETTLED_RECORD = 6e-9
 FINAL = 3e-9
 DRIFT_DB = 0.05
 DRIFT_DEG = 0.2
-# Ten runs a corner at four corners crowd the machine.
+# Fourteen runs a corner at four corners crowd the machine.
 AT_ONCE = 2
-# the 45 deg state of the third quadrant, and the smallest I and Q codes of both signs
-STATES = (20, 1, 17, 7, 9)
+
+
+def smallest_code_states(rows):
+    """For each path and sign, the first state that runs that path at its smallest code."""
+    chosen = set()
+    for sign_at, code_at in ((0, 1), (2, 3)):
+        for sign in (0, 1):
+            found = [(row[code_at], state) for state, row in enumerate(rows) if row[sign_at] == sign and row[code_at] > 0]
+            if not found:
+                raise ValueError(f"no state runs the {'IQ'[code_at // 2]} path with sign {sign}")
+            chosen.add(min(found)[1])
+    return tuple(sorted(chosen))
+
+
+# the search's I-only and Q-only states, the 45 deg state of the third quadrant, and the smallest
+# codes of both paths and signs, which wake slowest
+STATES = (0, 8, 20) + smallest_code_states(table.parse_svh((ROOT / "rtl/phase_table.svh").read_text()))
 PROBES = {
     "unit_gate_line": "xdut.xanalog.xbias.nu",
     "fine_gate_line": "xdut.xanalog.xbias.nfn",
