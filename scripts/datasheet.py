@@ -590,7 +590,8 @@ def write_document(path, runs, rows, corners, plots, layouts):
     lines += [f"The macro testbenches simulate {cells} from their extracted layout and every other cell from its "
               "schematic. The logic rows come from the real-number model in Icarus and the timing rows from the "
               "OpenROAD flow. The samples column gives the worst of the eight mismatch samples at "
-              "``typ_1p20V_27C``, or their range for a row without a limit.", ""]
+              "``typ_1p20V_27C``, or their range for a row without a limit. Each RMS phase error is taken about "
+              "the average error of the 32 states, so a constant insertion phase is not counted.", ""]
     header = ["Row", "Limit", *[f"``{corner}``" for corner in CORNERS], "Samples", "Status", "Source"]
     table, missing = [], []
     for row in rows:

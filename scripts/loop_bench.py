@@ -8,12 +8,13 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from vecmeas import deck, loop, wave  # noqa: E402
+from vecmeas import deck, loop, table, wave  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-CODES = (0, 2, 4, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15)
+# the decoder's table uses all sixteen codes
+CODES = tuple(range(table.CODES))
 # the Q unit current moves with the balance word, so its ends are run at the lowest and highest code
-SETTINGS = [(code, 16) for code in CODES] + [(code, word) for word in (0, 31) for code in (2, 15)]
+SETTINGS = [(code, 16) for code in CODES] + [(code, word) for word in (0, 31) for code in (1, 15)]
 VGAS = {"i": "xvgai", "q": "xvgaq"}
 SWEEP = "ac dec 20 1 1e11"
 

@@ -89,7 +89,8 @@ it change only documents, the open items and the datasheet generator's source co
 | setup and hold slack, fast (ns) | 0 or more | 28.84, 0.182 | – | – | – | met |
 | route_violations | 0 | 0 | – | – | – | met |
 
-A dash marks a corner at which the row is not run, and "none" a run that gave no figure.
+A dash marks a corner at which the row is not run, and "none" a run that gave no figure. Each RMS phase error is
+taken about the average error of the 32 states, so a constant insertion phase is not counted.
 
 The eight mismatch samples at typical, from the same run:
 
