@@ -405,6 +405,17 @@ Bias cell
   opens the balance dump with a keep-alive on its nodes, and the VGA leaves only 22 uA of its line
   load on in standby. The testbench gives 0.937 mA there and 0.795 mA at slow_1p08V_m40C and 85 C.
   A first try without the keep-alive lost the standby operating point.
+- **Gate lines kicked for microseconds after standby.** The unit and fine mirrors were 10 and 8 um
+  long, with 32 and 30 times their diodes' width on the line. When the standby switches closed, the
+  slices left triode and lifted nu and nfn by 42 to 83 mV, which relaxed over about 1 us, so every
+  state was still 1.40 to 2.22 dB high 20 ns after STBY (``wake`` against the settled response on
+  commit b3ba197, four corners). The wake testbench had taken its final value from the end of its own
+  record and passed. Both lines now use 1 um devices, the unit diode runs at 7.7 uA and the fine
+  diode at twice its former current, and iu_i and iu_q settle within 1 % in 10.6 to 14.0 ns
+  (``bias_wake``, four corners), for 15 uA more standby current (``standby``, 0.938 mA at
+  fast_1p32V_m40C and 85 C). Kick-cancelling capacitors from STBY on both lines were tried first.
+  They pulled the unit current down at the edge, and the code-2 states of the macro then stayed
+  outside 2 deg at 26 ns at slow_1p08V_m40C.
 
 Detector and comparator
 -----------------------
@@ -564,6 +575,15 @@ Macro and testbenches
   ngspice as a redirection to a file named ``0``, so the enable source sat at the code times the
   supply, up to 18 V at code 15. It moved the law by at most 0.001 deg and 0.0001 dB, because the
   enable only selects the pair. The comparison is now written ``gt``.
+- **Smallest codes wake slowly, open.** With the bias cell's gate lines mended, the states at code 1
+  (15, 16, 23 and 24) are still 2.1 to 9.8 deg off their settled response 20 ns after STBY at every
+  corner, while the search's states 0 and 8 wake in 4.9 to 15.4 ns (``wake`` on a working copy with
+  the fine diode at four times its former current). At wake the VGA's 88 uA line load switches on,
+  and the base-line regulator must move its sense node about 0.2 V through the 1.35 pF Miller
+  capacitor on the code's own DAC current, so at code 1 the base line is at 0.50 V against 0.75 V
+  20 ns after STBY (typ_1p20V_27C). A decaying boost of the unit line at wake, tried outside the
+  product, woke the low codes faster but overshot the high-code lines, which fall back over about
+  10 ns. This stays open for the VGA's regulator.
 
 Trim logic and flow
 -------------------

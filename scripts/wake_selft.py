@@ -11,7 +11,7 @@ import wake_bench  # noqa: E402
 from vecmeas import deck, wave  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-STATE = 9  # the slowest state at every corner in the CI runs
+STATE = 16  # the largest phase error 20 ns after STBY at every corner
 HBT = re.compile(r"^(X\S*\s.*?\bnpn13g2\b)", re.I | re.M)
 
 

@@ -28,7 +28,7 @@ T {iu_i, iu_q, ibf_i, ibf_q and ib_buf follow T/R_rppd from two delta-VBE stages
 T {ib_cb, ib_ce, ib_det and ib_cmp are flat mirrors of IREF.} -700 -800 0 0 0.25 0.25 {}
 T {iu_q is 0.6 of the unit below word 16 and 1.0 from word 16, plus bal[3:0] fine steps
 from a fine line that bal4 scales by the same ratio.} -700 -760 0 0 0.25 0.25 {}
-T {In standby iu_i and iu_q are steered to dump diodes, the others are cut at their main slices.} -700 -710 0 0 0.25 0.25 {}
+T {In standby every output but ib_cb is cut at its main slice. Those cut keep a 5 % trickle, except ib_det and ib_cmp, which are off.} -700 -710 0 0 0.25 0.25 {}
 T {STANDBY AND BALANCE LOGIC} -200 -460 0 0 0.4 0.4 {}
 T {standby complement,
 pmos twice the nmos} 110 -90 0 0 0.2 0.2 {}
@@ -106,22 +106,21 @@ T {same as RA} 1640 2080 0 0 0.2 0.2 {}
 T {1.2 uA PTAT diode} 1910 1560 0 0 0.2 0.2 {}
 T {ptat gate line} 1970 1400 0 0 0.2 0.2 {}
 T {UNIT CURRENTS FOR I AND Q} -200 2180 0 0 0.4 0.4 {}
-T {twice the PTAT diode
-into the unit diode} 110 2330 0 0 0.2 0.2 {}
-T {unit diode, five
+T {7.7 uA into the unit
+diode} 110 2330 0 0 0.2 0.2 {}
+T {unit diode, two
 fingers as in the
-outputs} 110 2640 0 0 0.2 0.2 {}
+outputs, L 1 um for
+the wake} 110 2640 0 0 0.2 0.2 {}
 T {unit gate line} 170 2780 0 0 0.2 0.2 {}
 T {iu_i, 80 uA for a
 four-unit DAC diode} 510 2640 0 0 0.2 0.2 {}
-T {5 % trickle, eight
-fingers as it adds to
-iu_i} 870 2640 0 0 0.2 0.2 {}
+T {5 % trickle, one
+finger} 870 2640 0 0 0.2 0.2 {}
 T {0.6 of iu_q, word 0 to
 15} 1270 2640 0 0 0.2 0.2 {}
-T {5 % trickle, eight
-fingers as it adds to
-iu_q} 1630 2640 0 0 0.2 0.2 {}
+T {5 % trickle, one
+finger} 1630 2640 0 0 0.2 0.2 {}
 T {steers iu_i out, open in
 standby while the
 trickle holds the DAC} 510 2480 0 0 0.2 0.2 {}
@@ -133,27 +132,27 @@ T {output wire} 1690 2460 0 0 0.2 0.2 {}
 T {Q BALANCE DAC, DUMP AND KEEP-ALIVE} -200 2880 0 0 0.4 0.4 {}
 T {fine line, 5/8 below
 word 16} 110 3180 0 0 0.2 0.2 {}
-T {fine diode, four
-units} 110 3540 0 0 0.2 0.2 {}
+T {fine diode, one unit,
+L 1 um for the wake} 110 3540 0 0 0.2 0.2 {}
 T {fine gate line} 170 3680 0 0 0.2 0.2 {}
 T {other 3/8 of the
 fine line, bal4} 510 3180 0 0 0.2 0.2 {}
 T {steers it into the
 fine line} 510 3320 0 0 0.2 0.2 {}
 T {or away} 910 3320 0 0 0.2 0.2 {}
-T {8 fine units} 1310 3540 0 0 0.2 0.2 {}
+T {one fine unit} 1310 3540 0 0 0.2 0.2 {}
 T {steers to iu_q
 on bal0} 1310 3390 0 0 0.2 0.2 {}
 T {or to the dump} 1630 3390 0 0 0.2 0.2 {}
-T {16 fine units} 1950 3540 0 0 0.2 0.2 {}
+T {2 fine units} 1950 3540 0 0 0.2 0.2 {}
 T {steers to iu_q
 on bal1} 1950 3390 0 0 0.2 0.2 {}
 T {or to the dump} 2270 3390 0 0 0.2 0.2 {}
-T {32 fine units} 2590 3540 0 0 0.2 0.2 {}
+T {4 fine units} 2590 3540 0 0 0.2 0.2 {}
 T {steers to iu_q
 on bal2} 2590 3390 0 0 0.2 0.2 {}
 T {or to the dump} 2910 3390 0 0 0.2 0.2 {}
-T {64 fine units} 3230 3540 0 0 0.2 0.2 {}
+T {8 fine units} 3230 3540 0 0 0.2 0.2 {}
 T {steers to iu_q
 on bal3} 3230 3390 0 0 0.2 0.2 {}
 T {or to the dump} 3550 3390 0 0 0.2 0.2 {}
@@ -284,27 +283,27 @@ C {sg13g2_pr/rppd.sym} 1620 2030 0 0 {name=RB w=0.5e-6 l=164.6e-6 model=rppd bod
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1580 0 0 {name=MP_pt l=4u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.61p ad=1.61p ps=18.32u pd=18.32u}
 C {sg13g2_pr/cap_cpara.sym} 2000 1480 2 0 {name=CW_pt model=cparasitic C=10f spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2350 0 0 {name=MP_fu l=4u w=24u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.93p ad=2.93p ps=32.06u pd=32.06u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2620 0 0 {name=MN_u l=10u w=2u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.292p ad=0.292p ps=4.14u pd=4.14u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2350 0 0 {name=MP_fu l=4u w=78.8u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=15.56p ad=14.97p ps=98.54u pd=94u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2620 0 0 {name=MN_u l=1u w=0.64u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.2176p ad=0.1216p ps=2.64u pd=1.4u}
 C {sg13g2_pr/cap_cpara.sym} 200 2720 0 0 {name=CW_nu model=cparasitic C=10f spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 2620 0 0 {name=MN_oi l=10u w=64u ng=160 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=21.76p ad=21.76p ps=236.8u pd=236.8u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2620 0 0 {name=MN_oi l=1u w=6.4u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.312p ad=1.216p ps=15.24u pd=14u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 2500 0 0 {name=MS_ui l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=18.72u pd=18.72u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 2620 0 0 {name=MN_tii l=40u w=12.8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=4.352p ad=4.352p ps=31.04u pd=31.04u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 2620 0 0 {name=MN_oq0 l=10u w=38.4u ng=96 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=13.06p ad=13.06p ps=142.1u pd=142.1u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3760 3520 0 0 {name=MN_oq4 l=10u w=25.6u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=8.704p ad=8.704p ps=94.72u pd=94.72u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 2620 0 0 {name=MN_tii l=1u w=0.32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.1088p ad=0.1088p ps=1.32u pd=1.32u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 2620 0 0 {name=MN_oq0 l=1u w=3.84u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.8256p ad=0.7296p ps=9.64u pd=8.4u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3760 3520 0 0 {name=MN_oq4 l=1u w=2.56u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.5824p ad=0.4864p ps=6.84u pd=5.6u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3760 3380 0 0 {name=MS_q4 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=18.72u pd=18.72u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4080 3380 0 0 {name=MD_q4 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=18.72u pd=18.72u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1520 2620 0 0 {name=MN_tiq l=40u w=12.8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=4.352p ad=4.352p ps=31.04u pd=31.04u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1520 2620 0 0 {name=MN_tiq l=1u w=0.32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.1088p ad=0.1088p ps=1.32u pd=1.32u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 2500 0 0 {name=MS_qd l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=18.72u pd=18.72u}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4080 3160 0 0 {name=MP_dmq l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
@@ -313,37 +312,37 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 4080 3020 0 0 {name=MS_dmq l=0.13u w=8u ng=4 m=1 
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=18.72u pd=18.72u}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3680 3020 0 0 {name=MK_dmq l=8u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3200 0 0 {name=MP_fn0 l=4u w=9u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.314p ad=1.314p ps=12.54u pd=12.54u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 3200 0 0 {name=MP_fn4 l=4u w=5.4u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.918p ad=0.918p ps=8.36u pd=8.36u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3200 0 0 {name=MP_fn0 l=4u w=18u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.96p ad=3.42p ps=26u pd=21.8u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 3200 0 0 {name=MP_fn4 l=4u w=10.8u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.592p ad=2.052p ps=17.28u pd=13.08u}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 3320 0 0 {name=MS_fn4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.29p ad=0.29p ps=2.58u pd=2.58u}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 3320 0 0 {name=MD_fn4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.29p ad=0.29p ps=2.58u pd=2.58u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3520 0 0 {name=MN_fn l=8u w=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.2925p ad=0.2925p ps=4.74u pd=4.74u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3520 0 0 {name=MN_fn l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {sg13g2_pr/cap_cpara.sym} 200 3620 0 0 {name=CW_nfn model=cparasitic C=10f spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3520 0 0 {name=MN_f0 l=8u w=4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=13.44u pd=13.44u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3520 0 0 {name=MN_f0 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3380 0 0 {name=MS_f0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1520 3380 0 0 {name=MD_f0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1840 3520 0 0 {name=MN_f1 l=8u w=8u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=26.88u pd=26.88u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1840 3520 0 0 {name=MN_f1 l=1u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.19p ps=3.36u pd=1.76u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1840 3380 0 0 {name=MS_f1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=9.36u pd=9.36u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2160 3380 0 0 {name=MD_f1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=9.36u pd=9.36u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2480 3520 0 0 {name=MN_f2 l=8u w=16u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.44p ad=5.44p ps=53.76u pd=53.76u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2480 3520 0 0 {name=MN_f2 l=1u w=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.53p ad=0.38p ps=5.12u pd=3.52u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2480 3380 0 0 {name=MS_f2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=9.36u pd=9.36u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 3380 0 0 {name=MD_f2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=9.36u pd=9.36u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3120 3520 0 0 {name=MN_f3 l=8u w=32u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=10.88p ad=10.88p ps=107.5u pd=107.5u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3120 3520 0 0 {name=MN_f3 l=1u w=4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.91p ad=0.76p ps=8.64u pd=7.04u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3120 3380 0 0 {name=MS_f3 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=18.72u pd=18.72u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3440 3380 0 0 {name=MD_f3 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
