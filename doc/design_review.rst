@@ -69,10 +69,18 @@ First review
      - serious
      - Output devices are cut at their bases while references and gate lines keep a trickle of about
        5 %. The buffer is degenerated.
-     - The wake bench at every corner in states 20 (third quadrant, 45 deg), 1, 17, 7 and 9, printing
-       the reference and gate-line voltages. ``make wake-selft`` wakes state 9, the slowest, with and
-       without self-heating in all 48 HBTs: 13.53 ns and 13.70 ns at slow_1p08V_m40C (commit
-       986903b), so the thermal tail does not set the wake time.
+     - The wake bench at every corner in the search's states 0 and 8, state 20 (third quadrant,
+       45 deg) and the smallest code of each path and sign, against a run of the same state held
+       active from its operating point, printing the reference and gate-line voltages. ``make
+       wake-selft`` runs state 16, the furthest off, with and without self-heating in all 48 HBTs:
+       8.28 and 8.44 deg off 20 ns after STBY at slow_1p08V_m40C (commit 594faf0), so the thermal tail
+       does not set the wake time.
+   * - R7a
+     - After standby, switched slices kick both DAC gate lines 42 to 83 mV high for 1 us, so gain
+       reads 1.4 to 2.2 dB high at 20 ns.
+     - serious
+     - 1 um lines, stronger diodes.
+     - ``wake`` against a settled run.
    * - R8
      - At 1 mA per emitter stripe the PMOS slices of the Q DAC leave saturation at slow_1p08V_m40C
        with the balance word at 31.
@@ -267,8 +275,8 @@ last column are those of ``signoff/vecmod.toml`` unless a make target is named.
      - The buffer is cut at its emitters and its base network stays biased through standby. The
        hybrid's output block is folded into the buffer's input network. The balun's common-emitter
        half is cut at its emitters too.
-     - ``wake`` in five states at every corner, failing when its final window drifts by more than
-       0.05 dB or 0.2 deg.
+     - ``wake`` at every corner, against a run of the same state held active from its operating
+       point.
    * - C5
      - The least mu lies at 0.1 GHz, only two sweep points fall in band, and the VGA base-line loop
        was shown at two corners.

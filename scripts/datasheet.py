@@ -270,12 +270,20 @@ def s11_sweeps(path):
 
 
 def wake_envelope(folder):
-    """The slowest state's tone after STBY falls, relative to its settled response, in dB and deg."""
+    """The slowest state's tone after STBY falls, relative to its settled response, in dB and deg, and its
+    wake time (None if it ends the record outside the bounds)."""
     printed = read_printed(folder / "command.log")
-    times = {int(name[10:-3]): value for name, value in printed.items() if re.fullmatch(r"wake_state\d+_ns", name)}
-    if not times or "wake_ns" not in printed or max(times.values()) != printed["wake_ns"]:
-        raise InputError(f"{folder / 'command.log'}: no wake time of each state, or none that sets wake_ns")
-    state = max(times, key=times.get)
+    states = [int(name[16:-4]) for name in printed if re.fullmatch(r"error_20ns_state\d+_deg", name)]
+    times = {state: printed.get(f"wake_state{state}_ns") for state in states}
+    if not states or "wake_ns" not in printed:
+        raise InputError(f"{folder / 'command.log'}: no wake figures")
+    if None not in times.values() and max(times.values()) != printed["wake_ns"]:
+        raise InputError(f"{folder / 'command.log'}: no state's wake time sets wake_ns")
+    unsettled = [state for state, time in times.items() if time is None]
+    if unsettled:
+        state = max(unsettled, key=lambda state: abs(printed[f"error_20ns_state{state}_deg"]))
+    else:
+        state = max(times, key=times.get)
     try:
         data = wave.read_wrdata(need(folder / f"wake_{state}_settled.txt"), ["out"])
         final, _ = wake_settled(data["x"], data["out"])
@@ -383,7 +391,7 @@ def plot_wake(envelopes, path):
     plt = pyplot()
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(PLOT_WIDTH_IN, 5.0), sharex=True)
     for corner, (state, wake_ns, time, amplitude_db, phase_deg) in envelopes.items():
-        label = f"{corner}, state {state}, {wake_ns:g} ns"
+        label = f"{corner}, state {state}, " + (f"{wake_ns:g} ns" if wake_ns is not None else "not within the record")
         top.plot(time * 1e9, amplitude_db, color=COLOURS[corner], label=label)
         bottom.plot(time * 1e9, phase_deg, color=COLOURS[corner], label=label)
     for axis, bound, name in ((top, 0.5, "amplitude from final (dB)"), (bottom, 2.0, "phase from final (deg)")):
@@ -391,7 +399,7 @@ def plot_wake(envelopes, path):
         axis.set_ylabel(name)
         axis.grid(True, color="0.85")
     top.set_ylim(-6, 3)
-    bottom.set_xlim(-0.5, 20)
+    bottom.set_xlim(-0.5, 26)
     bottom.set_ylim(-20, 20)
     bottom.set_xlabel("time after STBY falls (ns)")
     top.legend(frameon=False)
@@ -703,8 +711,10 @@ def make_plots(runs, plots_folder):
             envelopes[corner] = wake_envelope(folder)
     if envelopes:
         plot_wake(envelopes, plots_folder / "wake.png")
-        text = ("The 28 GHz output after STBY falls, demodulated over two periods and referred to its final "
-                "value, for the state that woke last at each corner. The grey bands are 0.5 dB and 2 deg.")
+        text = ("The 28 GHz output after STBY falls, demodulated over two periods and referred to the same state "
+                "held active from its operating point, for the state that woke last at each corner, or that was "
+                "furthest off 20 ns after STBY where some state did not wake within the record. The grey bands are "
+                "0.5 dB and 2 deg.")
         plots.append(("Wake-up", text, "wake.png"))
     return plots
 

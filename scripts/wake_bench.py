@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Wake bench: STBY released after a long standby with the tone on, in five states, each against its settled response."""
+"""Wake bench: STBY released after a long standby with the tone on, each state against its settled response."""
 
 import os
 import re
@@ -79,7 +79,7 @@ def settled(time, value):
 
 def wake(time, value, final):
     """Wake time after STBY falls against the settled phasor, or None if the record ends outside the bounds,
-    and the gain (dB) and phase (deg) error AFTER the release."""
+    and the gain (dB) and phase (deg) error 20 ns after STBY falls."""
     centres, phasor = tone.demodulate(time, value, FREQUENCY)
     if centres[-1] < RELEASE + AFTER:
         raise ValueError("the wake record ends before its error is read")

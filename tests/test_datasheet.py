@@ -98,3 +98,42 @@ def test_later_run_replaces_and_marks_its_figures(tmp_path):
     assert rows["phase_rms"]["status"] == "met, 1 of 4 corners"
     assert rows["phase_rms"]["missing"] == ["slow_1p08V_m40C", "slow_1p08V_85C", "fast_1p32V_m40C"]
     assert rows["states_in_order"]["status"] == "missed"
+
+
+def write_wake(folder, printed, records):
+    """A wake run: printed figures, and for each state its wake record and its settled record as wrdata."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "command.log").write_text("".join(f"{name} = {value}\n" for name, value in printed.items()))
+    for state, (wake_amplitude, settled_amplitude) in records.items():
+        for suffix, amplitude, stop in (("", wake_amplitude, 27e-9), ("_settled", settled_amplitude, 6e-9)):
+            time = np.arange(0, stop, 1e-12)
+            value = amplitude(time) * np.cos(2 * np.pi * 28e9 * time)
+            np.savetxt(folder / f"wake_{state}{suffix}.txt", np.column_stack([time, value]))
+
+
+def test_wake_envelope_picks_the_state_furthest_off(tmp_path):
+    # state 16 never wakes and is furthest off at 20 ns; state 8 wakes at 5 ns
+    records = {8: (lambda t: np.where(t > 6e-9, 1.0, 0.1), lambda t: np.ones_like(t)),
+               16: (lambda t: np.full_like(t, 1.2), lambda t: np.ones_like(t)),
+               23: (lambda t: np.full_like(t, 1.1), lambda t: np.ones_like(t))}
+    printed = {"error_20ns_state8_deg": 0.0, "wake_state8_ns": 5.0, "error_20ns_state16_deg": -9.0,
+               "error_20ns_state23_deg": 4.0, "wake_ns": 26.0}
+    write_wake(tmp_path / "a", printed, records)
+    state, wake_ns, time, amplitude_db, _ = datasheet.wake_envelope(tmp_path / "a")
+    assert (state, wake_ns) == (16, None)
+    assert amplitude_db[-1] == pytest.approx(20 * np.log10(1.2), abs=0.05)
+    printed.update({"error_20ns_state16_deg": 3.0, "error_20ns_state23_deg": -6.0})
+    write_wake(tmp_path / "b", printed, records)
+    assert datasheet.wake_envelope(tmp_path / "b")[0] == 23
+
+
+def test_wake_envelope_of_a_settled_run_picks_the_last_to_wake(tmp_path):
+    records = {0: (lambda t: np.where(t > 4e-9, 1.0, 0.1), lambda t: np.ones_like(t)),
+               8: (lambda t: np.where(t > 9e-9, 1.0, 0.1), lambda t: np.ones_like(t))}
+    printed = {"error_20ns_state0_deg": 0.0, "wake_state0_ns": 3.0, "error_20ns_state8_deg": 0.0,
+               "wake_state8_ns": 8.0, "wake_ns": 8.0}
+    write_wake(tmp_path, printed, records)
+    assert datasheet.wake_envelope(tmp_path)[:2] == (8, 8.0)
+    (tmp_path / "wake_8_settled.txt").write_text("garbled\n")
+    with pytest.raises(datasheet.InputError):
+        datasheet.wake_envelope(tmp_path)
