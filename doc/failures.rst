@@ -584,6 +584,13 @@ Macro and testbenches
   20 ns after STBY (typ_1p20V_27C). A decaying boost of the unit line at wake, tried outside the
   product, woke the low codes faster but overshot the high-code lines, which fall back over about
   10 ns. This stays open for the VGA's regulator.
+- **Loop margin at code 1 and balance word 0, open.** Once the loop testbench took code 1 at the
+  balance word's ends, the Q VGA's base-line regulator read 39.34 deg of phase margin at
+  slow_1p08V_m40C against 45, crossing at 28.7 MHz (clean-clone CI run of commit 594faf0). At word 16
+  the same code reads 62.5 deg, so the margin falls with the Q path's DAC current. The bias cell
+  before its gate-line repair gave 41.77 deg in the same case (``loop`` at that one setting, commit
+  b3ba197), so the repair took 2.4 deg but did not make the miss. The regulator has not been traced
+  at this setting yet.
 
 Trim logic and flow
 -------------------

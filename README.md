@@ -10,7 +10,9 @@ one-time production trim of the Q path against the I path.
 State k lags state 0 by k x 11.25 deg. The macro runs from 1.08 V to 1.32 V and from -40 C to 85 C,
 and sleeps between TDD slots with only the balun's common-base stage and the bias master on. In
 standby the VGAs, the balun's common-emitter half and the buffer are cut at their emitters while
-their base networks stay biased, so the macro wakes well inside its 20 ns (see the results).
+their base networks stay biased. The bias cell's DAC gate lines use 1 um devices, so they recover
+from the standby switches within a few nanoseconds. The states at the smallest VGA code still wake
+too slowly (see the results).
 
 The DAC unit currents, the VGA hold currents and the buffer's reference follow absolute temperature
 over an rppd resistance, from two delta-VBE stages fed by IREF, so the gm-limited stages keep their
@@ -121,8 +123,10 @@ wiring now sits off tune. Before the coils were halved, the drawn cells cost 4.7
 schematic (`doc/failures.rst`).
 
 The buffer runs at 4.5 mA. The tone and wake records use trapezoidal steps of up to 4 ps, which warp
-a 28 GHz tone by about 4 %, so their figures are relative (step order, settling to the final value),
-and absolute gains and phases come from the AC testbenches. The compression testbench uses 2 ps steps.
+a 28 GHz tone by about 4 %, so their figures are relative, and absolute gains and phases come from the
+AC testbenches. The wake testbench therefore compares each state with a transient of the same state
+held active from its operating point, which carries the same warp. The compression testbench uses
+2 ps steps.
 
 ## Ports
 
@@ -185,7 +189,7 @@ Runs too long for CI are make targets with their results written down. `make rec
 `make record-mismatch` and `make record-offset` run the model over 26.5 to 29.5 GHz, over 1000
 mismatch draws and over a sweep of the comparator offset (`doc/records.rst`). `make sar-timing`
 times the tone deck with and without the trim search's cells on transistors, and `make wake-selft`
-wakes the slowest state with and without the HBTs' self-heating (both in `doc/design_review.rst`).
+wakes the state furthest off with and without the HBTs' self-heating (both in `doc/design_review.rst`).
 
 ## Layout of the repository
 
