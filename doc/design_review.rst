@@ -123,8 +123,10 @@ Second review
      - serious
      - The bases of both pairs now stay on the base line and the pairs are switched at their
        emitters (see the changes below), and a code-0 path holds its line from ibf.
-     - The wake bench includes states 1 and 17 (smallest Q code, both signs) and 7 and 9 (smallest
-       I code, both signs). They wake like every other state, within the wake row at every corner.
+     - The wake bench runs the table's smallest-code states, 15, 16, 23 and 24 (code 1 of each path
+       and sign), printing each base line. 20 ns after STBY they are 1.4 to 9.9 deg off their settled
+       response at every corner (clean-clone CI run of commit 9efd6c6), so the item is open (row
+       ``wake``).
    * - S3
      - A comparator offset of 4 mV moves the two searches 9 codes apart, so TRIM_OK rejects a good
        part, and the trim bench ignores TRIM_OK.
@@ -181,13 +183,14 @@ hand. No circuit was simulated for the review.
        2.6 pF, and settling to 0.5 dB would take 39 to 195 ns after a disturbance.
      - serious
      - A standing current in the line driver that does not depend on base current.
-     - Loop step of the line at codes 3 and 15, and the wake testbench at a code-3 state at 85 C.
+     - Loop step of the line at codes 3 and 15, and the wake testbench in the code-1 states at every
+       corner.
    * - V3
      - The 5 % trickle leaves the line 73 to 105 mV low in standby, which takes 4 to 5.7 ns to restore
        at a code-3 current.
      - moderate
      - In standby, cut the reference to a 1/20 slice so its current density and the line stay put.
-     - Wake testbench in a code-3 state, printing the line before and after STBY falls.
+     - Wake testbench in the code-1 states, printing the line as STBY falls, 20 ns later and settled.
    * - V4
      - The reference npn's collector sits near 0.3 V, so its VCE is under the model's 0.4 V floor
        except at 1.08 V and -40 C.

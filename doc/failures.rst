@@ -576,21 +576,20 @@ Macro and testbenches
   supply, up to 18 V at code 15. It moved the law by at most 0.001 deg and 0.0001 dB, because the
   enable only selects the pair. The comparison is now written ``gt``.
 - **Smallest codes wake slowly, open.** With the bias cell's gate lines mended, the states at code 1
-  (15, 16, 23 and 24) are still 2.1 to 9.8 deg off their settled response 20 ns after STBY at every
-  corner, while the search's states 0 and 8 wake in 4.9 to 15.4 ns (``wake`` on a working copy with
-  the fine diode at four times its former current). At wake the VGA's 88 uA line load switches on,
-  and the base-line regulator must move its sense node about 0.2 V through the 1.35 pF Miller
-  capacitor on the code's own DAC current, so at code 1 the base line is at 0.50 V against 0.75 V
-  20 ns after STBY (typ_1p20V_27C). A decaying boost of the unit line at wake, tried outside the
-  product, woke the low codes faster but overshot the high-code lines, which fall back over about
-  10 ns. This stays open for the VGA's regulator.
+  (15, 16, 23 and 24) are still 1.4 to 9.9 deg off their settled response 20 ns after STBY at every
+  corner, while the search's states 0 and 8 wake in 4.9 to 15.3 ns (clean-clone CI run of commit
+  9efd6c6). At wake the VGA's 88 uA line load switches on, and the base-line regulator must move its
+  sense node about 0.2 V through the 1.35 pF Miller capacitor on the code's own DAC current, so at
+  code 1 the base line is still 0.22 to 0.42 V from its settled level 20 ns after STBY. A decaying
+  boost of the unit line at wake, tried outside the product, woke the low codes faster but overshot
+  the high-code lines, which fall back over about 10 ns. This stays open for the VGA's regulator.
 - **Loop margin at code 1 and balance word 0, open.** Once the loop testbench took code 1 at the
   balance word's ends, the Q VGA's base-line regulator read 39.34 deg of phase margin at
-  slow_1p08V_m40C against 45, crossing at 28.7 MHz (clean-clone CI run of commit 594faf0). At word 16
-  the same code reads 62.5 deg, so the margin falls with the Q path's DAC current. The bias cell
-  before its gate-line repair gave 41.77 deg in the same case (``loop`` at that one setting, commit
-  b3ba197), so the repair took 2.4 deg but did not make the miss. The regulator has not been traced
-  at this setting yet.
+  slow_1p08V_m40C against 45, crossing at 28.7 MHz (clean-clone CI runs of commits 594faf0 and
+  9efd6c6). At word 16 the same code reads 62.5 deg, so the margin falls with the Q path's DAC
+  current. The bias cell before its gate-line repair gave 41.77 deg in the same case (``loop`` at
+  that one setting, commit b3ba197), so the repair took 2.4 deg but did not make the miss. The
+  regulator has not been traced at this setting yet.
 
 Trim logic and flow
 -------------------

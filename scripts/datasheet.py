@@ -489,6 +489,7 @@ def spec_rows(runs, config_rows, pending):
                 row["extracted"] = runs[0].extracted if run.extracted is None else run.extracted
             if not figures:
                 row["reason"] = row.get("reason") or pending.get(name) or run.pending(name)
+            row["open"] = row.get("open") or pending.get(name)
     # a run whose figures were all replaced no longer sets the status
     for row in rows.values():
         marks = set(row["marks"].values()) or set(row["statuses"])
@@ -601,7 +602,7 @@ def write_document(path, runs, rows, corners, plots, layouts):
               "``typ_1p20V_27C``, or their range for a row without a limit. Each RMS phase error is taken about "
               "the average error of the 32 states, so a constant insertion phase is not counted.", ""]
     header = ["Row", "Limit", *[f"``{corner}``" for corner in CORNERS], "Samples", "Status", "Source"]
-    table, missing = [], []
+    table, missing, missed = [], [], []
     for row in rows:
         spec, unit = row["spec"], row["cells"]["Unit"]
         title = f"{spec['about']} (``{row['name']}``{', ' + unit if unit else ''})"
@@ -624,6 +625,8 @@ def write_document(path, runs, rows, corners, plots, layouts):
                                 part["reason"]))
             elif part and not part["figures"]:
                 missing.append((f"``{part['name']}``", part["reason"]))
+            if part and part["figures"] and part["status"].split(",")[0] == "missed" and "stretch" not in part["status"]:
+                missed.append((f"``{part['name']}``", part["open"] or "no open item names this row"))
     lines += rst_table(header, table, [30, 8, 8, 8, 8, 8, 10, 10, 10])
     lines += ["A dash marks a corner at which the row is not run.", ""]
     if any("temp=" in where for row in rows for where in row["figures"]):
@@ -631,6 +634,9 @@ def write_document(path, runs, rows, corners, plots, layouts):
     if missing:
         lines += ["The rows below have no figure, for the reason that the open items give:", ""]
         lines += [f"- {name}: {reason}" for name, reason in missing] + [""]
+    if missed:
+        lines += ["The rows below are missed, as their open items say:", ""]
+        lines += [f"- {name}: {reason}" for name, reason in missed] + [""]
 
     lines += ["Plots", "-----", ""]
     for title, text, name in plots:

@@ -67,9 +67,23 @@ def test_datasheet_of_a_small_run(tmp_path):
     assert "``phase_rms``: the trim bench prints no trimmed figure yet" in text
     assert "     - missed\n     - extracted layout" not in text
     assert "     - missed\n     - schematic" in text
+    # a missed row with no open item of its own is listed as such
+    assert "- ``states_in_order``: no open item names this row" in text
     assert "     - met\n     - model" in text
     polar = tmp_path / "plots/polar_states.png"
     assert 0 < polar.stat().st_size < datasheet.PLOT_MAX_BYTES
+
+
+def test_missed_row_lists_its_open_item(tmp_path):
+    run = copy_run(tmp_path)
+    pending = run / "signoff/pending"
+    pending.write_text(pending.read_text() + "vecmod:spec:states_in_order   one step out of order at slow_1p08V_85C\n")
+    datasheet.main([str(run), *make(run, tmp_path)])
+    text = (tmp_path / "datasheet.rst").read_text()
+    assert "The rows below are missed, as their open items say:" in text
+    assert "- ``states_in_order``: one step out of order at slow_1p08V_85C" in text
+    # a row that is met is not listed
+    assert "- ``phase_rms``: the trim bench" not in text.split("are missed")[1]
 
 
 def test_gds_other_than_the_run_fails(tmp_path):

@@ -48,15 +48,15 @@ testbench simulates their extracted netlists.
 
 ## Results
 
-The figures come from one `bash .ci/run` of commit 1edc882 in a clean clone with an empty HOME on
-2026-12-21, with `vga` and `dac4` simulated from their extracted netlists and every other cell from
+The figures come from one `bash .ci/run` of commit 9efd6c6 in a clean clone with an empty HOME on
+2026-12-22, with `vga` and `dac4` simulated from their extracted netlists and every other cell from
 its schematic. `signoff/dac4.toml` and `signoff/vga.toml` ended at `SIGNOFF PASS`, and all three
 planted faults of the macro (the DAC's crossed bits, the balance DAC's crossed bits and the trim
-logic's uninverted second search) were caught. The macro's run ended in `SIGNOFF FAIL` after 6181 s,
-because the decision testbench stopped without figures at slow_1p08V_m40C, where the sample switch
-no longer passes the trim tone's levels (`doc/failures.rst`). Its two rows were put in
-`signoff/pending` after that run, and no CI run has judged them there yet. The other commits after
-it change only documents, the open items and the datasheet generator's source column.
+logic's uninverted second search) were caught. The macro's run ended in `SIGNOFF OPEN` after 2701 s,
+with every row that it missed listed in `signoff/pending`. The states at VGA code 1 do not wake
+within 20 ns, the Q VGA's base-line regulator has 39.3 deg of phase margin at code 1 and balance
+word 0 at slow_1p08V_m40C, and the decision testbench stops without figures at slow_1p08V_m40C,
+where the sample switch no longer passes the trim tone's levels (`doc/failures.rst`).
 `doc/datasheet.rst` is made from the same run.
 
 | Row | Limit | typ_1p20V_27C | slow_1p08V_m40C | slow_1p08V_85C | fast_1p32V_m40C | Status |
@@ -65,27 +65,27 @@ it change only documents, the open items and the datasheet generator's source co
 | tone_in_order | 32 or more | 32 | – | – | – | met |
 | s11_active | -8 dB or less | -22.0 | -19.6 | -17.5 | -25.4 | met |
 | s11_standby | -8 dB or less | -25.0 | -20.5 | -17.7 | -28.1 | met |
-| wake | 20 ns or less | 9.6 | 13.5 | 12.4 | 7.7 | met |
-| standby_current | 1 mA or less at 85 C | 0.865 | 0.781 | 0.781 | 0.923 | met |
-| active_power | 24 mW or less | 14.9 | – | – | – | met |
+| wake | 20 ns or less | over 26 | over 26 | over 26 | over 26 | missed at VGA code 1, open |
+| standby_current | 1 mA or less at 85 C | 0.871 | 0.780 | 0.780 | 0.938 | met |
+| active_power | 24 mW or less | 15.0 | – | – | – | met |
 | stability | mu 1 or more | 1.0009 | 1.0010 | 1.0010 | 1.0007 | met |
-| loop_stability | 45 deg or more | 58.1 | 64.1 | 72.8 | 47.8 | met |
-| phase_rms | 5 deg or less | 2.73 | 2.59 | 2.94 | 3.18 | met |
-| gain_rms | 1 dB or less | 0.27 | 0.44 | 0.48 | 0.33 | met |
-| gain_worst | -2 dB or more | 5.97 | 1.32 | 0.46 | 10.06 | met |
-| model_agreement | 1 deg or less | 0.13 | 0.01 | 0.06 | 0.19 | met |
-| balance_reach | 1.5 or more | 464 | 16.6 | 17.2 | 11.6 | met |
+| loop_stability | 45 deg or more | 53.0 | 39.3 | 50.0 | 47.8 | missed at slow_1p08V_m40C, open |
+| phase_rms | 5 deg or less | 2.71 | 2.70 | 2.86 | 3.28 | met |
+| gain_rms | 1 dB or less | 0.27 | 0.44 | 0.47 | 0.33 | met |
+| gain_worst | -2 dB or more | 6.05 | 1.15 | 0.36 | 10.35 | met |
+| model_agreement | 1 deg or less | 0.09 | 0.07 | 0.02 | 0.18 | met |
+| balance_reach | 1.5 or more | 1554 | 17.9 | 17.9 | 11.7 | met |
 | balance_in_order | 31 | 31 | 31 | 31 | 31 | met |
 | decision_agreement | 0 | 0 | none | 0 | 0 | open, no figure at slow_1p08V_m40C |
 | decision_error | -3 to 3 mV | 0.83 | none | 0.67 | -1.02 | open, no figure at slow_1p08V_m40C |
-| table_quantisation | 0.8 deg or less | 1.21 | 1.76 | 2.00 | 1.43 | missed after three attempts, open |
+| table_quantisation | 0.8 deg or less | 1.22 | 1.76 | 1.98 | 1.42 | missed after three attempts, open |
 | vga_headroom | 0.4 V or more | 1.05 | – | – | – | met |
 | hybrid_dc_isolation | 1 uA or less | 0 | – | – | – | met |
-| op1db (dBm), reported | none | -12.0 | – | – | – | reported |
-| trim_quantisation (deg), reported | none | 2.94 | 3.11 | 3.14 | 3.68 | reported |
-| phase_rms_untrimmed (deg), reported | none | 3.17 | 3.28 | 3.35 | 3.87 | reported |
-| gain_rms_untrimmed (dB), reported | none | 0.29 | 0.48 | 0.50 | 0.38 | reported |
-| gain_worst_untrimmed (dB), reported | none | 6.01 | 1.39 | 0.50 | 10.07 | reported |
+| op1db (dBm), reported | none | -11.9 | – | – | – | reported |
+| trim_quantisation (deg), reported | none | 2.96 | 3.05 | 3.10 | 3.78 | reported |
+| phase_rms_untrimmed (deg), reported | none | 3.20 | 3.22 | 3.31 | 3.98 | reported |
+| gain_rms_untrimmed (dB), reported | none | 0.30 | 0.47 | 0.50 | 0.38 | reported |
+| gain_worst_untrimmed (dB), reported | none | 6.09 | 1.20 | 0.40 | 10.35 | reported |
 | logic_bench, logic_reset | 0 | 0, 0 | – | – | – | met |
 | setup and hold slack, slow (ns) | 0 or more | 27.51, 0.511 | – | – | – | met |
 | setup and hold slack, fast (ns) | 0 or more | 28.84, 0.182 | – | – | – | met |
@@ -98,12 +98,12 @@ The eight mismatch samples at typical, from the same run:
 
 | Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
-| balance_word | 15 | 18 | 17 | 18 | 19 | 18 | 11 | 16 |
-| phase_rms_untrimmed (deg) | 3.96 | 2.42 | 3.38 | 3.24 | 2.38 | 2.29 | 5.55 | 3.67 |
-| phase_rms_mismatch (deg) | 3.56 | 3.43 | 3.85 | 4.30 | 3.48 | 3.15 | 3.53 | 3.67 |
-| gain_rms_mismatch (dB) | 0.44 | 0.35 | 0.41 | 0.42 | 0.28 | 0.42 | 0.37 | 0.54 |
-| model_agreement_mismatch (deg) | 0.19 | 0.44 | 0.31 | 0.55 | 0.41 | 0.34 | 0.04 | 0.18 |
-| balance_reach_mismatch | 29.4 | 4.7 | 6.95 | 5.93 | 4 | 4.59 | 3.71 | 88.9 |
+| balance_word | 14 | 19 | 17 | 18 | 18 | 18 | 11 | 16 |
+| phase_rms_untrimmed (deg) | 4.10 | 2.48 | 3.58 | 3.20 | 2.50 | 2.25 | 5.78 | 3.62 |
+| phase_rms_mismatch (deg) | 3.85 | 3.79 | 4.06 | 4.35 | 3.24 | 3.09 | 3.44 | 3.62 |
+| gain_rms_mismatch (dB) | 0.46 | 0.38 | 0.42 | 0.42 | 0.27 | 0.42 | 0.36 | 0.53 |
+| model_agreement_mismatch (deg) | 0.60 | 0.49 | 0.35 | 0.61 | 0.32 | 0.33 | 0.10 | 0.17 |
+| balance_reach_mismatch | 19.9 | 4.21 | 8.49 | 6.03 | 4.43 | 4.75 | 3.40 | 233 |
 | decision_error_mismatch (mV) | 4.11 | 4.29 | 0.82 | -2.52 | 4.38 | 2.46 | -0.86 | -4.11 |
 
 The crossed corners are in `doc/crossed_corners.rst`.
