@@ -590,6 +590,10 @@ Macro and testbenches
   current. The bias cell before its gate-line repair gave 41.77 deg in the same case (``loop`` at
   that one setting, commit b3ba197), so the repair took 2.4 deg but did not make the miss. The
   regulator has not been traced at this setting yet.
+- **Datasheet printed a lower bound as a figure.** Once the wake testbench reported 26 ns for a
+  record that ended before the code-1 states woke, the datasheet's wake row read a bare 26 ns, and
+  the open item that says it is a lower bound appeared nowhere in it (datasheet of the clean-clone CI
+  run of commit 9efd6c6). The generator now lists every missed row with its open item.
 
 Trim logic and flow
 -------------------

@@ -82,7 +82,7 @@ def test_missed_row_lists_its_open_item(tmp_path):
     text = (tmp_path / "datasheet.rst").read_text()
     assert "The rows below are missed, as their open items say:" in text
     assert "- ``states_in_order``: one step out of order at slow_1p08V_85C" in text
-    # a row that is met is not listed
+    # a row without a figure stays in its own list, not in the missed one
     assert "- ``phase_rms``: the trim bench" not in text.split("are missed")[1]
 
 

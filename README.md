@@ -10,9 +10,9 @@ one-time production trim of the Q path against the I path.
 State k lags state 0 by k x 11.25 deg. The macro runs from 1.08 V to 1.32 V and from -40 C to 85 C,
 and sleeps between TDD slots with only the balun's common-base stage and the bias master on. In
 standby the VGAs, the balun's common-emitter half and the buffer are cut at their emitters while
-their base networks stay biased. The bias cell's DAC gate lines use 1 um devices, so they recover
-from the standby switches within a few nanoseconds. The states at the smallest VGA code still wake
-too slowly (see the results).
+their base networks stay biased. The bias cell's DAC gate lines use 1 um devices, so 20 ns after
+STBY falls they are within 0.6 mV of their settled levels (wake testbench, clean-clone CI run of
+commit 9efd6c6). The states at the smallest VGA code still wake too slowly (see the results).
 
 The DAC unit currents, the VGA hold currents and the buffer's reference follow absolute temperature
 over an rppd resistance, from two delta-VBE stages fed by IREF, so the gm-limited stages keep their
