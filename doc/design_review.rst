@@ -70,7 +70,7 @@ First review
      - Output devices are cut at their bases while references and gate lines keep a trickle of about
        5 %. The buffer is degenerated.
      - The wake bench at every corner in the search's states 0 and 8, state 20 (third quadrant,
-       45 deg) and the smallest code of each path and sign, against a run of the same state held
+       45 deg) and every state with a path at code 3 or less, against a run of the same state held
        active from its operating point, printing the reference and gate-line voltages. ``make
        wake-selft`` runs state 16, the furthest off, with and without self-heating in all 48 HBTs:
        8.28 and 8.44 deg off 20 ns after STBY at slow_1p08V_m40C (commit 594faf0), so the thermal tail

@@ -575,21 +575,37 @@ Macro and testbenches
   ngspice as a redirection to a file named ``0``, so the enable source sat at the code times the
   supply, up to 18 V at code 15. It moved the law by at most 0.001 deg and 0.0001 dB, because the
   enable only selects the pair. The comparison is now written ``gt``.
-- **Smallest codes wake slowly, open.** With the bias cell's gate lines mended, the states at code 1
-  (15, 16, 23 and 24) are still 1.4 to 9.9 deg off their settled response 20 ns after STBY at every
-  corner, while the search's states 0 and 8 wake in 4.9 to 15.3 ns (clean-clone CI run of commit
-  9efd6c6). At wake the VGA's 88 uA line load switches on, and the base-line regulator must move its
-  sense node about 0.2 V through the 1.35 pF Miller capacitor on the code's own DAC current, so at
-  code 1 the base line is still 0.22 to 0.42 V from its settled level 20 ns after STBY. A decaying
-  boost of the unit line at wake, tried outside the product, woke the low codes faster but overshot
-  the high-code lines, which fall back over about 10 ns. This stays open for the VGA's regulator.
-- **Loop margin at code 1 and balance word 0, open.** Once the loop testbench took code 1 at the
-  balance word's ends, the Q VGA's base-line regulator read 39.34 deg of phase margin at
-  slow_1p08V_m40C against 45, crossing at 28.7 MHz (clean-clone CI runs of commits 594faf0 and
-  9efd6c6). At word 16 the same code reads 62.5 deg, so the margin falls with the Q path's DAC
-  current. The bias cell before its gate-line repair gave 41.77 deg in the same case (``loop`` at
-  that one setting, commit b3ba197), so the repair took 2.4 deg but did not make the miss. The
-  regulator has not been traced at this setting yet.
+- **Smallest codes woke slowly.** With the bias cell's gate lines mended, the states at code 1
+  (15, 16, 23 and 24) were still 1.4 to 9.9 deg off their settled response 20 ns after STBY at every
+  corner (clean-clone CI run of commit 9efd6c6), and the code-2 states 1 and 7, which the testbench
+  did not run then, were 7.8 and -7.9 deg off at slow_1p08V_m40C (``wake`` in those two states on
+  commit 488e3fd), neither within 2 deg when the record ended. Two causes in the VGA's base-line
+  regulator. In standby the line driver kept only its 22 uA load, so its sense node idac sat about
+  0.2 V below its active level, and at wake the loop slewed it through the Miller capacitor on the
+  code's own DAC current. And the reference ran on the DAC's 5 % trickle, so the line sat up to
+  165 mV below its active level at code 1 (slow_1p08V_m40C; at 1 uA and -40 C the reference's VBE
+  moves 35 mV for each factor e of current). The driver, its diode, the sense device and their
+  replicas are now each an always-on part and a part five times as wide that is cut at its source in
+  standby with the 88 uA line load, so drive and idac keep their levels; and 78 kohm from VDD adds 5
+  to 11 uA to the reference in standby, which leaves the line 11 to 37 mV below its active level at
+  code 1 (block operating points at the four corners). Attempts, on the VGA schematic in the macro
+  at slow_1p08V_m40C, state 15: the split alone woke in 23.7 ns (3.3 deg off at 20 ns); the split
+  with a sense device twice as wide in 17.2 ns, but drawn with a 3.9 kohm Miller resistor it left
+  the high codes 27.5 deg of phase margin at fast_1p32V_m40C; a 0.22 pF capacitor from the standby
+  complement to the line in 23.3 ns; the 22 uA standby load steered into the reference instead of
+  VSS lost the loop at wake, because the load then feeds the line back into idac.
+- **Loop margin at code 1 and balance word 0.** The Q VGA's base-line regulator read 39.34 deg at
+  code 1, balance word 0 and slow_1p08V_m40C (clean-clone CI run of commit 9efd6c6). At 12 uA and
+  -40 C the reference's 1/gm is about 2.9 kohm, close to the 3.1 kohm Miller resistor, so the zero
+  that the resistor sets sat far above the 28.7 MHz crossing. A 4.7 kohm resistor gave 58 deg there
+  but 36.5 deg at code 11 and fast_1p32V_m40C (``loop`` on the drawn VGA), where the drive node's
+  extracted wiring alone costs 11 deg (the same testbench with its 27 wiring capacitors removed). A
+  capacitor across the resistor cost 8 to 17 deg there (schematic). The Miller capacitor is now
+  1.94 pF, which raises the code-1 margin and leaves the high codes alone, the resistor 3.3 kohm,
+  and the driver diode carries half of the driver's current instead of a third, which lifts the
+  drive pole. The sense device is 5.25 um wide so that idac stays within 55 mV of its former level:
+  the DAC keeps 64 mV of headroom at slow_1p08V_85C and balance word 31 (109 mV before) and its worst
+  ratio error is 1.5 % (0.9 % before; ``dac4_headroom`` on the schematics).
 - **Datasheet printed a lower bound as a figure.** Once the wake testbench reported 26 ns for a
   record that ended before the code-1 states woke, the datasheet's wake row read a bare 26 ns, and
   the open item that says it is a lower bound appeared nowhere in it (datasheet of the clean-clone CI

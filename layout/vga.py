@@ -89,9 +89,9 @@ REFERENCE_R = (2.0, 22.0)
 # The idac devices sit last, next to the reference and the columns, to keep idac short.
 LOOP_RESISTORS = [
     (0.6, 4.5, "line", "refb"), (1.0, 120.0, "line", "vss"), (1.0, 28.0, "line", "lpx"),
-    (1.0, 12.0, "idac", "mil"), (0.5, 15.0, "idac", "rep"),
+    (1.0, 12.5, "idac", "mil"), (0.5, 15.0, "idac", "rep"), (0.5, 75.0, "sbx", "sbm"), (0.5, 75.0, "sbm", "idac"),
 ]
-LOOP_CAPACITORS = [(10.0, "line", "refb"), (10.0, "line", "vss"), (3.0, "end", "vss"), (3.0, "enf", "vss"), (30.0, "line", "mil")]
+LOOP_CAPACITORS = [(10.0, "line", "refb"), (10.0, "line", "vss"), (3.0, "end", "vss"), (3.0, "enf", "vss"), (36.0, "line", "mil")]
 
 # name, w, l, fingers, drain, gate, source; the loop devices come last, nearest the net columns
 PMOS = [
@@ -112,9 +112,14 @@ PMOS = [
     ("MHS", 4.5, 1.0, 1, "hold", "ibf", "vdd"),
     ("MHF", 2.0, 0.13, 1, "vss", "enf", "hold"),
     ("MHE", 2.0, 0.13, 1, "idac", "end", "hold"),
-    ("MYR", 4.0, 0.13, 4, "rep", "drive", "vdd"),
-    ("MY", 4.0, 0.13, 4, "drive", "drive", "vdd"),
-    ("MP", 12.0, 0.13, 12, "line", "drive", "vdd"),
+    ("MSX", 1.0, 0.13, 1, "sbx", "stbyb", "vdd"),
+    ("MSP", 32.0, 0.13, 8, "ps", "stby", "vdd"),
+    ("MYRa", 1.5, 0.13, 1, "rep", "drive", "vdd"),
+    ("MYRb", 7.5, 0.13, 5, "rep", "drive", "ps"),
+    ("MYa", 1.5, 0.13, 1, "drive", "drive", "vdd"),
+    ("MYb", 7.5, 0.13, 5, "drive", "drive", "ps"),
+    ("MPa", 3.0, 0.13, 2, "line", "drive", "vdd"),
+    ("MPb", 15.0, 0.13, 10, "line", "drive", "ps"),
 ]
 NMOS = [
     ("MEN1", 0.5, 0.13, 1, "enb", "en", "vss"),
@@ -132,9 +137,12 @@ NMOS = [
     ("MDNB", 24.0, 0.13, 6, "gb", "cutb", "vss"),
     ("MSR", 80.0, 0.13, 8, "refs", "vdd", "vss"),
     ("MPX", 4.0, 0.13, 2, "lpx", "stbyb", "vss"),
-    ("MRP", 4.0, 1.0, 4, "rep", "rep", "vss"),
+    ("MSN", 8.0, 0.13, 4, "ns", "stbyb", "vss"),
+    ("MRPa", 0.875, 1.0, 1, "rep", "rep", "vss"),
+    ("MRPb", 4.375, 1.0, 5, "rep", "rep", "ns"),
     ("MCL", 0.15, 1.5, 1, "vdd", "drive", "idac"),
-    ("MN", 4.0, 1.0, 4, "drive", "idac", "vss"),
+    ("MNa", 0.875, 1.0, 1, "drive", "idac", "vss"),
+    ("MNb", 4.375, 1.0, 5, "drive", "idac", "ns"),
 ]
 
 
@@ -481,7 +489,7 @@ rect("NWell", CONTROL_X - 0.24, PMOS_Y - 0.31, right[False] - 1.2 + 0.24, PMOS_Y
 # REFERENCE
 # The reference npn13G2 with its emitter resistor over the always-on switch, the line's loop
 # network and the enable delay capacitors, under a group of their own tracks.
-REFERENCE_NETS = ["idac", "refb", "refs", "line", "mil", "rep", "lpx", "vss", "end", "enf"]
+REFERENCE_NETS = ["idac", "refb", "refs", "line", "mil", "rep", "lpx", "sbx", "sbm", "vss", "end", "enf"]
 REFERENCE_TRACK_Y, REFERENCE_TRACKS_END = stack(REFERENCE_NETS, CONTROL_BOTTOM - 1.5)
 REFERENCE_TOP = REFERENCE_TRACKS_END - 1.0
 

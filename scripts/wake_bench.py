@@ -23,25 +23,27 @@ SETTLED_RECORD = 6e-9
 FINAL = 3e-9
 DRIFT_DB = 0.05
 DRIFT_DEG = 0.2
-# Fourteen runs a corner at four corners crowd the machine.
+# Twenty-eight runs a corner at four corners crowd the machine.
 AT_ONCE = 2
+SMALL_CODE = 3
 
 
-def smallest_code_states(rows):
-    """For each path and sign, the first state that runs that path at its smallest code."""
+def small_code_states(rows, largest=SMALL_CODE):
+    """Every state that runs a path at a code from 1 to largest, the base-line regulator's slowest; each path
+    and sign must have at least one."""
     chosen = set()
     for sign_at, code_at in ((0, 1), (2, 3)):
         for sign in (0, 1):
-            found = [(row[code_at], state) for state, row in enumerate(rows) if row[sign_at] == sign and row[code_at] > 0]
+            found = [state for state, row in enumerate(rows) if row[sign_at] == sign and 0 < row[code_at] <= largest]
             if not found:
-                raise ValueError(f"no state runs the {'IQ'[code_at // 2]} path with sign {sign}")
-            chosen.add(min(found)[1])
+                raise ValueError(f"no state runs the {'IQ'[code_at // 2]} path with sign {sign} at code {largest} or less")
+            chosen.update(found)
     return tuple(sorted(chosen))
 
 
-# the search's I-only and Q-only states, the 45 deg state of the third quadrant, and the smallest
-# codes of both paths and signs, which wake slowest
-STATES = (0, 8, 20) + smallest_code_states(table.parse_svh((ROOT / "rtl/phase_table.svh").read_text()))
+# the search's I-only and Q-only states, the 45 deg state of the third quadrant, and every state with a
+# path at code 3 or less, where the base-line regulator runs on the smallest DAC currents
+STATES = (0, 8, 20) + small_code_states(table.parse_svh((ROOT / "rtl/phase_table.svh").read_text()))
 PROBES = {
     "unit_gate_line": "xdut.xanalog.xbias.nu",
     "fine_gate_line": "xdut.xanalog.xbias.nfn",

@@ -68,18 +68,21 @@ def test_final_drift_of_an_empty_window_fails():
         tone.final_drift(np.array([0.0, 1e-9]), np.array([1.0, 1.0]), 0.5e-9)
 
 
-def test_smallest_codes_of_each_path_and_sign():
-    # (sign_i, code_i, sign_q, code_q): I sign 0 is smallest in state 3, I sign 1 in 2, Q sign 0 in 4, Q sign 1 in 2
-    rows = [(0, 15, 0, 0), (0, 3, 0, 5), (1, 2, 1, 7), (0, 1, 1, 9), (1, 4, 0, 2)]
-    assert wake_bench.smallest_code_states(rows) == (2, 3, 4)
-    assert wake_bench.smallest_code_states(rows[::-1]) == (0, 1, 2)
+def test_small_codes_of_each_path_and_sign():
+    # (sign_i, code_i, sign_q, code_q): codes 1 to 3 of I sign 0 in states 1 and 3, of I sign 1 in 2,
+    # of Q sign 0 in 4 and of Q sign 1 in 2; state 5 runs both paths at code 4 and state 0 at 15 and 0
+    rows = [(0, 15, 0, 0), (0, 3, 0, 5), (1, 2, 1, 7), (0, 1, 1, 9), (1, 4, 0, 2), (1, 4, 1, 4), (0, 6, 1, 3)]
+    assert wake_bench.small_code_states(rows) == (1, 2, 3, 4, 6)
+    assert wake_bench.small_code_states(rows[::-1]) == (0, 2, 3, 4, 5)
+    assert wake_bench.small_code_states(rows, largest=4) == (1, 2, 3, 4, 5, 6)
 
 
-def test_a_path_sign_never_used_fails():
+def test_a_path_sign_never_at_a_small_code_fails():
     with pytest.raises(ValueError):
-        wake_bench.smallest_code_states([(0, 15, 0, 3), (1, 2, 0, 5)])
+        wake_bench.small_code_states([(0, 15, 0, 3), (1, 2, 0, 5)])
+    with pytest.raises(ValueError):
+        wake_bench.small_code_states([(0, 1, 0, 3), (1, 2, 1, 4)])
 
 
 def test_states_of_the_shipped_table():
-    assert wake_bench.STATES[:3] == (0, 8, 20)
-    assert len(set(wake_bench.STATES)) == len(wake_bench.STATES)
+    assert wake_bench.STATES == (0, 8, 20, 1, 7, 9, 14, 15, 16, 17, 23, 24, 25, 31)

@@ -441,45 +441,10 @@ C {sg13g2_pr/cap_cmim.sym} 820 2000 0 0 {name=CM model=cap_cmim w=10e-6 l=10e-6 
 C {lab_pin.sym} 820 1970 0 0 {name=l131 lab=line}
 C {lab_pin.sym} 820 2030 0 0 {name=l132 lab=refb}
 T {keeps refb on line at RF} 780 2060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 2000 0 0 {name=MN model=sg13_lv_nmos spiceprefix=X w=4e-6 l=1e-6 ng=4 m=1
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36e-12 ad=1.36e-12 ps=1.072e-05 pd=1.072e-05}
-C {lab_pin.sym} 1260 1970 0 0 {name=l133 lab=drive}
-C {lab_pin.sym} 1220 2000 0 0 {name=l134 lab=idac}
-C {lab_pin.sym} 1260 2030 0 1 {name=l135 lab=vss}
-C {lab_pin.sym} 1260 2000 0 1 {name=l136 lab=vss}
-T {senses idac at 1 um length, four fingers for the drive pole} 1200 2060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1660 2000 0 0 {name=MYR model=sg13_lv_pmos spiceprefix=X w=4e-6 l=0.13e-6 ng=4 m=1
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36e-12 ad=1.36e-12 ps=1.072e-05 pd=1.072e-05}
-C {lab_pin.sym} 1680 2030 0 0 {name=l137 lab=rep}
-C {lab_pin.sym} 1640 2000 0 0 {name=l138 lab=drive}
-C {lab_pin.sym} 1680 1970 0 1 {name=l139 lab=vdd}
-C {lab_pin.sym} 1680 2000 0 1 {name=l140 lab=vdd}
-T {replica of MY} 1620 2060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 2000 0 0 {name=MRP model=sg13_lv_nmos spiceprefix=X w=4e-6 l=1e-6 ng=4 m=1
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36e-12 ad=1.36e-12 ps=1.072e-05 pd=1.072e-05}
-C {lab_pin.sym} 2100 1970 0 0 {name=l141 lab=rep}
-C {lab_pin.sym} 2060 2000 0 0 {name=l142 lab=rep}
-C {lab_pin.sym} 2100 2030 0 1 {name=l143 lab=vss}
-C {lab_pin.sym} 2100 2000 0 1 {name=l144 lab=vss}
-T {replica of MN, sits at the idac level} 2040 2060 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2500 2000 0 0 {name=RRP w=0.5e-6 l=15e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2500 1970 0 0 {name=l145 lab=idac}
 C {lab_pin.sym} 2500 2030 0 0 {name=l146 lab=rep}
 T {7.8 kohm, keeps idac conductance positive} 2460 2060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2920 2000 0 0 {name=MY model=sg13_lv_pmos spiceprefix=X w=4e-6 l=0.13e-6 ng=4 m=1
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36e-12 ad=1.36e-12 ps=1.072e-05 pd=1.072e-05}
-C {lab_pin.sym} 2940 2030 0 0 {name=l147 lab=drive}
-C {lab_pin.sym} 2900 2000 0 0 {name=l148 lab=drive}
-C {lab_pin.sym} 2940 1970 0 1 {name=l149 lab=vdd}
-C {lab_pin.sym} 2940 2000 0 1 {name=l150 lab=vdd}
-T {driver diode, four fingers hold the drive pole over the wiring} 2880 2060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3340 2000 0 0 {name=MP model=sg13_lv_pmos spiceprefix=X w=12e-6 l=0.13e-6 ng=12 m=1
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=4.08e-12 ad=4.08e-12 ps=3.216e-05 pd=3.216e-05}
-C {lab_pin.sym} 3360 2030 0 0 {name=l151 lab=line}
-C {lab_pin.sym} 3320 2000 0 0 {name=l152 lab=drive}
-C {lab_pin.sym} 3360 1970 0 1 {name=l153 lab=vdd}
-C {lab_pin.sym} 3360 2000 0 1 {name=l154 lab=vdd}
-T {line driver, 1.5 times MY for loop bandwidth at low codes} 3300 2060 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3760 2000 0 0 {name=MCL model=sg13_lv_nmos spiceprefix=X w=0.15e-6 l=1.5e-6 ng=1 m=1
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07}
 C {lab_pin.sym} 3780 1970 0 0 {name=l155 lab=vdd}
@@ -487,14 +452,14 @@ C {lab_pin.sym} 3740 2000 0 0 {name=l156 lab=drive}
 C {lab_pin.sym} 3780 2030 0 1 {name=l157 lab=idac}
 C {lab_pin.sym} 3780 2000 0 1 {name=l158 lab=vss}
 T {weak overshoot clamp} 3720 2060 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 2400 0 0 {name=CMIL model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 2400 0 0 {name=CMIL model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 2370 0 0 {name=l159 lab=line}
 C {lab_pin.sym} 400 2430 0 0 {name=l160 lab=mil}
-T {1.35 pF Miller capacitor} 360 2460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 820 2400 0 0 {name=RMIL w=1e-6 l=12e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {1.94 pF Miller capacitor} 360 2460 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 820 2400 0 0 {name=RMIL w=1e-6 l=12.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 820 2370 0 0 {name=l161 lab=mil}
 C {lab_pin.sym} 820 2430 0 0 {name=l162 lab=idac}
-T {Miller zero} 780 2460 0 0 0.2 0.2 {}
+T {Miller zero, 3.3 kohm} 780 2460 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1240 2400 0 0 {name=CL model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1240 2370 0 0 {name=l163 lab=line}
 C {lab_pin.sym} 1240 2430 0 0 {name=l164 lab=vss}
@@ -707,3 +672,120 @@ C {lab_pin.sym} 2060 3570 0 0 {name=l295 lab=enf}
 C {lab_pin.sym} 2060 3630 0 0 {name=l296 lab=vss}
 T {emitter switch drivers 48/24 um after a NAND3 of en, stbyb and the sign} -600 3700 0 0 0.2 0.2 {}
 T {MEP2 1.2/1 um, hold leaves idac about 0.5 ns after the DAC turns on} 120 3660 0 0 0.2 0.2 {}
+T {LINE DRIVER, ITS STANDBY COPY AND THE STANDBY REFERENCE CURRENT} 4300 1560 0 0 0.5 0.5 {}
+T {Each device is built of equal fingers: an a part, always on, and a b part five times as wide, cut at its source in standby with the 88 uA line load.} 4300 1620 0 0 0.25 0.25 {}
+T {The a parts carry a sixth of the active currents at the active densities, so drive and idac keep their levels through standby.} 4300 1645 0 0 0.25 0.25 {}
+T {In standby MSX, RSX1 and RSX2 add 5 to 11 uA to the DAC's 5 % trickle in the reference, so the line stays near its level at the smallest codes} 4300 1670 0 0 0.25 0.25 {}
+T {and at wake the loop need not slew the line on the DAC current of a small code.} 4300 1695 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4480 1790 0 0 {name=MSP model=sg13_lv_pmos spiceprefix=X w=32e-6 l=0.13e-6 ng=8 m=1
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.088e-11 ad=1.088e-11 ps=6.944e-05 pd=6.944e-05}
+C {lab_pin.sym} 4500 1760 0 1 {name=l301 lab=vdd}
+C {lab_pin.sym} 4460 1790 0 0 {name=l302 lab=stby}
+C {lab_pin.sym} 4500 1790 0 1 {name=l303 lab=vdd}
+T {source switch of the b parts, 32 um, about 10 mV at 180 uA} 4040 1830 0 0 0.2 0.2 {}
+N 4500 1820 4500 1880 {}
+N 4500 1880 6020 1880 {lab=ps}
+C {lab_pin.sym} 6020 1880 0 1 {name=l304 lab=ps}
+N 4560 1850 6020 1850 {lab=vdd}
+C {lab_pin.sym} 4560 1850 0 0 {name=l305 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4600 1940 0 0 {name=MYa model=sg13_lv_pmos spiceprefix=X w=1.5e-6 l=0.13e-6 ng=1 m=1
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.1e-13 ad=5.1e-13 ps=3.68e-06 pd=3.68e-06}
+N 4620 1910 4620 1850 {}
+C {lab_pin.sym} 4620 1940 0 1 {name=l306 lab=vdd}
+N 4580 1940 4580 2010 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4800 1940 0 0 {name=MYb model=sg13_lv_pmos spiceprefix=X w=7.5e-6 l=0.13e-6 ng=5 m=1
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.55e-12 ad=2.55e-12 ps=1.84e-05 pd=1.84e-05}
+N 4820 1910 4820 1880 {}
+C {lab_pin.sym} 4820 1940 0 1 {name=l307 lab=vdd}
+N 4780 1940 4780 2010 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5200 1940 0 0 {name=MYRa model=sg13_lv_pmos spiceprefix=X w=1.5e-6 l=0.13e-6 ng=1 m=1
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.1e-13 ad=5.1e-13 ps=3.68e-06 pd=3.68e-06}
+N 5220 1910 5220 1850 {}
+C {lab_pin.sym} 5220 1940 0 1 {name=l308 lab=vdd}
+N 5180 1940 5180 2010 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5400 1940 0 0 {name=MYRb model=sg13_lv_pmos spiceprefix=X w=7.5e-6 l=0.13e-6 ng=5 m=1
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.55e-12 ad=2.55e-12 ps=1.84e-05 pd=1.84e-05}
+N 5420 1910 5420 1880 {}
+C {lab_pin.sym} 5420 1940 0 1 {name=l309 lab=vdd}
+N 5380 1940 5380 2010 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5800 1940 0 0 {name=MPa model=sg13_lv_pmos spiceprefix=X w=3e-6 l=0.13e-6 ng=2 m=1
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.02e-12 ad=1.02e-12 ps=7.36e-06 pd=7.36e-06}
+N 5820 1910 5820 1850 {}
+C {lab_pin.sym} 5820 1940 0 1 {name=l310 lab=vdd}
+N 5780 1940 5780 2010 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6000 1940 0 0 {name=MPb model=sg13_lv_pmos spiceprefix=X w=15e-6 l=0.13e-6 ng=10 m=1
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.1e-12 ad=5.1e-12 ps=3.68e-05 pd=3.68e-05}
+N 6020 1910 6020 1880 {}
+C {lab_pin.sym} 6020 1940 0 1 {name=l311 lab=vdd}
+N 5980 1940 5980 2010 {}
+N 4580 2010 5980 2010 {lab=drive}
+C {lab_pin.sym} 4580 2010 0 0 {name=l312 lab=drive}
+N 4620 1970 4620 2010 {}
+N 4620 2010 4620 2170 {}
+N 4820 1970 4820 2010 {}
+N 4820 2010 4820 2170 {}
+N 5220 1970 5220 2110 {}
+N 5220 2110 5220 2170 {}
+N 5420 1970 5420 2110 {}
+N 5420 2110 5420 2170 {}
+N 5180 2110 5420 2110 {lab=rep}
+C {lab_pin.sym} 5180 2110 0 0 {name=l313 lab=rep}
+N 5820 1970 5820 2060 {}
+N 6020 1970 6020 2060 {}
+N 5820 2060 6120 2060 {lab=line}
+C {lab_pin.sym} 6120 2060 0 1 {name=l314 lab=line}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4600 2200 0 0 {name=MNa model=sg13_lv_nmos spiceprefix=X w=0.875e-6 l=1e-6 ng=1 m=1
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.975e-13 ad=2.975e-13 ps=2.43e-06 pd=2.43e-06}
+N 4620 2230 4620 2300 {}
+C {lab_pin.sym} 4620 2200 0 1 {name=l315 lab=vss}
+N 4580 2200 4580 2130 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 2200 0 0 {name=MNb model=sg13_lv_nmos spiceprefix=X w=4.375e-6 l=1e-6 ng=5 m=1
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.487e-12 ad=1.487e-12 ps=1.215e-05 pd=1.215e-05}
+N 4820 2230 4820 2270 {}
+C {lab_pin.sym} 4820 2200 0 1 {name=l316 lab=vss}
+N 4780 2200 4780 2130 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5200 2200 0 0 {name=MRPa model=sg13_lv_nmos spiceprefix=X w=0.875e-6 l=1e-6 ng=1 m=1
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.975e-13 ad=2.975e-13 ps=2.43e-06 pd=2.43e-06}
+N 5220 2230 5220 2300 {}
+C {lab_pin.sym} 5220 2200 0 1 {name=l317 lab=vss}
+N 5180 2200 5180 2110 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5400 2200 0 0 {name=MRPb model=sg13_lv_nmos spiceprefix=X w=4.375e-6 l=1e-6 ng=5 m=1
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.487e-12 ad=1.487e-12 ps=1.215e-05 pd=1.215e-05}
+N 5420 2230 5420 2270 {}
+C {lab_pin.sym} 5420 2200 0 1 {name=l318 lab=vss}
+N 5380 2200 5380 2110 {}
+N 4480 2130 4780 2130 {lab=idac}
+C {lab_pin.sym} 4540 2130 0 0 {name=l319 lab=idac}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4460 1950 0 0 {name=MSX model=sg13_lv_pmos spiceprefix=X w=1e-6 l=0.13e-6 ng=1 m=1
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06}
+C {lab_pin.sym} 4480 1920 0 1 {name=l320 lab=vdd}
+C {lab_pin.sym} 4440 1950 0 0 {name=l321 lab=stbyb}
+C {lab_pin.sym} 4480 1950 0 1 {name=l322 lab=vdd}
+C {sg13g2_pr/rppd.sym} 4480 2010 0 0 {name=RSX1 w=0.5e-6 l=75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 4480 2070 0 0 {name=RSX2 w=0.5e-6 l=75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4480 1980 0 1 {name=l323 lab=sbx}
+C {lab_pin.sym} 4480 2040 0 1 {name=l324 lab=sbm}
+N 4480 2100 4480 2130 {}
+T {MSX, RSX1, RSX2: 78 kohm,} 4160 2200 0 0 0.2 0.2 {}
+T {5 to 11 uA into the} 4160 2225 0 0 0.2 0.2 {}
+T {reference in standby} 4160 2250 0 0 0.2 0.2 {}
+N 4820 2270 5420 2270 {lab=ns}
+C {lab_pin.sym} 5420 2270 0 1 {name=l325 lab=ns}
+N 4560 2300 5420 2300 {lab=vss}
+C {lab_pin.sym} 4560 2300 0 0 {name=l326 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5000 2340 0 0 {name=MSN model=sg13_lv_nmos spiceprefix=X w=8e-6 l=0.13e-6 ng=4 m=1
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72e-12 ad=2.72e-12 ps=1.872e-05 pd=1.872e-05}
+N 5020 2310 5020 2270 {}
+C {lab_pin.sym} 5020 2370 0 1 {name=l327 lab=vss}
+C {lab_pin.sym} 4980 2340 0 0 {name=l328 lab=stbyb}
+C {lab_pin.sym} 5020 2340 0 1 {name=l329 lab=vss}
+T {source switch of the b parts, 8 um} 5060 2400 0 0 0.2 0.2 {}
+T {MYa, MYb: driver diode, 1.5 + 7.5 um;} 4520 2480 0 0 0.2 0.2 {}
+T {its current sets the drive pole} 4520 2505 0 0 0.2 0.2 {}
+T {MNa, MNb: sense idac at 1 um} 4520 2540 0 0 0.2 0.2 {}
+T {length, 0.875 + 4.375 um} 4520 2565 0 0 0.2 0.2 {}
+T {MYRa, MYRb: replica of MY;} 5120 2480 0 0 0.2 0.2 {}
+T {MRPa, MRPb: replica of MN,} 5120 2505 0 0 0.2 0.2 {}
+T {sits at the idac level} 5120 2530 0 0 0.2 0.2 {}
+T {MPa, MPb: line driver, twice MY,} 5720 2480 0 0 0.2 0.2 {}
+T {3 + 15 um} 5720 2505 0 0 0.2 0.2 {}
