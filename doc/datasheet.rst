@@ -7,7 +7,7 @@ PMOS current DACs weight the I and Q vectors, and a lumped quadrature hybrid add
 common-emitter buffer drives 50 ohm. The bias cell holds the standby switch and a 5-bit I/Q balance
 DAC on the Q unit current, which a detector, a comparator and the trim logic set once in production.
 
-The figures come from one sign-off run, the clean-clone .ci/run of commit 9efd6c6, which ended in
+The figures come from one sign-off run, the clean-clone .ci/run of commit bd4ab1e, which ended in
 ``SIGNOFF OPEN``.
 
 Ports
@@ -158,56 +158,56 @@ average error of the 32 states, so a constant insertion phase is not counted.
      - Source
    * - RMS phase error over 32 states, after trim (trim word from the model's search) (``phase_rms``, deg)
      - at most 5
-     - 2.7054
-     - 2.7025
-     - 2.8594
-     - 3.2783
-     - 4.3502 (sample 4)
+     - 2.7061
+     - 2.7049
+     - 2.851
+     - 3.2985
+     - 4.334 (sample 1)
      - met
      - extracted layout
    * - RMS gain error over 32 states, after trim (``gain_rms``, dB)
      - at most 1
-     - 0.2667
-     - 0.4368
-     - 0.4728
-     - 0.3338
-     - 0.5346 (sample 8)
+     - 0.2652
+     - 0.4318
+     - 0.4696
+     - 0.3354
+     - 0.6273 (sample 8)
      - met
      - extracted layout
    * - Gain in the worst of the 32 states, after trim (``gain_worst``, dB)
      - at least -2
-     - 6.0509
-     - 1.1498
-     - 0.3559
-     - 10.349
+     - 6.0375
+     - 1.0691
+     - 0.308
+     - 10.35
      - 
      - met
      - extracted layout
    * - RMS phase error over 32 states before trim (reported only) (``phase_rms_untrimmed``, deg)
      - no limit
-     - 3.1972
-     - 3.2173
-     - 3.3063
-     - 3.9785
+     - 3.1978
+     - 3.2106
+     - 3.2966
+     - 3.9964
      - 
      - reported, stretch
      - extracted layout
    * - RMS gain error over 32 states before trim (reported only) (``gain_rms_untrimmed``, dB)
      - no limit
-     - 0.2951
-     - 0.4672
-     - 0.4981
-     - 0.3839
+     - 0.2938
+     - 0.4623
+     - 0.4949
+     - 0.3853
      - 
      - reported, stretch
      - extracted layout
    * - Model against transistors, difference of RMS phase error after trim (``model_agreement``, deg)
      - at most 1
-     - 0.0928
-     - 0.0682
-     - 0.0177
-     - 0.1775
-     - 0.6089 (sample 4)
+     - 0.0923
+     - 0.0763
+     - 0.0161
+     - 0.1742
+     - 0.5532 (sample 1)
      - met
      - extracted layout
    * - Steps from each phase state to the next (31 to 0 included) whose phase lag grows by 0 to 22.5 deg, small signal (``states_in_order``)
@@ -230,43 +230,43 @@ average error of the 32 states, so a constant insertion phase is not counted.
      - extracted layout
    * - Input match from 26.5 to 29.5 GHz, active, worst state (``s11_active``, dB)
      - at most -8
-     - -22.01
+     - -22.012
      - -19.605
-     - -17.521
-     - -25.316
+     - -17.52
+     - -25.322
      - 
      - met
      - extracted layout
    * - Input match from 26.5 to 29.5 GHz, standby (``s11_standby``, dB)
      - at most -8
-     - -24.959
-     - -20.466
-     - -17.693
-     - -28.119
+     - -24.967
+     - -20.471
+     - -17.697
+     - -28.128
      - 
      - met
      - extracted layout
    * - Standby to within 0.5 dB and 2 deg of final (``wake``, ns)
      - at most 20
-     - 26
-     - 26
-     - 26
-     - 26
+     - 12.037
+     - 17.578
+     - 18.144
+     - 9.179
      - 
-     - missed
+     - met
      - extracted layout
    * - Standby current at 85 C (``standby_current``, mA)
      - at most 1
-     - 0.87091
-     - 0.77972
-     - 0.77972
-     - 0.93762
+     - 0.90093
+     - 0.80493
+     - 0.80493
+     - 0.96941
      - 
      - met
      - extracted layout
    * - Active power, worst of the 32 states (``active_power``, mW)
      - at most 24
-     - 15.011
+     - 15.118
      - –
      - –
      - –
@@ -284,16 +284,16 @@ average error of the 32 states, so a constant insertion phase is not counted.
      - extracted layout
    * - Least phase margin of the macro's feedback loops (each VGA's base-line regulator and any other), over the DAC codes that the decoder uses (``loop_stability``, deg)
      - at least 45
-     - 53.015
-     - 39.34
-     - 50.032
-     - 47.775
+     - 61.815
+     - 48.594
+     - 62.379
+     - 50.478
      - 
-     - missed
+     - met
      - extracted layout
    * - Output 1 dB compression point at 28 GHz (``op1db``, dBm)
      - at least -8
-     - -11.913
+     - -11.934
      - –
      - –
      - –
@@ -365,25 +365,25 @@ average error of the 32 states, so a constant insertion phase is not counted.
      - flow
    * - Reach of the balance word toward the side that cancels the untrimmed I/Q imbalance, over that imbalance (``balance_reach``)
      - at least 1.5
-     - 1553.9
-     - 17.948
-     - 17.94
-     - 11.665
-     - 3.4013 (sample 7)
+     - 1236.3
+     - 18.141
+     - 17.964
+     - 11.608
+     - 4.7463 (sample 1)
      - met
      - extracted layout
    * - RMS phase error of the decoder table against the corner's own gain law, with the VGA insertion phase against code and the law's shift over corners in it as well as the magnitude steps (``table_quantisation``, deg)
      - at most 0.8
-     - 1.2185
-     - 1.7559
-     - 1.9753
-     - 1.4183
+     - 1.2205
+     - 1.7881
+     - 1.97
+     - 1.4293
      - 
      - missed
      - extracted layout
    * - Least VCE of a selected VGA output transistor over the 32 states (``vga_headroom``, V)
      - at least 0.4
-     - 1.0467
+     - 1.0466
      - –
      - –
      - –
@@ -428,19 +428,19 @@ average error of the 32 states, so a constant insertion phase is not counted.
      - schematic
    * - RMS phase error of the decoder table against the gain law that the trim bench fits at the corner (reported only) (``trim_quantisation``, deg)
      - no limit
-     - 2.9605
-     - 3.0548
-     - 3.102
-     - 3.7846
+     - 2.9618
+     - 3.0606
+     - 3.0944
+     - 3.8065
      - 
      - reported, stretch
      - extracted layout
    * - Gain of the worst of the 32 states at mid word, before trim (``gain_worst_untrimmed``, dB)
      - no limit
-     - 6.0945
-     - 1.2019
-     - 0.3972
-     - 10.353
+     - 6.0811
+     - 1.1212
+     - 0.3494
+     - 10.354
      - 
      - reported, stretch
      - extracted layout
@@ -451,42 +451,21 @@ The standby current is measured at 85 C at every corner's process and supply.
 
 The rows below have no figure, for the reason that the open items give:
 
-- ``decision_agreement``: no value at slow_1p08V_m40C in the CI runs of commits 1edc882 and 9efd6c6:
-  the decision testbench matched the model in all four decisions there, but then stopped because the
-  comparator's trip lay outside its bisection bracket of +/-0.25 dB. With the -18 dBm trim tone the
-  live level at that corner is 0.61 V, and the held node falls 19.6 mV short of it at the I-only
-  level and 104 mV short at the Q-only level of word 31, because the sample switch no longer passes
-  those levels with ss MOS at 1.08 V and -40 C; no attempt yet, the switch and the testbench's
-  bracket both need work. Met at the other three corners (0 decisions unlike the model)
+- ``decision_agreement``: no value at slow_1p08V_m40C in the CI runs of commits 1edc882, 9efd6c6 and
+  bd4ab1e: the decision testbench matched the model in all four decisions there, but then stopped
+  because the comparator's trip lay outside its bisection bracket of +/-0.25 dB. With the -18 dBm
+  trim tone the live level at that corner is 0.61 V, and the held node falls 19.6 mV short of it at
+  the I-only level and 104 mV short at the Q-only level of word 31, because the sample switch no
+  longer passes those levels with ss MOS at 1.08 V and -40 C; no attempt yet, the switch and the
+  testbench's bracket both need work. Met at the other three corners (0 decisions unlike the model)
 - ``decision_error``: no value at slow_1p08V_m40C for the same reason as decision_agreement (a hold
   error of about 20 mV at the I-only level there, against the 3 mV budget); 0.83 mV at typ_1p20V_27C
   and within the budget at the other two corners in the same run
 
 The rows below are missed, as their open items say:
 
-- ``wake``: missed at every corner by the states at code 1 (15, 16, 23 and 24): 1.4 to 9.9 deg and
-  at most 0.32 dB off their settled response 20 ns after STBY falls, and only states 23 and 24 at
-  fast_1p32V_m40C come within 0.5 dB and 2 deg before the record ends 26 ns after STBY (clean-clone
-  CI run of commit 9efd6c6). The bias cell's gate lines are within 0.6 mV of their settled levels 20
-  ns after STBY in every state, but the VGA's base line at code 1 is still 0.22 to 0.42 V from its
-  settled level: its regulator must move its sense node through the 1.35 pF Miller capacitor on the
-  code's own DAC current when the 88 uA line load switches on at wake. The search's states 0 and 8
-  wake in 4.9 to 15.3 ns and state 20 in 5.6 to 9.4 ns in the same run. Attempts in the bias cell:
-  kick-cancelling capacitors on the gate lines (slower, they pull the unit current down at the
-  edge), the 1 um gate lines alone (this design), and a decaying boost of the unit line at wake
-  outside the product (the low codes woke faster, but the high-code lines overshot and fell back
-  over about 10 ns); the repair belongs to the VGA's regulator
-- ``loop_stability``: missed at slow_1p08V_m40C: 39.34 deg against 45, in the Q VGA's base-line
-  regulator at code 1 and balance word 0 with its loop gain crossing at 28.7 MHz (clean-clone CI
-  runs of commits 594faf0 and 9efd6c6); the least margins at typ_1p20V_27C, slow_1p08V_85C and
-  fast_1p32V_m40C are 53.0, 50.0 and 47.8 deg in the same runs. Those runs were the first to take
-  code 1 at the balance word's ends; at word 16 code 1 reads 62.5 deg at slow_1p08V_m40C. At that
-  one setting the bias cell before its gate-line repair gave 41.77 deg (signoff sim of the loop
-  testbench on commit b3ba197, against 39.34 on 02db0f6), so the miss is the regulator's at its
-  least DAC current, not the repair's; no attempt yet, and the repair belongs to the VGA's regulator
-  with the smallest-code wake
-- ``table_quantisation``: missed: 1.22, 1.42, 1.98 and 1.76 deg at typ_1p20V_27C, fast_1p32V_m40C,
-  slow_1p08V_85C and slow_1p08V_m40C (clean-clone CI run of commit 9efd6c6) against 0.8; three
+- ``table_quantisation``: missed: 1.22, 1.43, 1.97 and 1.79 deg at typ_1p20V_27C, fast_1p32V_m40C,
+  slow_1p08V_85C and slow_1p08V_m40C (clean-clone CI run of commit bd4ab1e) against 0.8; three
   attempts: a table chosen on the first circuit's typical gain law (1.06 deg at typical with that
   circuit), a table from the present typical law, and tables chosen against all four corners' laws
   at once with phase and gain weighed from 1 deg a dB to 6.6 deg a dB (best 0.92 to 1.48 deg over
@@ -544,7 +523,7 @@ off 20 ns after STBY where some state did not wake within the record. The grey b
 Layout
 ~~~~~~
 
-The drawn cells of the run measure ``vga`` 381.1 um by 358.5 um and ``dac4`` 45.4 um by 51.3 um.
+The drawn cells of the run measure ``vga`` 397.3 um by 362.5 um and ``dac4`` 45.4 um by 51.3 um.
 Activ is shown green, GatPoly red, Metal1 blue, Metal2 orange, Metal3 cyan and MIM brown, with NWell
 and pSD hatched.
 

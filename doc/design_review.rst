@@ -122,11 +122,10 @@ Second review
        DAC current and recharges in about 13 ns.
      - serious
      - The bases of both pairs now stay on the base line and the pairs are switched at their
-       emitters (see the changes below), and a code-0 path holds its line from ibf.
-     - The wake bench runs the table's smallest-code states, 15, 16, 23 and 24 (code 1 of each path
-       and sign), printing each base line. 20 ns after STBY they are 1.4 to 9.9 deg off their settled
-       response at every corner (clean-clone CI run of commit 9efd6c6), so the item is open (row
-       ``wake``).
+       emitters (see the changes below), and a code-0 path holds its line from ibf. A sixth of the
+       regulator stays on in standby, and a standby current feeds the reference.
+     - The wake bench runs every state with a path at code 3 or less, printing each base line; all
+       wake within 18.1 ns at every corner (clean-clone CI run of commit bd4ab1e).
    * - S3
      - A comparator offset of 4 mV moves the two searches 9 codes apart, so TRIM_OK rejects a good
        part, and the trim bench ignores TRIM_OK.

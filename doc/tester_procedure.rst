@@ -50,9 +50,9 @@ Sequence
 #. Power up with RST_N low. Hold RST_N low for at least two CLK cycles, then release it. BAL reads
    16, TRIM_DONE and TRIM_OK read 0.
 #. Apply the tone, with STBY low, and wait at least 20 ns for the macro to wake. The search's I-only
-   and Q-only states (0 and 8) come within 0.5 dB and 2 deg of their settled response in 4.9 to
-   15.3 ns at the four corners (``wake``, clean-clone CI run of commit 9efd6c6). The states at VGA
-   code 1 take longer, but the search does not use them.
+   and Q-only states (0 and 8) come within 0.5 dB and 2 deg of their settled response in 3.6 to
+   7.7 ns at the four corners, and every state that the wake testbench runs within 18.1 ns
+   (``wake``, clean-clone CI run of commit bd4ab1e).
 #. Raise TRIM_START for at least two CLK cycles. The logic synchronises it and starts on its rising
    edge. TRIM_DONE falls.
 #. Wait for TRIM_DONE to rise. The search takes 262 CLK cycles (13.1 us at 20 MHz) in the logic

@@ -10,9 +10,14 @@ one-time production trim of the Q path against the I path.
 State k lags state 0 by k x 11.25 deg. The macro runs from 1.08 V to 1.32 V and from -40 C to 85 C,
 and sleeps between TDD slots with only the balun's common-base stage and the bias master on. In
 standby the VGAs, the balun's common-emitter half and the buffer are cut at their emitters while
-their base networks stay biased. The bias cell's DAC gate lines use 1 um devices, so 20 ns after
-STBY falls they are within 0.6 mV of their settled levels (wake testbench, clean-clone CI run of
-commit 9efd6c6). The states at the smallest VGA code still wake too slowly (see the results).
+their base networks stay biased. Each VGA's base-line regulator keeps a sixth of its line driver on
+in standby at the active current densities, and 5 to 11 uA from VDD into its reference hold the base
+line near its active level at the smallest codes. 20 ns after STBY falls the bias cell's DAC gate
+lines are within 0.8 mV of their settled levels and the VGAs' base lines within 7 mV. The 14 states
+that the wake testbench runs (0, 8, 20 and every state with a VGA path at code 3 or less) come
+within 0.5 dB and 2 deg of their settled response 3.6 to 18.1 ns after STBY falls, the slowest at
+slow_1p08V_85C (clean-clone CI run of commit bd4ab1e). The other 18 states have both paths at code 4
+or more and are not run.
 
 The DAC unit currents, the VGA hold currents and the buffer's reference follow absolute temperature
 over an rppd resistance, from two delta-VBE stages fed by IREF, so the gm-limited stages keep their
@@ -30,7 +35,7 @@ testbench simulates their extracted netlists.
 | Drawn cell | Area | Own row (configuration) |
 |---|---|---|
 | `dac4` | 2331 um2 | worst step error over the 16 codes, 30 samples (`signoff/dac4.toml`) |
-| `vga` | 136628 um2 | gain at code 15 at 28 GHz between its neighbours (`signoff/vga.toml`) |
+| `vga` | 144025 um2 | gain at code 15 at 28 GHz between its neighbours (`signoff/vga.toml`) |
 
 ![dac4 layout](doc/dac4_layout.png) ![vga layout](doc/vga_layout.png)
 
@@ -48,44 +53,44 @@ testbench simulates their extracted netlists.
 
 ## Results
 
-The figures come from one `bash .ci/run` of commit 9efd6c6 in a clean clone with an empty HOME on
-2026-12-22, with `vga` and `dac4` simulated from their extracted netlists and every other cell from
+The figures come from one `bash .ci/run` of commit bd4ab1e in a clean clone with an empty HOME on
+2026-12-23, with `vga` and `dac4` simulated from their extracted netlists and every other cell from
 its schematic. `signoff/dac4.toml` and `signoff/vga.toml` ended at `SIGNOFF PASS`, and all three
 planted faults of the macro (the DAC's crossed bits, the balance DAC's crossed bits and the trim
-logic's uninverted second search) were caught. The macro's run ended in `SIGNOFF OPEN` after 2701 s,
-with every row that it missed listed in `signoff/pending`. The states at VGA code 1 do not wake
-within 20 ns, the Q VGA's base-line regulator has 39.3 deg of phase margin at code 1 and balance
-word 0 at slow_1p08V_m40C, and the decision testbench stops without figures at slow_1p08V_m40C,
-where the sample switch no longer passes the trim tone's levels (`doc/failures.rst`).
-`doc/datasheet.rst` is made from the same run.
+logic's uninverted second search) were caught. The macro's run ended in `SIGNOFF OPEN` after 4063 s,
+with every row that it missed listed in `signoff/pending`: the decision testbench stops without
+figures at slow_1p08V_m40C, where the sample switch no longer passes the trim tone's levels, the
+comparator's offset under mismatch exceeds 3 mV in four of eight samples, and one decoder table
+cannot follow the VGA's insertion phase over the corners (`doc/failures.rst`). `doc/datasheet.rst`
+is made from the same run.
 
 | Row | Limit | typ_1p20V_27C | slow_1p08V_m40C | slow_1p08V_85C | fast_1p32V_m40C | Status |
 |---|---|---|---|---|---|---|
 | states_in_order | 32 or more | 32 | 32 | 32 | 32 | met |
 | tone_in_order | 32 or more | 32 | – | – | – | met |
-| s11_active | -8 dB or less | -22.0 | -19.6 | -17.5 | -25.4 | met |
+| s11_active | -8 dB or less | -22.0 | -19.6 | -17.5 | -25.3 | met |
 | s11_standby | -8 dB or less | -25.0 | -20.5 | -17.7 | -28.1 | met |
-| wake | 20 ns or less | over 26 | over 26 | over 26 | over 26 | missed at VGA code 1, open |
-| standby_current | 1 mA or less at 85 C | 0.871 | 0.780 | 0.780 | 0.938 | met |
-| active_power | 24 mW or less | 15.0 | – | – | – | met |
+| wake | 20 ns or less | 12.0 | 17.6 | 18.1 | 9.2 | met |
+| standby_current | 1 mA or less at 85 C | 0.901 | 0.805 | 0.805 | 0.969 | met |
+| active_power | 24 mW or less | 15.1 | – | – | – | met |
 | stability | mu 1 or more | 1.0009 | 1.0010 | 1.0010 | 1.0007 | met |
-| loop_stability | 45 deg or more | 53.0 | 39.3 | 50.0 | 47.8 | missed at slow_1p08V_m40C, open |
-| phase_rms | 5 deg or less | 2.71 | 2.70 | 2.86 | 3.28 | met |
-| gain_rms | 1 dB or less | 0.27 | 0.44 | 0.47 | 0.33 | met |
-| gain_worst | -2 dB or more | 6.05 | 1.15 | 0.36 | 10.35 | met |
-| model_agreement | 1 deg or less | 0.09 | 0.07 | 0.02 | 0.18 | met |
-| balance_reach | 1.5 or more | 1554 | 17.9 | 17.9 | 11.7 | met |
+| loop_stability | 45 deg or more | 61.8 | 48.6 | 62.4 | 50.5 | met |
+| phase_rms | 5 deg or less | 2.71 | 2.70 | 2.85 | 3.30 | met |
+| gain_rms | 1 dB or less | 0.27 | 0.43 | 0.47 | 0.34 | met |
+| gain_worst | -2 dB or more | 6.04 | 1.07 | 0.31 | 10.35 | met |
+| model_agreement | 1 deg or less | 0.09 | 0.08 | 0.02 | 0.17 | met |
+| balance_reach | 1.5 or more | 1236 | 18.1 | 18.0 | 11.6 | met |
 | balance_in_order | 31 | 31 | 31 | 31 | 31 | met |
 | decision_agreement | 0 | 0 | none | 0 | 0 | open, no figure at slow_1p08V_m40C |
 | decision_error | -3 to 3 mV | 0.83 | none | 0.67 | -1.02 | open, no figure at slow_1p08V_m40C |
-| table_quantisation | 0.8 deg or less | 1.22 | 1.76 | 1.98 | 1.42 | missed after three attempts, open |
+| table_quantisation | 0.8 deg or less | 1.22 | 1.79 | 1.97 | 1.43 | missed after three attempts, open |
 | vga_headroom | 0.4 V or more | 1.05 | – | – | – | met |
 | hybrid_dc_isolation | 1 uA or less | 0 | – | – | – | met |
 | op1db (dBm), reported | none | -11.9 | – | – | – | reported |
-| trim_quantisation (deg), reported | none | 2.96 | 3.05 | 3.10 | 3.78 | reported |
-| phase_rms_untrimmed (deg), reported | none | 3.20 | 3.22 | 3.31 | 3.98 | reported |
-| gain_rms_untrimmed (dB), reported | none | 0.30 | 0.47 | 0.50 | 0.38 | reported |
-| gain_worst_untrimmed (dB), reported | none | 6.09 | 1.20 | 0.40 | 10.35 | reported |
+| trim_quantisation (deg), reported | none | 2.96 | 3.06 | 3.09 | 3.81 | reported |
+| phase_rms_untrimmed (deg), reported | none | 3.20 | 3.21 | 3.30 | 4.00 | reported |
+| gain_rms_untrimmed (dB), reported | none | 0.29 | 0.46 | 0.49 | 0.39 | reported |
+| gain_worst_untrimmed (dB), reported | none | 6.08 | 1.12 | 0.35 | 10.35 | reported |
 | logic_bench, logic_reset | 0 | 0, 0 | – | – | – | met |
 | setup and hold slack, slow (ns) | 0 or more | 27.51, 0.511 | – | – | – | met |
 | setup and hold slack, fast (ns) | 0 or more | 28.84, 0.182 | – | – | – | met |
@@ -98,12 +103,12 @@ The eight mismatch samples at typical, from the same run:
 
 | Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
-| balance_word | 14 | 19 | 17 | 18 | 18 | 18 | 11 | 16 |
-| phase_rms_untrimmed (deg) | 4.10 | 2.48 | 3.58 | 3.20 | 2.50 | 2.25 | 5.78 | 3.62 |
-| phase_rms_mismatch (deg) | 3.85 | 3.79 | 4.06 | 4.35 | 3.24 | 3.09 | 3.44 | 3.62 |
-| gain_rms_mismatch (dB) | 0.46 | 0.38 | 0.42 | 0.42 | 0.27 | 0.42 | 0.36 | 0.53 |
-| model_agreement_mismatch (deg) | 0.60 | 0.49 | 0.35 | 0.61 | 0.32 | 0.33 | 0.10 | 0.17 |
-| balance_reach_mismatch | 19.9 | 4.21 | 8.49 | 6.03 | 4.43 | 4.75 | 3.40 | 233 |
+| balance_word | 18 | 17 | 16 | 16 | 17 | 15 | 17 | 18 |
+| phase_rms_untrimmed (deg) | 3.21 | 2.11 | 2.52 | 3.20 | 2.11 | 4.72 | 2.79 | 3.16 |
+| phase_rms_mismatch (deg) | 4.33 | 2.46 | 2.52 | 3.20 | 2.49 | 4.31 | 3.26 | 4.21 |
+| gain_rms_mismatch (dB) | 0.46 | 0.33 | 0.28 | 0.37 | 0.34 | 0.54 | 0.32 | 0.63 |
+| model_agreement_mismatch (deg) | 0.55 | 0.22 | 0.16 | 0.22 | 0.23 | 0.11 | 0.35 | 0.45 |
+| balance_reach_mismatch | 4.75 | 6.62 | 15.7 | 16.2 | 10.5 | 258 | 7.69 | 5.54 |
 | decision_error_mismatch (mV) | 4.11 | 4.29 | 0.82 | -2.52 | 4.38 | 2.46 | -0.86 | -4.11 |
 
 The crossed corners are in `doc/crossed_corners.rst`.
