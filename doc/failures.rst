@@ -588,8 +588,9 @@ Macro and testbenches
   replicas are now each an always-on part and a part five times as wide that is cut at its source in
   standby with the 88 uA line load, so drive and idac keep their levels; and 78 kohm from VDD adds 5
   to 11 uA to the reference in standby, which leaves the line 11 to 37 mV below its active level at
-  code 1 (block operating points at the four corners). Attempts, on the VGA schematic in the macro
-  at slow_1p08V_m40C, state 15: the split alone woke in 23.7 ns (3.3 deg off at 20 ns); the split
+  code 1 (block operating points on the schematics at the four corners, commit bd4ab1e, outside CI).
+  Attempts, as variants of the VGA schematic in the macro outside the repository (``signoff sim`` at
+  slow_1p08V_m40C, state 15): the split alone woke in 23.7 ns (3.3 deg off at 20 ns); the split
   with a sense device twice as wide in 17.2 ns, but drawn with a 3.9 kohm Miller resistor it left
   the high codes 27.5 deg of phase margin at fast_1p32V_m40C; a 0.22 pF capacitor from the standby
   complement to the line in 23.3 ns; the 22 uA standby load steered into the reference instead of
@@ -598,14 +599,20 @@ Macro and testbenches
   code 1, balance word 0 and slow_1p08V_m40C (clean-clone CI run of commit 9efd6c6). At 12 uA and
   -40 C the reference's 1/gm is about 2.9 kohm, close to the 3.1 kohm Miller resistor, so the zero
   that the resistor sets sat far above the 28.7 MHz crossing. A 4.7 kohm resistor gave 58 deg there
-  but 36.5 deg at code 11 and fast_1p32V_m40C (``loop`` on the drawn VGA), where the drive node's
+  but 36.5 deg at code 11 and fast_1p32V_m40C (``loop`` on a drawn variant outside the repository), where the drive node's
   extracted wiring alone costs 11 deg (the same testbench with its 27 wiring capacitors removed). A
   capacitor across the resistor cost 8 to 17 deg there (schematic). The Miller capacitor is now
   1.94 pF, which raises the code-1 margin and leaves the high codes alone, the resistor 3.3 kohm,
   and the driver diode carries half of the driver's current instead of a third, which lifts the
   drive pole. The sense device is 5.25 um wide so that idac stays within 55 mV of its former level:
   the DAC keeps 64 mV of headroom at slow_1p08V_85C and balance word 31 (109 mV before) and its worst
-  ratio error is 1.5 % (0.9 % before; ``dac4_headroom`` on the schematics).
+  ratio error is 1.5 % (0.9 % before; ``dac4_headroom`` on the schematics of commits bd4ab1e and
+  488e3fd, outside CI). The standby current at 85 C rose from 0.938 to 0.969 mA at fast_1p32V_m40C
+  (clean-clone CI runs of commits 9efd6c6 and bd4ab1e), because of the standby reference current
+  and the always-on parts.
+- **Standby resistor under the rppd minimum width.** A 0.4 um wide, 120 um long rppd for the
+  standby reference current failed DRC and LVS (width under 0.5 um) in the drawn VGA. It is two
+  0.5 by 75 um resistors in series, which keep the cell no taller than the 120 um line load.
 - **Datasheet printed a lower bound as a figure.** Once the wake testbench reported 26 ns for a
   record that ended before the code-1 states woke, the datasheet's wake row read a bare 26 ns, and
   the open item that says it is a lower bound appeared nowhere in it (datasheet of the clean-clone CI

@@ -70,7 +70,7 @@ def test_final_drift_of_an_empty_window_fails():
 
 def test_small_codes_of_each_path_and_sign():
     # (sign_i, code_i, sign_q, code_q): codes 1 to 3 of I sign 0 in states 1 and 3, of I sign 1 in 2,
-    # of Q sign 0 in 4 and of Q sign 1 in 2; state 5 runs both paths at code 4 and state 0 at 15 and 0
+    # of Q sign 0 in 4 and of Q sign 1 in 6; state 5 runs both paths at code 4 and state 0 at 15 and 0
     rows = [(0, 15, 0, 0), (0, 3, 0, 5), (1, 2, 1, 7), (0, 1, 1, 9), (1, 4, 0, 2), (1, 4, 1, 4), (0, 6, 1, 3)]
     assert wake_bench.small_code_states(rows) == (1, 2, 3, 4, 6)
     assert wake_bench.small_code_states(rows[::-1]) == (0, 2, 3, 4, 5)

@@ -12,7 +12,7 @@ and sleeps between TDD slots with only the balun's common-base stage and the bia
 standby the VGAs, the balun's common-emitter half and the buffer are cut at their emitters while
 their base networks stay biased. Each VGA's base-line regulator keeps a sixth of its line driver on
 in standby at the active current densities, and 5 to 11 uA from VDD into its reference hold the base
-line near its active level at the smallest codes. 20 ns after STBY falls the bias cell's DAC gate
+line near its active level at the smallest codes (block operating points, commit bd4ab1e, outside CI). 20 ns after STBY falls the bias cell's DAC gate
 lines are within 0.8 mV of their settled levels and the VGAs' base lines within 7 mV. The 14 states
 that the wake testbench runs (0, 8, 20 and every state with a VGA path at code 3 or less) come
 within 0.5 dB and 2 deg of their settled response 3.6 to 18.1 ns after STBY falls, the slowest at
